@@ -1,0 +1,223 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _series(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _edges(values, name, minimum=0):
+    array = _series(values, name)
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} edges, got {array.size}")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return array
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first line names the columns, starting with time. Returns a dict of
+    numpy arrays for 'time' and each requested name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = lines[0]
+    if header[0] != "time":
+        raise ValueError(f"{path}: first line is not a header starting with time")
+    columns = {}
+    for name in names:
+        if name not in header[1:]:
+            raise ValueError(f"{path}: no column {name}")
+        columns[name] = header.index(name, 1)
+
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    table = np.empty((len(rows), len(header)))
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            table[number - 2] = [float(text) for text in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: field is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+
+    result = {"time": table[:, 0]}
+    for name, column in columns.items():
+        result[name] = table[:, column]
+    return result
+
+
+# EDGES AND FREQUENCY
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in the given direction, linearly interpolated."""
+    time = _series(time, "time")
+    value = _series(value, "value")
+    if time.size != value.size:
+        raise ValueError("time and value differ in length")
+    if time.size < 2:
+        raise ValueError("need at least 2 samples")
+
+    before, after = value[:-1], value[1:]
+    if rising:
+        hits = np.flatnonzero((before < level) & (after >= level))
+    else:
+        hits = np.flatnonzero((before > level) & (after <= level))
+    fraction = (level - value[hits]) / (value[hits + 1] - value[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def mean_frequency(edge_times):
+    edges = _edges(edge_times, "edge_times", minimum=2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def vco_edges_between(dtc_edges, vco_edges):
+    """Count of VCO edges in [dtc_k, dtc_k+1) for each consecutive pair of DTC edges."""
+    dtc = _edges(dtc_edges, "dtc_edges", minimum=2)
+    vco = _edges(vco_edges, "vco_edges")
+    return np.diff(np.searchsorted(vco, dtc, side="left"))
+
+
+def sampled_errors(dtc_edges, vco_edges, period):
+    """(DTC edge - nearest VCO edge) / period for each DTC edge, positive when the DTC edge is late."""
+    dtc = _edges(dtc_edges, "dtc_edges", minimum=1)
+    vco = _edges(vco_edges, "vco_edges", minimum=1)
+    if not period > 0:
+        raise ValueError("period must be positive")
+
+    after = np.clip(np.searchsorted(vco, dtc), 0, vco.size - 1)
+    before = np.clip(after - 1, 0, vco.size - 1)
+    nearer = np.where(np.abs(dtc - vco[before]) < np.abs(dtc - vco[after]), before, after)
+    return (dtc - vco[nearer]) / period
+
+
+# LOCK
+
+@dataclass
+class LockResult:
+    locked: bool
+    reasons: list = field(default_factory=list)
+    worst_error: float = 0.0
+    frequency_ppm: float = 0.0
+    count_misses: int = 0
+    helper_cycles: int = 0
+
+
+def lock_check(dtc_edges, vco_edges, moduli, helper_on, f_target, cycles=32,
+               error_limit=0.05, ppm_limit=200.0):
+    """Judge lock over the last `cycles` DTC intervals.
+
+    vco_edges are the rising crossings of the sampled ring phase.
+    moduli[k] and helper_on[k] belong to the interval from DTC edge k to k + 1,
+    and may carry one extra entry for the last edge, which is ignored.
+    """
+    dtc = _edges(dtc_edges, "dtc_edges")
+    vco = _edges(vco_edges, "vco_edges", minimum=2)
+    if dtc.size < cycles + 1:
+        raise ValueError(f"{dtc.size} DTC edges, lock needs at least {cycles + 1}")
+    moduli = np.asarray(moduli)
+    helper_on = np.asarray(helper_on, dtype=bool)
+    for name, array in (("moduli", moduli), ("helper_on", helper_on)):
+        if array.ndim != 1 or array.size not in (dtc.size - 1, dtc.size):
+            raise ValueError(f"{name} must have one entry per DTC interval")
+    if not f_target > 0:
+        raise ValueError("f_target must be positive")
+
+    first = dtc.size - 1 - cycles
+    span = dtc[first:]
+    intervals = slice(first, dtc.size - 1)
+
+    # Count the VCO edges moved by half a period, as if from the opposite ring
+    # phase. A DTC edge that sits on its sampled edge would otherwise land on
+    # either side of it with jitter and put the count one off.
+    period = 1.0 / f_target
+    counts = vco_edges_between(span, vco + period / 2)
+    count_misses = int(np.count_nonzero(counts != moduli[intervals]))
+
+    # The closing DTC edge is left out, because the VCO edge nearest to it
+    # may lie past the end of the run.
+    errors = sampled_errors(span[:-1], vco, period)
+    worst_error = float(errors[np.argmax(np.abs(errors))])
+
+    helper_cycles = int(np.count_nonzero(helper_on[intervals]))
+
+    inside = vco[(vco >= span[0]) & (vco <= span[-1])]
+    frequency_ppm = float((mean_frequency(inside) / f_target - 1.0) * 1e6)
+
+    reasons = []
+    if count_misses:
+        reasons.append(f"VCO edge count differs from the modulus in {count_misses} of {cycles} cycles")
+    if abs(worst_error) > error_limit:
+        reasons.append(f"sampled error {worst_error:+.4f} of a period exceeds {error_limit}")
+    if helper_cycles:
+        reasons.append(f"helper pumped in {helper_cycles} of {cycles} cycles")
+    if abs(frequency_ppm) > ppm_limit:
+        reasons.append(f"mean frequency {frequency_ppm:+.1f} ppm from target exceeds {ppm_limit}")
+    return LockResult(not reasons, reasons, worst_error, frequency_ppm, count_misses, helper_cycles)
+
+
+# SETTLING AND POWER
+
+def settling_time(edge_times, errors, limit):
+    """Time of the first edge from which every |error| stays within limit.
+
+    Raises ValueError when the last error is outside the limit, so a run that
+    never settles can't read as zero.
+    """
+    edges = _edges(edge_times, "edge_times", minimum=1)
+    errors = _series(errors, "errors")
+    if errors.size != edges.size:
+        raise ValueError("edge_times and errors differ in length")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if outside.size == 0:
+        return float(edges[0])
+    if outside[-1] == edges.size - 1:
+        raise ValueError("error does not settle within the data")
+    return float(edges[outside[-1] + 1])
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop], in watts.
+
+    current is the ngspice source current, which flows into the positive
+    terminal and is negative while the source delivers power. The result is
+    positive for a supply that feeds the circuit. volts is a number or an
+    array on the same time grid.
+    """
+    time = _edges(time, "time", minimum=2)
+    current = _series(current, "current")
+    if current.size != time.size:
+        raise ValueError("time and current differ in length")
+    power = -np.broadcast_to(np.asarray(volts, dtype=float), time.shape) * current
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window [{start}, {stop}] is empty or outside the data")
+
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inner], [stop]))
+    values = np.concatenate(([np.interp(start, time, power)], power[inner],
+                             [np.interp(stop, time, power)]))
+    return float(np.trapezoid(values, grid) / (stop - start))

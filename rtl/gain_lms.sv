@@ -1,0 +1,117 @@
+// Sign-LMS trim of the DTC gain word on the loop-filtered residue.
+module gain_lms #(
+    parameter int                    MU_SHIFT   = 6,
+    parameter int                    GAIN_WIDTH = 27,
+    parameter logic [GAIN_WIDTH-1:0] GAIN_MIN   = GAIN_WIDTH'(256) << 16,
+    parameter logic [GAIN_WIDTH-1:0] GAIN_MAX   = '1
+) (
+    input  logic                  ref_clk,
+    input  logic                  rst_n,
+    input  logic [3:0]            int_n,
+    input  logic [15:0]           frac,          // Q0.16
+    input  logic [GAIN_WIDTH-1:0] gain_init,     // Q11.16
+    input  logic [15:0]           residue,       // residue of the judged sample
+    input  logic                  sample_valid,
+    input  logic                  sign,          // 1 when the DTC edge was late
+    output logic [GAIN_WIDTH-1:0] gain,          // K, Q11.16
+    output logic                  gain_range
+);
+
+    // The step is mu = 2^-MU_SHIFT DTC steps of K for each VCO period of x.
+    localparam int                    WIDTH    = 28;                      // replica, Q4.24
+    localparam int                    STEP_LSB = 24 - 16 + MU_SHIFT;
+    localparam logic [GAIN_WIDTH-1:0] ONE_STEP = GAIN_WIDTH'(1) << (16 - MU_SHIFT);
+
+    logic                      loaded;
+    logic [GAIN_WIDTH-1:0]     gain_q;
+    logic signed [WIDTH-1:0]   phase;                                     // replica tracked phase
+    logic signed [WIDTH-1:0]   frequency;                                 // replica integrator
+    logic [GAIN_WIDTH-1:0]     step;                                      // pending update size
+    logic                      raise;
+    logic                      pending;
+    logic [8:0]                rail_count;
+
+    assign gain = loaded ? gain_q : gain_init;
+
+    // LOOP REPLICA
+    // Type-II error transfer with a proportional gain of 2^-3 + 2^-5 + 2^-7 and an integral
+    // gain of 2^-8, a crossover near 1.34 MHz and a zero near 0.19 MHz at 50 MHz. The
+    // shifts act on the residue and the phase separately, so each state update is one
+    // multi-operand sum rather than a chain of adders. The phase starts at -1/2, so a
+    // residue held at 0 (integer channel) gives x = 0 for ever.
+    logic signed [WIDTH-1:0] centred;
+    logic signed [WIDTH-1:0] error;
+    logic signed [WIDTH-1:0] frequency_next;
+    logic signed [WIDTH-1:0] phase_next;
+
+    assign centred        = $signed({4'b0, residue, 8'b0}) - $signed(WIDTH'(1) << 23);
+    assign error          = centred - phase;
+    assign frequency_next = frequency + (centred >>> 8) - (phase >>> 8);
+    assign phase_next     = phase + frequency
+                          + (centred >>> 3) + (centred >>> 5) + (centred >>> 7) + (centred >>> 8)
+                          - (phase >>> 3) - (phase >>> 5) - (phase >>> 7) - (phase >>> 8);
+
+    // UPDATE
+    // A K that is too large stretches each DTC delay by (1 - r) times the gain error, so
+    // once the loop has taken out the mean the edge is late where x is negative and early
+    // where it is positive. Adding sign(e) x therefore lowers a K that is too large and
+    // raises one that is too small. The magnitude is shifted before the sign is applied
+    // so that truncation has no bias, and the step waits a cycle in a register to keep
+    // the replica and the saturating add apart.
+    logic [WIDTH-1:0]      magnitude;
+    logic [GAIN_WIDTH:0]   raised;
+    logic [GAIN_WIDTH:0]   lowered;
+    logic [GAIN_WIDTH-1:0] gain_next;
+
+    assign magnitude = error[WIDTH-1] ? WIDTH'(-error) : WIDTH'(error);
+    assign raised    = {1'b0, gain} + {1'b0, step};
+    assign lowered   = {1'b0, gain} - {1'b0, step};
+    assign gain_next = raise ? ((raised > {1'b0, GAIN_MAX}) ? GAIN_MAX : raised[GAIN_WIDTH-1:0])
+                             : ((lowered[GAIN_WIDTH] || lowered < {1'b0, GAIN_MIN}) ? GAIN_MIN
+                                                                                 : lowered[GAIN_WIDTH-1:0]);
+
+    // RANGE WATCH
+    // K above 127 x N.F needs more than 127 codes for one VCO period.
+    logic [GAIN_WIDTH-1:0] code_limit;
+    logic                  beyond_codes;
+    logic                  near_rail;
+
+    assign code_limit   = (GAIN_WIDTH'({int_n, frac}) << 7) - GAIN_WIDTH'({int_n, frac});
+    assign beyond_codes = gain > code_limit;
+    assign near_rail    = (gain >= GAIN_MAX - ONE_STEP) || (gain <= GAIN_MIN + ONE_STEP);
+
+    // REGISTERS
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            loaded     <= 1'b0;
+            gain_q     <= '0;
+            phase      <= -(WIDTH'(1) << 23);
+            frequency  <= '0;
+            step       <= '0;
+            raise      <= 1'b0;
+            pending    <= 1'b0;
+            rail_count <= '0;
+            gain_range <= 1'b0;
+        end else begin
+            loaded  <= 1'b1;
+            gain_q  <= gain;
+            pending <= sample_valid && (error != '0);
+
+            if (sample_valid) begin
+                phase     <= phase_next;
+                frequency <= frequency_next;
+                step      <= GAIN_WIDTH'(magnitude >> STEP_LSB);
+                raise     <= sign ^ error[WIDTH-1];
+            end
+
+            if (pending) begin
+                gain_q     <= gain_next;
+                rail_count <= !near_rail ? '0 : rail_count + {8'b0, !rail_count[8]};
+            end
+
+            if (beyond_codes || rail_count[8])
+                gain_range <= 1'b1;
+        end
+    end
+
+endmodule

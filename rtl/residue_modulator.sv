@@ -1,0 +1,100 @@
+// First-order residue accumulator that sets the divider modulus and the DTC code.
+module residue_modulator #(
+    parameter int MOD_AHEAD  = 1,
+    parameter int GAIN_WIDTH = 27
+) (
+    input  logic                  ref_clk,
+    input  logic                  rst_n,
+    input  logic [3:0]            int_n,
+    input  logic [15:0]           frac,             // Q0.16
+    input  logic [15:0]           recip,            // 2^19 / N.F
+    input  logic [GAIN_WIDTH-1:0] gain,             // K, Q11.16
+    output logic [2:0]            modulus,          // divide by 8 + modulus
+    output logic [6:0]            code,
+    output logic [15:0]           applied_residue,  // residue of the code on the DTC now
+    output logic                  applied_valid
+);
+
+    localparam int CODE_FRACTION = 12;
+
+    logic                     started;
+    logic [16:0]              remainder;            // 1 - r of the next code launched, Q1.16
+    logic [15:0]              scaled_q;             // remainder x recip, 2^-19 a bit
+    logic [2:0]               modulus_q;
+    logic [CODE_FRACTION-1:0] dropped;
+
+    // RESIDUE AND MODULUS LOOK-AHEAD
+    // The state is the remainder 1 - r rather than r, so it reaches the multiplier with
+    // no subtraction. It holds 1 - r(k+1) before the falling edge after sample k, so the
+    // carry of its next step (r(k+1) + F >= 1) sets the cycle that ends at window k + 2.
+    // Each further MOD_AHEAD step takes F once more and keeps the carry of the last one.
+    // A remainder that reaches 0 means r = 1, so it wraps to 1 (r = 0).
+    function automatic logic [17:0] advance(input logic [16:0] from, input logic [15:0] fraction);
+        logic [17:0] difference;
+        difference = {1'b0, from} - {2'b0, fraction};
+        advance    = {difference[17] || difference[16:0] == 17'd0, difference[15:0] == 16'd0,
+                      difference[15:0]};
+    endfunction
+
+    logic [17:0] ahead [MOD_AHEAD];                 // carry and remainder, a step each
+    logic [16:0] remainder_next;
+    logic        modulus_carry;
+
+    assign ahead[0] = advance(remainder, frac);
+
+    for (genvar step = 1; step < MOD_AHEAD; step++) begin : further
+        assign ahead[step] = advance(ahead[step-1][16:0], frac);
+    end
+
+    assign remainder_next = ahead[0][16:0];
+    assign modulus_carry  = ahead[MOD_AHEAD-1][17];
+
+    // SCALED RECIPROCAL
+    // (1 - r) / N.F is registered a cycle ahead of the multiply by K to split the two
+    // products. Before the first edge r is 0, so the product is recip itself.
+    logic [32:0] scaled_product;
+    logic [15:0] scaled;
+
+    assign scaled_product = {16'b0, remainder_next} * {17'b0, recip};
+    assign scaled         = started ? scaled_q : recip;
+
+    // CODE WITH ERROR FEEDBACK
+    // K enters as Q11.6, which moves a code by 0.002 at most. The dropped fraction is an
+    // addend of the multiplier, so it joins the partial products instead of adding a
+    // carry chain after them.
+    logic [33:0] code_product;                      // 2^-25 a bit
+    logic [20:0] code_sum;                          // Q9.12
+    logic [6:0]  code_next;
+
+    assign code_product = {18'b0, scaled} * {17'b0, gain[GAIN_WIDTH-1:10]}
+                        + {9'b0, dropped, 13'b0};
+    assign code_sum     = code_product[33:13];
+    assign code_next    = (code_sum[20:CODE_FRACTION] > 9'd127) ? 7'd127
+                                                                : code_sum[CODE_FRACTION+6:CODE_FRACTION];
+
+    // REGISTERS
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            started         <= 1'b0;
+            remainder       <= 17'h10000;
+            scaled_q        <= '0;
+            modulus_q       <= '0;
+            code            <= '0;
+            dropped         <= '0;
+            applied_residue <= '0;
+        end else begin
+            started         <= 1'b1;
+            remainder       <= remainder_next;
+            scaled_q        <= scaled_product[31:16];
+            modulus_q       <= 3'(int_n - 4'd8) + {2'b0, modulus_carry};
+            code            <= code_next;
+            dropped         <= code_sum[CODE_FRACTION-1:0];
+            applied_residue <= 16'(17'h10000 - remainder);
+        end
+    end
+
+    // The divider runs on N until the first falling edge launches its own modulus.
+    assign modulus       = started ? modulus_q : 3'(int_n - 4'd8);
+    assign applied_valid = started;
+
+endmodule

@@ -1,0 +1,200 @@
+* FLOPS
+* True single-phase clock flops whose first stage carries the logic, so q
+* takes the complement of the function on the active clock edge. In the
+* first stage the clock device sits next to x, because an input that moves
+* while the clock blocks the stage must not share the stack's charge onto x.
+
+.subckt divider_flop_ao ck a b c q vdd vss
+* q <= NOT(a OR (b AND c)) on the rising ck
+xp2 n2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack, pulls up within half a period
+xp3 n1 b n2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp4 n1 c n2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1 x ck n1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn1 x a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ x drives one gate
+xn2 x b n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+xn3 n3 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwx x vss 0.5f
+xp5 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge only
+xn4 y x n4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ y falls before the output stage can dip
+xn5 n4 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwy y vss 0.5f
+xp6 q y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives about 8 fF
+xn6 q y n5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn7 n5 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends divider_flop_ao
+
+.subckt divider_flop_nor2 ck a b q vdd vss
+* q <= NOT(a OR b) on the rising ck
+xp2 n2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack
+xp3 n1 b n2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1 x ck n1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn1 x a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ x drives one gate
+xn2 x b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwx x vss 0.5f
+xp5 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge only
+xn4 y x n4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn5 n4 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwy y vss 0.5f
+xp6 q y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ same output stage as above
+xn6 q y n5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn7 n5 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends divider_flop_nor2
+
+.subckt divider_flop_inv ck a q vdd vss
+* q <= NOT a on the rising ck
+xp2 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack
+xp1 x ck n1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 x a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ x drives one gate
+cwx x vss 0.5f
+xp5 y ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge only
+xn4 y x n4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn5 n4 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwy y vss 0.5f
+xp6 q y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ same output stage as above
+xn6 q y n5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xn7 n5 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends divider_flop_inv
+
+.subckt divider_flop_open ck a b c q vdd vss
+* q <= NOT(a AND b AND c) on the falling ck, the dual of the flops above
+xn1 x ck n1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four-high stack, pulls down within half a period
+xn2 n1 a n2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 n2 b n3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 n3 c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x drives one gate
+xp2 x b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp3 x c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwx x vss 0.5f
+xn5 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ discharge only
+xp4 y x n4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening delay
+xp5 n4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cwy y vss 0.5f
+xn6 q y vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opening delay into the 9 fF of the window gate
+xp6 q y n5 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only resets within the cycle
+xp7 n5 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends divider_flop_open
+
+.subckt divider_flop_close ck a q vdd vss
+* q <= NOT a on the falling ck
+xn1 x ck n1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack
+xn2 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x drives one gate
+cwx x vss 0.5f
+xn5 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ discharge only
+xp4 y x n4 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp5 n4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwy y vss 0.5f
+xn6 q y vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets within the cycle
+xp6 q y n5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ closing delay, matched to the opening one at tt
+xp7 n5 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends divider_flop_close
+
+.subckt divider vdd vss ckp ckn m0 m1 m2 out win
+
+* CLOCK INPUTS
+xinput_p ckp vss vss vdd vdd ckp_bar sky130_fd_sc_hd__inv_2
+xinput_n ckn vss vss vdd vdd ckn_bar sky130_fd_sc_hd__inv_2
+cwckp_bar ckp_bar vss 2f
+cwckn_bar ckn_bar vss 2f
+
+xp_clock0 clock0 ckp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two flops, about 18 fF
+xn_clock0 clock0 ckp_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwclock0 clock0 vss 4f
+xp_dummy clock_dummy ckn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gives ckn_bar the load of ckp_bar
+xn_dummy clock_dummy ckn_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwclock_dummy clock_dummy vss 4f
+
+* CELL 0
+* The swallow of each cell is its flag AND its modulus bit, formed inside
+* the state flop.
+xstate0 clock0 q0 flag0 mod0 q0 vdd vss divider_flop_ao
+xflag0 clock0 q0_bar flag1_bar flag0 vdd vss divider_flop_nor2
+cwq0 q0 vss 1f
+cwflag0 flag0 vss 1f
+
+xp_q0_bar q0_bar q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ clock1 driver and two flop inputs
+xn_q0_bar q0_bar q0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwq0_bar q0_bar vss 1f
+xp_clock1 clock1 q0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two flops, about 16 fF
+xn_clock1 clock1 q0_bar vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwclock1 clock1 vss 3f
+
+* CELL 1
+xstate1 clock1 q1 flag1 mod1 q1 vdd vss divider_flop_ao
+xflag1 clock1 q1_bar flag2_bar flag1 vdd vss divider_flop_nor2
+cwq1 q1 vss 1f
+cwflag1 flag1 vss 1f
+
+xp_q1_bar q1_bar q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ clock2 driver and one flop input
+xn_q1_bar q1_bar q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwq1_bar q1_bar vss 1f
+xp_clock2 clock2 q1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two flops, about 16 fF
+xn_clock2 clock2 q1_bar vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwclock2 clock2 vss 3f
+
+xp_flag1_bar flag1_bar flag1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one flop input
+xn_flag1_bar flag1_bar flag1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cwflag1_bar flag1_bar vss 1f
+
+* CELL 2
+* The last cell's flag input is tied high, so its flag is q2 a cycle late.
+xstate2 clock2 q2 flag2 mod2 q2 vdd vss divider_flop_ao
+xflag2 clock2 q2_bar flag2 vdd vss divider_flop_inv
+cwq2 q2 vss 1f
+cwflag2 flag2 vss 1f
+
+xp_q2_bar q2_bar q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ out and tick drivers
+xn_q2_bar q2_bar q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwq2_bar q2_bar vss 1f
+
+xp_flag2_bar flag2_bar flag2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one flop input
+xn_flag2_bar flag2_bar flag2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cwflag2_bar flag2_bar vss 1f
+
+* OUTPUT AND MODULUS REGISTER
+* The register takes the modulus on the rising q2 edge, the VCO edge that
+* opens the window. The cells read their bits from four VCO cycles after it
+* until one cycle before the next, so this modulus sets the count from this
+* window to the next.
+xp_out out q2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ flop clock pin and 20 fF
+xn_out out q2_bar vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+cwout out vss 3f
+xp_tick tick q2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three kit clock pins
+xn_tick tick q2_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwtick tick vss 2f
+
+xmodulus0 tick m0 vss vss vdd vdd mod0 sky130_fd_sc_hd__dfxtp_1
+xmodulus1 tick m1 vss vss vdd vdd mod1 sky130_fd_sc_hd__dfxtp_1
+xmodulus2 tick m2 vss vss vdd vdd mod2 sky130_fd_sc_hd__dfxtp_1
+cwmod0 mod0 vss 2f
+cwmod1 mod1 vss 2f
+cwmod2 mod2 vss 2f
+
+* WINDOW
+* ready is high when cells 1 and 2 will both rise on the next q0 edge. The
+* opening flop thus fires on the VCO edge that raises q2, without waiting
+* for the ripple through the chain.
+xlate1 flag1 mod1 q1 vss vss vdd vdd late1 sky130_fd_sc_hd__a21o_1
+xlate2 flag2 mod2 q2 vss vss vdd vdd late2 sky130_fd_sc_hd__a21o_1
+xready late1 late2 vss vss vdd vdd ready sky130_fd_sc_hd__nor2_1
+xswallow0 flag0 mod0 vss vss vdd vdd swallow0_bar sky130_fd_sc_hd__nand2_1
+cwlate1 late1 vss 1f
+cwlate2 late2 vss 1f
+cwready ready vss 1f
+cwswallow0_bar swallow0_bar vss 1f
+
+* Both window flops are clocked on the falling inv_2 outputs, which saves
+* a clock inverter in each path.
+xopen ckp_bar q0_bar swallow0_bar ready opened_bar vdd vss divider_flop_open
+xclose ckn_bar opened_bar closed vdd vss divider_flop_close
+cwopened_bar opened_bar vss 1f
+cwclosed closed vss 1f
+
+* closed pulses high at every ckn edge while opened_bar is high, which the
+* gate ignores.
+xp_win1 n_win closed vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair into a flop clock pin and 20 fF
+xp_win2 win opened_bar n_win vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn_win1 win closed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closing edge no faster than the opening one
+xn_win2 win opened_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwwin win vss 3f
+.ends divider
