@@ -17,7 +17,28 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (transistors, junction areas and estimated wire loads) in the sign-off run of this commit (`signoff run signoff/skystrobe.toml`), bench and corner as named. The limits are the specification's.
+
+| Figure | Bench | tt | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- |
+| Lowest frequency, band 63 at 0.45 V (MHz) | vco | 269.0 | 200.1 | 349.4 | 450 or less |
+| Highest frequency, band 0 at 1.15 V (MHz) | vco | 999.7 | 882.2 | 1084.9 | 700 or more |
+| Worst adjacent band overlap (%) | vco | 9.03 | 6.27 | 10.97 | 5 or more |
+| Fine-tuning gain near 700 MHz (MHz/V) | vco | 175.5 | 128.6 | 200.7 | |
+| DTC range over 128 codes (ns) | dtc | 3.680 | 4.535 | 2.968 | 2.22 or more |
+| DTC step (ps) | dtc | 28.98 | 35.71 | 23.37 | |
+| DTC INL, end-point line (% of range) | dtc | 0.129 | 0.143 | 0.101 | |
+| DTC code-0 delay (ns) | dtc | 1.364 | 1.889 | 1.031 | |
+| Locked, channel 13.9375 from a 5% start error | loop | 1 | not aligned | 0 | 1 |
+| Worst sampled error, last 32 cycles (% of period) | loop | 4.78 | | 6.12 | 5 or less |
+| Residual sampled error, last 32 cycles (ps rms) | loop | 41.7 | | 61.6 | |
+| Mean frequency error, last 32 cycles (ppm) | loop | -1.8 | | -48.2 | 200 or less |
+| Power in lock, 696.9 MHz (mW) | loop | 7.55 | | 9.88 | 22 or less at tt |
+| Loop bench run time on one core (min) | loop | 93 | | 89 | |
+
+The loop locks at tt, but only just: the sampled error settles inside 2% of the period only at 1.56 us of the 1.6 us run, and it stays near 3% rms. At ff_hot it misses the 5% bound, and at ss_cold the bench could not align its start in five runs. The lock transient at tt is drawn below.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 Figures come from `signoff` runs of the named bench on the schematic, with junction areas and estimated wire loads. No figure here comes from the model or an extracted layout, because neither exists yet. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`.
 

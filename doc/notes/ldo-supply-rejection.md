@@ -7,3 +7,5 @@ Two causes were found. The long pfet capacitors sit below their threshold, becau
 We kept the 50 pF MIM gate capacitor and added a ripple canceller: an nfet from vreg to vss whose gate is AC-coupled to vdd and whose bias comes from a 1:200 replica of the pass device, so that its transconductance follows the load current and, through its weak-inversion gm/I, the temperature. It draws back the ripple current that the pass device leaks. The ldo bench then gives 33.7 dB at tt, 34.4 dB at ss_cold and 35.3 dB at ff_hot at 3 mA, and 33.1 to 35.4 dB at 2 and 4 mA (schematic).
 
 The canceller's size is a compromise over supply voltage. The leakage grows by about 1.6 times when vdd - vreg falls from 0.39 V to 0.21 V, while the canceller's gm only follows temperature. The supply crossings run from the run folder show ff at 125 C and 1.71 V at 29.2 dB and ss at -40 C and 1.89 V at 29.6 dB. A source-degenerated canceller fixed both crossings (30.9 dB and above) but lost the load tracking and fell to 26.3 dB at 4 mA, so it was not kept.
+
+The canceller and the 50 pF gate capacitor described here belong to the first regulator. The settling rework replaced both, and its own note gives the present design and figures.
