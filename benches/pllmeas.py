@@ -180,6 +180,166 @@ def lock_check(dtc_edges, vco_edges, moduli, helper_on, f_target, cycles=32,
     return LockResult(not reasons, reasons, worst_error, frequency_ppm, count_misses, helper_cycles)
 
 
+# WINDOWS
+
+def pair_windows(opens, closes):
+    """(open, close) pairs from the window's rising and falling crossings.
+
+    A closing before the first opening, and an opening still open at the end
+    of the data, are dropped. Openings and closings must alternate.
+    """
+    opens = _edges(opens, "opens", minimum=1)
+    closes = _edges(closes, "closes")
+    closes = closes[closes > opens[0]]
+    if closes.size == 0:
+        raise ValueError("no window closes")
+    times = np.concatenate((opens, closes))
+    kinds = np.concatenate((np.zeros(opens.size), np.ones(closes.size)))[np.argsort(times, kind="stable")]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("window openings and closings do not alternate")
+    return np.column_stack((opens[:closes.size], closes))
+
+
+def window_of(dtc_edges, windows):
+    """Index of the window that holds each DTC edge, or -1 where none does."""
+    dtc = _edges(dtc_edges, "dtc_edges", minimum=1)
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0:
+        raise ValueError("windows must be (open, close) pairs")
+    candidate = np.searchsorted(windows[:, 0], dtc, side="right") - 1
+    found = (candidate >= 0) & (dtc <= windows[np.clip(candidate, 0, None), 1])
+    return np.where(found, candidate, -1)
+
+
+def drift(errors, length=16):
+    """Mean of the last `length` errors less the mean of the `length` before."""
+    errors = _series(errors, "errors")
+    if errors.size < 2 * length:
+        raise ValueError(f"drift needs {2 * length} errors, got {errors.size}")
+    return float(errors[-length:].mean() - errors[-2 * length:-length].mean())
+
+
+# SETTLED LOCK
+
+@dataclass
+class SettleResult:
+    locked: bool
+    reasons: list = field(default_factory=list)
+    worst_error: float = 0.0
+    mean_error: float = 0.0
+    drift: float = 0.0
+    frequency_ppm: float = 0.0
+    window_misses: int = 0
+    count_misses: int = 0
+    helper_cycles: int = 0
+
+
+def settled_lock(dtc_edges, vco_edges, windows, moduli, helper_on, errors, f_target, cycles=32,
+                 error_limit=0.05, drift_limit=0.005, ppm_limit=200.0):
+    """The settling run's lock rule over the last `cycles` reference cycles.
+
+    errors[k] is the sampled error of DTC edge k as a fraction of a period.
+    moduli[k] and helper_on[k] belong to the interval from DTC edge k to k + 1,
+    and may carry one extra entry for the last edge. The mean error of the
+    last half of the span must lie within drift_limit of the first half.
+    """
+    dtc = _edges(dtc_edges, "dtc_edges")
+    errors = _series(errors, "errors")
+    if errors.size != dtc.size:
+        raise ValueError("errors must have one entry per DTC edge")
+    if cycles % 2:
+        raise ValueError("cycles must be even")
+    basic = lock_check(dtc, vco_edges, moduli, helper_on, f_target, cycles, error_limit, ppm_limit)
+
+    first = dtc.size - 1 - cycles
+    span = errors[first:-1]
+    held = window_of(dtc[first:-1], windows)
+    window_misses = int(np.count_nonzero(held < 0))
+    worst = float(span[np.argmax(np.abs(span))])
+    shift = drift(span, cycles // 2)
+
+    reasons = [reason for reason in basic.reasons if not reason.startswith("sampled error")]
+    if window_misses:
+        reasons.append(f"DTC edge outside the window in {window_misses} of {cycles} cycles")
+    if abs(worst) > error_limit:
+        reasons.append(f"sampled error {worst:+.4f} of a period exceeds {error_limit}")
+    if abs(shift) > drift_limit:
+        reasons.append(f"mean error drifts {shift:+.4f} of a period between the two halves, over {drift_limit}")
+    return SettleResult(not reasons, reasons, worst, float(span[cycles // 2:].mean()), shift,
+                        basic.frequency_ppm, window_misses, basic.count_misses, basic.helper_cycles)
+
+
+# STEP RUN
+
+@dataclass
+class StepResult:
+    locked: bool
+    reasons: list = field(default_factory=list)
+    window_misses: int = 0
+    count_misses: int = 0
+    helper_cycles: int = 0
+    wrong_corrections: int = 0
+    worst_before_step: float = 0.0
+
+
+def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=35, before=10,
+              linear_limit=0.06, floor=0.005):
+    """The transistor run's rule, on every cycle of a run with a phase step after `before` cycles.
+
+    windows are (open, close) pairs. ring_edges are the divider clock's rising
+    edges, which must number moduli[j] from opening j to opening j + 1, moduli[j]
+    being the modulus present at opening j. Every one of the first `cycles` DTC
+    edges must lie in a window, the window after the last must have opened, and
+    helper_on[k] must be false for each cycle. Before the step, every error must
+    lie within linear_limit, and each error beyond floor must be followed by a
+    correction e[k+1] - e[k] of the opposite sign.
+    """
+    dtc = _edges(dtc_edges, "dtc_edges")
+    windows = np.asarray(windows, dtype=float)
+    ring = _edges(ring_edges, "ring_edges", minimum=2)
+    errors = _series(errors, "errors")
+    moduli = np.asarray(moduli)
+    helper_on = np.asarray(helper_on, dtype=bool)
+    if dtc.size < cycles:
+        raise ValueError(f"{dtc.size} DTC edges, the rule needs {cycles}")
+    if errors.size < cycles or helper_on.ndim != 1 or helper_on.size < cycles:
+        raise ValueError(f"errors and helper_on need an entry for each of {cycles} cycles")
+    if moduli.ndim != 1 or windows.ndim != 2 or moduli.size != windows.shape[0]:
+        raise ValueError("moduli must have one entry per window")
+    if not 0 < before < cycles:
+        raise ValueError("the step must fall inside the run")
+
+    held = window_of(dtc[:cycles], windows)
+    window_misses = int(np.count_nonzero(held < 0))
+    count_misses = 0
+    if window_misses == 0:
+        if held[-1] + 1 >= windows.shape[0] or np.any(np.diff(held) != 1):
+            raise ValueError("the windows do not follow the DTC edges one to one")
+        openings = windows[held[0]:held[-1] + 2, 0]
+        counts = vco_edges_between(openings, ring)
+        count_misses = int(np.count_nonzero(counts != moduli[held[0]:held[-1] + 1]))
+    helper_cycles = int(np.count_nonzero(helper_on[:cycles]))
+
+    settling = errors[:before]
+    worst = float(settling[np.argmax(np.abs(settling))])
+    corrections = np.diff(errors[:before])
+    judged = np.abs(settling[:-1]) > floor
+    wrong = int(np.count_nonzero(judged & (corrections * settling[:-1] >= 0)))
+
+    reasons = []
+    if window_misses:
+        reasons.append(f"DTC edge outside the window in {window_misses} of {cycles} cycles")
+    if count_misses:
+        reasons.append(f"ring edges between openings differ from the modulus in {count_misses} cycles")
+    if helper_cycles:
+        reasons.append(f"helper pumped in {helper_cycles} of {cycles} cycles")
+    if abs(worst) > linear_limit:
+        reasons.append(f"error {worst:+.4f} of a period before the step is outside the linear range {linear_limit}")
+    if wrong:
+        reasons.append(f"{wrong} corrections of the wrong sign before the step")
+    return StepResult(not reasons, reasons, window_misses, count_misses, helper_cycles, wrong, worst)
+
+
 # SETTLING AND POWER
 
 def settling_time(edge_times, errors, limit):

@@ -218,6 +218,209 @@ def test_lock_rejects_misaligned_moduli():
         pllmeas.lock_check(dtc, vco, moduli[:-3], helper, F_VCO)
 
 
+# WINDOWS
+
+def test_pair_windows_drops_partial_ends():
+    windows = pllmeas.pair_windows([1.0, 3.0, 5.0], [0.5, 1.5, 3.5])
+    assert windows.tolist() == [[1.0, 1.5], [3.0, 3.5]]
+
+
+@pytest.mark.parametrize("opens, closes", [
+    ([1.0, 2.0, 5.0], [2.5, 5.5]),
+    ([1.0, 5.0], [1.5, 2.0, 5.5]),
+    ([1.0, 3.0], [0.5]),
+    ([1.0, float("nan")], [1.5]),
+])
+def test_pair_windows_rejects_garbled(opens, closes):
+    with pytest.raises(ValueError):
+        pllmeas.pair_windows(opens, closes)
+
+
+def test_window_of():
+    windows = [[1.0, 1.5], [3.0, 3.5], [5.0, 5.5]]
+    assert pllmeas.window_of([0.9, 1.2, 3.5, 3.6, 5.1], windows).tolist() == [-1, 0, 1, -1, 2]
+
+
+def test_drift_sign_and_span():
+    errors = np.concatenate((np.zeros(4), np.full(16, 0.01), np.full(16, 0.004)))
+    assert pllmeas.drift(errors) == pytest.approx(-0.006)
+    assert pllmeas.drift(errors[::-1][:32][::-1]) == pytest.approx(-0.006)
+    with pytest.raises(ValueError):
+        pllmeas.drift(errors[:31])
+
+
+# SETTLED LOCK
+
+def windows_around(vco, sampled, delay=0.0):
+    """A window a quarter period either side of each sampled edge, delayed by `delay`."""
+    centres = vco[sampled] + delay
+    return np.column_stack((centres - PERIOD / 4, centres + PERIOD / 4))
+
+
+def settled_case(offset=0.01, jitter=0.005):
+    dtc, vco, moduli, helper, sampled = synthetic_loop(jitter=jitter)
+    dtc = dtc + offset * PERIOD
+    errors = pllmeas.sampled_errors(dtc, vco, PERIOD)
+    return dtc, vco, windows_around(vco, sampled), moduli, helper, errors
+
+
+def test_settled_lock_known_answer():
+    dtc, vco, windows, moduli, helper, errors = settled_case()
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert result.locked, result.reasons
+    assert result.mean_error == pytest.approx(np.mean(errors[-17:-1]))
+    assert 0.008 < result.mean_error < 0.012
+    assert abs(result.drift) < 0.004
+    assert 0.01 < result.worst_error <= 0.015
+    assert result.window_misses == result.count_misses == result.helper_cycles == 0
+
+
+@pytest.mark.parametrize("step, locked", [(0.0049, True), (0.0051, False), (-0.0049, True), (-0.0051, False)])
+def test_settled_lock_drift_bound(step, locked):
+    dtc, vco, windows, moduli, helper, errors = settled_case(jitter=0.0)
+    errors = errors.copy()
+    errors[-17:] += step
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert result.locked is locked
+    assert result.drift == pytest.approx(step, abs=1e-9)
+
+
+def test_settled_lock_window_missed_once():
+    dtc, vco, windows, moduli, helper, errors = settled_case()
+    windows[40] += PERIOD / 2
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert not result.locked
+    assert result.window_misses == 1
+    assert result.count_misses == 0
+
+
+def test_settled_lock_count_one_off():
+    dtc, vco, windows, moduli, helper, errors = settled_case()
+    moduli[33] -= 1
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert not result.locked
+    assert result.count_misses == 1
+    assert result.window_misses == 0
+
+
+def test_settled_lock_helper_once():
+    dtc, vco, windows, moduli, helper, errors = settled_case()
+    helper[45] = True
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert not result.locked
+    assert result.helper_cycles == 1
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.03, -0.055, -0.055), (-0.03, 0.055, 0.055)])
+def test_settled_lock_worst_both_orders(first, second, worst):
+    dtc, vco, windows, moduli, helper, errors = settled_case(offset=0.0, jitter=0.0)
+    errors = errors.copy()
+    errors[20], errors[36] = first, second
+    result = pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors, F_VCO)
+    assert not result.locked
+    assert result.worst_error == pytest.approx(worst)
+
+
+def test_settled_lock_rejects_garbled():
+    dtc, vco, windows, moduli, helper, errors = settled_case()
+    with pytest.raises(ValueError):
+        pllmeas.settled_lock(dtc, vco, windows, moduli, helper, errors[:-2], F_VCO)
+    with pytest.raises(ValueError):
+        pllmeas.settled_lock(dtc, vco, windows[:, :1], moduli, helper, errors, F_VCO)
+    bad = errors.copy()
+    bad[40] = np.nan
+    with pytest.raises(ValueError):
+        pllmeas.settled_lock(dtc, vco, windows, moduli, helper, bad, F_VCO)
+
+
+# STEP RUN
+
+def step_case(start=0.02, step=-0.03, factor=0.8, late_modulus=False):
+    """35 cycles with a decaying error and a step after ten, and the divider's windows and clock."""
+    dtc, vco, moduli, helper, sampled = synthetic_loop(edges=40, jitter=0.0)
+    errors = np.empty(36)
+    errors[0] = start
+    for k in range(1, 36):
+        errors[k] = errors[k - 1] * factor + (step if k == 10 else 0.0)
+    dtc = vco[sampled[:36]] + errors * PERIOD
+    issued = np.diff(sampled)[:37]
+    ring = vco - PERIOD / 4
+    if late_modulus:
+        # The divider counts each cycle by the modulus issued one window earlier.
+        counted = np.concatenate(([issued[0]], issued[:-1]))
+        sampled = sampled[0] + np.concatenate(([0], np.cumsum(counted)))
+    windows = np.column_stack((vco[sampled[:37]] - PERIOD / 4, vco[sampled[:37]] + PERIOD / 4))
+    return dtc, windows, ring, issued, np.zeros(36, dtype=bool), errors
+
+
+def test_step_lock_known_answer():
+    case = step_case()
+    result = pllmeas.step_lock(*case)
+    assert result.locked, result.reasons
+    assert result.worst_before_step == pytest.approx(0.02)
+    assert result.window_misses == result.count_misses == result.helper_cycles == result.wrong_corrections == 0
+
+
+@pytest.mark.parametrize("cycle", [3, 24])
+def test_step_lock_one_window_displaced(cycle):
+    dtc, windows, ring, issued, helper, errors = step_case()
+    windows[cycle] += PERIOD
+    result = pllmeas.step_lock(dtc, windows, ring, issued, helper, errors)
+    assert not result.locked
+    assert result.window_misses == 1
+
+
+def test_step_lock_modulus_applied_a_division_late():
+    result = pllmeas.step_lock(*step_case(late_modulus=True))
+    assert not result.locked
+    assert result.window_misses > 0
+
+
+def test_step_lock_count_one_off():
+    dtc, windows, ring, issued, helper, errors = step_case()
+    issued[17] += 1
+    result = pllmeas.step_lock(dtc, windows, ring, issued, helper, errors)
+    assert not result.locked
+    assert result.count_misses == 1
+    assert result.window_misses == 0
+
+
+def test_step_lock_helper_once():
+    dtc, windows, ring, issued, helper, errors = step_case()
+    helper[34] = True
+    result = pllmeas.step_lock(dtc, windows, ring, issued, helper, errors)
+    assert not result.locked
+    assert result.helper_cycles == 1
+
+
+@pytest.mark.parametrize("start, factor", [(0.01, 1.1), (-0.01, 1.2)])
+def test_step_lock_wrong_correction(start, factor):
+    result = pllmeas.step_lock(*step_case(start=start, factor=factor))
+    assert not result.locked
+    assert result.wrong_corrections > 0
+
+
+@pytest.mark.parametrize("start, locked", [(0.058, True), (-0.058, True), (0.062, False), (-0.062, False)])
+def test_step_lock_linear_range(start, locked):
+    result = pllmeas.step_lock(*step_case(start=start))
+    assert result.locked is locked
+    assert result.worst_before_step == pytest.approx(start)
+
+
+def test_step_lock_rejects_garbled():
+    dtc, windows, ring, issued, helper, errors = step_case()
+    with pytest.raises(ValueError):
+        pllmeas.step_lock(dtc[:30], windows, ring, issued, helper, errors)
+    with pytest.raises(ValueError):
+        pllmeas.step_lock(dtc, windows, ring, issued[:-1], helper, errors)
+    with pytest.raises(ValueError):
+        pllmeas.step_lock(dtc, windows[:35], ring, issued[:35], helper, errors)
+    bad = errors.copy()
+    bad[5] = np.inf
+    with pytest.raises(ValueError):
+        pllmeas.step_lock(dtc, windows, ring, issued, helper, bad)
+
+
 # SETTLING AND POWER
 
 def test_settling_time():
