@@ -12,6 +12,10 @@ module loop_logic #(
 ) (
     input  wire ref_clk,
     input  wire sign,
+    input  wire div_clk,
+    input  wire hit,
+    input  wire edge_lo,
+    input  wire edge_hi,
     output wire b0,
     output wire b1,
     output wire b2,

@@ -1,6 +1,97 @@
 # Loop logic
 
-The logic runs on the 50 MHz reference, and every register changes on its falling edge. The present core (`rtl/pll_logic.sv`) holds the residue modulator and the gain LMS, and takes its band and enables from inputs. The start-up sequencer, band search, lock detection and the register block are later work, and the rules that they must follow are given below.
+The logic (`rtl/pll_logic.sv`) runs on the 50 MHz reference. The APB3 register block samples on the rising reference edge, as the bus expects, and every other register of the reference domain changes on the falling edge. The only other clock is the divider output, which clocks the small counter used for band search and for the lock check. The logic holds the start-up sequencer, band search, the residue modulator that drives the divider modulus and the DTC code, the gear-shifted sign-LMS on the gain word K, and lock and loss-of-lock detection.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+| --- | --- | --- | --- |
+| `ref_clk` | in | 1 | 50 MHz reference, also the APB clock (PCLK) |
+| `rst_n` | in | 1 | asynchronous reset, low active (PRESETn) |
+| `psel`, `penable`, `pwrite` | in | 1 | APB3 control |
+| `paddr` | in | 8 | byte address, bits 1:0 ignored |
+| `pwdata` | in | 32 | write data |
+| `prdata` | out | 32 | read data, 0 for an unmapped address |
+| `pready` | out | 1 | always 1, no wait states |
+| `pslverr` | out | 1 | 1 during the access phase of an unmapped address |
+| `sign` | in | 1 | comparator, 1 when the DTC edge was late |
+| `hit` | in | 1 | sampler window capture, 1 when the DTC edge fell inside the window |
+| `div_clk` | in | 1 | divider output |
+| `edge_lo`, `edge_hi` | in | 1 | vctrl below 0.45 V or above 1.15 V |
+| `band` | out | 6 | ring band, a higher band is slower |
+| `modulus` | out | 3 | divider modulus, divide by 8 + `modulus` |
+| `code` | out | 7 | DTC code |
+| `sampler_en`, `helper_en` | out | 1 | sampler and helper enables |
+| `filter_preset` | out | 1 | ties vctrl to vmid |
+| `bias_en`, `ldo_en` | out | 1 | bias and regulator enables |
+| `locked` | out | 1 | the LOCKED status bit |
+
+`sign` and `hit` are sampled on the falling reference edge, so they must settle within half a reference period of the rising edge that launched the DTC. `edge_lo` and `edge_hi` pass through two-flop synchronizers. The reset values of the registers are parameters of `pll_logic` (`RESET_CONTROL`, `RESET_CHANNEL`, `RESET_RECIP`, `RESET_GAIN`, `RESET_MANUAL`), and the defaults are those in the register table.
+
+## Registers
+
+Registers are 32 bits wide at word offsets. Unused bits read 0 and writes to them are ignored, and writes to read-only registers are ignored.
+
+| Offset | Name | Fields | Access | Reset |
+| --- | --- | --- | --- | --- |
+| 0x00 | CTRL | [0] ENABLE, [1] MANUAL, [2] BAND_FIXED, [3] GAIN_HOLD, [8] RELOCK, [9] GAIN_LOAD | RW, bits 8 and 9 write 1 to act and read 0 | 0x0000_0000 |
+| 0x04 | CHANNEL | [15:0] FRAC (Q0.16), [19:16] INT_N | RW | 0x000D_F000 (13.9375) |
+| 0x08 | RECIP | [15:0] RECIP, round(2^19 / N.F) | RW | 0x0000_92F1 (37617) |
+| 0x0C | GAIN_INIT | [26:0] K (Q11.16) | RW | 0x02CA_0000 (714) |
+| 0x10 | MANUAL | [5:0] BAND, [8] SAMPLER, [9] HELPER, [10] PRESET, [13:12] GEAR | RW | 0x0000_2420 |
+| 0x14 | STATUS | [2:0] STATE, [4] LOCKED, [5] GAIN_RANGE, [6] VCTRL_LOW, [7] VCTRL_HIGH, [9:8] GEAR, [16] LOL, [17] VCTRL_EDGE, [18] TIMEOUT | RO, bits 16 to 18 write 1 to clear | 0x0000_0300 |
+| 0x18 | BAND | [5:0] BAND (applied to the ring) | RO | 0x0000_0020 |
+| 0x1C | GAIN | [26:0] K (Q11.16) | RO | 0x02CA_0000 |
+| 0x20 | COUNT | [10:0] last divider count over 256 reference cycles | RO | 0 |
+
+### CTRL
+
+- ENABLE turns the bias and the regulator on (`bias_en` and `ldo_en` are this bit) and starts the sequencer at BIAS. Clearing it returns the logic to IDLE with the filter preset and the sampler and helper off.
+- MANUAL replaces the sequencer by the MANUAL register. In the MANUAL state the ring runs on MANUAL.BAND, the enables and the preset follow their MANUAL bits, the modulator runs the channel, and the LMS runs in gear MANUAL.GEAR while the sampler is on. Clearing MANUAL with ENABLE set continues at BAND.
+- BAND_FIXED keeps the ring on MANUAL.BAND through the BAND step. The search still runs for its full time, so vctrl is recentred as usual.
+- GAIN_HOLD stops the LMS in every sequencer step. The gears are still timed.
+- RELOCK restarts the sequencer at BAND from ACQUIRE, TRACK or LOCKED. K is kept.
+- GAIN_LOAD copies GAIN_INIT into K and clears GAIN_RANGE. In IDLE, K follows GAIN_INIT without it.
+
+### CHANNEL and RECIP
+
+N.F runs from 9.0 to 14.0. CHANNEL and RECIP reach the modulator and the band search only in IDLE, BIAS, BAND and MANUAL, so a new channel takes effect at the next RELOCK. The driver must write RECIP for every channel, because the logic has no divider of its own.
+
+### MANUAL
+
+GEAR 0 to 2 selects an LMS gear from coarse to fine, and 3 holds K. In the sequencer steps the field is not used, and STATUS.GEAR shows the gear in use.
+
+### STATUS
+
+| STATE | Step |
+| --- | --- |
+| 0 | IDLE |
+| 1 | BIAS |
+| 2 | BAND |
+| 3 | ACQUIRE |
+| 4 | TRACK |
+| 5 | LOCKED |
+| 6 | MANUAL |
+
+- LOCKED is 1 in the LOCKED step only.
+- GAIN_RANGE is set when one VCO period needs more than 127 DTC codes, or when K stays within one DTC step of a rail for 256 updates. It is cleared by GAIN_LOAD or by leaving IDLE.
+- VCTRL_LOW and VCTRL_HIGH are the synchronized edge flags.
+- LOL is set when lock is lost in LOCKED, VCTRL_EDGE when either edge flag is seen in LOCKED, and TIMEOUT when ACQUIRE times out. These three are sticky.
+
+## Bring-up
+
+The driver brings the PLL up as follows.
+
+1. Release reset. The logic is in IDLE with everything off.
+2. Write CHANNEL with INT_N and FRAC, and RECIP with round(2^19 / N.F).
+3. Write GAIN_INIT with the expected K (714 at the typical corner). K follows it while the logic is in IDLE.
+4. Write CTRL with ENABLE set.
+5. Poll STATUS until LOCKED is set. The sequence takes about 50 us to ACQUIRE, and each LMS gear then takes 4096 cycles or 64 periods of min(F, 1 - F), whichever is longer.
+6. Read BAND and GAIN to log the band and K.
+
+To change channel, the driver writes CHANNEL and RECIP and then CTRL with ENABLE and RELOCK set. A relock for a vctrl edge flag is the same write without a channel change, and it should be placed in a refresh window because the clock is not usable until LOCKED returns. After LOL the logic relocks by itself, and the driver can clear the sticky bits by writing them back as 1.
+
+For bring-up on the bench, CTRL with ENABLE and MANUAL set holds the loop in a fixed state from MANUAL: band, enables, preset and LMS gear, with the channel and K from their registers.
 
 ## Residue modulator
 
