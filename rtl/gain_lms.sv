@@ -1,29 +1,32 @@
-// Sign-LMS trim of the DTC gain word on the loop-filtered residue.
+// Gear-shifted sign-LMS trim of the DTC gain word on the loop-filtered residue.
 module gain_lms #(
-    parameter int                    MU_SHIFT   = 6,
-    parameter int                    GAIN_WIDTH = 27,
-    parameter logic [GAIN_WIDTH-1:0] GAIN_MIN   = GAIN_WIDTH'(256) << 16,
-    parameter logic [GAIN_WIDTH-1:0] GAIN_MAX   = '1
+    parameter int                    GAIN_WIDTH   = 27,
+    parameter logic [GAIN_WIDTH-1:0] GAIN_RESET   = GAIN_WIDTH'(714) << 16,
+    parameter logic [GAIN_WIDTH-1:0] GAIN_MIN     = GAIN_WIDTH'(256) << 16,
+    parameter logic [GAIN_WIDTH-1:0] GAIN_MAX     = '1,
+    parameter int                    GEAR_SHIFT_0 = 0,
+    parameter int                    GEAR_SHIFT_1 = 3,
+    parameter int                    GEAR_SHIFT_2 = 6
 ) (
     input  logic                  ref_clk,
     input  logic                  rst_n,
     input  logic [3:0]            int_n,
     input  logic [15:0]           frac,          // Q0.16
     input  logic [GAIN_WIDTH-1:0] gain_init,     // Q11.16
+    input  logic                  load,          // K from gain_init, range flag cleared
+    input  logic [1:0]            gear,          // 0 coarse to 2 fine, 3 holds K
     input  logic [15:0]           residue,       // residue of the judged sample
-    input  logic                  sample_valid,
+    input  logic                  residue_valid,
+    input  logic                  run,           // the sign is a valid sample
     input  logic                  sign,          // 1 when the DTC edge was late
     output logic [GAIN_WIDTH-1:0] gain,          // K, Q11.16
     output logic                  gain_range
 );
 
-    // The step is mu = 2^-MU_SHIFT DTC steps of K for each VCO period of x.
+    // The step is mu = 2^-shift DTC steps of K for each VCO period of x.
     localparam int                    WIDTH    = 28;                      // replica, Q4.24
-    localparam int                    STEP_LSB = 24 - 16 + MU_SHIFT;
-    localparam logic [GAIN_WIDTH-1:0] ONE_STEP = GAIN_WIDTH'(1) << (16 - MU_SHIFT);
+    localparam logic [GAIN_WIDTH-1:0] ONE_CODE = GAIN_WIDTH'(1) << 16;
 
-    logic                      loaded;
-    logic [GAIN_WIDTH-1:0]     gain_q;
     logic signed [WIDTH-1:0]   phase;                                     // replica tracked phase
     logic signed [WIDTH-1:0]   frequency;                                 // replica integrator
     logic [GAIN_WIDTH-1:0]     step;                                      // pending update size
@@ -31,12 +34,10 @@ module gain_lms #(
     logic                      pending;
     logic [8:0]                rail_count;
 
-    assign gain = loaded ? gain_q : gain_init;
-
     // LOOP REPLICA
-    // Type-II error transfer with a proportional gain of 2^-3 + 2^-5 + 2^-7 and an integral
-    // gain of 2^-8, a crossover near 1.34 MHz and a zero near 0.19 MHz at 50 MHz. The
-    // shifts act on the residue and the phase separately, so each state update is one
+    // Type-II error transfer with a proportional gain of 2^-3 + 2^-5 + 2^-7 + 2^-8 and an
+    // integral gain of 2^-8, a crossover near 1.34 MHz and a zero near 0.19 MHz at 50 MHz.
+    // The shifts act on the residue and the phase separately, so each state update is one
     // multi-operand sum rather than a chain of adders. The phase starts at -1/2, so a
     // residue held at 0 (integer channel) gives x = 0 for ever.
     logic signed [WIDTH-1:0] centred;
@@ -59,11 +60,21 @@ module gain_lms #(
     // so that truncation has no bias, and the step waits a cycle in a register to keep
     // the replica and the saturating add apart.
     logic [WIDTH-1:0]      magnitude;
+    logic [GAIN_WIDTH-1:0] shifted;
     logic [GAIN_WIDTH:0]   raised;
     logic [GAIN_WIDTH:0]   lowered;
     logic [GAIN_WIDTH-1:0] gain_next;
 
     assign magnitude = error[WIDTH-1] ? WIDTH'(-error) : WIDTH'(error);
+
+    always_comb begin
+        case (gear)
+            2'd0:    shifted = GAIN_WIDTH'(magnitude >> (8 + GEAR_SHIFT_0));
+            2'd1:    shifted = GAIN_WIDTH'(magnitude >> (8 + GEAR_SHIFT_1));
+            default: shifted = GAIN_WIDTH'(magnitude >> (8 + GEAR_SHIFT_2));
+        endcase
+    end
+
     assign raised    = {1'b0, gain} + {1'b0, step};
     assign lowered   = {1'b0, gain} - {1'b0, step};
     assign gain_next = raise ? ((raised > {1'b0, GAIN_MAX}) ? GAIN_MAX : raised[GAIN_WIDTH-1:0])
@@ -71,20 +82,20 @@ module gain_lms #(
                                                                                  : lowered[GAIN_WIDTH-1:0]);
 
     // RANGE WATCH
-    // K above 127 x N.F needs more than 127 codes for one VCO period.
+    // K above 127 x N.F needs more than 127 codes for one VCO period. Near a rail means
+    // within one DTC step, which is more than any gear moves K in one update.
     logic [GAIN_WIDTH-1:0] code_limit;
     logic                  beyond_codes;
     logic                  near_rail;
 
     assign code_limit   = (GAIN_WIDTH'({int_n, frac}) << 7) - GAIN_WIDTH'({int_n, frac});
     assign beyond_codes = gain > code_limit;
-    assign near_rail    = (gain >= GAIN_MAX - ONE_STEP) || (gain <= GAIN_MIN + ONE_STEP);
+    assign near_rail    = (gain >= GAIN_MAX - ONE_CODE) || (gain <= GAIN_MIN + ONE_CODE);
 
     // REGISTERS
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            loaded     <= 1'b0;
-            gain_q     <= '0;
+            gain       <= GAIN_RESET;
             phase      <= -(WIDTH'(1) << 23);
             frequency  <= '0;
             step       <= '0;
@@ -93,24 +104,28 @@ module gain_lms #(
             rail_count <= '0;
             gain_range <= 1'b0;
         end else begin
-            loaded  <= 1'b1;
-            gain_q  <= gain;
-            pending <= sample_valid && (error != '0);
+            pending <= residue_valid && run && gear != 2'd3 && error != '0;
 
-            if (sample_valid) begin
+            if (residue_valid) begin
                 phase     <= phase_next;
                 frequency <= frequency_next;
-                step      <= GAIN_WIDTH'(magnitude >> STEP_LSB);
+                step      <= shifted;
                 raise     <= sign ^ error[WIDTH-1];
             end
 
-            if (pending) begin
-                gain_q     <= gain_next;
-                rail_count <= !near_rail ? '0 : rail_count + {8'b0, !rail_count[8]};
-            end
+            if (load) begin
+                gain       <= gain_init;
+                rail_count <= '0;
+                gain_range <= 1'b0;
+            end else begin
+                if (pending) begin
+                    gain       <= gain_next;
+                    rail_count <= !near_rail ? '0 : rail_count + {8'b0, !rail_count[8]};
+                end
 
-            if (beyond_codes || rail_count[8])
-                gain_range <= 1'b1;
+                if (beyond_codes || rail_count[8])
+                    gain_range <= 1'b1;
+            end
         end
     end
 

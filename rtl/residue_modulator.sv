@@ -8,9 +8,14 @@ module residue_modulator #(
     input  logic [3:0]            int_n,
     input  logic [15:0]           frac,             // Q0.16
     input  logic [15:0]           recip,            // 2^19 / N.F
-    input  logic [GAIN_WIDTH-1:0] gain,             // K, Q11.16
+    // verilator lint_off UNUSEDSIGNAL
+    input  logic [GAIN_WIDTH-1:0] gain,             // K, Q11.16, used as Q11.6
+    // verilator lint_on UNUSEDSIGNAL
+    input  logic                  integer_only,     // modulus held at N
     output logic [2:0]            modulus,          // divide by 8 + modulus
+    output logic                  wrap,             // the accumulator carries this cycle
     output logic [6:0]            code,
+    output logic                  clipped,          // the code saturated at 127
     output logic [15:0]           applied_residue,  // residue of the code on the DTC now
     output logic                  applied_valid
 );
@@ -47,28 +52,27 @@ module residue_modulator #(
     end
 
     assign remainder_next = ahead[0][16:0];
-    assign modulus_carry  = ahead[MOD_AHEAD-1][17];
+    assign wrap           = ahead[0][17];
+    assign modulus_carry  = ahead[MOD_AHEAD-1][17] && !integer_only;
 
     // SCALED RECIPROCAL
     // (1 - r) / N.F is registered a cycle ahead of the multiply by K to split the two
     // products. Before the first edge r is 0, so the product is recip itself.
-    logic [32:0] scaled_product;
+    logic [15:0] scaled_next;
     logic [15:0] scaled;
 
-    assign scaled_product = {16'b0, remainder_next} * {17'b0, recip};
-    assign scaled         = started ? scaled_q : recip;
+    assign scaled_next = 16'(({16'b0, remainder_next} * {17'b0, recip}) >> 16);
+    assign scaled      = started ? scaled_q : recip;
 
     // CODE WITH ERROR FEEDBACK
     // K enters as Q11.6, which moves a code by 0.002 at most. The dropped fraction is an
     // addend of the multiplier, so it joins the partial products instead of adding a
     // carry chain after them.
-    logic [33:0] code_product;                      // 2^-25 a bit
     logic [20:0] code_sum;                          // Q9.12
     logic [6:0]  code_next;
 
-    assign code_product = {18'b0, scaled} * {17'b0, gain[GAIN_WIDTH-1:10]}
-                        + {9'b0, dropped, 13'b0};
-    assign code_sum     = code_product[33:13];
+    assign code_sum  = 21'(({18'b0, scaled} * {17'b0, gain[GAIN_WIDTH-1:10]}
+                           + {9'b0, dropped, 13'b0}) >> 13);
     assign code_next    = (code_sum[20:CODE_FRACTION] > 9'd127) ? 7'd127
                                                                 : code_sum[CODE_FRACTION+6:CODE_FRACTION];
 
@@ -80,14 +84,16 @@ module residue_modulator #(
             scaled_q        <= '0;
             modulus_q       <= '0;
             code            <= '0;
+            clipped         <= 1'b0;
             dropped         <= '0;
             applied_residue <= '0;
         end else begin
             started         <= 1'b1;
             remainder       <= remainder_next;
-            scaled_q        <= scaled_product[31:16];
+            scaled_q        <= scaled_next;
             modulus_q       <= 3'(int_n - 4'd8) + {2'b0, modulus_carry};
             code            <= code_next;
+            clipped         <= code_sum[20:CODE_FRACTION] > 9'd127;
             dropped         <= code_sum[CODE_FRACTION-1:0];
             applied_residue <= 16'(17'h10000 - remainder);
         end

@@ -39,8 +39,16 @@ module loop_logic #(
     output wire ldo_en
 );
 
+    // REGISTER RESET VALUES
+    // The logic starts in the MANUAL step with ENABLE set, so the supplies are on from
+    // reset and the first falling edge launches the first code and modulus on the channel,
+    // band and K given here. No APB access is made.
+    localparam logic [31:0] CONTROL = 32'h0000_0003;
+    localparam logic [31:0] CHANNEL = {12'd0, 4'(INT_N), 16'(FRAC)};
+    localparam logic [31:0] MANUAL  = {18'd0, 2'd2, 1'b0, 1'(LOOP_ON == 0), 1'(LOOP_ON), 1'(LOOP_ON),
+                                       2'd0, 6'(BAND)};
+
     logic       rst_n = 1'b1;
-    logic       supply_on = 1'b0;
     logic [5:0] band;
     logic [2:0] modulus;
     logic [6:0] code;
@@ -49,43 +57,54 @@ module loop_logic #(
     // Reset is asserted in the #0 slot, after every register process waits on its edge,
     // and released once the reference is high but no sooner than 1 ps later, so the first
     // falling edge launches the first code and modulus. A release in the same slot would
-    // clock the registers instead of clearing them. The supply enables are driven from
-    // here because d_cosim starts every output at 0 and only forwards changes.
+    // clock the registers instead of clearing them.
     initial begin
-        #0 rst_n  = 1'b0;
-        supply_on = 1'b1;
+        #0 rst_n = 1'b0;
         #1 wait (ref_clk === 1'b1);
         rst_n = 1'b1;
     end
 
-    // CORE
+    // LOGIC
+    // The bus and the lock output are left open, because co-simulation makes no access.
+    // verilator lint_off PINCONNECTEMPTY
     pll_logic #(
-        .MOD_AHEAD(MOD_AHEAD)
-    ) core (
+        .MOD_AHEAD    (MOD_AHEAD),
+        .RESET_CONTROL(CONTROL),
+        .RESET_CHANNEL(CHANNEL),
+        .RESET_RECIP  (32'(RECIP)),
+        .RESET_GAIN   (32'(GAIN_INIT)),
+        .RESET_MANUAL (MANUAL)
+    ) logic_core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
-        .int_n        (4'(INT_N)),
-        .frac         (16'(FRAC)),
-        .recip        (16'(RECIP)),
-        .gain_init    (27'(GAIN_INIT)),
-        .band_init    (6'(BAND)),
-        .enable       (1'(LOOP_ON)),
+        .psel         (1'b0),
+        .penable      (1'b0),
+        .pwrite       (1'b0),
+        .paddr        (8'd0),
+        .pwdata       (32'd0),
+        .prdata       (),
+        .pready       (),
+        .pslverr      (),
         .sign         (sign),
+        .hit          (hit),
+        .div_clk      (div_clk),
+        .edge_lo      (edge_lo),
+        .edge_hi      (edge_hi),
         .band         (band),
         .modulus      (modulus),
         .code         (code),
         .sampler_en   (sampler_en),
         .helper_en    (helper_en),
         .filter_preset(preset),
-        .gain         (),
-        .gain_range   ()
+        .bias_en      (bias_en),
+        .ldo_en       (ldo_en),
+        .locked       ()
     );
+    // verilator lint_on PINCONNECTEMPTY
 
     // SCALAR OUTPUTS
-    assign {b5, b4, b3, b2, b1, b0}         = band;
-    assign {m2, m1, m0}                     = modulus;
-    assign {c6, c5, c4, c3, c2, c1, c0}     = code;
-    assign bias_en                          = supply_on;
-    assign ldo_en                           = supply_on;
+    assign {b5, b4, b3, b2, b1, b0}     = band;
+    assign {m2, m1, m0}                 = modulus;
+    assign {c6, c5, c4, c3, c2, c1, c0} = code;
 
 endmodule

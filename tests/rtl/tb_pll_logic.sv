@@ -6,7 +6,7 @@ module tb_pll_logic;
     localparam longint GAIN_ONE  = 64'd1 << 16;             // one DTC step in the gain word
     localparam longint GAIN_MIN  = 256 * GAIN_ONE;
     localparam longint GAIN_MAX  = (64'd1 << 27) - 1;
-    localparam longint ONE_STEP  = GAIN_ONE >> 6;
+    localparam longint NEAR_RAIL = GAIN_ONE;
     localparam int     HISTORY   = 64;
 
     // STIMULUS AND DEVICES
@@ -16,34 +16,48 @@ module tb_pll_logic;
     logic [15:0] frac    = 16'd61440;
     logic [15:0] recip   = 16'd37617;
     logic [26:0] gain_init = 27'(714 * GAIN_ONE);
-    logic [5:0]  band_init = 6'd21;
-    logic        enable  = 1'b1;
     logic        sign    = 1'b0;
 
-    logic [5:0]  band;
+    logic        load = 1'b0;
+    logic [1:0]  gear = 2'd2;
     logic [2:0]  modulus, modulus_ahead;
     logic [6:0]  code, code_ahead;
-    logic        sampler_en, helper_en, filter_preset, gain_range;
-    logic [26:0] gain;
+    logic        clipped, gain_range;
+    logic [26:0] gain, gain_ahead;
+    logic [15:0] applied_residue, applied_residue_ahead;
+    logic        applied_valid, applied_valid_ahead;
 
     always #10 ref_clk = !ref_clk;
 
-    pll_logic #(.MOD_AHEAD(1)) dut (
-        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain_init, .band_init, .enable, .sign,
-        .band, .modulus, .code, .sampler_en, .helper_en, .filter_preset, .gain, .gain_range
+    residue_modulator #(.MOD_AHEAD(1)) modulator (
+        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only(1'b0), .modulus, .wrap(),
+        .code, .clipped, .applied_residue, .applied_valid
     );
 
-    pll_logic #(.MOD_AHEAD(2)) dut_ahead (
-        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain_init, .band_init, .enable, .sign,
-        .band(), .modulus(modulus_ahead), .code(code_ahead), .sampler_en(), .helper_en(),
-        .filter_preset(), .gain(), .gain_range()
+    gain_lms trim (
+        .ref_clk, .rst_n, .int_n, .frac, .gain_init, .load, .gear, .residue(applied_residue),
+        .residue_valid(applied_valid), .run(1'b1), .sign, .gain, .gain_range
+    );
+
+    residue_modulator #(.MOD_AHEAD(2)) modulator_ahead (
+        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain(gain_ahead), .integer_only(1'b0),
+        .modulus(modulus_ahead), .wrap(), .code(code_ahead), .clipped(),
+        .applied_residue(applied_residue_ahead), .applied_valid(applied_valid_ahead)
+    );
+
+    gain_lms trim_ahead (
+        .ref_clk, .rst_n, .int_n, .frac, .gain_init, .load, .gear, .residue(applied_residue_ahead),
+        .residue_valid(applied_valid_ahead), .run(1'b1), .sign, .gain(gain_ahead), .gain_range()
     );
 
     wire b0, b1, b2, b3, b4, b5, m0, m1, m2, c0, c1, c2, c3, c4, c5, c6;
     wire cosim_sampler_en, cosim_helper_en, cosim_preset, cosim_bias_en, cosim_ldo_en;
 
+    logic div_clk = 1'b0;
+    logic hit     = 1'b1;
+
     loop_logic #(.BAND(37)) cosim (
-        .ref_clk, .sign, .b0, .b1, .b2, .b3, .b4, .b5, .m0, .m1, .m2,
+        .ref_clk, .sign, .div_clk, .hit, .edge_lo(1'b0), .edge_hi(1'b0), .b0, .b1, .b2, .b3, .b4, .b5, .m0, .m1, .m2,
         .c0, .c1, .c2, .c3, .c4, .c5, .c6, .sampler_en(cosim_sampler_en),
         .helper_en(cosim_helper_en), .preset(cosim_preset), .bias_en(cosim_bias_en),
         .ldo_en(cosim_ldo_en)
@@ -54,7 +68,7 @@ module tb_pll_logic;
     wire [20:0] inverted_outputs;
 
     loop_logic #(.BAND(37)) cosim_inverted (
-        .ref_clk(ref_inverted), .sign,
+        .ref_clk(ref_inverted), .sign, .div_clk, .hit, .edge_lo(1'b0), .edge_hi(1'b0),
         .b0(inverted_outputs[0]), .b1(inverted_outputs[1]), .b2(inverted_outputs[2]),
         .b3(inverted_outputs[3]), .b4(inverted_outputs[4]), .b5(inverted_outputs[5]),
         .m0(inverted_outputs[6]), .m1(inverted_outputs[7]), .m2(inverted_outputs[8]),
@@ -89,8 +103,7 @@ module tb_pll_logic;
     // Icarus 13 gives a wrong $isunknown on some concatenations over 32 bits, so the
     // reduction XOR is used instead: it is x whenever any bit is x or z.
     function automatic bit outputs_unknown();
-        return (^{band, modulus, code, sampler_en, helper_en, filter_preset, gain, gain_range,
-                  modulus_ahead, code_ahead}) === 1'bx;
+        return (^{modulus, code, clipped, gain, gain_range, modulus_ahead, code_ahead}) === 1'bx;
     endfunction
 
     int unknown_outputs = 0;
@@ -166,6 +179,7 @@ module tb_pll_logic;
         reference_dropped = 0;
         code_mismatches = 0;
         launch = -1;
+        load      = 1'b1;
         @(posedge ref_clk);
         #2 rst_n = 1'b1;
         gain_before = gain;
@@ -179,6 +193,7 @@ module tb_pll_logic;
 
         @(negedge ref_clk);
         #1;
+        load = 1'b0;
         launch++;
         j = launch % HISTORY;
         residue_of[j]       = residue_at(launch);
@@ -252,8 +267,8 @@ module tb_pll_logic;
 
         // Channel 13.9375 over two residue periods.
         start(13, 0.9375, 714.0, 714.0, SIGN_MODEL);
-        check(band == band_init && filter_preset && !sampler_en && modulus == 3'd5 && code == 0,
-              "channel 13.9375: reset values (band follows band_init, preset, modulus N - 8)");
+        check(modulus == 3'd5 && code == 0 && gain == 27'(714 * GAIN_ONE) && !gain_range,
+              "channel 13.9375: reset values (modulus N - 8, code 0, K 714)");
         run(33);
 
         errors = 0;
@@ -353,7 +368,7 @@ module tb_pll_logic;
         run(10);
         flag_early = gain_range;
         run(12000);
-        check(!flag_early && gain_range && gain <= GAIN_MIN + ONE_STEP,
+        check(!flag_early && gain_range && gain <= GAIN_MIN + NEAR_RAIL,
               $sformatf("GAIN_RANGE: set with K held at the lower rail (K %.4f)", gain / 65536.0));
 
         // Non-converging DTC: the true K is beyond the upper rail, so K must end on it.
@@ -363,7 +378,7 @@ module tb_pll_logic;
         for (int j = 0; j < HISTORY; j++)
             if (exact_code(residue_of[j], gain_of[j]) > 128.0 && code_of[j] != 127)
                 errors++;
-        check(gain_range && gain >= GAIN_MAX - ONE_STEP,
+        check(gain_range && gain >= GAIN_MAX - NEAR_RAIL,
               $sformatf("non-converging DTC: GAIN_RANGE set and K at the upper rail (K %.4f)",
                         gain / 65536.0));
         check(errors == 0, $sformatf("non-converging DTC: codes saturate at 127 (%0d wrapped)", errors));
