@@ -66,43 +66,27 @@ xp2 x b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xp3 x c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 cwx x vss 0.5f
 xn5 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ discharge only
-xp4 y x n4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ opening delay
+xp4 y x n4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp5 n4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cwy y vss 0.5f
-xn6 q y vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opening delay into the 9 fF of the window gate
+xn6 q y vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ arms the window gate well inside half a period at 1.1 GHz
 xp6 q y n5 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only resets within the cycle
 xp7 n5 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends divider_flop_open
 
-.subckt divider_flop_close ck a q vdd vss
-* q <= NOT a on the falling ck
-xn1 x ck n1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack
-xn2 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x drives one gate
-cwx x vss 0.5f
-xn5 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ discharge only
-xp4 y x n4 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp5 n4 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwy y vss 0.5f
-xn6 q y vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets within the cycle
-xp6 q y n5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ closing delay, matched to the opening one at tt
-xp7 n5 ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends divider_flop_close
-
 .subckt divider vdd vss ckp ckn m0 m1 m2 out win
 
 * CLOCK INPUTS
+* The counter and the arming flop run on ckn. ckp only forms the window,
+* so its inv_2 drives nothing but the window gate.
 xinput_p ckp vss vss vdd vdd ckp_bar sky130_fd_sc_hd__inv_2
 xinput_n ckn vss vss vdd vdd ckn_bar sky130_fd_sc_hd__inv_2
-cwckp_bar ckp_bar vss 2f
+cwckp_bar ckp_bar vss 1f
 cwckn_bar ckn_bar vss 2f
 
-xp_clock0 clock0 ckp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two flops, about 18 fF
-xn_clock0 clock0 ckp_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp_clock0 clock0 ckn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two flops, about 18 fF
+xn_clock0 clock0 ckn_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwclock0 clock0 vss 4f
-xp_dummy clock_dummy ckn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gives ckn_bar the load of ckp_bar
-xn_dummy clock_dummy ckn_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cwclock_dummy clock_dummy vss 4f
 
 * CELL 0
 * The swallow of each cell is its flag AND its modulus bit, formed inside
@@ -152,8 +136,8 @@ xn_flag2_bar flag2_bar flag2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 cwflag2_bar flag2_bar vss 1f
 
 * OUTPUT AND MODULUS REGISTER
-* The register takes the modulus on the rising q2 edge, the VCO edge that
-* opens the window. The cells read their bits from four VCO cycles after it
+* The register takes the modulus on the rising q2 edge, which follows the
+* VCO edge that arms the window. The cells read their bits from four VCO cycles after it
 * until one cycle before the next, so this modulus sets the count from this
 * window to the next.
 xp_out out q2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ flop clock pin and 20 fF
@@ -172,7 +156,7 @@ cwmod2 mod2 vss 2f
 
 * WINDOW
 * ready is high when cells 1 and 2 will both rise on the next q0 edge. The
-* opening flop thus fires on the VCO edge that raises q2, without waiting
+* arming flop thus fires on the VCO edge that raises q2, without waiting
 * for the ripple through the chain.
 xlate1 flag1 mod1 q1 vss vss vdd vdd late1 sky130_fd_sc_hd__a21o_1
 xlate2 flag2 mod2 q2 vss vss vdd vdd late2 sky130_fd_sc_hd__a21o_1
@@ -183,18 +167,19 @@ cwlate2 late2 vss 1f
 cwready ready vss 1f
 cwswallow0_bar swallow0_bar vss 1f
 
-* Both window flops are clocked on the falling inv_2 outputs, which saves
-* a clock inverter in each path.
-xopen ckp_bar q0_bar swallow0_bar ready opened_bar vdd vss divider_flop_open
-xclose ckn_bar opened_bar closed vdd vss divider_flop_close
-cwopened_bar opened_bar vss 1f
-cwclosed closed vss 1f
+* The arming flop fires on the ckn edge at which q2 rises, half a period
+* before the ckp edge that opens the window, and clears on the next ckn edge.
+* Both window edges then come from ckp through its inv_2 and the gate alone,
+* because a flop in that path delays the window by most of an eighth of a
+* period at 700 MHz.
+xarm ckn_bar q0_bar swallow0_bar ready armed_bar vdd vss divider_flop_open
+cwarmed_bar armed_bar vss 1f
 
-* closed pulses high at every ckn edge while opened_bar is high, which the
-* gate ignores.
-xp_win1 n_win closed vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair into a flop clock pin and 20 fF
-xp_win2 win opened_bar n_win vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_win1 win closed vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ closing edge no faster than the opening one
-xn_win2 win opened_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* win is ckp high while armed. armed_bar settles in the half period before
+* each ckp edge, so the gate never sees both inputs move together.
+xp_win1 n_win armed_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair into about 22 fF
+xp_win2 win ckp_bar n_win vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ next to win, so n_win is charged before ckp_bar falls
+xn_win1 win ckp_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn_win2 win armed_bar vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds win low only
 cwwin win vss 3f
 .ends divider

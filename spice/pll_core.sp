@@ -40,19 +40,22 @@ xldo vdd vss vref ldo_en ib_ldo vreg ldo
 xring vreg vss vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
 * RING LOADS
-* The divider clock and the sampler tap each start with an inv_2, so the
-* other four nodes carry the same inv_2 to keep the eight phases equally loaded.
+* The divider takes n3 and p3 and the sampler p2 and n2, each through one
+* inv_2, so the other four nodes carry the same inv_2 to keep the eight phases
+* equally loaded. The window trails its ring edges by an inv_2 and one gate,
+* close to an eighth of a period, so the divider runs an eighth ahead of p0
+* and the delayed window is centred on the p2 edge.
+xdum0p p0 vss vss vdd vdd dum0p sky130_fd_sc_hd__inv_2
+xdum0n n0 vss vss vdd vdd dum0n sky130_fd_sc_hd__inv_2
 xdum1p p1 vss vss vdd vdd dum1p sky130_fd_sc_hd__inv_2
 xdum1n n1 vss vss vdd vdd dum1n sky130_fd_sc_hd__inv_2
-xdum3p p3 vss vss vdd vdd dum3p sky130_fd_sc_hd__inv_2
-xdum3n n3 vss vss vdd vdd dum3n sky130_fd_sc_hd__inv_2
+xdul0p dum0p vss vss vdd vdd dul0p sky130_fd_sc_hd__inv_2
+xdul0n dum0n vss vss vdd vdd dul0n sky130_fd_sc_hd__inv_2
 xdul1p dum1p vss vss vdd vdd dul1p sky130_fd_sc_hd__inv_2
 xdul1n dum1n vss vss vdd vdd dul1n sky130_fd_sc_hd__inv_2
-xdul3p dum3p vss vss vdd vdd dul3p sky130_fd_sc_hd__inv_2
-xdul3n dum3n vss vss vdd vdd dul3n sky130_fd_sc_hd__inv_2
 
 * DIVIDER AND DTC
-xdiv vdd vss p0 n0 m0 m1 m2 divout win divider
+xdiv vdd vss n3 p3 m0 m1 m2 divout win divider
 xdtc vdd vss refb c0 c1 c2 c3 c4 c5 c6 ib_dtc refd dtc
 cwrefd refd vss 20f
 cwwin win vss 10f

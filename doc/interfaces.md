@@ -18,7 +18,7 @@ Every analog block is one subcircuit in `spice/NAME.sp`, named as its file. The 
 | ldo | vdd vss vref en ibias vreg | `vreg` = 2 x `vref`, up to 4 mA, with its own decoupling |
 | ring | vreg vss vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 | frequency rises with `vctrl` and falls with the band code; rising edges in the order p0 p1 p2 p3 n0 n1 n2 n3, an eighth of a period apart |
 | outbuf | vdd vreg vss in out | one per ring node, drives 100 fF at `vdd` levels |
-| divider | vdd vss ckp ckn m0 m1 m2 out win | divides by 8 + m; `win` rises on a `ckp` rising edge and falls on the next `ckn` rising edge, once per division cycle |
+| divider | vdd vss ckp ckn m0 m1 m2 out win | divides by 8 + m, counting `ckn` rising edges; once per division cycle `win` rises on a `ckp` rising edge and falls on the next `ckp` falling edge |
 | dtc | vdd vss ref c0 c1 c2 c3 c4 c5 c6 ibias out | `out` rises t0 + code x LSB after `ref` rises, and falls soon after `ref` falls |
 | sampler | vdd vss tap_p tap_n smp win en ibias iout held_p held_n | holds `tap_p - tap_n` on the rising edge of `smp`, then drives `iout` for a fixed pulse if `win` was high at that edge |
 | strongarm | vdd vss clk inp inn out | decides shortly after `clk` rises, `out` high when `inp > inn`, held until the next decision |
@@ -31,13 +31,15 @@ The loop runs on the 50 MHz reference. The channel 13.9375 gives 696.875 MHz, a 
 
 | Connection | Choice |
 | --- | --- |
-| divider clock | ring nodes p0 and n0 |
-| sampled tap | ring nodes p2 and n2, whose rising crossing is the centre of the window |
-| dummies | one `sky130_fd_sc_hd__inv_2` on vdd at each of p1 n1 p3 n3, the same input as the divider clock and the sampler tap |
+| divider clock | ring nodes n3 (`ckp`) and p3 (`ckn`) |
+| sampled tap | ring nodes p2 and n2, whose rising crossing lies near the centre of the window |
+| dummies | one `sky130_fd_sc_hd__inv_2` on vdd at each of p0 n0 p1 n1, the same input as the divider clock and the sampler tap |
 | sampling clock | DTC `out` to sampler `smp`, comparator `clk` and helper `refd` |
 | pump outputs | sampler `iout` and helper `icp` on `vctrl` |
 
-The window opens on a p0 rising edge and closes on the next n0 rising edge, so it spans a quarter period on each side of the p2 rising edge that the loop samples.
+The window opens on an n3 rising edge and closes on the next n3 falling edge (the p3 rising edge), so it is half a period wide. n3 rises an eighth of a period before p0, and the window trails its ring edges by the divider's input inv_2 and one gate (100 to 250 ps over corners and frequency), so its centre lies within a fraction of an eighth of a period of the p2 rising edge that the loop samples. The divider bench prints the worst offset at 450 and 700 MHz on every corner.
+
+For the models, the window opens 3 eighths of a period before the sampled edge (`win_open_eighths` = -3) and closes 1 eighth after it (`win_close_eighths` = 1), each edge delayed as the divider bench measures.
 
 ### Polarity
 
