@@ -284,15 +284,16 @@ class StepResult:
 
 def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=35, before=10,
               linear_limit=0.06, floor=0.005):
-    """The transistor run's rule, on every cycle of a run with a phase step after `before` cycles.
+    """The transistor run's rule on every one of `cycles` reference cycles, with a phase step
+    after `before` of them.
 
-    windows are (open, close) pairs. ring_edges are the divider clock's rising
-    edges, which must number moduli[j] from opening j to opening j + 1, moduli[j]
-    being the modulus present at opening j. Every one of the first `cycles` DTC
-    edges must lie in a window, the window after the last must have opened, and
-    helper_on[k] must be false for each cycle. Before the step, every error must
-    lie within linear_limit, and each error beyond floor must be followed by a
-    correction e[k+1] - e[k] of the opposite sign.
+    The run gives cycles + 1 DTC edges and their sampled errors, and helper_on
+    for each cycle. windows are (open, close) pairs, and moduli[j] is the modulus
+    present at opening j. Every DTC edge must lie in a window of its own, the
+    divider clock's rising edges (ring_edges) from each opening to the next must
+    number the modulus of the first, and the helper must stay silent. Before the
+    step every error must lie within linear_limit, and each one beyond floor must
+    be followed by a correction e[k+1] - e[k] of the opposite sign.
     """
     dtc = _edges(dtc_edges, "dtc_edges")
     windows = np.asarray(windows, dtype=float)
@@ -300,37 +301,36 @@ def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=
     errors = _series(errors, "errors")
     moduli = np.asarray(moduli)
     helper_on = np.asarray(helper_on, dtype=bool)
-    if dtc.size < cycles:
-        raise ValueError(f"{dtc.size} DTC edges, the rule needs {cycles}")
-    if errors.size < cycles or helper_on.ndim != 1 or helper_on.size < cycles:
-        raise ValueError(f"errors and helper_on need an entry for each of {cycles} cycles")
+    if dtc.size < cycles + 1 or errors.size < cycles + 1:
+        raise ValueError(f"the rule needs {cycles + 1} DTC edges and errors")
+    if helper_on.ndim != 1 or helper_on.size < cycles:
+        raise ValueError(f"helper_on needs an entry for each of {cycles} cycles")
     if moduli.ndim != 1 or windows.ndim != 2 or moduli.size != windows.shape[0]:
         raise ValueError("moduli must have one entry per window")
-    if not 0 < before < cycles:
+    if not 1 < before < cycles:
         raise ValueError("the step must fall inside the run")
 
-    held = window_of(dtc[:cycles], windows)
+    held = window_of(dtc[:cycles + 1], windows)
     window_misses = int(np.count_nonzero(held < 0))
     count_misses = 0
     if window_misses == 0:
-        if held[-1] + 1 >= windows.shape[0] or np.any(np.diff(held) != 1):
+        if np.any(np.diff(held) != 1):
             raise ValueError("the windows do not follow the DTC edges one to one")
-        openings = windows[held[0]:held[-1] + 2, 0]
-        counts = vco_edges_between(openings, ring)
-        count_misses = int(np.count_nonzero(counts != moduli[held[0]:held[-1] + 1]))
+        counts = vco_edges_between(windows[held, 0], ring)
+        count_misses = int(np.count_nonzero(counts != moduli[held[:-1]]))
     helper_cycles = int(np.count_nonzero(helper_on[:cycles]))
 
     settling = errors[:before]
     worst = float(settling[np.argmax(np.abs(settling))])
-    corrections = np.diff(errors[:before])
+    corrections = np.diff(settling)
     judged = np.abs(settling[:-1]) > floor
     wrong = int(np.count_nonzero(judged & (corrections * settling[:-1] >= 0)))
 
     reasons = []
     if window_misses:
-        reasons.append(f"DTC edge outside the window in {window_misses} of {cycles} cycles")
+        reasons.append(f"DTC edge outside the window in {window_misses} of {cycles + 1} samples")
     if count_misses:
-        reasons.append(f"ring edges between openings differ from the modulus in {count_misses} cycles")
+        reasons.append(f"ring edges between openings differ from the modulus in {count_misses} of {cycles} cycles")
     if helper_cycles:
         reasons.append(f"helper pumped in {helper_cycles} of {cycles} cycles")
     if abs(worst) > linear_limit:

@@ -336,7 +336,7 @@ def test_settled_lock_rejects_garbled():
 # STEP RUN
 
 def step_case(start=0.02, step=-0.03, factor=0.8, late_modulus=False):
-    """35 cycles with a decaying error and a step after ten, and the divider's windows and clock."""
+    """35 cycles (36 samples) with a decaying error and a step after ten, and the divider's windows and clock."""
     dtc, vco, moduli, helper, sampled = synthetic_loop(edges=40, jitter=0.0)
     errors = np.empty(36)
     errors[0] = start
@@ -410,11 +410,12 @@ def test_step_lock_linear_range(start, locked):
 def test_step_lock_rejects_garbled():
     dtc, windows, ring, issued, helper, errors = step_case()
     with pytest.raises(ValueError):
-        pllmeas.step_lock(dtc[:30], windows, ring, issued, helper, errors)
+        pllmeas.step_lock(dtc[:35], windows, ring, issued, helper, errors)
     with pytest.raises(ValueError):
         pllmeas.step_lock(dtc, windows, ring, issued[:-1], helper, errors)
+    assert pllmeas.step_lock(dtc, windows[:35], ring, issued[:35], helper, errors).window_misses == 1
     with pytest.raises(ValueError):
-        pllmeas.step_lock(dtc, windows[:35], ring, issued[:35], helper, errors)
+        pllmeas.step_lock(dtc, windows, ring, issued, helper[:34], errors)
     bad = errors.copy()
     bad[5] = np.inf
     with pytest.raises(ValueError):
