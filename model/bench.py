@@ -1,0 +1,69 @@
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import loop  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def fit_figures(values):
+    """A few figures of the fit itself, so that each run shows what the model was built on."""
+    return {
+        "fit_ring_check_ppm": values["ring_check_error"] * 1e6,
+        "fit_ring_supply_gain_per_v": values["ring_supply_gain"],
+        "fit_dtc_lsb_ps": values["dtc_lsb"] * 1e12,
+        "fit_dtc_check_ps": values["dtc_check_error"] * 1e12,
+        "fit_detector_fc_per_ps": loop.detector_gain(values) * 1e3,
+        "fit_detector_zero_ps": loop.detector_zero(values) * 1e12,
+        "fit_filter_c1_pf": values["filter_c1"] * 1e12,
+        "fit_bias_settle_us": values["bias_settle"] * 1e6,
+    }
+
+
+def run_cases(parameters, work):
+    """The model cases on the same parameter set; their figure lines are passed through."""
+    cases = ROOT / "model" / "cases.py"
+    if not cases.is_file():
+        print("model bench: model/cases.py is not in this tree, so cold_locked and frac_spur_dbc are not measured",
+              file=sys.stderr)
+        return True
+    done = subprocess.run([sys.executable, str(cases), str(parameters)], cwd=ROOT, capture_output=True, text=True)
+    (work / "cases.log").write_text(done.stdout + done.stderr)
+    for line in done.stdout.splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    if done.returncode != 0:
+        print(f"model bench: model/cases.py exited {done.returncode}", file=sys.stderr)
+        return False
+    return True
+
+
+def main():
+    started = time.monotonic()
+    try:
+        setup = fit.Setup.from_environment()
+        values = fit.measure(setup)
+        parameters = setup.work / "params.txt"
+        fit.write_parameters(parameters, values)
+        model = loop.read_parameters(parameters)
+        loop.report(model)
+        for name, value in fit_figures(model | values).items():
+            print(f"{name} = {value:.6g}")
+    except (fit.SimulationFailed, loop.ParameterError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+    fit_minutes = (time.monotonic() - started) / 60
+    print(f"fit_minutes = {fit_minutes:.3f}")
+    ok = run_cases(parameters, setup.work)
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
