@@ -298,7 +298,7 @@ def ring_loads(setup):
     the window, so its input gates stand in for it."""
     top, cells = top_text(), setup.all_cells
     taps = ring_taps(top, cells)
-    lines = [BIAS, "xldo vdd 0 vref vdd ib_ldo vreg ldo", "vring vreg vreg_ring 0",
+    lines = [BIAS, "xldo vdd 0 vref vdd ib_ldo vreg_ldo ldo", "vldo vreg_ldo vreg 0", "vring vreg vreg_ring 0",
              "xring vreg_ring 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"] + bias_loads(["ib_dtc", "ib_cp"])
 
     # divider at modulus 13, and the sampler idle
@@ -324,6 +324,12 @@ def ring_loads(setup):
                 found.add(nodes[-1])
         driven = found
 
+    # the edge flags load vreg and vctrl; their clock stays low
+    if re.search(r"(?m)^x\S+ .* vflags$", top):
+        instance_nodes(top, cells, "vflags")
+        nodes = {"vdd": "vdd", "vss": "0", "clk": "0", "vctrl": "vctrl", "vreg": "vreg"}
+        lines.append(instance("xflags", subckt_ports(cells, "vflags"), nodes, "vflags"))
+
     for line in top.splitlines():
         words = line.split()
         if words and words[-1] == "outbuf" and words[4] in PHASES:
@@ -332,7 +338,7 @@ def ring_loads(setup):
 
 
 HELD = {"p0": 1.4, "p1": 1.4, "p2": 1.4, "p3": 1.4, "n0": 0.1, "n1": 0.1, "n2": 0.1, "n3": 1.0}
-SINK_GUESS = 0.25e-3               # running less held ring current, tt, before anything is measured
+SINK_GUESS = 0.55e-3               # running less held load on vreg, tt, before anything is measured
 
 
 def ring_run(setup, segments, tag, step=RING_STEP, currents=None):
@@ -353,7 +359,7 @@ def ring_run(setup, segments, tag, step=RING_STEP, currents=None):
     loads, taps = ring_loads(setup)
     lines += loads + [".ic " + " ".join(f"v({node})={level}" for node, level in HELD.items())]
     pair = [f"v({taps[name]})" for name in ("tap_p", "tap_n", "ckp", "ckn")]
-    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)"]))
+    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)"]))
     sink = currents[1] - currents[0] if currents else SINK_GUESS
     lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", f"rsink vreg sink_r {1.5 / max(sink, 1e-6):.4g}",
               "vsink sink_r sink_d 0",
@@ -362,17 +368,17 @@ def ring_run(setup, segments, tag, step=RING_STEP, currents=None):
     setup.run(tag, lines, [f"{tag}.txt"])
     data = read_table(setup, tag, saves)
     data["tap"] = data[pair[0]] - data[pair[1]]
-    data["held_current"] = float(data["i(vring)"][0])
+    data["held_current"] = float(data["i(vldo)"][0])
     return ring_cycles(data, segments, starts, step), data, starts, taps
 
 
 def ring_cycles(data, segments, starts, step):
     """One row per ring cycle measured in each segment: segment, band, frequency (raised by the
-    step error), mean vreg, vctrl at the middle of the cycle, and mean ring current."""
+    step error), mean vreg, vctrl at the middle of the cycle, and the regulator's mean load."""
     time_axis = data["time"]
     edges = pllmeas.crossings(time_axis, data["tap"], 0.0, rising=True)
     vreg = running_integral(time_axis, data["v(vreg)"])
-    current = running_integral(time_axis, data["i(vring)"])
+    current = running_integral(time_axis, data["i(vldo)"])
     rows = []
     for index, (segment, start) in enumerate(zip(segments, starts[:-1])):
         begin = start + segment.settle
@@ -389,7 +395,7 @@ def ring_cycles(data, segments, starts, step):
         rows += [(index, segment.band, *values) for values in zip(frequency, supply, volts, load)]
     rows = np.array(rows)
     if np.any(rows[:, 5] <= 0):
-        raise SimulationFailed("the ring draws no current from the regulator")
+        raise SimulationFailed("the regulator delivers no current to the ring")
     return rows
 
 
@@ -470,11 +476,13 @@ def measure_bands(setup):
     """Frequency at ring_v_mid of the fit and check bands in one run, referred to the settled
     regulator by the supply gain that the start of the run shows."""
     segments = []
-    for band in sorted(BAND_FIT + BAND_CHECK):
+    # from band 63 down, so that no plate floats while the regulator recovers from the start
+    for band in sorted(BAND_FIT + BAND_CHECK, reverse=True):
         slow = 0.75 * plan_frequency(band)
         segments.append(Segment(band, V_MID, 3e-9, (START_SETTLE if not segments else 0.0) + 5 / slow))
     rows, data, _, _ = ring_run(setup, segments, "bands")
-    current = float(np.mean(rows[rows[:, 1] == segments[0].band, 5]))
+    currents = {segment.band: float(np.mean(rows[rows[:, 0] == index, 5])) for index, segment in enumerate(segments)}
+    current = float(np.mean(list(currents.values())))
     vreg_final = regulator_dc(setup, current)
     gain = supply_gain(rows)
     corrected = refer_to_supply(rows, vreg_final, gain)
@@ -489,7 +497,7 @@ def measure_bands(setup):
         f"{check_error * 1e6:.0f} ppm")
     return {"ring_f_band": table, "ring_measured": measured, "ring_fit_error": fit_error,
             "ring_check_error": check_error, "ring_supply_gain": gain, "ring_current": current,
-            "ring_held_current": data["held_current"], "vreg_final": vreg_final}
+            "ring_band_current": currents, "ring_held_current": data["held_current"], "vreg_final": vreg_final}
 
 
 def local_quadratic(x, y, at, width=0.08):
@@ -523,8 +531,10 @@ def measure_tuning(setup, bands_result):
     segments = [Segment(hold, V_MID, START_SETTLE, 16 / (0.9 * table[hold]))]
     for band in reversed(bands):
         segments.append(Segment(band, RAMP[0], 3e-9, 24 / (0.95 * table[band]), RAMP[1]))
+    measured = bands_result["ring_band_current"]
+    nearest = min(measured, key=lambda band: abs(np.log(table[band] / table[hold])))
     rows, data, starts, taps = ring_run(setup, segments, "tuning",
-                                        currents=(bands_result["ring_held_current"], bands_result["ring_current"]))
+                                        currents=(bands_result["ring_held_current"], measured[nearest]))
     corrected = refer_to_supply(rows, bands_result["vreg_final"], bands_result["ring_supply_gain"])
 
     ratios, scatter = [], []
@@ -1024,14 +1034,50 @@ def measure_bias(setup, ring_current, tolerance=1e-3):
 
 # EDGE FLAGS
 
-def measure_flags(setup):
-    """vctrl edge-flag thresholds. No flag block is in the netlist yet, so the plan's thresholds are
-    written and the log says so."""
-    if re.search(r"(?im)^\.subckt\s+vflags\s", setup.cells):
-        raise SimulationFailed("flags: the netlist holds a vflags block, which this fit does not measure yet")
-    log("flags: no vflags block in the netlist; flag_low_v and flag_high_v are the plan's 0.45 and 1.15 V, "
-        "not measured")
-    return {"flag_low_v": 0.45, "flag_high_v": 1.15}
+def flag_inputs(cells):
+    """The nodes inside vflags that the edge_lo and edge_hi flops sample."""
+    body = re.search(r"(?ims)^\.subckt\s+vflags\s.*?^\.ends", cells)
+    if not body:
+        raise SimulationFailed("no subcircuit vflags")
+    inputs = {}
+    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
+        words = line.split()
+        if len(words) > 3 and words[-1].startswith("sky130_fd_sc_hd__df") and words[-2] in ("edge_lo", "edge_hi"):
+            inputs[words[-2]] = words[2]
+    if set(inputs) != {"edge_lo", "edge_hi"}:
+        raise SimulationFailed("vflags: no flop drives edge_lo and edge_hi")
+    return inputs
+
+
+def trip_point(volts, values, level, rising):
+    """The one control voltage at which VALUES cross LEVEL in the given direction."""
+    hits = pllmeas.crossings(volts, values, level, rising=rising)
+    if hits.size != 1:
+        raise SimulationFailed(f"a flag input crosses {hits.size} times over the sweep, once expected")
+    return float(hits[0])
+
+
+def measure_flags(setup, ring_current=1.4e-3):
+    """vctrl thresholds of the edge flags from a DC sweep of vctrl, read at the nodes that the
+    flag flops sample, with vreg from the regulator at the ring's current."""
+    inputs = flag_inputs(setup.all_cells)
+    lines = setup.head("edge flag thresholds") + [BIAS] + bias_loads(["ib_dtc", "ib_smp", "ib_cp"])
+    lines += ["xldo vdd 0 vref vdd ib_ldo vreg ldo", f"rring vreg 0 {1.5 / ring_current:.3f}",
+              "vc vctrl 0 0.8", "xflags vdd 0 0 vctrl vreg flag_lo flag_hi vflags"]
+    saves = [f"v(xflags.{inputs['edge_lo']})", f"v(xflags.{inputs['edge_hi']})"]
+    lines += control("dc vc 0.2 1.4 0.5m", saves, "flags")
+    setup.run("flags", lines, ["flags.txt"])
+    rows = [line.split() for line in (setup.work / "flags.txt").read_text().splitlines()[1:] if line.strip()]
+    table = np.array(rows, dtype=float)
+    half = setup.vdd / 2
+    low, high = table[:, 1], table[:, 2]
+    # edge_lo is asserted below its threshold and edge_hi above its own
+    if not (low[0] > half > low[-1] and high[0] < half < high[-1]):
+        raise SimulationFailed("flags: edge_lo must be high at 0.2 V and edge_hi high at 1.4 V")
+    low_v = trip_point(table[:, 0], low, half, rising=False)
+    high_v = trip_point(table[:, 0], high, half, rising=True)
+    log(f"flags: edge_lo below {low_v:.4f} V, edge_hi above {high_v:.4f} V")
+    return {"flag_low_v": low_v, "flag_high_v": high_v}
 
 
 # WHOLE FIT
@@ -1076,7 +1122,7 @@ def measure(setup, parts=PARTS):
         elif part == "bias":
             values.update(measure_bias(setup, values["ring_current"]))
         elif part == "flags":
-            values.update(measure_flags(setup))
+            values.update(measure_flags(setup, values.get("ring_current", 1.4e-3)))
     if "smp_offset" in values:
         values["smp_points"] = len(values["smp_offset"])
     if "ring_tune_band" in values:

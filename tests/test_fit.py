@@ -87,7 +87,7 @@ def test_ring_cycles_from_a_waveform():
     period, step = 1 / 700e6, 25e-12
     time_axis = np.arange(0, 40e-9, 5e-12)
     data = {"time": time_axis, "tap": np.sin(2 * np.pi * time_axis / period),
-            "v(vreg)": np.full(time_axis.size, 1.5), "i(vring)": np.full(time_axis.size, 1.4e-3)}
+            "v(vreg)": np.full(time_axis.size, 1.5), "i(vldo)": np.full(time_axis.size, 1.4e-3)}
     segments = [fit.Segment(7, 0.6, 2e-9, 18e-9, 1.0), fit.Segment(9, 0.8, 2e-9, 18e-9)]
     starts = np.array([0.0, 20e-9, 40e-9])
     rows = fit.ring_cycles(data, segments, starts, step)
@@ -96,7 +96,7 @@ def test_ring_cycles_from_a_waveform():
     ramp = rows[rows[:, 0] == 0, 4]
     assert ramp[0] < 0.65 and ramp[-1] > 0.95 and np.all(np.diff(ramp) > 0)
     assert np.all(rows[rows[:, 0] == 1, 4] == 0.8)
-    data["i(vring)"] = -data["i(vring)"]
+    data["i(vldo)"] = -data["i(vldo)"]
     with pytest.raises(fit.SimulationFailed):
         fit.ring_cycles(data, segments, starts, step)
 
