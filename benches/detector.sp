@@ -33,7 +33,8 @@ ven end 0 {vdd}
 xen end 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * DETECTOR
-xs vds 0 tap_p tap_n smp win en ibias iout held_p held_n sampler
+xs vds 0 tap_p tap_n smp win en ibias iout held_p held_n hit sampler
+xhl hit 0 0 vdd vdd hitq sky130_fd_sc_hd__buf_2
 xc vda 0 smp held_p held_n sign strongarm
 xsb smp 0 0 vdd vdd smpb sky130_fd_sc_hd__inv_1
 xsl smpb sign 0 0 vdd vdd signq sky130_fd_sc_hd__dfxtp_1

@@ -1,4 +1,4 @@
-.subckt sampler vdd vss tap_p tap_n smp win en ibias iout held_p held_n wramp=5.2 wx=7.5 wy=1.745 wz=2.15 wxc=2.5 lcp=0.5 lcn=1.5 ldeg=20 wsk=2 wts=2.03 wnc=8 lnc=0.4
+.subckt sampler vdd vss tap_p tap_n smp win en ibias iout held_p held_n hit wramp=5.2 wx=7.5 wy=1.745 wz=2.15 wxc=2.5 lcp=0.5 lcn=1.5 ldeg=20 wsk=2 wts=2.03 wnc=8 lnc=0.4
 
 * TAP AND CLOCK INPUT STAGES
 xtp tap_p vss vss vdd vdd a1 sky130_fd_sc_hd__inv_2
@@ -116,6 +116,7 @@ xey2 ey1 vss vss vdd vdd end_b sky130_fd_sc_hd__inv_1
 
 * WINDOW CAPTURE AND PULSE
 xwin smp win vss vss vdd vdd wq sky130_fd_sc_hd__dfxtp_1
+xhit wq vss vss vdd vdd hit sky130_fd_sc_hd__buf_2
 xarm wq en vss vss vdd vdd armed sky130_fd_sc_hd__and2_1
 * The pulse waits about 1.2 ns after the hold, until the comparator has decided and the transconductor has settled from the common-mode steps of the hold and of the comparator's kick-back
 xpo go end_b armed vss vss vdd vdd pon_n sky130_fd_sc_hd__nand3_2
