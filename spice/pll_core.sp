@@ -3,6 +3,7 @@
 + d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6
 + d_smp_en d_help_en d_preset d_bias_en d_ldo_en
 + out0 out1 out2 out3 out4 out5 out6 out7
++ div_logic edge_lo edge_hi hit_logic
 
 * LOGIC BUFFERS
 xbb0 d_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
@@ -61,11 +62,20 @@ cwrefd refd vss 20f
 cwwin win vss 10f
 
 * DETECTOR
-xsmp vdd vss p2 n2 refd win smp_en ib_smp vctrl held_p held_n sampler
+xsmp vdd vss p2 n2 refd win smp_en ib_smp vctrl held_p held_n hit sampler
 xcmp vdd vss refd held_p held_n sign strongarm
 xhelp vdd vss refd win help_en ib_cp vctrl helper
 xfilt vdd vss vctrl preset vmid filter
 cwvctrl vctrl vss 10f
+
+* VCTRL EDGE FLAGS
+xflags vdd vss ref vctrl vreg flag_lo flag_hi vflags
+
+* LOGIC OUTPUTS
+xbdl divout vss vss vdd vdd div_logic sky130_fd_sc_hd__buf_2
+xbel flag_lo vss vss vdd vdd edge_lo sky130_fd_sc_hd__buf_2
+xbeh flag_hi vss vss vdd vdd edge_hi sky130_fd_sc_hd__buf_2
+xbht hit vss vss vdd vdd hit_logic sky130_fd_sc_hd__buf_2
 
 * OUTPUTS
 xob0 vdd vreg vss p0 out0 outbuf

@@ -20,10 +20,20 @@ Every analog block is one subcircuit in `spice/NAME.sp`, named as its file. The 
 | outbuf | vdd vreg vss in out | one per ring node, drives 100 fF at `vdd` levels |
 | divider | vdd vss ckp ckn m0 m1 m2 out win | divides by 8 + m, counting `ckn` rising edges; once per division cycle `win` rises on a `ckp` rising edge and falls on the next `ckp` falling edge |
 | dtc | vdd vss ref c0 c1 c2 c3 c4 c5 c6 ibias out | `out` rises t0 + code x LSB after `ref` rises, and falls soon after `ref` falls |
-| sampler | vdd vss tap_p tap_n smp win en ibias iout held_p held_n | holds `tap_p - tap_n` on the rising edge of `smp`, then drives `iout` for a fixed pulse if `win` was high at that edge |
+| sampler | vdd vss tap_p tap_n smp win en ibias iout held_p held_n hit | holds `tap_p - tap_n` on the rising edge of `smp`, then drives `iout` for a fixed pulse if `win` was high at that edge; `hit` is high from shortly after such an edge until the next `smp` edge |
 | strongarm | vdd vss clk inp inn out | decides shortly after `clk` rises, `out` high when `inp > inn`, held until the next decision |
 | helper | vdd vss refd win en ibias icp | pumps 10 uA while the `refd` edge is outside the window, silent inside it |
 | filter | vdd vss vctrl preset vmid | series R and C1 with C2 across, from `vctrl` to `vss`; `preset` high ties `vctrl` to `vmid` |
+| vflags | vdd vss clk vctrl vreg edge_lo edge_hi | on each falling `clk` edge, `edge_lo` goes high if `vctrl` is below 0.45 V and `edge_hi` if it is above 1.15 V, held until the next falling edge; thresholds from its own ladder on `vreg`, about 3 uA |
+
+The loop top adds four outputs after `out7`, each through a `sky130_fd_sc_hd__buf_2` on vdd:
+
+| Port | Source | Use in the logic |
+| --- | --- | --- |
+| div_logic | divider `out` | clock of the band-search counter |
+| edge_lo | vflags `edge_lo` | VCTRL_EDGE, vctrl below 0.45 V |
+| edge_hi | vflags `edge_hi` | VCTRL_EDGE, vctrl above 1.15 V |
+| hit_logic | sampler `hit` | the DTC edge fell inside the window |
 
 ## The loop at the typical corner
 
@@ -36,6 +46,7 @@ The loop runs on the 50 MHz reference. The channel 13.9375 gives 696.875 MHz, a 
 | dummies | one `sky130_fd_sc_hd__inv_2` on vdd at each of p0 n0 p1 n1, the same input as the divider clock and the sampler tap |
 | sampling clock | DTC `out` to sampler `smp`, comparator `clk` and helper `refd` |
 | pump outputs | sampler `iout` and helper `icp` on `vctrl` |
+| edge flags | vflags `clk` on the `ref` pin, `vctrl` beside the filter, `vreg` as its reference |
 
 The window opens on an n3 rising edge and closes on the next n3 falling edge (the p3 rising edge), so it is half a period wide. n3 rises an eighth of a period before p0, and the window trails its ring edges by the divider's input inv_2 and one gate (100 to 250 ps over corners and frequency), so its centre lies within a fraction of an eighth of a period of the p2 rising edge that the loop samples. The divider bench prints the worst offset at 450 and 700 MHz on every corner.
 
