@@ -40,17 +40,20 @@ xbuffer_hi flag_hi 0 0 vdd vdd edge_hi sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(ref) v(vctrl) v(flag_lo) v(flag_hi) i(vdut) i(vreg_sense)
 let half = @vdd[dc]/2
-let delay_worst = 0
-let ripple_worst = 0
-let pass = 0
-while pass lt 2
-  if pass eq 0
+
+* Each run opens a new plot, so the worst values are carried as variables.
+set delay_worst = 0
+set ripple_worst = 0
+set current_ua = 0
+set pass = 0
+repeat 2
+  if $pass eq 0
     alterparam start = 0.40
   else
     alterparam start = 1.10
   end
   reset
-  tran 20p 4.3u 0 100p
+  tran 50p 4.3u 0 500p
 
   * RIPPLE AND CURRENT
   * Over the hold, vctrl moves only by what the flags put on it.
@@ -58,16 +61,18 @@ while pass lt 2
   meas tran flags_current avg i(vreg_sense) from=100n to=300n
   meas tran core_current avg i(vdut) from=100n to=300n
   let ripple_uv = 1e6*ripple
-  if ripple_uv gt ripple_worst
-    let ripple_worst = ripple_uv
+  if ripple_uv gt $ripple_worst
+    set ripple_worst = "$&ripple_uv"
   end
 
   * TRIPS
   * The flag changes one clock-to-output after a falling reference edge. The
-  * vctrl level at that edge is the trip, taken on the way up and down.
+  * vctrl level at that edge is taken on the way up and on the way down.
+  * The preamplifiers trail the ramp by about 10 mV, so the trip is the mean
+  * of the two and the lag is half their difference.
   let up_flag = -1
   let down_flag = -1
-  if pass eq 0
+  if $pass eq 0
     meas tran up_flag when v(flag_lo)=$&half fall=1 td=300n
     meas tran down_flag when v(flag_lo)=$&half rise=1 td=2.3u
   else
@@ -81,29 +86,30 @@ while pass lt 2
   meas tran up_trip find v(vctrl) at=$&up_clock
   meas tran down_trip find v(vctrl) at=$&down_clock
   let trip = (up_trip + down_trip)/2
-  let hysteresis_mv = 1e3*(up_trip - down_trip)
+  let lag_mv = 1e3*(up_trip - down_trip)/2
   let up_delay = up_flag - up_clock
   let down_delay = down_flag - down_clock
-  if up_delay gt delay_worst
-    let delay_worst = up_delay
+  if up_delay gt $delay_worst
+    set delay_worst = "$&up_delay"
   end
-  if down_delay gt delay_worst
-    let delay_worst = down_delay
+  if down_delay gt $delay_worst
+    set delay_worst = "$&down_delay"
   end
-  if pass eq 0
+  if $pass eq 0
     let current_ua = 1e6*(flags_current - core_current)
+    set current_ua = "$&current_ua"
     echo "low_trip_v = $&trip"
-    echo "low_hysteresis_mv = $&hysteresis_mv"
+    echo "low_lag_mv = $&lag_mv"
   else
     echo "high_trip_v = $&trip"
-    echo "high_hysteresis_mv = $&hysteresis_mv"
+    echo "high_lag_mv = $&lag_mv"
   end
-  let pass = pass + 1
+  set pass = 1
 end
-let delay_ns = 1e9*delay_worst
+let delay_ns = 1e9*$delay_worst
 echo "decision_delay_ns = $&delay_ns"
-echo "vctrl_ripple_uv = $&ripple_worst"
-echo "current_ua = $&current_ua"
+echo "vctrl_ripple_uv = $ripple_worst"
+echo "current_ua = $current_ua"
 .endc
 
 .end
