@@ -3,6 +3,7 @@
 + d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6
 + d_smp_en d_help_en d_preset d_bias_en d_ldo_en
 + out0 out1 out2 out3 out4 out5 out6 out7
++ div_logic edge_lo edge_hi hit_logic
 
 * LOGIC BUFFERS
 xbb0 d_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
@@ -40,29 +41,41 @@ xldo vdd vss vref ldo_en ib_ldo vreg ldo
 xring vreg vss vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring
 
 * RING LOADS
-* The divider clock and the sampler tap each start with an inv_2, so the
-* other four nodes carry the same inv_2 to keep the eight phases equally loaded.
+* The divider takes n3 and p3 and the sampler p2 and n2, each through one
+* inv_2, so the other four nodes carry the same inv_2 to keep the eight phases
+* equally loaded. The window trails its ring edges by an inv_2 and one gate,
+* close to an eighth of a period, so the divider runs an eighth ahead of p0
+* and the delayed window is centred on the p2 edge.
+xdum0p p0 vss vss vdd vdd dum0p sky130_fd_sc_hd__inv_2
+xdum0n n0 vss vss vdd vdd dum0n sky130_fd_sc_hd__inv_2
 xdum1p p1 vss vss vdd vdd dum1p sky130_fd_sc_hd__inv_2
 xdum1n n1 vss vss vdd vdd dum1n sky130_fd_sc_hd__inv_2
-xdum3p p3 vss vss vdd vdd dum3p sky130_fd_sc_hd__inv_2
-xdum3n n3 vss vss vdd vdd dum3n sky130_fd_sc_hd__inv_2
+xdul0p dum0p vss vss vdd vdd dul0p sky130_fd_sc_hd__inv_2
+xdul0n dum0n vss vss vdd vdd dul0n sky130_fd_sc_hd__inv_2
 xdul1p dum1p vss vss vdd vdd dul1p sky130_fd_sc_hd__inv_2
 xdul1n dum1n vss vss vdd vdd dul1n sky130_fd_sc_hd__inv_2
-xdul3p dum3p vss vss vdd vdd dul3p sky130_fd_sc_hd__inv_2
-xdul3n dum3n vss vss vdd vdd dul3n sky130_fd_sc_hd__inv_2
 
 * DIVIDER AND DTC
-xdiv vdd vss p0 n0 m0 m1 m2 divout win divider
+xdiv vdd vss n3 p3 m0 m1 m2 divout win divider
 xdtc vdd vss refb c0 c1 c2 c3 c4 c5 c6 ib_dtc refd dtc
 cwrefd refd vss 20f
 cwwin win vss 10f
 
 * DETECTOR
-xsmp vdd vss p2 n2 refd win smp_en ib_smp vctrl held_p held_n sampler
+xsmp vdd vss p2 n2 refd win smp_en ib_smp vctrl held_p held_n hit sampler
 xcmp vdd vss refd held_p held_n sign strongarm
 xhelp vdd vss refd win help_en ib_cp vctrl helper
 xfilt vdd vss vctrl preset vmid filter
 cwvctrl vctrl vss 10f
+
+* VCTRL EDGE FLAGS
+xflags vdd vss ref vctrl vreg flag_lo flag_hi vflags
+
+* LOGIC OUTPUTS
+xbdl divout vss vss vdd vdd div_logic sky130_fd_sc_hd__buf_2
+xbel flag_lo vss vss vdd vdd edge_lo sky130_fd_sc_hd__buf_2
+xbeh flag_hi vss vss vdd vdd edge_hi sky130_fd_sc_hd__buf_2
+xbht hit vss vss vdd vdd hit_logic sky130_fd_sc_hd__buf_2
 
 * OUTPUTS
 xob0 vdd vreg vss p0 out0 outbuf
