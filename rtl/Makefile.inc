@@ -1,11 +1,10 @@
 RTL_SOURCES    := $(wildcard rtl/*.sv)
 RTL_WRAPPER    := benches/cosim/loop_logic.v
-RTL_TESTBENCH  := tests/rtl/tb_pll_logic.sv
 RTL_PARAMETERS ?=
 IVERILOG       ?= iverilog
 VVP            ?= vvp
 
-.PHONY: rtl rtl-test rtl-parameters
+.PHONY: rtl rtl-test rtl-parameters logic-bench
 
 # CO-SIMULATION IMAGE
 # Parameters reach the wrapper as RTL_PARAMETERS, for example
@@ -20,10 +19,15 @@ build/rtl/loop_logic.parameters: rtl-parameters
 build/rtl/loop_logic.vvp: $(RTL_WRAPPER) $(RTL_SOURCES) build/rtl/loop_logic.parameters
 	$(IVERILOG) -g2012 -s loop_logic $(RTL_PARAMETERS) -o $@ $(RTL_WRAPPER) $(RTL_SOURCES)
 
-# SELF-CHECKING TESTBENCH
-build/rtl/tb_pll_logic.vvp: $(RTL_TESTBENCH) $(RTL_WRAPPER) $(RTL_SOURCES)
+# SELF-CHECKING TESTBENCHES
+build/rtl/tb_pll_logic.vvp: tests/rtl/tb_pll_logic.sv $(RTL_WRAPPER) $(RTL_SOURCES)
 	@mkdir -p build/rtl
-	$(IVERILOG) -g2012 -s tb_pll_logic -o $@ $(RTL_TESTBENCH) $(RTL_WRAPPER) $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -s tb_pll_logic -o $@ tests/rtl/tb_pll_logic.sv $(RTL_WRAPPER) $(RTL_SOURCES)
 
-rtl-test: build/rtl/tb_pll_logic.vvp
+build/rtl/tb_pll_sequencer.vvp: tests/rtl/tb_pll_sequencer.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s tb_pll_sequencer -o $@ tests/rtl/tb_pll_sequencer.sv $(RTL_SOURCES)
+
+rtl-test: build/rtl/tb_pll_logic.vvp build/rtl/tb_pll_sequencer.vvp
 	$(VVP) -n build/rtl/tb_pll_logic.vvp
+	$(VVP) -n build/rtl/tb_pll_sequencer.vvp

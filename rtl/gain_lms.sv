@@ -83,10 +83,16 @@ module gain_lms #(
 
     // RANGE WATCH
     // K above 127 x N.F needs more than 127 codes for one VCO period. Near a rail means
-    // within one DTC step, which is more than any gear moves K in one update.
+    // within one DTC step, which is more than any gear moves K in one update. The flag
+    // follows the K of the codes on the DTC in the same cycle, and a load clears what
+    // it has held.
     logic [GAIN_WIDTH-1:0] code_limit;
     logic                  beyond_codes;
     logic                  near_rail;
+    logic                  beyond_q;
+    logic                  range_sticky;
+
+    assign gain_range = beyond_q || range_sticky;
 
     assign code_limit   = (GAIN_WIDTH'({int_n, frac}) << 7) - GAIN_WIDTH'({int_n, frac});
     assign beyond_codes = gain > code_limit;
@@ -102,7 +108,8 @@ module gain_lms #(
             raise      <= 1'b0;
             pending    <= 1'b0;
             rail_count <= '0;
-            gain_range <= 1'b0;
+            beyond_q     <= 1'b0;
+            range_sticky <= 1'b0;
         end else begin
             pending <= residue_valid && run && gear != 2'd3 && error != '0;
 
@@ -116,16 +123,13 @@ module gain_lms #(
             if (load) begin
                 gain       <= gain_init;
                 rail_count <= '0;
-                gain_range <= 1'b0;
-            end else begin
-                if (pending) begin
-                    gain       <= gain_next;
-                    rail_count <= !near_rail ? '0 : rail_count + {8'b0, !rail_count[8]};
-                end
-
-                if (beyond_codes || rail_count[8])
-                    gain_range <= 1'b1;
+            end else if (pending) begin
+                gain       <= gain_next;
+                rail_count <= !near_rail ? '0 : rail_count + {8'b0, !rail_count[8]};
             end
+
+            beyond_q     <= beyond_codes;
+            range_sticky <= !load && (range_sticky || beyond_codes || rail_count[8]);
         end
     end
 

@@ -354,6 +354,27 @@ module tb_pll_logic;
               $sformatf("near-integer 12 + 1/64: K too large moves down (K %.3f after 12000 cycles)",
                         k_end));
 
+        // Gear 0 crosses the whole DTC spread within one 4096-cycle gear at F = 1/64.
+        gear = 2'd0;
+        start(13, 1.0 / 64.0, 560.0, 860.0, SIGN_MODEL);
+        run(4096);
+        k_end = gain / 65536.0;
+        check(k_end > 860.0 * 0.98 && k_end < 860.0 * 1.02,
+              $sformatf("gear 0 at 13 + 1/64: K from 560 within 2%% of 860 in 4096 cycles (K %.2f)", k_end));
+
+        start(13, 1.0 / 64.0, 860.0, 560.0, SIGN_MODEL);
+        run(4096);
+        k_end = gain / 65536.0;
+        check(k_end > 560.0 * 0.98 && k_end < 560.0 * 1.02,
+              $sformatf("gear 0 at 13 + 1/64: K from 860 within 2%% of 560 in 4096 cycles (K %.2f)", k_end));
+
+        // Gear 3 holds K whatever the signs.
+        gear = 2'd3;
+        start(13, 0.9375, 750.0, 714.0, SIGN_MODEL);
+        run(2000);
+        check(gain == 27'(750 * GAIN_ONE), $sformatf("gear 3: K held at 750 (K %.5f)", gain / 65536.0));
+        gear = 2'd2;
+
         // GAIN_RANGE: more than 127 codes for one VCO period (127 x 9.5 = 1206.5).
         start(9, 0.5, 1190.0, 1300.0, SIGN_MODEL);
         run(10);
