@@ -93,9 +93,54 @@ To change channel, the driver writes CHANNEL and RECIP and then CTRL with ENABLE
 
 For bring-up on the bench, CTRL with ENABLE and MANUAL set holds the loop in a fixed state from MANUAL: band, enables, preset and LMS gear, with the channel and K from their registers.
 
+## Sequencer
+
+The sequencer (`rtl/pll_sequencer.sv`) walks the steps below. Every output is registered on the falling edge from the step being entered, so the analog blocks see no decode glitches and a step's outputs are in place from its first cycle.
+
+| Step | Outputs | LMS | Leaves when |
+| --- | --- | --- | --- |
+| IDLE | bias and regulator off, filter preset, sampler and helper off, modulus held at N | K follows GAIN_INIT | ENABLE set (to MANUAL if MANUAL is set) |
+| BIAS | bias and regulator on, filter preset | held | 1000 cycles (20 us) counted |
+| BAND | filter preset, sampler and helper off, modulus held at N | held | seven counts done |
+| ACQUIRE | filter released, sampler and helper on, fractional modulus | gear 0 | 64 hits in a row (to TRACK), or 8192 cycles (to BAND, TIMEOUT set) |
+| TRACK | as ACQUIRE | gears 0, 1, 2 in turn | the last gear ends with K settled |
+| LOCKED | as ACQUIRE, LOCKED set | gear 2 | a missed window or a count error over 1 (to BAND, LOL set) |
+| MANUAL | from the MANUAL register | MANUAL.GEAR | MANUAL cleared (to BAND) |
+
+RELOCK sends ACQUIRE, TRACK and LOCKED back to BAND, and clearing ENABLE returns every step to IDLE. K is kept through BAND, so a relock starts from the trimmed gain. The filter preset is held through the whole of BAND and released on entry to ACQUIRE, so every relock starts from vctrl at vmid, whatever edge of the tuning range caused it.
+
+### Band search
+
+The band search runs with the filter at vmid and the modulus held at N, so the divider output runs at f_vco / N. Each of the seven counts waits 16 cycles for the band and the divider to settle and then counts divider edges over 256 reference cycles. The count is compared with the count at the target frequency through
+
+error = 256 x count x N - 2^16 x N.F
+
+in units of 2^-16 of the reference frequency, where a positive error means that the ring is too fast. Bands are tried from the top bit down, and a band is kept while the ring is still too fast on it, because a higher band is slower. After six counts the search has the highest band B that is still too fast, and its last probe was either B or B + 1. The seventh count takes the other of the two (B + 1 is held at 63), and the band with the smaller error is kept. One count resolves about N / 256 of the reference frequency (0.4% of f_vco at N = 13), while adjacent bands are 2% to 4% apart.
+
+With BAND_FIXED set the ring stays on MANUAL.BAND and the counts run for the same time, which keeps the vctrl recentring of a relock.
+
+### Acquisition and lock
+
+`hit` and `sign` are sampled on the falling edge, half a period after the DTC edge that they describe. ACQUIRE needs 64 hits in a row. The first LMS gear runs during ACQUIRE, because a K 30% off moves the DTC edge out of the window at every residue wrap and 64 hits in a row would never come before K has moved.
+
+In LOCKED the counter runs back to back over 256-cycle windows with the fractional modulus, where one division cycle per reference cycle gives a count of 256. A count outside 255 to 257, or a single missed window, ends LOCKED.
+
+### LMS gears
+
+| Gear | mu (DTC steps of K per VCO period of x) | Use |
+| --- | --- | --- |
+| 0 | 1 | ACQUIRE, first TRACK gear |
+| 1 | 2^-3 | second TRACK gear |
+| 2 | 2^-6 | last TRACK gear, LOCKED |
+| 3 | 0 | K held |
+
+Each TRACK gear lasts at least 4096 cycles and until 64 residue wraps have passed, which is 64 periods of min(F, 1 - F). A wrap is a carry of the accumulator below F = 1/2 and a cycle without a carry above it. On an integer channel there is no wrap and a gear lasts 4096 cycles. The last gear repeats until K has moved by no more than one DTC step over a whole gear, and only then is LOCKED entered.
+
+Gear 0 is sized by the DTC spread. At F = 1/64 a gear is 4096 cycles with only 64 wraps, and x is large only for a few cycles after each wrap, so mu must be near 1 for K to cross from 560 to 860 in one gear. The RTL testbench shows this crossing in both directions.
+
 ## Residue modulator
 
-The accumulator adds the 16-bit fraction F each cycle. At the falling edge after reference edge k it launches the DTC code for edge k + 1 and the modulus of the division cycle that ends at window k + 2. The divider latches the modulus on its own output edge, so the modulus present at window j sets the count from window j to window j + 1 (8 + m VCO cycles). The code is (1 - r) x K x RECIP, where RECIP is round(2^19 / N.F), requantized to 7 bits with the dropped 12 bits fed into the next cycle's sum.
+The accumulator adds the 16-bit fraction F each cycle. At the falling edge after reference edge k it launches the DTC code for edge k + 1 and the modulus of the division cycle that ends at window k + 2. The divider latches the modulus on its own output edge, so the modulus present at window j sets the count from window j to window j + 1 (8 + m VCO cycles). The code is (1 - r) x K x RECIP, where RECIP is round(2^19 / N.F), requantized to 7 bits with the dropped 12 bits fed into the next cycle's sum. In IDLE, BIAS and BAND the carry is dropped from the modulus, so the divider runs at N for the band count.
 
 | Quantity | Format |
 | --- | --- |
@@ -106,14 +151,46 @@ The accumulator adds the 16-bit fraction F each cycle. At the falling edge after
 
 ## Gain LMS
 
-K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The loop runs one gear, mu = 2^-6. `gain_range` is set when one VCO period needs more than 127 codes, or when K stays within one step of a rail for 256 updates.
+K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle, and K moves only on samples taken with the sampler on.
 
-## Sequencer rules
+GAIN_RANGE is set when one VCO period needs more than 127 codes (K above 127 x N.F), or when K stays within one DTC step of a rail for 256 updates. The first part follows K in the same cycle as the code that it describes, and the second holds until GAIN_LOAD or IDLE.
 
-These rules come from a reading of the plan's step table and must hold when the sequencer is built. Each has a pending row until its case runs.
+## Divider count and its clock crossing
 
-- Each LMS gear lasts 64 periods of min(F, 1 - F) and at least 4096 cycles, and 4096 cycles alone on an integer channel. Bring-up must reach LOCKED at 9.0, 14.0 and F = 4095/4096.
-- The filter preset to vmid is held through BAND and released on entry to ACQUIRE, so a relock recentres vctrl. A relock is run from each vctrl edge.
-- The first gear's step must let K cross the whole DTC spread (about 560 to 860 between the slow and fast corners), and TRACK ends only when K has settled. The spur run starts from K's reset value.
-- The first LMS gear also runs during ACQUIRE, because with K 30% off each residue wrap moves the DTC edge out of the window and 64 hits in a row never come. Cold starts run at F = 1/64 and 63/64 at ss_cold and ff_hot.
-- Band search counts divider edges with a counter clocked by the divider output. The counter is stopped before the reference domain reads it, and its clock is constrained in the flow.
+The counter in `rtl/band_counter.sv` is the only logic on `div_clk`, and it is never gated as a clock. It is stopped by its enable before the reference domain reads it.
+
+1. The reference domain raises `gate` for 256 cycles.
+2. Two flops on `div_clk` (`gate_sync`) bring the gate across. The counter loads 1 on the first divider edge that sees it and counts every divider edge while it stays. `counting` is the gate one divider edge later and is also the acknowledge.
+3. After `gate` falls, the counter stops two divider edges later and `counting` falls one edge after that.
+4. Two flops on the falling reference edge (`acknowledge_sync`) bring `counting` back. Once it is seen low, the reference domain captures the 11-bit count, which has then been still for at least two reference cycles.
+
+A divider that never acknowledges reads as a count of 0 (the search then moves to faster bands), and a divider that stops with the gate high ends the wait after 63 cycles. Reset is asynchronous in both domains. Its release needs no synchronizer on `div_clk`, because every flop there holds 0 or its own value until the gate rises at least one reference cycle later.
+
+The flow must constrain the crossing as follows.
+
+| Item | Constraint |
+| --- | --- |
+| `div_clk` | own clock, period 8.0 ns (the fastest band at ff_hot, 1085 MHz, divided by 9) |
+| `ref_clk` to `div_clk`, and back | asynchronous groups |
+| `gate` to `gate_sync[0]`, `counting` to `acknowledge_sync[0]` | two-flop synchronizers, no timing path |
+| `divider_count` to `count` | `set_max_delay -datapath_only` of one reference period (20 ns), because the bus is stable by protocol |
+
+## Assertions
+
+`rtl/pll_logic.sv` carries immediate assertions inside `ifndef SYNTHESIS`, checked on every falling edge out of reset. yosys `read_slang` defines `SYNTHESIS`, so they are left out of synthesis, and Icarus and Verilator compile them. Each failure is counted in `assertion_failures`, which the testbenches read.
+
+| Assertion | Guards |
+| --- | --- |
+| modulus 1 to 7 while ENABLE is set | divider range 9 to 15 |
+| a clipped DTC code only with GAIN_RANGE set | code range |
+| no unknown bit on band, modulus, code, enables, preset or LOCKED | reset |
+| LOCKED only in the LOCKED step, entered only from TRACK | lock |
+| LOL never together with LOCKED | lock |
+| the band moves only in BAND, on the step out of BAND, or in MANUAL | band |
+| sampler on with the filter preset only in MANUAL | sequencer outputs |
+
+## Verification
+
+`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears).
+
+The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the unused low bits of K in the code product (K enters as Q11.6), and the unused address and data bits of the bus. `yosys -p "read_slang rtl/*.sv; synth -top pll_logic"` synthesizes it with no warning.
