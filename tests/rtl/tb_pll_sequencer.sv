@@ -202,6 +202,7 @@ module tb_pll_sequencer;
     bit          reached;
     int          expected_band;
     real         k_read;
+    real         start_gains [2] = '{928.0, 500.0};
 
     initial begin
         #1 rst_n = 1'b0;
@@ -374,6 +375,23 @@ module tb_pll_sequencer;
             check(reached && dut.state == LOCKED_STEP && track_cycles >= 3 * 63 * 256,
                   $sformatf("channel 12 + 1/256: three gears of 64 residue wraps each (%0d cycles)",
                             track_cycles));
+        end
+
+        // ACQUIRE with K 30% high and 30% low at 13 + 1/64.
+        foreach (start_gains[i]) begin
+            int timeouts;
+            apb_write(CTRL, 0);
+            set_channel(13, 1024);
+            apb_write(GAIN_INIT, 32'($rtoi(start_gains[i] * 65536.0)));
+            apb_write(STATUS, 32'h0007_0000);
+            apb_write(CTRL, ENABLE);
+            wait_for_step(LOCKED_STEP, 80000, reached);
+            apb_read(STATUS, word, error);
+            timeouts = word[18];
+            k_read = dut.gain / 65536.0;
+            check(reached && k_read > 707.0 && k_read < 721.0,
+                  $sformatf("13 + 1/64 from K %.0f: LOCKED with K within 1%% of 714 (%.2f, TIMEOUT %0d)",
+                            start_gains[i], k_read, timeouts));
         end
 
         // ENABLE low.
