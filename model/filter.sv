@@ -102,7 +102,7 @@ module filter (
                 continue;
             end
 
-            // A sampler pulse is far shorter than R C2, so its charge lands on C2 alone.
+            // A sampler packet lands on C2 alone.
             if (packet_count != seen_packets) begin
                 vctrl        = vctrl + packet_charge / c2;
                 seen_packets = packet_count;

@@ -19,8 +19,9 @@ module sampler (
     output logic hit
 );
 
-    localparam int  MAX_POINTS = 256;
-    localparam real HIT_DELAY  = 0.2e-9;  // s, capture flop and its buffer
+    localparam int  MAX_POINTS  = 256;
+    localparam real HIT_DELAY   = 0.2e-9;   // s, capture flop and its buffer
+    localparam real PULSE_DELAY = 1.5e-9;   // s, DTC edge to the middle of the charge pulse
 
     // PARAMETERS
     int  points;
@@ -53,14 +54,22 @@ module sampler (
                            : voltage[i] + u * (voltage[i+1] - voltage[i]);
     endfunction
 
+    // The pulse waits for the hold, the comparator and the transconductor to settle, so
+    // its charge reaches the filter a fixed time after the DTC edge. The pulse is far
+    // shorter than R C2, and lands there as one packet.
     task automatic complete();
-        error         = dtc_time - tap_time;
-        held          = curve(error, 1'b0);
-        packet_charge = curve(error, 1'b1);
-        packet_count  = packet_count + 1;
-        held_count    = held_count + 1;
-        error_count   = error_count + 1;
-        pending       = 1'b0;
+        real now;
+        real charge_now;
+
+        now        = $realtime * 1e-12;
+        error      = dtc_time - tap_time;
+        held       = curve(error, 1'b0);
+        charge_now = curve(error, 1'b1);
+        packet_charge <= #(model_pkg::delay_ps(dtc_time + PULSE_DELAY - now)) charge_now;
+        packet_count  <= #(model_pkg::delay_ps(dtc_time + PULSE_DELAY - now)) packet_count + 1;
+        held_count  = held_count + 1;
+        error_count = error_count + 1;
+        pending     = 1'b0;
     endtask
 
     initial begin

@@ -156,12 +156,12 @@ module step_bench;
             @(posedge ref_clk);
         @(negedge ref_clk);
         disable fork;
-        #(model_pkg::delay_ps(step_period * t_vco));
+        #(model_pkg::delay_ps(t_ref / 2.0 + step_period * t_vco));
         forever begin
-            #(model_pkg::delay_ps(t_ref / 2.0));
             ref_clk = 1'b1;
             #(model_pkg::delay_ps(t_ref / 2.0));
             ref_clk = 1'b0;
+            #(model_pkg::delay_ps(t_ref / 2.0));
         end
     end
 
