@@ -193,7 +193,7 @@ module ring (
     endfunction
 
     function automatic real phase_at(input real t);
-        return phase + advance(phase_time, t);
+        return (t >= phase_time) ? phase + advance(phase_time, t) : phase - advance(t, phase_time);
     endfunction
 
     // Newton steps from the present state. Each step integrates only from the last

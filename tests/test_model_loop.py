@@ -1,0 +1,52 @@
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
+BINARY = ROOT / "build" / "model" / "loop"
+
+
+@pytest.fixture(scope="module")
+def binary():
+    done = subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "model/Makefile.inc", "model"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return BINARY
+
+
+def bring_up(binary, *arguments, params=NOMINAL):
+    done = subprocess.run([str(binary), f"+model_params={params}", *arguments], capture_output=True, text=True)
+    return done, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def test_driver_brings_the_nominal_loop_to_lock(binary):
+    done, figures = bring_up(binary, "--int-n", "13", "--frac", "61440", "--max-polls", "16", "--poll-cycles", "2048",
+                             "--hold", "4096")
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 1 and figures["held"] == 1
+    assert figures["assertion_failures"] == 0
+    # the nominal DTC step is 28.98 ps, so K settles near 20 ns / 28.98 ps = 690
+    assert figures["gain"] == pytest.approx(690, abs=5)
+    assert "LOCKED" in done.stdout
+
+
+def test_poll_is_bounded_when_the_loop_cannot_lock(binary, tmp_path):
+    # with no sampler charge the loop cannot hold the window
+    params = tmp_path / "dead.txt"
+    params.write_text(re.sub(r"^(smp_charge_\d+) \S+$", r"\1 0", NOMINAL.read_text(), flags=re.M))
+    done, figures = bring_up(binary, "--int-n", "13", "--frac", "61440", "--max-polls", "6", "--poll-cycles", "2048",
+                             params=params)
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 0 and figures["held"] == 0
+    assert "after 6 polls" in done.stdout
+
+
+def test_a_bad_parameter_set_stops_the_loop(binary, tmp_path):
+    params = tmp_path / "bad.txt"
+    params.write_text(NOMINAL.read_text().replace("dtc_delay_7 ", "dtc_delay_seven "))
+    done, _ = bring_up(binary, params=params)
+    assert done.returncode != 0
+    assert "dtc_delay_7" in done.stdout + done.stderr
