@@ -72,7 +72,7 @@ module pll_core (
         .vc1          (vc1)
     );
 
-    edge_flags xflags (
+    vflags xflags (
         .clk     (ref_clk),
         .seg_time(seg_time),
         .seg_a   (seg_a),

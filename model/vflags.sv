@@ -1,7 +1,7 @@
-// Vctrl edge flags: two comparators clocked by the reference, against the flag thresholds.
+// Vctrl edge flags: two comparators against the flag thresholds, taken on the falling reference edge.
 `timescale 1ps/1fs
 
-module edge_flags (
+module vflags (
     input  logic clk,
     input  real  seg_time,               // s, vctrl(t) = a + b s + c exp(-s / tau), s = t - seg_time
     input  real  seg_a,
@@ -23,7 +23,7 @@ module edge_flags (
         edge_hi = 1'b0;
     end
 
-    always @(posedge clk) begin
+    always @(negedge clk) begin
         vctrl   = model_pkg::trajectory(seg_a, seg_b, seg_c, (seg_tau > 0.0) ? seg_tau : 1.0,
                                         $realtime * 1e-12 - seg_time);
         edge_lo = vctrl < low;

@@ -25,7 +25,7 @@ A process waiting for the first of a timer and a change of its inputs leaves the
 | `strongarm` | held difference | sign | sign of held - cmp_offset_v |
 | `helper` | DTC edge, window, enable | pump current | up before the window, down after it |
 | `bias`, `ldo` | enables | ready, vmid | ready bias_settle after the enable |
-| `edge_flags` | reference, filter trajectory | edge_lo, edge_hi | vctrl against the flag thresholds at each rising reference edge |
+| `vflags` | reference, filter trajectory | edge_lo, edge_hi | vctrl against the flag thresholds at each falling reference edge |
 
 ### Ring
 
@@ -62,7 +62,7 @@ The helper is a phase-frequency detector between DTC edges and windows. A DTC ed
 
 ### Bias, regulator and flags
 
-The bias is ready, and vmid is at filter_vmid, bias_settle after its enable. The regulator is ready while enabled on a ready bias. The edge flags compare vctrl with flag_low_v and flag_high_v on each rising reference edge.
+The bias is ready, and vmid is at filter_vmid, bias_settle after its enable. The regulator is ready while enabled on a ready bias. The edge flags compare vctrl with flag_low_v and flag_high_v on each falling reference edge, where the transistor flags take them into a flip-flop.
 
 ## Parameter set
 
