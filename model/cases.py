@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Model cases on one parameter set: cold starts through the C driver, and the fractional spur sweep.
-
-Usage: python3 model/cases.py PARAMS
-
-Prints cold_locked once per bring-up case and frac_spur_dbc once per spur channel, with a
-readable line for each. Every figure comes from the real-number model under Verilator.
-"""
 import math
 import pathlib
 import subprocess
@@ -21,6 +14,11 @@ import spur  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "loop"
+
+USAGE = """usage: python3 model/cases.py PARAMS
+
+Prints cold_locked once per bring-up case and frac_spur_dbc once per spur channel, each with a
+readable line, all from the real-number model under Verilator."""
 
 F_REF = 50e6
 GAIN_RESET = 714 << 16             # K at register reset, Q11.16
@@ -128,7 +126,7 @@ def peaking_fraction(p):
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     started = time.monotonic()
     params = pathlib.Path(argv[1]).resolve()

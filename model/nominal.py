@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/model_nominal.txt, the nominal model parameter set typed from tt bench figures.
-
-Usage: python3 model/nominal.py [OUTPUT]
-"""
 import pathlib
 import sys
 

@@ -1,4 +1,3 @@
-"""Spurs of a carrier from its phase, sampled once a reference cycle."""
 import math
 from dataclasses import dataclass
 

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Step run of the block models from a given loop state, one sampled error a cycle.
-
-Usage: python3 model/step.py PARAMS STATE
-
-STATE is a JSON file with band, gain_word (Q11.16), int_n, frac (Q0.16), vctrl and vc1 (V),
-phase_s (sampled error of cycle 0, s, positive late), frequency_ppm (ring against the channel
-at the start), step_period (reference step as a share of the VCO period, positive delays the
-reference), step_after (first cycle whose reference edge is stepped) and cycles.
-Prints error_K = seconds for K from 0, the DTC edge minus the sampled ring edge.
-"""
 import json
 import pathlib
 import subprocess
@@ -17,6 +7,14 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+
+USAGE = """usage: python3 model/step.py PARAMS STATE
+
+STATE is a JSON file with band, gain_word (Q11.16), int_n, frac (Q0.16), vctrl and vc1 (V),
+phase_s (sampled error of cycle 0, s, positive late), frequency_ppm (ring against the channel
+at the start), step_period (reference step as a share of the VCO period, positive delays the
+reference), step_after (first cycle whose reference edge is stepped) and cycles.
+Prints error_K = seconds for K from 0, the DTC edge minus the sampled ring edge."""
 
 KEYS = {"band": int, "gain_word": int, "int_n": int, "frac": int, "vctrl": float, "vc1": float,
         "phase_s": float, "frequency_ppm": float, "step_period": float, "step_after": int, "cycles": int}
@@ -90,7 +88,7 @@ def run(params, state):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         params = pathlib.Path(argv[1])

@@ -50,3 +50,19 @@ def test_a_bad_parameter_set_stops_the_loop(binary, tmp_path):
     done, _ = bring_up(binary, params=params)
     assert done.returncode != 0
     assert "dtc_delay_7" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("corner, t0, step, frac, true_gain", [
+    ("slow", 1.889e-9, 35.71e-12, 64512, 560.1),
+    ("fast", 1.031e-9, 23.37e-12, 1024, 855.8),
+])
+def test_gain_crosses_the_dtc_spread_from_its_reset_value(binary, tmp_path, corner, t0, step, frac, true_gain):
+    # the slow and fast corners' DTC step and code-0 delay on the nominal set, K starting at 714
+    params = tmp_path / f"{corner}.txt"
+    params.write_text(re.sub(r"^dtc_delay_(\d+) \S+$", lambda m: f"dtc_delay_{m.group(1)} {t0 + int(m.group(1)) * step:.6e}",
+                             NOMINAL.read_text(), flags=re.M))
+    done, figures = bring_up(binary, "--int-n", "13", "--frac", str(frac), "--max-polls", "16", "--poll-cycles", "4096",
+                             "--hold", "8192", params=params)
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 1 and figures["held"] == 1
+    assert figures["gain"] == pytest.approx(true_gain, rel=0.01)

@@ -1,4 +1,3 @@
-// Host of the Verilated loop: the C driver brings the PLL up through the bus, then the loop is held and traced.
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
