@@ -20,6 +20,20 @@ module pll_core (
     output logic hit_logic
 );
 
+    // PARAMETER SET
+    // Names that no block model uses are still read, so that a set missing one fails here.
+    initial begin
+        string corner;
+
+        corner = model_pkg::text("corner");
+        if (corner != "tt" && corner != "ss_cold" && corner != "ff_hot" && corner != "nominal")
+            $fatal(1, "pll_core: corner %s is not tt, ss_cold, ff_hot or nominal", corner);
+        if (model_pkg::value("vdd") <= 0.0 || model_pkg::value("t_ref") <= 0.0)
+            $fatal(1, "pll_core: vdd and t_ref must be positive");
+        if (model_pkg::value("ring_v_mid") <= 0.0)
+            $fatal(1, "pll_core: ring_v_mid must be positive");
+    end
+
     // LOGIC BUFFERS
     logic [5:0] band;
     logic [2:0] modulus;

@@ -24,11 +24,10 @@ module ring (
     localparam real GAUSS      = 0.3872983346207417;   // sqrt(3/5) / 2
 
     // PARAMETERS
-    real v_mid;
     real band_frequency [BANDS];
     int  points;
     real point_v [MAX_POINTS];
-    real ratio [BANDS][MAX_POINTS];         // f(v) / f(v_mid), per band
+    real ratio [BANDS][MAX_POINTS];         // f(v) / f(ring_v_mid), per band
     real slope [BANDS][MAX_POINTS];         // d ratio / dv at each point
 
     real scale = 1.0;                       // frequency trim, left at 1 except in step runs
@@ -52,7 +51,7 @@ module ring (
     endfunction
 
     // TUNING CURVES
-    // Each band takes the ratio curve interpolated, by its frequency at v_mid, between
+    // Each band takes the ratio curve interpolated, by its frequency at ring_v_mid, between
     // the two measured curves on either side of it. Monotone cubic (Fritsch-Carlson)
     // slopes keep f(v) smooth, so the Gauss sums below stay exact to well under 1e-6 cycles.
     task automatic read_parameters();
@@ -67,7 +66,6 @@ module ring (
         int  high;
         int  swap;
 
-        v_mid = model_pkg::value("ring_v_mid");
         for (int b = 0; b < BANDS; b++)
             band_frequency[b] = model_pkg::indexed("ring_f_band", b);
         curves = model_pkg::whole("ring_tune_count");

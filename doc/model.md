@@ -1,6 +1,6 @@
 # Real-number model of the loop
 
-The model replaces every analog block of `spice/pll_core.sp` by a SystemVerilog module of the same name in `model/`, and `model/pll_core.sv` wires them as the transistor top does. The loop logic (`rtl/`) is closed around it unchanged, under Verilator for the C driver and the long cases, and under Icarus for the logic bench and the step run. Every model reads one parameter set per corner at run time.
+The model replaces every analog block of `spice/pll_core.sp` by a SystemVerilog module of the same name in `model/`, and `model/pll_core.sv` wires them as the transistor top does. Its ports are those of the transistor top without the supplies, and the reference input is `ref_clk`, because `ref` is a SystemVerilog keyword. The loop logic (`rtl/`) is closed around it unchanged, under Verilator for the C driver and the long cases, and under Icarus for the logic bench and the step run. Every model reads one parameter set per corner at run time.
 
 The model is event driven with exact times. Times are reals in seconds, and the simulators only wake the models at the right femtosecond. Between events the filter is solved in closed form and the ring phase is the integral of its frequency over that solution, so the sampled error, the DTC edge and the window edges come out to well under a femtosecond (the block checks hold them to 0.2 fs). The filter ripple within each cycle, including the packet from the sampler, is integrated into the ring phase. A reference cycle costs a handful of events, and the Verilated loop runs about 15,000 reference cycles a second on one core.
 
@@ -66,7 +66,7 @@ The bias is ready, and vmid is at filter_vmid, bias_settle after its enable. The
 
 ## Parameter set
 
-One file per corner, one `name value` pair a line, SI units, `#` starts a comment, arrays as `name_INDEX` from 0. The SystemVerilog reader (`model/model_pkg.sv`) fails on a missing name, a value that is not a number in full, a repeated name, or a line that is not exactly a name and a value. The file is named by `+model_params=FILE`.
+One file per corner, one `name value` pair a line, SI units, `#` starts a comment, arrays as `name_INDEX` from 0. The SystemVerilog reader (`model/model_pkg.sv`) fails on a missing name, a value that is not a number in full, a repeated name, or a line that is not exactly a name and a value. The file is named by `+model_params=FILE`. Each block reads its own names, and the top reads the rest (`corner`, `vdd`, `t_ref`, `ring_v_mid`), so a set that lacks any name stops the run.
 
 | Name | Unit | Meaning |
 | --- | --- | --- |
