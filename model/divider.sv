@@ -46,7 +46,7 @@ module divider (
         target_count = target_count + 1;
     endtask
 
-    // STEP-RUN HOOK
+    // BENCH HOOK
     // Restart the count so that the division cycle in progress samples ring cycle first.
     task automatic start(input real first);
         start_edge = first;

@@ -59,7 +59,7 @@ module filter (
         seg_count = seg_count + 1;
     endtask
 
-    // STEP-RUN HOOK
+    // BENCH HOOK
     task automatic load(input real start_vctrl, input real start_vc1);
         settle_to(now());
         vctrl = start_vctrl;

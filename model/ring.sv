@@ -30,7 +30,7 @@ module ring (
     real ratio [BANDS][MAX_POINTS];         // f(v) / f(ring_v_mid), per band
     real slope [BANDS][MAX_POINTS];         // d ratio / dv at each point
 
-    real scale = 1.0;                       // frequency trim, left at 1 except in step runs
+    real scale = 1.0;                       // frequency trim, set through retune()
 
     // STATE
     real phase;                             // cycles at phase_time
@@ -215,7 +215,7 @@ module ring (
         return t;
     endfunction
 
-    // STEP-RUN HOOKS
+    // BENCH HOOKS
     // Place the phase so that it reads aim at time at, over the present trajectory.
     // A target asked for before is dropped, and the divider must be restarted.
     task automatic align(input real at, input real aim);
@@ -223,6 +223,15 @@ module ring (
         phase_time = now();
         phase      = aim - (phase_at(at) - phase);
         pending    = 1'b0;
+        kick++;
+    endtask
+
+    // Change the frequency trim, as warming or a supply step would, after taking the
+    // phase up to now at the old trim.
+    task automatic retune(input real new_scale);
+        phase      = phase_at(now());
+        phase_time = now();
+        scale      = new_scale;
         kick++;
     endtask
 

@@ -138,9 +138,8 @@ module step_bench;
                 core.xbias.ready = 1'b1;
                 core.xbias.vmid  = model_pkg::value("filter_vmid");
                 core.xfilt.load(vctrl, vc1);
-                core.xring.scale = 1.0;
-                core.xring.scale = (1.0 + frequency_ppm * 1e-6) / t_vco
-                                 / core.xring.frequency(BAND_BITS, vctrl);
+                core.xring.retune(1.0);
+                core.xring.retune((1.0 + frequency_ppm * 1e-6) / t_vco / core.xring.frequency(BAND_BITS, vctrl));
                 #1;
                 first_edge = 1.5 * t_ref + core.xdtc.delay_of(core.code);
                 first_tap  = first_edge - phase_s;
