@@ -62,13 +62,14 @@ def reset_test():
 
 
 def logic_bench():
-    models = sorted((ROOT / "model").glob("*.sv"))
-    if not models:
+    package = ROOT / "model" / "model_pkg.sv"
+    models = [package] + sorted(set((ROOT / "model").glob("*.sv")) - {package})
+    if not package.is_file() or len(models) < 2:
         raise BenchFailed("no block models in model/")
     if not PARAMETERS.is_file():
         raise BenchFailed(f"missing parameter set {PARAMETERS.relative_to(ROOT)}")
-    text = icarus("bench", "tb_logic", [ROOT / "tests" / "logic" / "tb_logic.sv", *models, *rtl_sources()],
-                  [f"+parameters={PARAMETERS}"])
+    text = icarus("bench", "tb_logic", [*models, *rtl_sources(), ROOT / "tests" / "logic" / "tb_logic.sv"],
+                  [f"+model_params={PARAMETERS}"])
     for line in text.splitlines():
         if line.startswith(("case ", "FAIL", "pass")):
             print(f"# {line}", flush=True)
