@@ -2,7 +2,7 @@
 
 The model replaces every analog block of `spice/pll_core.sp` by a SystemVerilog module of the same name in `model/`, and `model/pll_core.sv` wires them as the transistor top does. Its ports are those of the transistor top without the supplies, and the reference input is `ref_clk`, because `ref` is a SystemVerilog keyword. The loop logic (`rtl/`) is closed around it unchanged, under Verilator for the C driver and the long cases, and under Icarus for the logic bench and the step run. Every model reads one parameter set per corner at run time.
 
-The model is event driven with exact times. Times are reals in seconds, and the simulators only wake the models at the right femtosecond. Between events the filter is solved in closed form and the ring phase is the integral of its frequency over that solution, so the sampled error, the DTC edge and the window edges come out to well under a femtosecond (the block checks hold them to 0.2 fs). The filter ripple within each cycle, including the packet from the sampler, is integrated into the ring phase. A reference cycle costs a handful of events, and the Verilated loop runs about 15,000 reference cycles a second on one core.
+The model is event driven with exact times. Times are reals in seconds, and the simulators only wake the models at the right femtosecond. Between events the filter is solved in closed form and the ring phase is the integral of its frequency over that solution, so the sampled error, the DTC edge and the window edges come out to well under a femtosecond (the block checks hold them to 0.2 fs). The filter ripple within each cycle, including the packet from the sampler, is integrated into the ring phase. A reference cycle costs a handful of events. The Verilated loop runs about 15,000 reference cycles a second on one core, and the same models under Icarus about 500.
 
 ## Time structure
 
