@@ -43,7 +43,7 @@ FIT_RUN = 62e-9                   # the oscillator with every load of the top, a
 FIT_EDGES = (8e-9, 28e-9, 48e-9)
 FIT_CODES = (0, 127, 64)
 CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
-LOAD_SHIFT_GUESS = 0.0147         # every load of the top against the inv_2 pairs, tt
+LOAD_SHIFT_GUESS = -0.0012        # every load of the top against the inv_2 pairs, tt
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 SETTLE_ESTIMATE = 0.9e-6          # model settling time until model/loop.py has a fitted parameter set
@@ -254,9 +254,9 @@ def transient(stop, step=None, klu=True):
     return lines + [f".tran {step:.3e} {stop:.5e} 0 {step:.3e}"]
 
 
-def ngspice(name, lines, cycles_from=None):
-    """Write and run one deck, reporting progress; fail on any error line or a missing data file.
-    With cycles_from, the reference cycles simulated since that time are reported as the run goes."""
+def ngspice(name, lines, progress=False):
+    """Write and run one deck; fail on any error line or a missing data file. With progress, the
+    reference edges that the logic reports are logged as the run goes."""
     path = WORK / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
     log(f"{name}: ngspice started")
@@ -271,14 +271,12 @@ def ngspice(name, lines, cycles_from=None):
         if not chunk:
             break
         output += chunk
-        if cycles_from is None:
+        if not progress:
             continue
-        values = re.findall(rb"Reference value :\s*([0-9.eE+-]+)", chunk)
-        if values:
-            cycles = int((float(values[-1]) - cycles_from) / T_REF)
-            if cycles >= reported + 5:
-                reported = cycles
-                log(f"{name}: {cycles} reference cycles")
+        values = re.findall(rb"reference edge (\d+)", chunk)
+        if values and int(values[-1]) >= reported + 5:
+            reported = int(values[-1])
+            log(f"{name}: {reported} reference cycles")
     process.wait()
     text = output.decode(errors="replace")
     (WORK / f"{name}.log").write_text(text)
@@ -304,7 +302,7 @@ def ngspice(name, lines, cycles_from=None):
 
 
 def control(name, vectors, extra=()):
-    return [".control", "set num_threads=1", "unset norefvalue", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+    return [".control", "set num_threads=1", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(vectors), *extra, ".endc"]
 
 
@@ -449,7 +447,7 @@ def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=F
         vectors += [f"v({node})" for node in RING_NODES]
         vectors += [f"v(xring.{node})" for node in core.inner_nets("ring")]
         vectors += [f"v(xldo.{node})" for node in core.inner_nets("ldo")]
-    lines += [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1", "unset norefvalue"]
+    lines += [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vb{bit} = {VDD if (band >> bit) & 1 else 0}" for bit in range(6)]
         lines += [f"alter vc = {vctrl:.5f}", f"tran {MAX_STEP:.3e} {run:.4e} 0 {MAX_STEP:.3e}",
@@ -918,11 +916,13 @@ def settle_run(start_error):
                                                        ROOT / "benches" / "behavioural" / "settle_logic.v"],
                       settle_parameters)
 
+    # The regulator stays, because the edge flags take their thresholds from vreg. A steady sink
+    # stands for the ring and the output buffers that it no longer feeds.
     extra = [vctrl_net] + ring + [divider["win"], divider["out"]]
-    additions = [f"xload_ib_ldo {ldo['ibias']} {ldo['ibias']} vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58"]
+    additions = [f"iring {ldo['vreg']} 0 {oscillator.current:.5e}"]
     lines = deck_head("settling run, oscillator and divider behavioural")
     meters = [("sampler", "iout", "vmeter_smp"), ("helper", "icp", "vmeter_help")]
-    lines += core.derived("pll_core_settle", {"ring", "ldo", "divider", "outbuf"}, extra, additions, meters)
+    lines += core.derived("pll_core_settle", {"ring", "divider", "outbuf"}, extra, additions, meters)
     lines += [f".include {ROOT / 'benches' / 'behavioural' / 'ring_model.sp'}"]
     lines += ["xcore " + " ".join(core_ports(core, extra)) + " pll_core_settle"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
@@ -943,12 +943,13 @@ def settle_run(start_error):
         "about [" + " ".join(f"g_{name}" for name in DYNAMIC_OUTPUTS) + "] [" + " ".join(f"d_{name}" for name in DYNAMIC_OUTPUTS) + "] bridge_out",
         f"abwin [g_win g_divout] [{divider['win']} {divider['out']}] window_out"]
     lines += [f".ic v({vctrl_net})={oscillator.vctrl:.5f} v(xcore.{filt}.zero)={oscillator.vctrl:.5f}"]
+    lines += regulator_ic(regulator_state([oscillator.current])[0], "xcore.", core.find("ldo"))
     probes = [probe(core, extra, net) for net in (refd, sampler["tap_p"], sampler["tap_n"], divider["win"],
                                                   sampler["held_p"], sampler["held_n"], vctrl_net)]
     probes += [f"v(xcore.{helper}.up)", f"v(xcore.{helper}.dn)", "v(d_m0)", "v(d_m1)", "v(d_m2)", "i(vdd)",
                "i(v.xcore.vmeter_smp)", "i(v.xcore.vmeter_help)", f"v(xcore.{filt}.zero)"]
     lines += transient(stop) + [".save " + " ".join(probes)] + control("settle", probes)
-    ngspice("settle", lines, cycles_from=first)
+    ngspice("settle", lines, progress=True)
     data = read("settle", probes)
     return analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first, source, duration)
 
@@ -1059,7 +1060,8 @@ def transistor_run():
     stop = rising[-1] + 3e-9
     log(f"transistor run: first sampled reference edge at {first * 1e9:.3f} ns, window at {opening * 1e9:.3f} ns")
 
-    vvp = build_logic("loop_logic", "loop_logic", [ROOT / "benches" / "cosim" / "loop_logic.v"], parameters)
+    vvp = build_logic("loop_progress", "loop_progress", [ROOT / "benches" / "cosim" / "loop_logic.v",
+                                                         ROOT / "benches" / "behavioural" / "loop_progress.v"], parameters)
     lines = deck_head("transistor run") + [f".include {ROOT / 'spice' / 'pll_core.sp'}"]
     lines += ["xcore " + " ".join(core_ports(core)) + " pll_core"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
@@ -1076,10 +1078,16 @@ def transistor_run():
                                             divider["win"], divider["m0"], divider["m1"], divider["m2"],
                                             sampler["held_p"], sampler["held_n"], vctrl_net)]
     probes += [f"v(xcore.{helper}.up)", f"v(xcore.{helper}.dn)", f"v(xcore.{filt}.zero)", "i(vdd)"]
+    probes += [f"v(xcore.{core.nets('dtc')[f'c{bit}']})" for bit in range(7)]
     lines += transient(stop) + [".save " + " ".join(probes)] + control("loop", probes)
-    ngspice("loop", lines, cycles_from=first)
+    ngspice("loop", lines, progress=True)
     data = read("loop", probes)
-    return analyse_transistor(data, probes, oscillator, fit, gain, lsb, first)
+    figures, run = analyse_transistor(data, probes, oscillator, fit, gain, lsb, first)
+    try:
+        figures.update(compare_with_model(run, fitted_parameters(), oscillator.band, gain))
+    except SimulationFailed as failure:
+        log(f"model comparison not made: {failure}")
+    return figures
 
 
 def analyse_transistor(data, probes, oscillator, fit, gain, lsb, first):
@@ -1097,18 +1105,28 @@ def analyse_transistor(data, probes, oscillator, fit, gain, lsb, first):
     moduli = modulus_at(data, probes[6:9], windows[:, 0])
     ring = pllmeas.crossings(t, data[probes[3]] - data[probes[4]], 0.0)
     helper = helper_activity(data, probes[12], probes[13], dtc)
-    result = pllmeas.step_lock(dtc, windows, ring, moduli, helper, errors, cycles, BEFORE_STEP, LINEAR_RANGE)
+
+    # The DTC's own quantization, from each code's measured delay against the residue it stands for.
+    codes = sum((np.interp(dtc, t, data[probes[16 + bit]]) > VDD / 2).astype(int) << bit for bit in range(7))
+    residues = (np.arange(dtc.size) * FRAC % 65536) / 65536.0
+    quantization = (np.array([dtc_delay(fit, code) for code in codes]) - dtc_delay(fit, 0)
+                    - (1 - residues) * T_VCO) / T_VCO
+    result = pllmeas.step_lock(dtc, windows, ring, moduli, helper, errors, cycles, BEFORE_STEP, LINEAR_RANGE,
+                               quantization=quantization)
     for reason in result.reasons:
         log(f"transistor rule: {reason}")
     power = pllmeas.average_power(t, data["i(vdd)"], VDD, dtc[0], dtc[-1])
+    run = {"raw": raw, "vctrl": float(np.interp(dtc[0], t, data[probes[11]])),
+           "vc1": float(np.interp(dtc[0], t, data[probes[14]]))}
     np.savez(WORK / "loop.npz", time=t, vctrl=data[probes[11]], dtc=dtc, errors=errors, raw=raw, held=held)
-    np.savetxt(WORK / "transistor_errors.txt", np.column_stack((dtc, raw, errors, held)),
-               header="dtc_edge_s raw_error error_from_detector_zero held_v")
+    np.savetxt(WORK / "transistor_errors.txt", np.column_stack((dtc, raw, errors, held, codes, quantization)),
+               header="dtc_edge_s raw_error error_from_detector_zero held_v code dtc_quantization")
     return {
         "locked": int(result.locked),
         "power_mw": power * 1e3,
         "worst_before_step_pct": 100 * result.worst_before_step,
         "first_correction_pct": 100 * (errors[BEFORE_STEP + 1] - errors[BEFORE_STEP]),
+        "dtc_quantization_pct": 100 * float(np.max(np.abs(quantization))),
         "step_seen_pct": 100 * (errors[BEFORE_STEP] - errors[BEFORE_STEP - 1]),
         "window_misses": result.window_misses,
         "count_misses": result.count_misses,
@@ -1122,7 +1140,68 @@ def analyse_transistor(data, probes, oscillator, fit, gain, lsb, first):
         "load_shift_ppm": 1e6 * oscillator.load_shift,
         "gain_word": gain / 65536,
         "dtc_lsb_ps": lsb * 1e12,
-    }
+    }, run
+
+
+# MODEL COMPARISON
+
+def fitted_parameters():
+    """This corner's model parameter set, from model/fit.py run in this bench."""
+    script = ROOT / "model" / "fit.py"
+    if not script.is_file():
+        raise SimulationFailed("model/fit.py is not in this tree")
+    parameters = WORK / "model.params"
+    log("model/fit.py started")
+    started = time.monotonic()
+    done = subprocess.run([sys.executable, str(script), "--out", str(parameters)], cwd=ROOT,
+                          capture_output=True, text=True)
+    (WORK / "fit.log").write_text(done.stdout + done.stderr)
+    log(f"model/fit.py ended after {(time.monotonic() - started) / 60:.2f} min")
+    if done.returncode != 0 or not parameters.is_file():
+        raise SimulationFailed(f"model/fit.py failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return parameters
+
+
+def model_errors(parameters, state, tag):
+    path = WORK / f"step_{tag}.json"
+    path.write_text(json.dumps(state, indent=1))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "step.py"), str(parameters), str(path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (WORK / f"step_{tag}.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"(?m)^error_(\d+)\s*=\s*(\S+)", done.stdout))
+    if done.returncode != 0 or len(found) != state["cycles"]:
+        raise SimulationFailed(f"model/step.py: {(done.stdout + done.stderr).strip()[-300:]}")
+    return np.array([float(found[str(k)]) for k in range(state["cycles"])])
+
+
+def compare_with_model(run, parameters, band, gain):
+    """The model from the transistor run's own state at its first sample, with the phase and the
+    frequency offset fitted to the cycles before the step, then step_error_pct on the cycles after."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import agreement
+    measured = run["raw"] * T_VCO
+    cycles = measured.size
+    state = {"band": band, "gain_word": gain, "int_n": INT_N, "frac": FRAC, "vctrl": run["vctrl"],
+             "vc1": run["vc1"], "phase_s": float(measured[0]), "frequency_ppm": 0.0,
+             "step_period": PHASE_STEP, "step_after": BEFORE_STEP, "cycles": cycles}
+    before = slice(0, BEFORE_STEP)
+
+    # The response before the step is close to linear in the start phase and frequency, so two
+    # perturbed runs give the least-squares start, and one more run is taken from it.
+    base = model_errors(parameters, state, "base")
+    columns = []
+    for key, delta in (("phase_s", 0.01 * T_VCO), ("frequency_ppm", 50.0)):
+        moved = dict(state, **{key: state[key] + delta})
+        columns.append((model_errors(parameters, moved, key) - base)[before] / delta)
+    shift, *_ = np.linalg.lstsq(np.column_stack(columns), (measured - base)[before], rcond=None)
+    state["phase_s"] += float(shift[0])
+    state["frequency_ppm"] += float(shift[1])
+    model = model_errors(parameters, state, "fitted")
+    residual = float(np.sqrt(np.mean((model - measured)[before] ** 2)))
+    error = agreement.step_error_pct(measured, model, BEFORE_STEP, AFTER_STEP)
+    np.savetxt(WORK / "model_errors.txt", np.column_stack((measured, model)), header="transistor_s model_s")
+    return {"step_error_pct": error, "model_phase_ps": state["phase_s"] * 1e12,
+            "model_frequency_ppm": state["frequency_ppm"], "model_fit_rms_ps": residual * 1e12}
 
 
 # MAIN

@@ -283,7 +283,7 @@ class StepResult:
 
 
 def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=35, before=10,
-              linear_limit=0.06, floor=0.005):
+              linear_limit=0.06, floor=0.005, quantization=None):
     """The transistor run's rule on every one of `cycles` reference cycles, with a phase step
     after `before` of them.
 
@@ -293,7 +293,9 @@ def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=
     divider clock's rising edges (ring_edges) from each opening to the next must
     number the modulus of the first, and the helper must stay silent. Before the
     step every error must lie within linear_limit, and each one beyond floor must
-    be followed by a correction e[k+1] - e[k] of the opposite sign.
+    be followed by a correction of the opposite sign. The correction is the change
+    of the error less the DTC's own quantization, (e - q)[k+1] - (e - q)[k], which
+    the loop cannot act on; quantization defaults to none.
     """
     dtc = _edges(dtc_edges, "dtc_edges")
     windows = np.asarray(windows, dtype=float)
@@ -320,9 +322,12 @@ def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=
         count_misses = int(np.count_nonzero(counts != moduli[held[:-1]]))
     helper_cycles = int(np.count_nonzero(helper_on[:cycles]))
 
+    quantization = np.zeros(cycles + 1) if quantization is None else _series(quantization, "quantization")
+    if quantization.size < cycles + 1:
+        raise ValueError(f"quantization needs {cycles + 1} entries")
     settling = errors[:before]
     worst = float(settling[np.argmax(np.abs(settling))])
-    corrections = np.diff(settling)
+    corrections = np.diff(settling - quantization[:before])
     judged = np.abs(settling[:-1]) > floor
     wrong = int(np.count_nonzero(judged & (corrections * settling[:-1] >= 0)))
 

@@ -400,6 +400,18 @@ def test_step_lock_wrong_correction(start, factor):
     assert result.wrong_corrections > 0
 
 
+def test_step_lock_quantization_removed():
+    # A code pattern of +-1% on top of a slow decay hides the loop's corrections until it is removed.
+    dtc, windows, ring, issued, helper, errors = step_case(start=0.02, factor=0.95)
+    pattern = 0.01 * np.where(np.arange(36) % 2, 1.0, -1.0)
+    seen = errors + pattern
+    assert pllmeas.step_lock(dtc + pattern * PERIOD, windows, ring, issued, helper, seen).wrong_corrections > 0
+    result = pllmeas.step_lock(dtc + pattern * PERIOD, windows, ring, issued, helper, seen, quantization=pattern)
+    assert result.locked, result.reasons
+    wrong = pllmeas.step_lock(dtc + pattern * PERIOD, windows, ring, issued, helper, seen, quantization=-pattern)
+    assert wrong.wrong_corrections > 0
+
+
 @pytest.mark.parametrize("start, locked", [(0.058, True), (-0.058, True), (0.062, False), (-0.062, False)])
 def test_step_lock_linear_range(start, locked):
     result = pllmeas.step_lock(*step_case(start=start))

@@ -91,6 +91,16 @@ module settle_logic #(
         .ldo_en    (ldo_en)
     );
 
+    // PROGRESS
+    // The line is flushed at once, because the simulator's output reaches the bench through a pipe.
+    integer edges = 0;
+
+    always @(posedge ref_clk) begin
+        edges = edges + 1;
+        $display("reference edge %0d", edges);
+        $fflush;
+    end
+
     // DIVIDER
     // As in the transistor divider, the ckn edge that ends a count arms the
     // window until the next ckn edge and takes the modulus present then, which
