@@ -921,7 +921,7 @@ def settle_run(start_error):
     extra = [vctrl_net] + ring + [divider["win"], divider["out"]]
     additions = [f"iring {ldo['vreg']} 0 {oscillator.current:.5e}"]
     lines = deck_head("settling run, oscillator and divider behavioural")
-    meters = [("sampler", "iout", "vmeter_smp"), ("helper", "icp", "vmeter_help")]
+    meters = [("sampler", "iout", "vmeter_smp"), ("helper", "icp", "vmeter_help"), ("vflags", "vctrl", "vmeter_flags")]
     lines += core.derived("pll_core_settle", {"ring", "divider", "outbuf"}, extra, additions, meters)
     lines += [f".include {ROOT / 'benches' / 'behavioural' / 'ring_model.sp'}"]
     lines += ["xcore " + " ".join(core_ports(core, extra)) + " pll_core_settle"]
@@ -947,7 +947,7 @@ def settle_run(start_error):
     probes = [probe(core, extra, net) for net in (refd, sampler["tap_p"], sampler["tap_n"], divider["win"],
                                                   sampler["held_p"], sampler["held_n"], vctrl_net)]
     probes += [f"v(xcore.{helper}.up)", f"v(xcore.{helper}.dn)", "v(d_m0)", "v(d_m1)", "v(d_m2)", "i(vdd)",
-               "i(v.xcore.vmeter_smp)", "i(v.xcore.vmeter_help)", f"v(xcore.{filt}.zero)"]
+               "i(v.xcore.vmeter_smp)", "i(v.xcore.vmeter_help)", f"v(xcore.{filt}.zero)", "i(v.xcore.vmeter_flags)"]
     lines += transient(stop) + [".save " + " ".join(probes)] + control("settle", probes)
     ngspice("settle", lines, progress=True)
     data = read("settle", probes)
@@ -984,6 +984,7 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
     pulse = np.array([charge(t, data[probes[13]], start, start + 4e-9) for start in starts])
     sampler_leak = np.array([charge(t, data[probes[13]], start + 4e-9, start + T_REF) for start in starts])
     helper_charge = np.array([charge(t, data[probes[14]], start, start + T_REF) for start in starts])
+    flags_charge = np.array([charge(t, data[probes[16]], start, start + T_REF) for start in starts])
     charge_slope, charge_intercept = np.polyfit(errors[:-1], pulse, 1)
     charge_zero = -charge_intercept / charge_slope
     settled = slice(-CHECK_CYCLES // 2, None)
@@ -1005,6 +1006,9 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
         "settled_pulse_fc": 1e15 * float(np.mean(pulse[settled])),
         "sampler_leak_fc": 1e15 * float(np.mean(sampler_leak[settled])),
         "helper_leak_fc": 1e15 * float(np.mean(helper_charge[settled])),
+        "flags_charge_fc": 1e15 * float(np.mean(flags_charge[settled])),
+        "zero_drift_uv_per_cycle": 1e6 * float(np.polyfit(np.arange(CHECK_CYCLES // 2),
+                                                           np.interp(starts[settled], t, data[probes[15]]), 1)[0]),
         "held_slope_mv_per_pct": 10 * held_slope,
         "model_settle_ns": duration * 1e9,
         "model_settle_from_model": int(source == "model"),

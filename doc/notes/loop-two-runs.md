@@ -1,0 +1,59 @@
+# Loop benches: the settling run and the transistor run
+
+We judge the loop in two command benches that share `benches/loop.py`. Each one takes its own presets from short block runs at its corner, so the two run side by side on separate cores and neither waits for the other.
+
+| Bench | Circuit | Rows |
+| --- | --- | --- |
+| `settle` | detector, DTC, comparator, helper, filter, edge flags, bias, regulator and logic as transistors and RTL; ring and divider behavioural | `lock_settling` |
+| `loop` | the whole transistor top | `lock_typical`, `lock_corners`, `power`, `model_agreement` |
+| `model` | `model/bench.py` | the model rows |
+
+## Presets
+
+Both benches start with the same presets.
+
+- The band is searched on the oscillator alone (regulator, ring, an inv_2 pair and an output buffer on every node). The period is interpolated between the bands measured so far, and the search ends when two adjacent bands bracket the channel at 0.8 V. The nearer band is then measured at 0.7 and 0.9 V, and a quadratic gives the tuning curve.
+- One 150 ns run of the oscillator alone at the channel corrects the curve's offset and leaves a snapshot of every ring and regulator node. The short runs read high or low by up to 0.1% while the regulator recovers from the ring's start, and the settled run does not.
+- The fit run is `pll_core` with only the filter left out and vctrl held by a source. It starts from the snapshot, so its ring runs on from where the settled run stopped. It gives the ring's frequency with every real load, the tap waveform, the window's delays from its ckp edges, and the DTC delay at codes 0, 64 and 127 with the DTC's real loads. The gain word is the reference period over the DTC step.
+- The preset vctrl comes from the tuning curve moved by the fit run's frequency. The fit run is repeated once if that moves vctrl by more than 10 mV from where it ran.
+- The regulator starts from its own operating point with a steady sink equal to the ring's measured current, so it needs no microseconds of settling.
+
+## Settling run
+
+The ring becomes `benches/behavioural/ring_model.sp`: a phase integrator whose frequency is the fitted tuning curve at this corner, and eight nodes that are limited sines with the fitted swing and 20 to 80% edge times, so the sampler's tap inverters see ring-like edges. The divider becomes part of `benches/behavioural/settle_logic.v`. Like the transistor divider, the ckn edge that ends a count arms the window and takes the modulus present then, and the window is ckp high while armed. Its opening and closing delays are the fit run's, less the bridges' own delay. The regulator stays, because the edge flags take their thresholds from vreg, and a steady sink stands for the ring.
+
+The run starts on channel 13.9375 with the reference late by the chosen share of a VCO period (`--start-error`, 0.05 by default, the `settle_start` entry of `[vars]`). The ring's start phase is placed from the DTC delay that the fit run measured at the first code. The run lasts 1.5 times the settling time that `model/loop.py` gives on this corner's parameters. Until `model/fit.py` delivers a parameter set inside the bench's time, the run uses a stated estimate of 900 ns, and `model_settle_from_model` prints 0.
+
+The lock rule (`pllmeas.settled_lock`) holds over the last 32 reference cycles:
+
+- each DTC edge lies inside the divider's window, and the sampled ring edges between consecutive DTC edges equal the modulus issued,
+- every sampled error lies within 5% of the VCO period,
+- the mean error of the last 16 cycles lies within 0.5% of the period of the 16 before,
+- the helper stays silent, and the mean frequency lies within 200 ppm.
+
+`settle_ns` is the time from the first sampled edge to the end of the first 32-cycle span that meets the rule.
+
+## Transistor run
+
+The whole top starts from the snapshot (ring, plates and regulator) with vctrl and the filter's zero node at the preset. Its ring therefore runs as in the fit run, scaled from the fit run's frequency to the channel, and the first sampled reference edge is placed 0.02 of a period late on the fit run's window and ring edge, through the DTC delay measured at the first code. The run takes ten cycles, then the reference moves 0.03 of a period early, and the run goes on for 25 cycles. The step goes the other way from the start error, so the run shows corrections of both signs.
+
+On all 35 cycles (36 samples) the window must hold the DTC edge, the divider clock's rising edges from each opening to the next must equal the modulus present at the opening, and the helper must stay silent (`pllmeas.step_lock`). The first ten samples must lie within 6% of the period of the detector's zero, which is where a straight line through held difference against sampled error crosses zero. Each of them beyond 0.5% must be followed by a correction of the opposite sign. The DTC step is 2% of the period, and its first-order shaped quantization moves the sampled error by up to that much from one cycle to the next, which hides the loop's own correction of about a sixth of the error. The correction is therefore the change of the error less the DTC's quantization, which is known for each code from the fit run's delays.
+
+`power_mw` is the mean supply power over the 35 cycles. The model comparison runs `model/fit.py` at the corner and `model/step.py` from the run's own vctrl and zero-node voltages, with the start phase and frequency offset fitted by least squares to the ten cycles before the step. `step_error_pct` is `model/agreement.py` on the 25 corrections after it.
+
+## Run time
+
+Each ngspice run logs its wall and processor minutes, time points and Newton iterations, and the benches print `run_minutes` and `processor_minutes`. The logic prints each reference edge, and the bench writes every fifth one to `progress.log` in its run folder.
+
+What we tried, at tt:
+
+| Change | Result |
+| --- | --- |
+| KLU in place of Sparse 1.3, whole top, 25 ns | factor and solve 27.6 s down to 16.7 s of 117 s, kept |
+| 28 ps maximum step against 14 ps, whole top, 7 cycles | 18% more time points (more rejected), and the sampled error 1% of a period apart at the first sample and 2.7% by the seventh, so 14 ps stays |
+| 28 ps against 14 ps, settling deck, 6 ns | 12% fewer iterations; not adopted without a held-voltage comparison |
+| regulator started from its operating point at the ring's current | the start transient fell from about 2 mV on vreg to a few hundred microvolts |
+| ring, plates and regulator started from a settled snapshot | the fit run and the whole top run steady from their first cycle |
+| saved vectors cut to those the analysis reads | kept |
+
+The cost of a step is set by the ring's edges, which keep the step at or below 14 ps almost everywhere, and by the number of devices. The oscillator alone costs 7 to 10 ms a time point and the whole top 35 to 60 ms, with about 4.3 Newton iterations a point and 70 points a nanosecond. The settling deck, with about half the devices, costs nearly as much a nanosecond as the whole top, because the behavioural ring's tap edges and the sampler's own chains keep the step as short.
