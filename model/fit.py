@@ -270,7 +270,7 @@ STEP_ERROR = 6.4
 RING_STEP = 25e-12
 BAND_FIT = [0, 1, 2, 4, 8, 16, 32, 63, 42]
 BAND_CHECK = [21, 50]
-RAMP = (0.42, 1.18)
+RAMP = (0.38, 1.22)
 START_SETTLE = 12e-9
 
 
@@ -338,14 +338,14 @@ def ring_loads(setup):
 
 
 HELD = {"p0": 1.4, "p1": 1.4, "p2": 1.4, "p3": 1.4, "n0": 0.1, "n1": 0.1, "n2": 0.1, "n3": 1.0}
-SINK_GUESS = 0.55e-3               # running less held load on vreg, tt, before anything is measured
 
 
 def ring_run(setup, segments, tag, step=RING_STEP, currents=None):
     """One transient of the loaded ring through SEGMENTS in turn. The ring starts from a held phase
     that draws less from vreg than the running ring, and a sink that is switched off within 20 ps
     makes up the difference at the operating point, so the regulator starts near its running state.
-    CURRENTS gives the held and running currents when they are known, and a guess stands in before."""
+    CURRENTS gives the held and running loads when they are known; otherwise a short first run
+    reads them."""
     starts = np.cumsum([0.0] + [segment.settle + segment.duration for segment in segments])
     lines = setup.head(f"ring through {len(segments)} settings")
     for bit in range(6):
@@ -360,15 +360,23 @@ def ring_run(setup, segments, tag, step=RING_STEP, currents=None):
     lines += loads + [".ic " + " ".join(f"v({node})={level}" for node, level in HELD.items())]
     pair = [f"v({taps[name]})" for name in ("tap_p", "tap_n", "ckp", "ckn")]
     saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)"]))
-    sink = currents[1] - currents[0] if currents else SINK_GUESS
-    lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", f"rsink vreg sink_r {1.5 / max(sink, 1e-6):.4g}",
-              "vsink sink_r sink_d 0",
+    lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", "rsink vreg sink_r 1e9", "vsink sink_r sink_d 0",
               "xsink sink_d sg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.03 as=2.9 pd=16.32 ps=22.32"]
-    lines += [f".tran {step:.4e} {starts[-1]:.5e} 0 {step:.4e}"] + control("run", saves, tag)
-    setup.run(tag, lines, [f"{tag}.txt"])
+    if currents:
+        trim = [f"let held_load = {currents[0]:.6e}", f"let running_load = {currents[1]:.6e}"]
+    else:
+        # a first short run reads the held load at the operating point and the running load
+        trim = ["save i(vldo)", f"tran {step:.4e} 4n 0 {step:.4e}", "let held_load = i(vldo)[0]",
+                "meas tran running_load avg i(vldo) from=2n to=4n"]
+    trim += ["let sink = running_load - held_load", "if sink > 20e-6", "  alter rsink = 1.5 / sink", "end",
+             "print held_load running_load"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *trim,
+              "save " + " ".join(saves), f"tran {step:.4e} {starts[-1]:.5e} 0 {step:.4e}",
+              f"wrdata {tag}.txt " + " ".join(saves), ".endc"]
+    out = setup.run(tag, lines, [f"{tag}.txt"])
     data = read_table(setup, tag, saves)
     data["tap"] = data[pair[0]] - data[pair[1]]
-    data["held_current"] = float(data["i(vldo)"][0])
+    data["held_current"] = printed(out, "held_load")
     return ring_cycles(data, segments, starts, step), data, starts, taps
 
 
@@ -500,7 +508,7 @@ def measure_bands(setup):
             "ring_band_current": currents, "ring_held_current": data["held_current"], "vreg_final": vreg_final}
 
 
-def local_quadratic(x, y, at, width=0.08):
+def local_quadratic(x, y, at, width=0.1):
     near = np.abs(x - at) <= width
     if np.count_nonzero(near) < 4:
         near = np.argsort(np.abs(x - at))[:4]
@@ -528,9 +536,9 @@ def measure_tuning(setup, bands_result):
     table = bands_result["ring_f_band"]
     bands = [int(np.argmin(np.abs(np.log(table / target)))) for target in TUNE_TARGETS]
     hold = bands[-1]
-    segments = [Segment(hold, V_MID, START_SETTLE, 16 / (0.9 * table[hold]))]
+    segments = [Segment(hold, V_MID, 3e-9, 17 / (0.97 * table[hold]))]
     for band in reversed(bands):
-        segments.append(Segment(band, RAMP[0], 3e-9, 24 / (0.95 * table[band]), RAMP[1]))
+        segments.append(Segment(band, RAMP[0], 3e-9, 18 / (0.97 * table[band]), RAMP[1]))
     measured = bands_result["ring_band_current"]
     nearest = min(measured, key=lambda band: abs(np.log(table[band] / table[hold])))
     rows, data, starts, taps = ring_run(setup, segments, "tuning",
@@ -774,9 +782,32 @@ def measure_dtc(setup):
 
 SAMPLER_WARMUP = 2
 SAMPLER_PERIODS = 6
-SAMPLER_DRIVE_DELAY = 80e-12       # source edge to refd through the buf_4, a first guess
-SAMPLER_FINE = (-36e-12, 36e-12, 6e-12)
-SAMPLER_COARSE = 35e-12
+SAMPLER_BURST = (2, 1)             # ring periods of tap edges before and after each sampled edge
+SAMPLER_DRIVE_DELAY = 150e-12      # source edge to refd through the buf_4 and its load, tt
+SAMPLER_FINE = (-30e-12, 30e-12, 6e-12)
+SAMPLER_COARSE = 50e-12
+
+
+def tap_bursts(times, values, sampled, period):
+    """PWL points of both taps: the ring's waveform (one period from a rising crossing, TIMES and
+    the two columns of VALUES) over SAMPLER_BURST periods about each SAMPLED crossing, held between
+    bursts at the low plateau of tap_p. The sampler's tap path holds no state beyond the last two
+    edges, and the quiet stretches let the run take long steps."""
+    before, after = SAMPLER_BURST
+    plateau = times[int(np.argmin(values[:, 0]))]
+    level = values[int(np.argmin(values[:, 0]))]
+    points = [[(0.0, level[0])], [(0.0, level[1])]]
+    for edge in sampled:
+        start, stop = edge + plateau - before * period, edge + plateau + (after - 1) * period
+        for turn in range(-before, after + 1):
+            for time, value in zip(times[:-1], values[:-1]):
+                at = edge + turn * period + time
+                if start <= at <= stop:
+                    for column in range(2):
+                        points[column].append((at, value[column]))
+        for column in range(2):
+            points[column].append((stop + 1e-12, level[column]))
+    return points
 
 
 def sampler_offsets(window_open, window_close, period):
@@ -833,15 +864,14 @@ def check_sampler(rows, window_open, window_close):
 
 def measure_sampler(setup, ring, vctrl=V_MID):
     """Charge into vctrl, held difference and sign against the DTC edge's offset from the sampled
-    ring edge. The taps replay the loaded ring's own waveform at the loop channel and the window
-    sits where the divider put it in the same ring run. A kit buf_4 gives the DTC edge, so that a
-    cycle lasts six ring periods in place of a reference period."""
+    ring edge. The taps replay the loaded ring's own waveform at the loop channel in bursts about
+    each sampled edge, and the window sits where the divider put it in the same ring run. A kit
+    buf_4 gives the DTC edge, so that a cycle lasts six ring periods in place of a reference period."""
     period = 1 / LOOP_FREQUENCY
     window_open, window_close = ring["window_rise"], ring["window_fall"]
     offsets = np.concatenate([np.zeros(SAMPLER_WARMUP), sampler_offsets(window_open, window_close, period)])
-    first = 0.5e-9
     cycle = SAMPLER_PERIODS * period
-    sampled = first + (np.arange(offsets.size) + 1) * cycle
+    sampled = (np.arange(offsets.size) + 1) * cycle
 
     lines = setup.head("sampler and comparator against the DTC edge offset") + [f".param vctrl={vctrl}", BIAS]
     lines += bias_loads(["ib_ldo", "ib_dtc", "ib_cp"])
@@ -854,9 +884,9 @@ def measure_sampler(setup, ring, vctrl=V_MID):
     lines += [instance("xsmp", subckt_ports(setup.all_cells, "sampler"), sampler, "sampler"),
               instance("xcmp", subckt_ports(setup.all_cells, "strongarm"), strongarm, "strongarm")]
     lines += input_gates(setup.all_cells, "helper", {"refd": "refd", "win": "win"}, "lh")
+    bursts = tap_bursts(ring["tap_times"], ring["tap_values"], sampled, period)
     for column, node in enumerate(("tap_p", "tap_n")):
-        shape = " ".join(f"{t:.5e} {v:.5g}" for t, v in zip(ring["tap_times"], ring["tap_values"][:, column]))
-        lines += [f"vs{node} s{node} 0 pwl({shape}) r=0 td={first:.5e}", f"rs{node} s{node} {node} 100"]
+        lines += [f"vs{node} s{node} 0 {pwl(bursts[column])}", f"rs{node} s{node} {node} 100"]
     edge = ring["window_edge"]
     points = [(0.0, 0.0)]
     for centre in sampled:
@@ -865,7 +895,7 @@ def measure_sampler(setup, ring, vctrl=V_MID):
     lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
     saves = ["v(tap_p)", "v(tap_n)", "v(refd)", "v(win)", "v(held_p)", "v(held_n)", "v(sign)", "v(xcmp.cke)",
              "i(vout)"]
-    lines += [f".tran 20p {sampled[-1] + cycle:.5e} 0 40p"] + control("run", saves, "sampler")
+    lines += [f".tran 20p {sampled[-1] + cycle:.5e} 0 50p"] + control("run", saves, "sampler")
     setup.run("sampler", lines, ["sampler.txt"])
     rows = sampler_cycles(read_table(setup, "sampler", saves), sampled, cycle, setup.vdd)
     zero = check_sampler(rows, window_open, window_close)
@@ -875,18 +905,24 @@ def measure_sampler(setup, ring, vctrl=V_MID):
             "smp_sign": rows[:, 3].astype(int), "held_common": float(np.median(rows[:, 4]))}
 
 
-def staircase_flip(decisions, differences):
-    """Input difference at which the decisions turn from 0 to 1, halfway between the two steps."""
+def staircase_turn(decisions, differences):
+    """Input difference at which the decisions turn from 0 to 1 over an ascending staircase, and the
+    width of the span over which they go both ways (zero for a clean turn). The turn is the middle
+    of that span, each end halfway between two steps."""
     decisions = np.asarray(decisions, dtype=bool)
-    turns = np.flatnonzero(decisions[1:] != decisions[:-1])
-    if turns.size != 1 or decisions[0] or not decisions[-1]:
-        raise SimulationFailed("the decisions do not turn once from 0 to 1 over the staircase")
-    return 0.5 * (differences[turns[0]] + differences[turns[0] + 1])
+    if decisions.size < 3 or decisions[0] or not decisions[-1]:
+        raise SimulationFailed("the decisions do not run from 0 at the bottom of the staircase to 1 at its top")
+    first_one = int(np.argmax(decisions))
+    last_zero = int(decisions.size - 1 - np.argmax(~decisions[::-1]))
+    lower = 0.5 * (differences[first_one - 1] + differences[first_one])
+    upper = 0.5 * (differences[last_zero] + differences[last_zero + 1])
+    return 0.5 * (lower + upper), upper - lower
 
 
 def measure_comparator(setup, common):
     """Input-referred offset of the StrongARM at the held nodes' common mode, from a staircase of
-    input differences, one a decision, first coarse and then fine about the turn."""
+    input differences, one a decision, first 1 mV steps and then 0.05 mV steps about the turn. Where
+    the decisions go both ways over more than a step, the coarse staircase gives the middle."""
     start, step, count = -30e-3, 1e-3, 61
     clock = 5e-9
     for run in range(2):
@@ -906,10 +942,13 @@ def measure_comparator(setup, common):
         data = read_table(setup, tag, saves)
         # decision k is taken on the clock edge at (k + 1) clock and read just before the next one
         reads = np.interp(clock * (np.arange(count) + 2) - 0.3e-9, data["time"], data["v(out)"]) > setup.vdd / 2
-        turn = staircase_flip(reads, differences)
+        turn, width = staircase_turn(reads, differences)
+        if width > 0:
+            log(f"comparator: decides both ways over {width * 1e3:.1f} mV at {common:.3f} V common mode")
+            break
         start, step, count = turn - 1e-3, 0.05e-3, 41
     log(f"comparator: offset {turn * 1e3:.3f} mV at {common:.3f} V common mode")
-    return {"cmp_offset_v": float(turn)}
+    return {"cmp_offset_v": float(turn), "cmp_span_v": float(width)}
 
 
 # FILTER

@@ -219,17 +219,21 @@ def test_sampler_offsets_cover_the_window():
     period = 1 / 696.875e6
     offsets = fit.sampler_offsets(-46e-12, 667e-12, period)
     assert offsets[0] < -46e-12 - 0.07 * period and offsets[-1] > 667e-12 + 0.07 * period
-    assert np.count_nonzero(np.abs(offsets) <= 36e-12 + 1e-15) == 13
+    assert np.count_nonzero(np.abs(offsets) <= 30e-12 + 1e-15) == 11
     assert np.all(np.diff(offsets) > 0)
 
 
-def test_staircase_flip():
+def test_staircase_turn():
     differences = np.arange(-5, 6) * 1e-3
-    assert fit.staircase_flip(differences > 1.5e-3, differences) == pytest.approx(1.5e-3)
+    assert fit.staircase_turn(differences > 1.5e-3, differences) == pytest.approx((1.5e-3, 0.0))
+    assert fit.staircase_turn(differences > -3.5e-3, differences) == pytest.approx((-3.5e-3, 0.0))
+    confused = (differences > -2.5e-3) & ~((differences > 0.5e-3) & (differences < 2.5e-3))
+    turn, width = fit.staircase_turn(confused, differences)
+    assert turn == pytest.approx(0.0) and width == pytest.approx(5e-3)
     with pytest.raises(fit.SimulationFailed):
-        fit.staircase_flip(differences < 1.5e-3, differences)
+        fit.staircase_turn(differences < 1.5e-3, differences)
     with pytest.raises(fit.SimulationFailed):
-        fit.staircase_flip(np.abs(differences) > 2.5e-3, differences)
+        fit.staircase_turn(np.abs(differences) > 2.5e-3, differences)
 
 
 # FILTER AND START
@@ -269,3 +273,46 @@ def test_not_run_by_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(fit.SimulationFailed):
         fit.Setup.from_environment()
+
+
+# EDGE FLAGS
+
+FLAGS = """
+.subckt vflags vdd vss clk vctrl vreg edge_lo edge_hi
+xclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_1
+xflag_lo clk_b ls vss vss vdd vdd edge_lo sky130_fd_sc_hd__dfxtp_1
+xflag_hi clk_b hs vss vss vdd vdd edge_hi sky130_fd_sc_hd__dfxtp_1
+.ends vflags
+"""
+
+
+def test_flag_inputs():
+    assert fit.flag_inputs(FLAGS) == {"edge_lo": "ls", "edge_hi": "hs"}
+    with pytest.raises(fit.SimulationFailed):
+        fit.flag_inputs(FLAGS.replace(" edge_hi sky130", " flag_hi sky130"))
+
+
+def test_trip_point():
+    volts = np.linspace(0.2, 1.4, 241)
+    low = 1.8 / (1 + np.exp((volts - 0.45) / 0.005))
+    assert fit.trip_point(volts, low, 0.9, rising=False) == pytest.approx(0.45, abs=1e-4)
+    with pytest.raises(fit.SimulationFailed):
+        fit.trip_point(volts, low, 0.9, rising=True)
+    with pytest.raises(fit.SimulationFailed):
+        fit.trip_point(volts, np.cos(20 * volts), 0.0, rising=True)
+
+
+def test_tap_bursts_cross_at_each_sampled_edge():
+    period = 1 / 700e6
+    times = np.linspace(0, period, 41)
+    values = np.column_stack([0.75 + 0.75 * np.sin(2 * np.pi * times / period),
+                              0.75 - 0.75 * np.sin(2 * np.pi * times / period)])
+    sampled = np.array([6, 12, 18]) * period
+    tap_p, tap_n = fit.tap_bursts(times, values, sampled, period)
+    grid = np.linspace(0, 20 * period, 20001)
+    difference = np.interp(grid, *zip(*tap_p)) - np.interp(grid, *zip(*tap_n))
+    rising = fit.pllmeas.crossings(grid, difference, 0.0)
+    for edge in sampled:
+        assert np.min(np.abs(rising - edge)) < period / 200
+    quiet = (grid > 8 * period) & (grid < 10 * period)
+    assert np.ptp(difference[quiet]) < 1e-9 and difference[quiet][0] < -1.4
