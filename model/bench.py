@@ -1,5 +1,6 @@
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -61,7 +62,9 @@ def main():
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
     fit_minutes = (time.monotonic() - started) / 60
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_minutes = {fit_minutes:.3f}")
+    print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}")
     ok = run_cases(parameters, setup.work)
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
