@@ -1008,11 +1008,12 @@ def measure_filter(setup, vctrl=V_MID):
 
 def measure_helper(setup, vctrl=V_MID):
     """Up and down currents of the helper pump into vctrl, each the mean over the middle of a long
-    pulse: a DTC edge 6 ns before the window, one 6 ns after it, and one inside it, which must
-    leave the pump silent."""
+    pulse: after an edge inside the window, which clears the flops from whatever state the
+    operating point left, a DTC edge 6 ns before the window, one 6 ns after it, and one inside it,
+    which must leave the pump silent."""
     window = 717e-12
-    opens = [10e-9, 30e-9, 50e-9]
-    edges = [opens[0] - 6e-9, opens[1] + window + 6e-9, opens[2] + window / 2]
+    opens = [10e-9, 30e-9, 50e-9, 70e-9]
+    edges = [opens[0] + window / 2, opens[1] - 6e-9, opens[2] + window + 6e-9, opens[3] + window / 2]
     lines = setup.head("helper pump currents") + [f".param vctrl={vctrl}", BIAS]
     lines += bias_loads(["ib_ldo", "ib_dtc", "ib_smp"])
     lines += clock_source("refd", "drefd", edges, 10e-9, setup.vdd)
@@ -1022,13 +1023,13 @@ def measure_helper(setup, vctrl=V_MID):
               f"vhen hen 0 {setup.vdd}", "xbhe hen 0 0 vdd vdd help_en sky130_fd_sc_hd__buf_2",
               "xhelp vdd 0 refd win help_en ib_cp icp helper", "vicp icp 0 {vctrl}"]
     saves = ["i(vicp)"]
-    lines += [".tran 20p 62n 0 100p"] + control("run", saves, "helper")
+    lines += [".tran 20p 82n 0 100p"] + control("run", saves, "helper")
     setup.run("helper", lines, ["helper.txt"])
     data = read_table(setup, "helper", saves)
     charge = running_integral(data["time"], data["i(vicp)"])
-    up = float(mean_between(data["time"], charge, edges[0] + 2e-9, opens[0] - 1e-9))
-    down = float(mean_between(data["time"], charge, opens[1] + window + 2e-9, edges[1] - 1e-9))
-    quiet = float(np.diff(np.interp([opens[2] - 1e-9, opens[2] + 10e-9], data["time"], charge))[0])
+    up = float(mean_between(data["time"], charge, edges[1] + 2e-9, opens[1] - 1e-9))
+    down = float(mean_between(data["time"], charge, opens[2] + window + 2e-9, edges[2] - 1e-9))
+    quiet = float(np.diff(np.interp([opens[3] - 1e-9, opens[3] + 10e-9], data["time"], charge))[0])
     log(f"helper: up {up * 1e6:.3f} uA, down {-down * 1e6:.3f} uA, {quiet * 1e15:.3f} fC for an edge in the window")
     if not up > 0 > down:
         raise SimulationFailed("helper: the pump does not source for an early edge and sink for a late one")
