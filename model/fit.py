@@ -1097,33 +1097,36 @@ def trip_point(volts, values, level, rising):
     return float(hits[0])
 
 
-def measure_flags(setup, ring_current=1.4e-3):
-    """vctrl thresholds of the edge flags from a DC sweep of vctrl, read at the nodes that the
-    flag flops sample, with vreg from the regulator at the ring's current."""
+def measure_flags(setup, vreg):
+    """vctrl thresholds of the edge flags from DC sweeps of vctrl about each, read at the nodes
+    that the flag flops sample, with the flag block on vreg at the regulator's operating point."""
     inputs = flag_inputs(setup.all_cells)
-    lines = setup.head("edge flag thresholds") + [BIAS] + bias_loads(["ib_dtc", "ib_smp", "ib_cp"])
-    lines += ["xldo vdd 0 vref vdd ib_ldo vreg ldo", f"rring vreg 0 {1.5 / ring_current:.3f}",
-              "vc vctrl 0 0.8", "xflags vdd 0 0 vctrl vreg flag_lo flag_hi vflags"]
-    saves = [f"v(xflags.{inputs['edge_lo']})", f"v(xflags.{inputs['edge_hi']})"]
-    lines += control("dc vc 0.2 1.4 0.5m", saves, "flags")
-    setup.run("flags", lines, ["flags.txt"])
-    rows = [line.split() for line in (setup.work / "flags.txt").read_text().splitlines()[1:] if line.strip()]
-    table = np.array(rows, dtype=float)
+    lines = setup.head("edge flag thresholds")
+    lines += [f"vreg vreg 0 {vreg:.6f}", "vc vctrl 0 0.8", "xflags vdd 0 0 vctrl vreg flag_lo flag_hi vflags"]
+    nodes = {"edge_lo": f"v(xflags.{inputs['edge_lo']})", "edge_hi": f"v(xflags.{inputs['edge_hi']})"}
+    sweeps = {"edge_lo": (0.3, 0.6), "edge_hi": (1.0, 1.3)}
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for flag, (low, high) in sweeps.items():
+        lines += [f"dc vc {low} {high} 2m", f"wrdata flags_{flag}.txt {nodes[flag]}"]
+    lines += [".endc"]
+    setup.run("flags", lines, [f"flags_{flag}.txt" for flag in sweeps])
     half = setup.vdd / 2
-    low, high = table[:, 1], table[:, 2]
-    # edge_lo is asserted below its threshold and edge_hi above its own
-    if not (low[0] > half > low[-1] and high[0] < half < high[-1]):
-        raise SimulationFailed("flags: edge_lo must be high at 0.2 V and edge_hi high at 1.4 V")
-    low_v = trip_point(table[:, 0], low, half, rising=False)
-    high_v = trip_point(table[:, 0], high, half, rising=True)
-    log(f"flags: edge_lo below {low_v:.4f} V, edge_hi above {high_v:.4f} V")
-    return {"flag_low_v": low_v, "flag_high_v": high_v}
+    trips = {}
+    for flag in sweeps:
+        table = np.loadtxt(setup.work / f"flags_{flag}.txt", skiprows=1, ndmin=2)
+        # edge_lo is asserted below its threshold and edge_hi above its own
+        rising = flag == "edge_hi"
+        if (table[0, 1] > half) == rising or (table[-1, 1] > half) != rising:
+            raise SimulationFailed(f"flags: {flag} is not asserted on the {'high' if rising else 'low'} side")
+        trips[flag] = trip_point(table[:, 0], table[:, 1], half, rising)
+    log(f"flags: edge_lo below {trips['edge_lo']:.4f} V, edge_hi above {trips['edge_hi']:.4f} V, vreg {vreg:.4f} V")
+    return {"flag_low_v": trips["edge_lo"], "flag_high_v": trips["edge_hi"]}
 
 
 # WHOLE FIT
 
 PARTS = ["ring", "dtc", "sampler", "comparator", "filter", "helper", "bias", "flags"]
-NEEDS = {"sampler": ["ring"], "comparator": ["sampler"], "bias": ["ring"]}
+NEEDS = {"sampler": ["ring"], "comparator": ["sampler"], "bias": ["ring"], "flags": ["ring"]}
 
 
 def parts_to_run(parts):
@@ -1162,7 +1165,7 @@ def measure(setup, parts=PARTS):
         elif part == "bias":
             values.update(measure_bias(setup, values["ring_current"]))
         elif part == "flags":
-            values.update(measure_flags(setup, values.get("ring_current", 1.4e-3)))
+            values.update(measure_flags(setup, values["vreg_final"]))
     if "smp_offset" in values:
         values["smp_points"] = len(values["smp_offset"])
     if "ring_tune_band" in values:

@@ -265,6 +265,7 @@ def test_settle_time():
 def test_parts_bring_their_needs():
     assert fit.parts_to_run(["comparator"]) == ["ring", "sampler", "comparator"]
     assert fit.parts_to_run(["filter", "dtc"]) == ["dtc", "filter"]
+    assert fit.parts_to_run(["flags"]) == ["ring", "flags"]
     with pytest.raises(ValueError):
         fit.parts_to_run(["rings"])
 
