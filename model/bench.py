@@ -52,7 +52,7 @@ def main():
     try:
         setup = fit.Setup.from_environment()
         values = fit.measure(setup)
-        parameters = setup.work / "params.txt"
+        parameters = setup.work.parent / "params.txt"
         fit.write_parameters(parameters, values)
         model = loop.read_parameters(parameters)
         loop.report(model)
@@ -65,7 +65,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_minutes = {fit_minutes:.3f}")
     print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}")
-    ok = run_cases(parameters, setup.work)
+    ok = run_cases(parameters, setup.work.parent)
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
 

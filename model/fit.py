@@ -66,8 +66,10 @@ class Setup:
                                      "SIGNOFF_VDD", "PDK_ROOT") if not os.environ.get(name)]
         if missing:
             raise SimulationFailed("not run by signoff: " + ", ".join(missing) + " unset")
+        # the decks go in a folder of their own, so that their .spiceinit and names stay apart from
+        # the decks of the bench that runs the fit
         return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_HEADER"],
-                   os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+                   os.environ["SIGNOFF_NETLIST"], pathlib.Path(os.environ["SIGNOFF_DIR"]) / "fit")
 
     def _kit_extra(self):
         """Kit cells that the decks use beyond those that the listed blocks bring along."""
@@ -1192,7 +1194,7 @@ def main(argv=None):
         parts = [part for part in arguments.parts.split(",") if part]
         values = measure(setup, parts)
         if parts_to_run(parts) == PARTS:
-            write_parameters(arguments.out or setup.work / "params.txt", values)
+            write_parameters(arguments.out or setup.work.parent / "params.txt", values)
         else:
             log("a partial fit writes no parameter file")
     except (SimulationFailed, ValueError, loop.ParameterError) as failure:
