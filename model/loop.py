@@ -174,13 +174,21 @@ def tuning_ratio(p, frequency):
     return (1 - share) * curves[upper - 1] + share * curves[upper]
 
 
+def ring_curve(p, band):
+    """Frequency against vctrl in BAND."""
+    frequency = p["ring_f_band"][band]
+    return PchipInterpolator(p["ring_tune_v"], frequency * tuning_ratio(p, frequency))
+
+
 def ring_setting(p, target):
     """Band, vctrl and oscillator gain (Hz/V) at which the loop locks on TARGET. The band is the one
-    whose frequency at ring_v_mid lies nearest the target, as the band search keeps the nearer one."""
+    whose frequency with vctrl preset to filter_vmid lies nearest the target, as the band search
+    counts at the preset level and keeps the nearer band."""
     bands = p["ring_f_band"]
-    order = np.argsort(np.abs(np.log(bands / target)))
+    preset = np.array([ring_curve(p, band)(p["filter_vmid"]) for band in range(BANDS)])
+    order = np.argsort(np.abs(np.log(preset / target)))
     for band in order[:3]:
-        curve = PchipInterpolator(p["ring_tune_v"], bands[band] * tuning_ratio(p, bands[band]))
+        curve = ring_curve(p, band)
         grid = np.linspace(V_LOW, V_HIGH, 701)
         values = curve(grid) - target
         crossings = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
