@@ -39,8 +39,8 @@ def run_cases(parameters, work):
     done = subprocess.run([sys.executable, str(cases), str(parameters)], cwd=ROOT, capture_output=True, text=True)
     (work / "cases.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        if FIGURE.match(line):
-            print(line.strip())
+        if FIGURE.match(line) or line.startswith("#"):
+            print(line.rstrip())
     if done.returncode != 0:
         print(f"model bench: model/cases.py exited {done.returncode}", file=sys.stderr)
         return False
