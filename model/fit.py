@@ -950,7 +950,7 @@ def measure_comparator(setup, common):
             break
         start, step, count = turn - 1e-3, 0.05e-3, 41
     log(f"comparator: offset {turn * 1e3:.3f} mV at {common:.3f} V common mode")
-    return {"cmp_offset_v": float(turn), "cmp_span_v": float(width)}
+    return {"cmp_offset_v": round(float(turn), 7), "cmp_span_v": round(float(width), 7)}
 
 
 # FILTER

@@ -1,0 +1,137 @@
+# Block fit and linear loop model
+
+The models read one parameter set per corner. `model/fit.py` measures it from short transistor runs of the blocks at the corner that signoff hands to the `model` bench, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes `params.txt` into the run folder. Nothing is cached between benches, so every bench that needs the fit runs it again. `model/loop.py` turns the set into the loop's bandwidth and peaking, and `model/bench.py` runs both and then the model cases of `model/cases.py`.
+
+## Fit runs
+
+Each part is one ngspice deck in the run folder, named after the part, with its log beside it. A deck fails the fit on any error line, on a transient operating point, on a missing output file or on a figure that no working block could give.
+
+| Part | Circuit | Run | Gives |
+| --- | --- | --- | --- |
+| ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | two transients at 25 ps: 11 bands at 0.8 V, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*` and the tap waveform |
+| dtc | bias, the top's reference buffer, DTC, and the input gates of sampler, comparator and helper on its output | 17 reference cycles at 50 MHz, trtol 0.2 | `dtc_delay_*` |
+| sampler | bias, sampler and comparator as themselves, a kit buf_4 for the DTC edge, taps replaying the ring, window as the divider places it | 34 cycles of six ring periods | `smp_*` |
+| comparator | StrongARM with 2 kOhm and 50 fF on each input | a staircase of 61 decisions, then 41 finer ones | `cmp_offset_v` |
+| filter | filter and bias | AC from 1 kHz to 100 MHz at 0.8 V, and the operating point | `filter_r`, `filter_c1`, `filter_c2`, `filter_vmid` |
+| helper | helper and bias | three edges at 50 MHz, 6 ns early, 6 ns late and inside the window | `cp_up_a`, `cp_dn_a` |
+| bias | bias, regulator with the ring's current as a resistor, and the preset filter | 40 us from the enables | `bias_settle` |
+| flags | flag block, bias and regulator | DC sweep of vctrl from 0.2 to 1.4 V | `flag_low_v`, `flag_high_v` |
+
+`python3 model/fit.py --parts ring,dtc` runs some parts and those that they need (the sampler needs the ring, the comparator the sampler). Only a whole fit writes a parameter file. The ring part also offers two functions to other benches:
+
+- `ring_frequency(setup, band, vctrl)` gives the frequency of the loaded ring with the regulator settled, from one short run. With `seen_at` it gives what a run at that maximum step reads instead.
+- `ring_setting(setup, values, target)` starts from the band and vctrl that a parameter set predicts and searches vctrl with `ring_frequency` until the ring is within 30 ppm of the target.
+
+Every deck starts with the same `.spiceinit` that signoff gives its own decks. Without `ngbehavior=hsa` the expansion of the ring's loads alone took 18 to 26 s a run.
+
+## Ring
+
+The ring is measured with every load of the top, read from `spice/pll_core.sp`: the divider's clock phases, the sampler's tap phases, the kit cells on the other phases and the buffers. The divider runs at a fixed modulus of 13 and the sampler is idle, so their input inv_2 carry their own loads as in the loop.
+
+We met three effects that each moved the frequency by more than 0.1%:
+
+- **Start of the regulator.** The ring starts from a held phase, and the held top draws a different load from vreg than the running one (1.13 against 1.43 mA at tt, most of the difference in the output buffers' input stages). A first 4 ns run reads both, and a sink switched off within 20 ps makes up the difference at the operating point. The tuning run takes both loads from the band run.
+- **Regulator recovery.** vreg still moves by a few mV over the band run as the load follows the frequency. Every cycle is referred to the regulator's operating point at the ring's load, along one supply gain fitted to all held cycles of the run (log f against vreg, one intercept a segment). The gain came out at 1.2 to 1.7 /V over repeated runs at tt, which is what limits the band table.
+- **Time step.** At a fixed 25 ps step trap reads the ring slow by 6.4 (step x f)^2, which is 1700 ppm at 28 ps and 577 MHz against a 14 ps run. Each frequency is raised by that amount.
+
+The band table comes from nine bands (0, 1, 2, 4, 8, 16, 32, 42 and 63) fitted as a period T0 + D + k D^2, where D is the sum of the weights of the bits that are set. Bands 21 and 50 are measured but held out of the fit. The first cycle after each band change is dropped, because its plates still carry the last band's charge, and the band run goes from band 63 down, so that no plate floats during the first segment.
+
+The tuning curves are taken on the bands nearest 450, 575 and 700 MHz in the table. vctrl ramps from 0.38 to 1.22 V over 18 cycles, and f/f(0.8 V) at 0.45, 0.6, 0.7, 0.8, 0.9, 1.0 and 1.15 V comes from a local quadratic over 0.1 V either side. The model interpolates between the curves in log frequency.
+
+The 700 MHz band first holds 0.8 V for 17 cycles. From that stretch come the window's timing (the ring edges that open and close it are named by the phases in the top, and the delays are measured from their differential crossings to the window's half-supply crossings) and one period of the tap pair, cut to a PWL within 5 mV and stretched to 696.875 MHz.
+
+## DTC
+
+Sixteen codes are measured: 0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42 and 85 for the fit, and 21 and 106 held out. The fit is an offset, one weight for each code bit and a bow (c/127)(1 - c/127). Measured codes keep their own delay and the others take the fit. The delay runs from refb at half supply to the DTC output at half supply, with the code launched on the falling reference edge as in the loop.
+
+## Sampler and comparator
+
+The DTC edge is placed at offsets from the sampled tap crossing: 6 ps steps within 30 ps of zero for the gain, and 50 ps steps from 8% of a period before the window opens to 8% after it closes. Each cycle lasts six ring periods. The taps replay the ring's waveform for two periods before and one after each sampled edge and hold at tap_p's low plateau in between, because the sampler's tap path keeps no state beyond the last two edges. The window edges sit where the ring run found them, with the rise time measured there. The charge is read from the sampler's own output source at 0.8 V over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
+
+The comparator's offset comes from a staircase of input differences at the held nodes' common mode, one decision a step. Where the decisions go both ways over more than one step, the middle of that span is written and its width is printed as `fit_cmp_span_mv`.
+
+## Other parts
+
+- **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.01%. C1 therefore follows the netlist, and the planted fault below moves it.
+- **Helper.** Each pump current is the mean over the middle 3 ns of a 6 ns pulse, so the switching charge is left out. The edge inside the window must leave the pump within 5% of a pulse's charge.
+- **Start.** `bias_settle` is the later of the times at which vreg and the preset vctrl stay within 1 mV of their final values. The preset vctrl is the slower one because of the vmid source.
+- **Flags.** The thresholds are the vctrl at which the nodes that the flag flops sample cross half supply in a DC sweep. A DC sweep leaves out the preamplifiers' 200 ns lag, which the vflags bench reports apart.
+
+## Interpolation and fit errors
+
+Each run prints its own errors in the bench log. The figures below are from the runs named in the results table.
+
+| Quantity | Measured | Derived | Error of the derivation |
+| --- | --- | --- | --- |
+| band frequency | 11 bands | 53 bands from the bit-weight fit | fit bands 110 to 490 ppm, held-out bands 590 to 1540 ppm |
+| tuning ratio | every cycle of each ramp | 7 points from a local quadratic | cycles within 90 to 110 ppm of the curve |
+| DTC delay | 16 codes | 112 codes from the bit-weight and bow fit | fit codes 0.5 to 2.2 ps, held-out codes 1.4 to 2.4 ps (under 0.09 LSB) |
+| sampler curve | 30 to 32 offsets | linear between them in the models | |
+| filter | 51 AC points | R, C1, C2 | within 0.002% |
+
+The band table's error comes from the regulator, not from the fit. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
+
+## Loop model
+
+`model/loop.py` models the timing error e (DTC edge minus VCO edge) once a reference cycle. The sampler delivers -K e as an impulse of charge 1.5 ns after the sample, where K is the slope of the measured charge at its zero. The filter spreads that charge over C2 and, through R, over C1, and the oscillator turns vctrl into e at kvco/f seconds per volt-second. The open loop is then exact in z for charge impulses:
+
+- L(z) = (kvco/f) K G(z) / (z - 1), with G(z) the integral of the filter's impulse response over each reference cycle after the pulse.
+- The closed loop is L/(1 + L), evaluated on the unit circle up to 25 MHz.
+
+There is no 1/N, because the sampler compares the DTC edge with a VCO edge directly. The loop locks at each of 450, 575 and 700 MHz on the band whose frequency at 0.8 V is nearest, as the band search keeps the nearer band, and at the vctrl where the tuning curve meets the target. kvco is the slope of that curve there.
+
+The continuous form (kvco/f) K Z(s) / (T s) is printed beside the sampled one. Its proportional path lacks the half cycle of delay that the sampled one has, so the two part by about f/f_ref: 0.3% in bandwidth at a 20 kHz natural frequency and 3% at 200 kHz. At the design's crossover near 1.35 MHz the sampled form is the one that counts.
+
+The bench prints, at each of the three frequencies:
+
+| Figure | Meaning |
+| --- | --- |
+| `bandwidth_mhz` | closed-loop -3 dB frequency |
+| `peaking_db` | largest closed-loop gain |
+| `crossover_F_mhz`, `phase_margin_F_deg` | open-loop unity crossing and its margin |
+| `peak_frequency_F_mhz` | where the peaking sits, for the spur sweep's peaking channel |
+
+`loop.simulate` runs the same loop cycle by cycle, with the measured charge curve in place of the slope if wanted, and `loop.settling_time` gives the time from a start 5% of a period late until the lock rule of the settling run holds. The tests hold the model to the textbook type-II loop (the -3 dB bandwidth formula, the 2.09 dB peak at a damping of 0.707, and the crossover and phase margin), and hold the time-domain run to the z-domain transfer.
+
+## Model agreement
+
+`model/agreement.py` gives `step_error_pct`: the largest difference between model and transistors in the per-cycle correction e[k+1] - e[k] over the 25 corrections from the first sample that carries the step, as a percentage of the transistors' first correction. On the plan's linear loop, a model with 0.8 times the loop gain reads 24.9% and one with 1.25 times reads 30.0%. A model with the wrong sign reads several thousand percent, and short, non-finite or two-dimensional input fails.
+
+## Results
+
+Model bench, schematic netlists, one run a corner:
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| bandwidth_mhz at 450, 575, 700 MHz | 2.33, 1.80, 2.47 | 1.57, 2.40, **0.21** | 1.31, 1.30, 1.23 |
+| peaking_db at 450, 575, 700 MHz | 0.80, 0.95, 0.77 | 0.90, 0.68, **4.96** | 1.41, 1.42, 1.49 |
+| phase margin (degrees) | 70.3, 71.1, 70.0 | 71.3, 69.3, 39.0 | 69.4, 69.3, 68.9 |
+| lock at 700 MHz: band, vctrl, kvco | 9, 0.847 V, 228 MHz/V | 3, 0.636 V, 10.5 MHz/V | 16, 0.809 V, 209 MHz/V |
+| band 0 and band 63 at 0.8 V (MHz) | 914.8, 277.3 | 808.1, 202.8 | 1002.2, 367.4 |
+| f/f(0.8 V) at 0.45 and 1.15 V, 700 MHz band | 0.972, 1.099 | 0.987, 1.095 | 0.954, 1.090 |
+| window about the sampled edge (ps) | -412 to 366 | -355 to 402 | -437 to 342 |
+| DTC step (ps), code-0 delay (ns) | 28.97, 1.384 | 35.69, 1.922 | 23.37, 1.047 |
+| detector gain (fC/ps), zero (ps) | 0.0342, -18.9 | 0.0349, -50.0 | 0.0204, -17.7 |
+| comparator span where it decides both ways (mV) | 13 | 0 | 21 |
+| R (kOhm), C1 (pF), C2 (pF) | 20.02, 40.03, 0.995 | 21.81, 44.91, 1.117 | 18.40, 35.40, 0.879 |
+| helper up and down (uA) | 9.91, 10.04 | 6.39, 6.53 | 16.11, 16.19 |
+| bias_settle (us) | 19.7 | 23.6 | 16.4 |
+| flag thresholds (V) | 0.451, 1.151 | 0.451, 1.151 | 0.449, 1.147 |
+| fit minutes, wall and CPU | 13.3, 11.1 | 12.7, 10.7 | 13.3, 12.1 |
+
+Run folders: `build/fit/model_tt`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). The ss_cold run used the helper deck before its warm-up edge was added, after a first run at that corner failed on it. Every figure above comes from the model on the schematic fit.
+
+At ss_cold the 700 MHz channel misses both rows. The band whose preset frequency lies nearest 700 MHz (band 3, 709 MHz) must be pulled down by 1.3%, and at ss_cold the ring gains only 0.4% from 0.45 to 0.7 V, because the vctrl footer is below its threshold there. vctrl settles at 0.64 V, where the oscillator gain is 10.5 MHz/V against 228 MHz/V at tt, and the loop gain falls by a factor of 20. The model cases show the same thing: at ss_cold the cold starts on 13.9375 and on 13 + 63/64 end in ACQUIRE or BAND with VCTRL_EDGE set. Choosing the band whose preset frequency lies just below the target would keep vctrl above the preset level, where the gain is healthy, but that is a change to the band search and was not made here.
+
+## Planted fault
+
+`tests/faults/filter_c1.patch` draws C1 30 x 3 um in place of 30 x 30 um, which leaves it at 4.2 pF at tt. The filter part reads it from the netlist, so the loop model's peaking rises past the specification's 2 dB.
+
+{fault}
+
+## Caveats
+
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 17 minutes at tt and 25 at ss_cold.
+- The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
+- At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
+- No mismatch is simulated, so the comparator's offset is systematic only.
