@@ -128,7 +128,15 @@ At ss_cold the 700 MHz channel misses both rows. The band whose preset frequency
 
 `tests/faults/filter_c1.patch` draws C1 30 x 3 um in place of 30 x 30 um, which leaves it at 4.2 pF at tt. The filter part reads it from the netlist, so the loop model's peaking rises past the specification's 2 dB.
 
-{fault}
+We applied the patch with `patch -p1` to a copy of the project outside the repository and ran the model bench there at tt (`signoff sim signoff/skystrobe.toml model --corner tt`, run folder `build/fit/fault_tt` in that copy, schematic). The filter part read C1 = 4.207 pF, and the model gave:
+
+| Channel | bandwidth_mhz | peaking_db | phase margin (degrees) |
+| --- | --- | --- | --- |
+| 450 MHz | 2.63 | 6.54 | 30.1 |
+| 575 MHz | 2.67 | 6.47 | 30.3 |
+| 700 MHz | 2.40 | 6.94 | 28.5 |
+
+The peaking row fails at every channel, while the bandwidth row still passes. The fault was run at tt alone.
 
 ## Caveats
 
