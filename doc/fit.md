@@ -1,6 +1,6 @@
 # Block fit and linear loop model
 
-The models read one parameter set per corner. `model/fit.py` measures it from short transistor runs of the blocks at the corner that signoff hands to the `model` bench, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes `params.txt` into the run folder. Nothing is cached between benches, so every bench that needs the fit runs it again. `model/loop.py` turns the set into the loop's bandwidth and peaking, and `model/bench.py` runs both and then the model cases of `model/cases.py`.
+The models read one parameter set per corner. `model/fit.py` measures it from short transistor runs of the blocks at the corner that signoff hands to the `model` bench, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes `params.txt` into the run folder. Nothing is cached between benches, so every bench that needs the fit runs it again. `model/loop.py` turns the set into the loop's bandwidth and peaking, and `model/bench.py`, which `benches/loop.py model` runs as the `model` bench, runs both and then the model cases of `model/cases.py`.
 
 ## Fit runs
 
