@@ -165,8 +165,9 @@ module pll_logic #(
     );
 
     // GAIN TRIM
-    // A sign counts only when the sampler was on for that sample. In IDLE, K follows
-    // GAIN_INIT.
+    // A sign counts only when the sampler was on and the DTC edge fell inside the window.
+    // Outside the window the tap ramp never starts, so the comparator reads early on
+    // either side and its sign says nothing. In IDLE, K follows GAIN_INIT.
     gain_lms #(
         .GAIN_WIDTH(GAIN_WIDTH),
         .GAIN_RESET(RESET_GAIN[GAIN_WIDTH-1:0])
@@ -176,7 +177,7 @@ module pll_logic #(
         .gear,
         .residue      (applied_residue),
         .residue_valid(applied_valid),
-        .run          (sampler_en),
+        .run          (sampler_en && hit),
         .sign,
         .gain,
         .gain_range

@@ -48,6 +48,13 @@ def icarus(name, top, sources, plusargs=()):
     return run(["vvp", "-n", image, *plusargs], WORK / f"{name}.log")
 
 
+def verilator(name, top, sources, plusargs=()):
+    folder = WORK / name
+    run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
+         "-Wno-style", "--top-module", top, "--Mdir", folder, "-o", top, *sources], WORK / f"{name}.build.log")
+    return run([folder / top, *plusargs], WORK / f"{name}.log")
+
+
 def rtl_sources():
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -68,8 +75,8 @@ def logic_bench():
         raise BenchFailed("no block models in model/")
     if not PARAMETERS.is_file():
         raise BenchFailed(f"missing parameter set {PARAMETERS.relative_to(ROOT)}")
-    text = icarus("bench", "tb_logic", [*models, *rtl_sources(), ROOT / "tests" / "logic" / "tb_logic.sv"],
-                  [f"+model_params={PARAMETERS}"])
+    text = verilator("bench", "tb_logic", [*models, *rtl_sources(), ROOT / "tests" / "logic" / "tb_logic.sv"],
+                     [f"+model_params={PARAMETERS}"])
     for line in text.splitlines():
         if line.startswith(("case ", "FAIL", "pass")):
             print(f"# {line}", flush=True)
