@@ -31,3 +31,9 @@ build/rtl/tb_pll_sequencer.vvp: tests/rtl/tb_pll_sequencer.sv $(RTL_SOURCES)
 rtl-test: build/rtl/tb_pll_logic.vvp build/rtl/tb_pll_sequencer.vvp
 	$(VVP) -n build/rtl/tb_pll_logic.vvp
 	$(VVP) -n build/rtl/tb_pll_sequencer.vvp
+
+# LOGIC BENCH
+# The reset test in Icarus and the bench around the block models in Verilator, as the
+# sign-off bench runs them.
+logic-bench:
+	python3 tests/logic/logic_bench.py

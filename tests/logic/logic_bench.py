@@ -78,7 +78,7 @@ def logic_bench():
     text = verilator("bench", "tb_logic", [*models, *rtl_sources(), ROOT / "tests" / "logic" / "tb_logic.sv"],
                      [f"+model_params={PARAMETERS}"])
     for line in text.splitlines():
-        if line.startswith(("case ", "FAIL", "pass")):
+        if line.startswith(("case ", "FAIL", "pass", "failed case")):
             print(f"# {line}", flush=True)
     return figures(text, ["cases", "failures"])
 

@@ -151,7 +151,11 @@ The accumulator adds the 16-bit fraction F each cycle. At the falling edge after
 
 ## Gain LMS
 
-K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle, and K moves only on samples taken with the sampler on.
+K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle.
+
+K moves only on samples taken with the sampler on and with the DTC edge inside the window (`hit`). Outside the window the tap ramp never starts, so the comparator reads early on either side of it and its sign carries no information. With K 30% off, the edges that leave the window after each residue wrap are skipped, and the update works on the cycles in which the loop has pulled the edge back inside.
+
+Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is a third of the expected one, K started at 690 never converges (the errors span more than a VCO period), while K started within about 30% of the DTC's own value does. The pull-in range of the calibration is therefore set by the driver's GAIN_INIT, not by the rails.
 
 GAIN_RANGE is set when one VCO period needs more than 127 codes (K above 127 x N.F), or when K stays within one DTC step of a rail for 256 updates. The first part follows K in the same cycle as the code that it describes, and the second holds until GAIN_LOAD or IDLE.
 
@@ -191,6 +195,29 @@ The flow must constrain the crossing as follows.
 
 ## Verification
 
-`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears).
+`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears, K 30% off at F = 1/64).
 
 The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the unused low bits of K in the code product (K enters as Q11.6), and the unused address and data bits of the bus. `yosys -p "read_slang rtl/*.sv; synth -top pll_logic"` synthesizes it with no warning.
+
+### Logic bench
+
+The sign-off bench `logic` runs `tests/logic/logic_bench.py`, which prints three figures:
+
+- `unknown_outputs` from `tests/logic/tb_reset.sv` in Icarus. The test drives the logic and the co-simulation wrapper through reset, every register, a start, MANUAL and a second reset placed off both clocks, and counts each output that is ever x or z once reset has been asserted.
+- `cases` and `failures` from `tests/logic/tb_logic.sv`, which closes the logic around the real-number block models (`model/*.sv`) in Verilator. It reads the parameter set `tests/cases/model_nominal.txt`, and drives the logic only through APB as the driver would.
+
+Each case starts from reset and goes through the whole bring-up. A case fails if any of its checks fails or any assertion fires, and a failed case is named in the log.
+
+| Case | Run | Checks |
+| --- | --- | --- |
+| `non_converging_dtc` | DTC step at 0.3 of the nominal (K would be 2300), K started at 1900, 13.9375 | GAIN_RANGE set, K runs up to the upper rail and stays |
+| `fractional_13_9375` | K 3% high | LOCKED, nearest band, count 256 in lock, K within 1% |
+| `integer_9_0`, `integer_14_0` | K 2% high | LOCKED after exactly three 4096-cycle gears, nearest band, K unchanged |
+| `relock_low_edge`, `relock_high_edge` | ring drifts while locked until the edge flag, then RELOCK | flag seen with no LOL, vctrl at vmid on entry to ACQUIRE, band moved, LOCKED again inside the flags |
+| `acquire_k_30_high`, `acquire_k_30_low` | K 30% off at 13 + 1/64 | LOCKED, K within 1% |
+| `loss_of_lock` | ring steps 6% slower while locked | LOL, back to BAND, relocks by itself, LOL sticky until cleared |
+| `acquire_timeout` | sampler window capture held low | TIMEOUT after 8192 cycles, never TRACK, LOCKED once released |
+
+The drift of the relock cases is 12 and 25 ppm a microsecond, far faster than warming. The low edge is reached at a ring trim of 1.011 and the high edge at 0.895, because the ring's tuning curve is flat below about 0.7 V.
+
+The patch `tests/faults/lms_inverted.patch` inverts the LMS update. In `non_converging_dtc` K then runs down instead of up, which the case catches by the direction of K.
