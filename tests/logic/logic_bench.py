@@ -50,7 +50,7 @@ def icarus(name, top, sources, plusargs=()):
 
 def verilator(name, top, sources, plusargs=()):
     folder = WORK / name
-    run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
+    run(["verilator", "--binary", "--timing", "--assert", "-j", "1", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
          "-Wno-style", "--top-module", top, "--Mdir", folder, "-o", top, *sources], WORK / f"{name}.build.log")
     return run([folder / top, *plusargs], WORK / f"{name}.log")
 
@@ -75,8 +75,10 @@ def logic_bench():
         raise BenchFailed("no block models in model/")
     if not PARAMETERS.is_file():
         raise BenchFailed(f"missing parameter set {PARAMETERS.relative_to(ROOT)}")
+    # Verilator stops at the first $error unless told otherwise, and the bench counts
+    # every assertion that fires in a case.
     text = verilator("bench", "tb_logic", [*models, *rtl_sources(), ROOT / "tests" / "logic" / "tb_logic.sv"],
-                     [f"+model_params={PARAMETERS}"])
+                     [f"+model_params={PARAMETERS}", "+verilator+error+limit+1000000"])
     for line in text.splitlines():
         if line.startswith(("case ", "FAIL", "pass", "failed case")):
             print(f"# {line}", flush=True)
