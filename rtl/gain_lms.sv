@@ -13,7 +13,7 @@ module gain_lms #(
     input  logic [3:0]            int_n,
     input  logic [15:0]           frac,          // Q0.16
     input  logic [GAIN_WIDTH-1:0] gain_init,     // Q11.16
-    input  logic                  load,          // K from gain_init, range flag cleared
+    input  logic                  load,          // K from gain_init, replica and range flag cleared
     input  logic [1:0]            gear,          // 0 coarse to 2 fine, 3 holds K
     input  logic [15:0]           residue,       // residue of the judged sample
     input  logic                  residue_valid,
@@ -101,19 +101,22 @@ module gain_lms #(
     // REGISTERS
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain       <= GAIN_RESET;
-            phase      <= -(WIDTH'(1) << 23);
-            frequency  <= '0;
-            step       <= '0;
-            raise      <= 1'b0;
-            pending    <= 1'b0;
-            rail_count <= '0;
+            gain         <= GAIN_RESET;
+            phase        <= -(WIDTH'(1) << 23);
+            frequency    <= '0;
+            step         <= '0;
+            raise        <= 1'b0;
+            pending      <= 1'b0;
+            rail_count   <= '0;
             beyond_q     <= 1'b0;
             range_sticky <= 1'b0;
         end else begin
-            pending <= residue_valid && run && gear != 2'd3 && error != '0;
+            pending <= residue_valid && run && gear != 2'd3 && error != '0 && !load;
 
-            if (residue_valid) begin
+            if (load) begin
+                phase     <= -(WIDTH'(1) << 23);
+                frequency <= '0;
+            end else if (residue_valid) begin
                 phase     <= phase_next;
                 frequency <= frequency_next;
                 step      <= shifted;

@@ -156,11 +156,15 @@ module pll_logic #(
     );
 
     // RESIDUE AND CODE
+    // The residue waits at 0 while the logic is disabled, so every start begins from the
+    // same state and an integer channel keeps r = 0.
     residue_modulator #(
         .MOD_AHEAD (MOD_AHEAD),
-        .GAIN_WIDTH(GAIN_WIDTH)
+        .GAIN_WIDTH(GAIN_WIDTH),
+        .FRAC_RESET(RESET_CHANNEL[15:0])
     ) modulator (
         .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only,
+        .restart      (state == 3'd0 && !enable),
         .modulus, .wrap, .code, .clipped, .applied_residue, .applied_valid
     );
 

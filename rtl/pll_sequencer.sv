@@ -118,11 +118,9 @@ module pll_sequencer #(
     logic [GAIN_WIDTH-1:0] gain_mark;                // K at the start of the gear
     logic [GAIN_WIDTH:0]   gain_moved;
     logic                  gear_over;
-    logic                  settled;
+    logic                  settled;                  // registered, a cycle behind K
 
     assign gain_moved = {1'b0, gain} - {1'b0, gain_mark};
-    assign settled    = gain_moved[GAIN_WIDTH] ? (-gain_moved <= {1'b0, SETTLE_LIMIT})
-                                               : (gain_moved <= {1'b0, SETTLE_LIMIT});
     assign gear_over  = state == TRACK && timer >= 14'(GEAR_CYCLES - 1)
                      && (frac == '0 || run_length >= 7'(GEAR_WRAPS));
 
@@ -176,6 +174,7 @@ module pll_sequencer #(
             first_error   <= '0;
             track_gear    <= '0;
             gain_mark     <= '0;
+            settled       <= 1'b0;
             band          <= BAND_RESET;
             sampler_en    <= 1'b0;
             helper_en     <= 1'b0;
@@ -189,6 +188,8 @@ module pll_sequencer #(
             state       <= state_next;
             timer       <= timer + {13'd0, !(&timer)};
             track_gear  <= track_gear_next;
+            settled     <= gain_moved[GAIN_WIDTH] ? (-gain_moved <= {1'b0, SETTLE_LIMIT})
+                                                  : (gain_moved <= {1'b0, SETTLE_LIMIT});
             count_start <= 1'b0;
             lost        <= state == LOCKED && state_next == BAND && !relock;
             timed_out   <= state == ACQUIRE && state_next == BAND && !relock;

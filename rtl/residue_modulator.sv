@@ -1,7 +1,8 @@
 // First-order residue accumulator that sets the divider modulus and the DTC code.
 module residue_modulator #(
-    parameter int MOD_AHEAD  = 1,
-    parameter int GAIN_WIDTH = 27
+    parameter int          MOD_AHEAD  = 1,
+    parameter int          GAIN_WIDTH = 27,
+    parameter logic [15:0] FRAC_RESET = 16'd61440     // F held by the channel register in reset
 ) (
     input  logic                  ref_clk,
     input  logic                  rst_n,
@@ -12,6 +13,7 @@ module residue_modulator #(
     input  logic [GAIN_WIDTH-1:0] gain,             // K, Q11.16, used as Q11.6
     // verilator lint_on UNUSEDSIGNAL
     input  logic                  integer_only,     // modulus held at N
+    input  logic                  restart,          // back to r = 0, as after reset
     output logic [2:0]            modulus,          // divide by 8 + modulus
     output logic                  wrap,             // the accumulator carries this cycle
     output logic [6:0]            code,
@@ -24,6 +26,7 @@ module residue_modulator #(
 
     logic                     started;
     logic [16:0]              remainder;            // 1 - r of the next code launched, Q1.16
+    logic [16:0]              lead;                 // the remainder one step on
     logic [15:0]              scaled_q;             // remainder x recip, 2^-19 a bit
     logic [2:0]               modulus_q;
     logic [CODE_FRACTION-1:0] dropped;
@@ -42,7 +45,8 @@ module residue_modulator #(
     endfunction
 
     logic [17:0] ahead [MOD_AHEAD];                 // carry and remainder, a step each
-    logic [16:0] remainder_next;
+    logic [16:0] lead_next;
+    logic [16:0] lead_restart;
     logic        modulus_carry;
 
     assign ahead[0] = advance(remainder, frac);
@@ -51,9 +55,18 @@ module residue_modulator #(
         assign ahead[step] = advance(ahead[step-1][16:0], frac);
     end
 
-    assign remainder_next = ahead[0][16:0];
-    assign wrap           = ahead[0][17];
-    assign modulus_carry  = ahead[MOD_AHEAD-1][17] && !integer_only;
+    assign wrap          = ahead[0][17];
+    assign modulus_carry = ahead[MOD_AHEAD-1][17] && !integer_only;
+
+    // The remainder of the next step is also kept in its own register, run one step
+    // ahead, so that the multiplier starts from a flop and not from the subtraction.
+    // Both hold the same sequence, and after a change of F the lead differs from the
+    // step that it stands for during one cycle only, which is allowed because F changes
+    // only with the loop open.
+    localparam logic [17:0] LEAD_RESET = advance(17'h10000, FRAC_RESET);
+
+    assign lead_next    = 17'(advance(lead, frac));
+    assign lead_restart = 17'(advance(17'h10000, frac));
 
     // SCALED RECIPROCAL
     // (1 - r) / N.F is registered a cycle ahead of the multiply by K to split the two
@@ -61,7 +74,7 @@ module residue_modulator #(
     logic [15:0] scaled_next;
     logic [15:0] scaled;
 
-    assign scaled_next = 16'(({16'b0, remainder_next} * {17'b0, recip}) >> 16);
+    assign scaled_next = 16'(({16'b0, lead} * {17'b0, recip}) >> 16);
     assign scaled      = started ? scaled_q : recip;
 
     // CODE WITH ERROR FEEDBACK
@@ -81,15 +94,27 @@ module residue_modulator #(
         if (!rst_n) begin
             started         <= 1'b0;
             remainder       <= 17'h10000;
+            lead            <= LEAD_RESET[16:0];
             scaled_q        <= '0;
             modulus_q       <= '0;
             code            <= '0;
             clipped         <= 1'b0;
             dropped         <= '0;
             applied_residue <= '0;
+        end else if (restart) begin
+            started         <= 1'b1;
+            remainder       <= 17'h10000;
+            lead            <= lead_restart;
+            scaled_q        <= recip;
+            modulus_q       <= 3'(int_n - 4'd8);
+            code            <= '0;
+            clipped         <= 1'b0;
+            dropped         <= '0;
+            applied_residue <= '0;
         end else begin
             started         <= 1'b1;
-            remainder       <= remainder_next;
+            remainder       <= lead;
+            lead            <= lead_next;
             scaled_q        <= scaled_next;
             modulus_q       <= 3'(int_n - 4'd8) + {2'b0, modulus_carry};
             code            <= code_next;

@@ -19,6 +19,7 @@ module tb_pll_logic;
     logic        sign    = 1'b0;
 
     logic        load = 1'b0;
+    logic        restart = 1'b0;
     logic [1:0]  gear = 2'd2;
     logic [2:0]  modulus, modulus_ahead;
     logic [6:0]  code, code_ahead;
@@ -30,7 +31,7 @@ module tb_pll_logic;
     always #10 ref_clk = !ref_clk;
 
     residue_modulator #(.MOD_AHEAD(1)) modulator (
-        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only(1'b0), .modulus, .wrap(),
+        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only(1'b0), .restart, .modulus, .wrap(),
         .code, .clipped, .applied_residue, .applied_valid
     );
 
@@ -40,7 +41,7 @@ module tb_pll_logic;
     );
 
     residue_modulator #(.MOD_AHEAD(2)) modulator_ahead (
-        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain(gain_ahead), .integer_only(1'b0),
+        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain(gain_ahead), .integer_only(1'b0), .restart,
         .modulus(modulus_ahead), .wrap(), .code(code_ahead), .clipped(),
         .applied_residue(applied_residue_ahead), .applied_valid(applied_valid_ahead)
     );
@@ -180,8 +181,13 @@ module tb_pll_logic;
         code_mismatches = 0;
         launch = -1;
         load      = 1'b1;
+        restart   = 1'b1;
         @(posedge ref_clk);
         #2 rst_n = 1'b1;
+        @(negedge ref_clk);
+        #1;
+        load    = 1'b0;
+        restart = 1'b0;
         gain_before = gain;
     endtask
 
