@@ -51,7 +51,7 @@ Registers are 32 bits wide at word offsets. Unused bits read 0 and writes to the
 - BAND_FIXED keeps the ring on MANUAL.BAND through the BAND step. The search still runs for its full time, so vctrl is recentred as usual.
 - GAIN_HOLD stops the LMS in every sequencer step. The gears are still timed.
 - RELOCK restarts the sequencer at BAND from ACQUIRE, TRACK or LOCKED. K is kept.
-- GAIN_LOAD copies GAIN_INIT into K and clears GAIN_RANGE. In IDLE, K follows GAIN_INIT without it.
+- GAIN_LOAD copies GAIN_INIT into K, restarts the LMS replica and clears the rail part of GAIN_RANGE. In IDLE, K follows GAIN_INIT without it.
 
 ### CHANNEL and RECIP
 
@@ -74,7 +74,7 @@ GEAR 0 to 2 selects an LMS gear from coarse to fine, and 3 holds K. In the seque
 | 6 | MANUAL |
 
 - LOCKED is 1 in the LOCKED step only.
-- GAIN_RANGE is set when one VCO period needs more than 127 DTC codes, or when K stays within one DTC step of a rail for 256 updates. It is cleared by GAIN_LOAD or by leaving IDLE.
+- GAIN_RANGE is set when one VCO period needs more than 127 DTC codes, or when K stays within one DTC step of a rail for 256 updates (see Gain LMS).
 - VCTRL_LOW and VCTRL_HIGH are the synchronized edge flags.
 - LOL is set when lock is lost in LOCKED, VCTRL_EDGE when either edge flag is seen in LOCKED, and TIMEOUT when ACQUIRE times out. These three are sticky.
 
@@ -148,6 +148,8 @@ The accumulator adds the 16-bit fraction F each cycle. At the falling edge after
 | RECIP | round(2^19 / N.F), 16 bits |
 | K | unsigned Q11.16, rails 256 and 2048 |
 | code | 7 bits, saturating at 127 |
+
+While ENABLE is low the residue is held at 0, so each start begins from the same state, and on an integer channel r stays 0 and the replica's x stays exactly 0. The product (1 - r) x RECIP is registered a cycle ahead of the multiply by K. Its multiplier takes 1 - r from a register kept one accumulator step ahead of the remainder, so no subtraction comes before it. That register resets to the step after the reset value of F, which is why the reset value of CHANNEL is a parameter of the modulator as well.
 
 ## Gain LMS
 
