@@ -40,6 +40,14 @@ module pll_logic #(
     localparam int GAIN_WIDTH  = 27;
     localparam int COUNT_WIDTH = 11;
 
+    // sequencer steps, as STATUS.STATE reads them
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] BIAS    = 3'd1;
+    localparam logic [2:0] BAND    = 3'd2;
+    localparam logic [2:0] TRACK   = 3'd4;
+    localparam logic [2:0] LOCKED  = 3'd5;
+    localparam logic [2:0] MANUAL  = 3'd6;
+
     logic                   enable, manual, band_fixed, gain_hold, relock, gain_load;
     logic [3:0]             register_int_n;
     logic [15:0]            register_frac;
@@ -101,7 +109,7 @@ module pll_logic #(
         if (!rst_n) begin
             {int_n, frac} <= RESET_CHANNEL[19:0];
             recip         <= RESET_RECIP[15:0];
-        end else if (state == 3'd0 || state == 3'd1 || state == 3'd2 || state == 3'd6) begin
+        end else if (state == IDLE || state == BIAS || state == BAND || state == MANUAL) begin
             {int_n, frac} <= {register_int_n, register_frac};
             recip         <= register_recip;
         end
@@ -164,7 +172,7 @@ module pll_logic #(
         .FRAC_RESET(RESET_CHANNEL[15:0])
     ) modulator (
         .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only,
-        .restart      (state == 3'd0 && !enable),
+        .restart      (state == IDLE && !enable),
         .modulus, .wrap, .code, .clipped, .applied_residue, .applied_valid
     );
 
@@ -177,7 +185,7 @@ module pll_logic #(
         .GAIN_RESET(RESET_GAIN[GAIN_WIDTH-1:0])
     ) trim (
         .ref_clk, .rst_n, .int_n, .frac, .gain_init,
-        .load         (gain_load || state == 3'd0),
+        .load         (gain_load || state == IDLE),
         .gear,
         .residue      (applied_residue),
         .residue_valid(applied_valid),
@@ -210,14 +218,14 @@ module pll_logic #(
             assert (!clipped || gain_range) else complain("DTC code clipped without GAIN_RANGE");
             assert ((^{band, modulus, code, sampler_en, helper_en, filter_preset, locked}) !== 1'bx)
                 else complain("unknown output");
-            assert (locked == (state == 3'd5)) else complain("LOCKED outside the LOCKED step");
+            assert (locked == (state == LOCKED)) else complain("LOCKED outside the LOCKED step");
             assert (!lost || !locked) else complain("LOL with LOCKED still set");
-            assert (!(sampler_en && filter_preset) || state == 3'd6)
+            assert (!(sampler_en && filter_preset) || state == MANUAL)
                 else complain("sampler on with the filter preset");
             if (checked) begin
-                assert (band == band_before || state == 3'd2 || state == 3'd6 || state_before == 3'd2)
+                assert (band == band_before || state == BAND || state == MANUAL || state_before == BAND)
                     else complain("band moved outside BAND");
-                assert (state != 3'd5 || state_before == 3'd5 || state_before == 3'd4)
+                assert (state != LOCKED || state_before == LOCKED || state_before == TRACK)
                     else complain("LOCKED entered from a step other than TRACK");
             end
             state_before <= state;
