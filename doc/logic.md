@@ -161,6 +161,21 @@ Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is 
 
 GAIN_RANGE is set when one VCO period needs more than 127 codes (K above 127 x N.F), or when K stays within one DTC step of a rail for 256 updates. The first part follows K in the same cycle as the code that it describes, and the second holds until GAIN_LOAD or IDLE.
 
+## Co-simulation wrapper
+
+`benches/cosim/loop_logic.v` is the logic as the transistor decks see it through ngspice's `d_cosim` on Icarus. It has scalar ports, inputs in the order `ref_clk sign div_clk hit edge_lo edge_hi`, and the outputs `b0..b5 m0 m1 m2 c0..c6 sampler_en helper_en preset bias_en ldo_en`.
+
+| Parameter | Meaning | Default |
+| --- | --- | --- |
+| INT_N, FRAC | channel, FRAC in Q0.16 | 13, 61440 |
+| RECIP | round(2^19 / N.F) | 37617 |
+| GAIN_INIT | K in Q11.16 | 46792704 (714) |
+| BAND | ring band | 32 |
+| MOD_AHEAD | modulus look-ahead in accumulator steps | 1 |
+| LOOP_ON | 1 turns the sampler and helper on and releases the preset | 1 |
+
+The wrapper makes no bus access. It sets the reset values of the register block instead: CTRL with ENABLE and MANUAL, CHANNEL, RECIP and GAIN_INIT from the parameters, and MANUAL with the band, the sampler and helper enables and the preset from LOOP_ON, and gear 2. The supplies are therefore on from reset, and the first falling reference edge launches the first code and modulus. Reset is asserted in the `#0` slot and released at least 1 ps later once the reference is high, so that the registers are cleared and not clocked (see the note on the wrapper's reset).
+
 ## Divider count and its clock crossing
 
 The counter in `rtl/band_counter.sv` is the only logic on `div_clk`, and it is never gated as a clock. It is stopped by its enable before the reference domain reads it.
@@ -206,7 +221,7 @@ The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the u
 The sign-off bench `logic` runs `tests/logic/logic_bench.py`, which prints three figures:
 
 - `unknown_outputs` from `tests/logic/tb_reset.sv` in Icarus. The test drives the logic and the co-simulation wrapper through reset, every register, a start, MANUAL and a second reset placed off both clocks, and counts each output that is ever x or z once reset has been asserted.
-- `cases` and `failures` from `tests/logic/tb_logic.sv`, which closes the logic around the real-number block models (`model/*.sv`) in Verilator. It reads the parameter set `tests/cases/model_nominal.txt`, and drives the logic only through APB as the driver would.
+- `cases` and `failures` from `tests/logic/tb_logic.sv`, which closes the logic around the real-number block models (`model/*.sv`) in Verilator, with assertions on. It reads the parameter set `tests/cases/model_nominal.txt`, and drives the logic only through APB as the driver would. Icarus runs the same bench about 25 times slower (18 minutes).
 
 Each case starts from reset and goes through the whole bring-up. A case fails if any of its checks fails or any assertion fires, and a failed case is named in the log.
 
