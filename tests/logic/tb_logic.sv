@@ -179,8 +179,8 @@ module tb_logic;
     endtask
 
     // STEP WATCH
-    // Counts the steps entered since the last clear, and remembers vctrl on each entry
-    // to ACQUIRE.
+    // Logs every step, counts the steps entered since the last clear, and keeps vctrl
+    // at each entry to ACQUIRE.
     int  entered [8];
     real vctrl_at_acquire;
     int  lol_events;
