@@ -63,11 +63,12 @@ SAMPLER = [
 # The comparator gave 0 at a held difference of 0.80 mV and 1 at 1.34 mV in the same run.
 CMP_OFFSET_V = 1.07e-3
 
-# WINDOW, divider bench at tt (schematic): p0 opens and n0 closes around the sampled p2 edge.
-WIN_OPEN_EIGHTHS = -2
-WIN_CLOSE_EIGHTHS = 2
-WIN_OPEN_DELAY = 313e-12
-WIN_CLOSE_DELAY = 308e-12
+# WINDOW, divider bench at tt (schematic), divider clocked from n3 and p3: the n3 rising edge
+# opens the window and the next p3 rising edge closes it, around the sampled p2 edge.
+WIN_OPEN_EIGHTHS = -3
+WIN_CLOSE_EIGHTHS = 1
+WIN_OPEN_DELAY = 182.1e-12
+WIN_CLOSE_DELAY = 196.9e-12
 
 # HELPER, FILTER, BIAS AND FLAGS
 CP_A = 10e-6

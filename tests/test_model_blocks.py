@@ -105,7 +105,7 @@ def test_reader_takes_comments_blank_lines_and_indices(bench, tmp_path):
     done, figures = run(bench, "params", params)
     assert done.returncode == 0, done.stdout
     assert float(figures["filter_r"]) == 2.0e4
-    assert figures["win_open_eighths"] == "-2"
+    assert figures["win_open_eighths"] == "-3"
     assert figures["corner"] == "nominal"
     assert float(figures["ring_f_band_63"]) == pytest.approx(2.7e8, rel=0.02)
 
@@ -116,7 +116,7 @@ def test_reader_takes_comments_blank_lines_and_indices(bench, tmp_path):
     (lambda text: text.replace("filter_r 2.000000e+04", "filter_r 2e4 3e4"), "not a name and one value"),
     (lambda text: text.replace("filter_r 2.000000e+04", "filter_r"), "not a name and one value"),
     (lambda text: text + "filter_r 3e4\n", "gives filter_r twice"),
-    (lambda text: text.replace("win_open_eighths -2", "win_open_eighths -2.5"), "not a whole number"),
+    (lambda text: text.replace("win_open_eighths -3", "win_open_eighths -2.5"), "not a whole number"),
 ])
 def test_reader_fails_on_a_missing_or_garbled_name(bench, tmp_path, edit, message):
     params = tmp_path / "bad.txt"
