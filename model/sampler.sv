@@ -31,6 +31,8 @@ module sampler (
 
     // STATE
     logic pending;
+    logic paired;                        // a DTC edge fell inside the present window
+    logic late;                          // the last window closed with no DTC edge inside it
     real  dtc_time;
     int   dtc_cycle;
 
@@ -89,6 +91,8 @@ module sampler (
         error_count   = 0;
         hit           = 1'b0;
         pending       = 1'b0;
+        paired        = 1'b0;
+        late          = 1'b0;
     end
 
     // DTC EDGE
@@ -99,6 +103,8 @@ module sampler (
             held       = 0.0;
             held_count = held_count + 1;
         end else if (win) begin
+            paired    = 1'b1;
+            late      = 1'b0;
             pending   = 1'b1;
             dtc_time  = smp_time;
             dtc_cycle = cycle;
@@ -106,13 +112,13 @@ module sampler (
             if (tap_cycle == dtc_cycle)
                 complete();
         end else begin
-            // Outside the window the tap ramp never starts and no pulse reaches the
-            // filter. The held difference is then that of the earliest edge, so the
-            // comparator reads early whichever side the edge is on, as in the detector
-            // bench's cycles with the window low.
+            // Outside the window no pulse reaches the filter. The tap ramp still runs
+            // from a ring edge inside the window, so the held difference keeps the side
+            // of the error, and it is held at the end of the curve on that side.
             pending    = 1'b0;
-            held       = voltage[0];
+            held       = late ? voltage[points-1] : voltage[0];
             held_count = held_count + 1;
+            late       = 1'b0;
         end
     end
 
@@ -121,5 +127,10 @@ module sampler (
     always @(tap_cycle)
         if (pending && tap_cycle == dtc_cycle)
             complete();
+
+    always @(negedge win) begin
+        late   = !paired;
+        paired = 1'b0;
+    end
 
 endmodule

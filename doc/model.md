@@ -54,7 +54,7 @@ Division cycle j has its sampled ring edge at phase S_j (a whole number). The wi
 
 ### Sampler and comparator
 
-For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter 1.5 ns after the DTC edge, the middle of the transistor pulse, which waits about 1.2 ns after the hold. `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler starts its tap ramp only inside the window, so there the held difference is the curve's earliest value and the comparator reads early on either side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
+For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter 1.5 ns after the DTC edge, the middle of the transistor pulse, which waits about 1.2 ns after the hold. `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler's tap ramp still runs from a ring edge inside the window, so the held difference keeps the side of the error (late when the last window closed with no DTC edge inside it) and sits at the curve's end on that side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
 
 ### Helper
 
