@@ -119,20 +119,22 @@ Each spur channel (13 + F for F = 1/4096, 1/256, 1/64, 63/64, and the channel wh
 
 ## Results on the nominal set
 
-From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set), 3.3 minutes on one core:
+From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set), 3.0 minutes on one core:
 
 | Case | Result |
 | --- | --- |
-| cold start 13.9375, 9.0, 14.0 | locked and held, K 688.6, 714 and 714 (no update on an integer channel) |
+| cold start 13.9375, 9.0, 14.0 | locked and held, K 688.7, 714 and 714 (no update on an integer channel) |
 | cold start 12 + 4095/4096 | locked after 791,128 cycles and held, K 691.3 |
 | cold start 13 + 1/64, 13 + 63/64 | locked and held, K 693.0 and 694.1 |
 | spur 13 + 1/4096 | -46.9 dBc at 12.2 kHz |
-| spur 13 + 1/256 | -54.4 dBc at 195.3 kHz |
+| spur 13 + 1/256 | -54.7 dBc at 195.3 kHz |
 | spur 13 + 1/64 | -62.8 dBc at 781.2 kHz |
-| spur 13 + 63/64 | -52.6 dBc at 781.3 kHz |
-| spur 13 + 221/32768 (peaking, 337 kHz) | -61.2 dBc at 337.2 kHz |
+| spur 13 + 63/64 | -52.9 dBc at 781.2 kHz |
+| spur 13 + 221/32768 (peaking, 337 kHz) | -58.8 dBc at 337.2 kHz |
 
-The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.2 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
+The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.0 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
+
+With the nominal set the ring tunes by only 0.6% from 0.70 V down to 0.45 V (the vco bench's band 10 gives 656.6 and 652.5 MHz there, against 16 MHz/V and 141 to 263 MHz/V above 0.7 V). A ring that speeds up by 4e-6 of its frequency each reference cycle therefore loses lock at 0.58 V, before the 0.45 V edge flag, while at 2e-7 a cycle the loop follows it down and the flag is raised at 0.451 V with the loop still locked (model, nominal set, Verilated loop with the ring's trim stepped each cycle).
 
 ## Limits of the model
 
