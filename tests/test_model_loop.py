@@ -66,3 +66,13 @@ def test_gain_crosses_the_dtc_spread_from_its_reset_value(binary, tmp_path, corn
     assert done.returncode == 0, done.stderr
     assert figures["locked"] == 1 and figures["held"] == 1
     assert figures["gain"] == pytest.approx(true_gain, rel=0.01)
+
+
+@pytest.mark.parametrize("drift, side", [(-4000, "high"), (200, "low")])
+def test_drift_raises_the_edge_flag_in_lock(binary, drift, side):
+    done, figures = bring_up(binary, "--int-n", "13", "--frac", "61440", "--max-polls", "16", "--poll-cycles", "2048",
+                             "--hold", "4096", "--drift", str(drift), "--drift-cycles", "120000")
+    assert done.returncode == 0, done.stderr
+    assert figures["drift_flag"] == 1 and figures["drift_locked"] == 1
+    vctrl = float(re.search(r"vctrl (\S+) V", done.stdout).group(1))
+    assert (vctrl > 1.14) if side == "high" else (vctrl < 0.46)

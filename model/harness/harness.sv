@@ -12,6 +12,8 @@ module harness (
     output logic        bus_error,
     output longint      cycles,              // reference rising edges since time 0
     input  logic        trace_on,
+    input  real         drift,               // added to the ring's frequency trim each cycle
+    output real         vctrl,
     output logic        locked,
     output int          assertion_failures
 );
@@ -125,6 +127,17 @@ module harness (
         .edge_hi  (edge_hi),
         .hit_logic(hit)
     );
+
+    // RING DRIFT
+    // Warming or a supply change, as a trim of the ring's frequency that moves each cycle.
+    always @(posedge ref_clk)
+        if (drift != 0.0)
+            core.xring.retune(core.xring.scale + drift);
+
+    initial vctrl = 0.0;
+    always @(posedge ref_clk)
+        vctrl = model_pkg::trajectory(core.seg_a, core.seg_b, core.seg_c, core.seg_tau,
+                                      $realtime * 1e-12 - core.seg_time);
 
     // CYCLE TRACE
     // With +trace=FILE every reference rising edge while trace_on is high writes the

@@ -20,6 +20,8 @@ struct Options {
     uint32_t hold_cycles = 4096;
     uint32_t hold_poll = 256;
     uint32_t record_cycles = 0;
+    long drift_ppb = 0;                // ring frequency trim added each cycle, parts per billion
+    uint32_t drift_cycles = 0;
 };
 
 class Loop {
@@ -31,6 +33,7 @@ public:
         top->rst_n = 0;
         top->request = 0;
         top->trace_on = 0;
+        top->drift = 0.0;
         wait(4);
         top->rst_n = 1;
         wait(2);
@@ -78,6 +81,8 @@ public:
     }
 
     uint64_t cycles() const { return top->cycles; }
+    double vctrl() const { return top->vctrl; }
+    void drift(double per_cycle) { top->drift = per_cycle; }
     int assertion_failures() const { return top->assertion_failures; }
     void trace(bool on) { top->trace_on = on; }
 
@@ -92,10 +97,10 @@ void bus_write(void *context, uint32_t offset, uint32_t value) { static_cast<Loo
 
 void bus_wait(void *context, uint32_t cycles) { static_cast<Loop *>(context)->wait(cycles); }
 
-unsigned long number(const char *text, const char *name)
+long number(const char *text, const char *name)
 {
     char *end = nullptr;
-    const unsigned long value = std::strtoul(text, &end, 0);
+    const long value = std::strtol(text, &end, 0);
 
     if (!*text || *end) {
         std::fprintf(stderr, "loop: %s takes a whole number, not %s\n", name, text);
@@ -116,7 +121,11 @@ Options parse(int argc, char **argv)
             std::fprintf(stderr, "loop: %s needs a value\n", name.c_str());
             std::exit(2);
         }
-        const unsigned long value = number(argv[++i], name.c_str());
+        const long value = number(argv[++i], name.c_str());
+        if (value < 0 && name != "--drift") {
+            std::fprintf(stderr, "loop: %s must not be negative\n", name.c_str());
+            std::exit(2);
+        }
         if (name == "--int-n")
             options.int_n = value;
         else if (name == "--frac")
@@ -131,6 +140,10 @@ Options parse(int argc, char **argv)
             options.hold_cycles = value;
         else if (name == "--record")
             options.record_cycles = value;
+        else if (name == "--drift")
+            options.drift_ppb = value;
+        else if (name == "--drift-cycles")
+            options.drift_cycles = value;
         else {
             std::fprintf(stderr, "loop: unknown option %s\n", name.c_str());
             std::exit(2);
@@ -176,6 +189,30 @@ int main(int argc, char **argv)
         skystrobe_read_report(&bus, &report);
         skystrobe_format(&report, line, sizeof line);
         std::printf("# after a record of %u cycles: %s\n", options.record_cycles, line);
+    }
+
+    // DRIFT
+    // The trim moves until the logic raises VCTRL_EDGE, loses lock or the bound is reached.
+    int drift_flag = 0;
+    int drift_locked = 0;
+    if (held && options.drift_ppb != 0) {
+        uint32_t drifted = 0;
+        loop.drift(options.drift_ppb * 1e-9);
+        while (drifted < options.drift_cycles) {
+            loop.wait(64);
+            drifted += 64;
+            skystrobe_read_report(&bus, &report);
+            if (report.vctrl_edge || !report.locked || report.lol)
+                break;
+        }
+        loop.drift(0.0);
+        drift_flag = report.vctrl_edge;
+        drift_locked = report.locked && !report.lol;
+        skystrobe_format(&report, line, sizeof line);
+        std::printf("# after %u cycles of %ld ppb a cycle: %s, vctrl %.3f V\n", drifted, options.drift_ppb, line,
+                    loop.vctrl());
+        std::printf("drift_flag = %d\n", drift_flag);
+        std::printf("drift_locked = %d\n", drift_locked);
     }
 
     std::printf("locked = %d\n", result == SKYSTROBE_OK);

@@ -103,7 +103,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `python3 model/cases.py PARAMS` | the cold starts and the fractional spur sweep on one parameter set |
 | `python3 model/step.py PARAMS STATE` | the step run from a given loop state, one sampled error a cycle |
 
-The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 400 polls, and reads back BAND and GAIN. The host then holds the loop and, if asked, writes one line a reference cycle with the ring phase at the rising edge.
+The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 400 polls, and reads back BAND and GAIN. The host then holds the loop and, if asked, drifts the ring or writes one line a reference cycle with the ring phase at the rising edge.
 
 ### Cold starts
 
@@ -134,7 +134,15 @@ From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set)
 
 The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.0 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
 
-With the nominal set the ring tunes by only 0.6% from 0.70 V down to 0.45 V (the vco bench's band 10 gives 656.6 and 652.5 MHz there, against 16 MHz/V and 141 to 263 MHz/V above 0.7 V). A ring that speeds up by 4e-6 of its frequency each reference cycle therefore loses lock at 0.58 V, before the 0.45 V edge flag, while at 2e-7 a cycle the loop follows it down and the flag is raised at 0.451 V with the loop still locked (model, nominal set, Verilated loop with the ring's trim stepped each cycle).
+With the nominal set the ring tunes by only 0.6% from 0.70 V down to 0.45 V (the vco bench's band 10 gives 656.6 and 652.5 MHz there, 16 MHz/V against 141 to 263 MHz/V above 0.7 V). The host's `--drift PPB` option adds PPB parts per billion to the ring's frequency trim each cycle once the loop holds lock, and stops at VCTRL_EDGE, at a loss of lock or after `--drift-cycles`. At 13.9375 on the nominal set (model):
+
+| Drift a cycle | Outcome |
+| --- | --- |
+| +4000 ppb | lock lost after 2368 cycles, before the low flag |
+| +200 ppb | VCTRL_EDGE at 0.449 V after 49,600 cycles, still LOCKED |
+| -4000 ppb | VCTRL_EDGE at 1.150 V after 23,040 cycles, still LOCKED |
+
+A ring that speeds up quickly therefore leaves the window before vctrl reaches the low flag, because the loop gain has nearly gone at the bottom of the curve.
 
 ## Limits of the model
 
