@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import fcntl
 import math
 import pathlib
 import subprocess
@@ -44,8 +45,12 @@ def channel_name(int_n, frac):
 
 
 def build():
-    done = subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "model/Makefile.inc", "model"],
-                          capture_output=True, text=True)
+    """Runs at every corner may start together, so one build at a time holds a lock."""
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    with open(BINARY.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "model/Makefile.inc", "model"],
+                              capture_output=True, text=True)
     if done.returncode != 0 or not BINARY.is_file():
         raise CaseFailed(f"the model did not build: {done.stderr.strip()[-600:]}")
 

@@ -1,6 +1,7 @@
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -11,9 +12,9 @@ BINARY = ROOT / "build" / "model" / "loop"
 
 @pytest.fixture(scope="module")
 def binary():
-    done = subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "model/Makefile.inc", "model"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr[-2000:]
+    sys.path.insert(0, str(ROOT / "model"))
+    import cases
+    cases.build()
     return BINARY
 
 
