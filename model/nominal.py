@@ -48,8 +48,11 @@ DTC_DELAY_NS = [
     4.83972, 4.86880, 4.89778, 4.92729, 4.95631, 4.98525, 5.01515, 5.04424]
 
 # SAMPLER AND COMPARATOR, detector bench at tt (schematic): offset ps, charge fC, held mV.
-# The coarse sweep gives the points outside 10 ps and the 1 ps sweep those inside.
+# The coarse sweep gives the points outside 10 ps and the 1 ps sweep those inside. The points
+# beyond 216 ps come from the same deck with its coarse sweep started at -0.46 and at +0.16 of a
+# period, in steps of 0.03, and stop where the bench's own window ends the pulse.
 SAMPLER = [
+    (-358.6, 5.27889, -238.492), (-315.7, 5.23901, -234.282), (-272.7, 5.28192, -235.43),
     (-215.22, 5.17824, -230.355), (-193.64, 4.93782, -222.021), (-172.07, 4.54993, -205.84),
     (-150.5, 4.31044, -190.436), (-128.9, 3.98915, -174.745), (-107.7, 3.32643, -149.275),
     (-86.1, 2.61408, -117.864), (-64.6, 2.00694, -86.109), (-43.1, 1.32657, -55.6169),
@@ -59,7 +62,7 @@ SAMPLER = [
     (21.4, -0.670994, 30.0066), (43.1, -1.41085, 58.2934), (64.6, -2.23184, 87.1151),
     (86.3, -2.88997, 117.285), (107.6, -3.67234, 146.632), (129.3, -4.55027, 176.674),
     (150.7, -5.30194, 205.181), (172.1, -5.94539, 233.512), (193.6, -6.7329, 262.219),
-    (215.3, -7.49486, 290.133)]
+    (215.3, -7.49486, 290.133), (272.56, -9.2684, 368.815), (315.79, -10.5548, 425.412)]
 # The comparator gave 0 at a held difference of 0.80 mV and 1 at 1.34 mV in the same run.
 CMP_OFFSET_V = 1.07e-3
 

@@ -92,7 +92,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `bias_settle` | s | enable to bias and regulator settled |
 | `flag_low_v`, `flag_high_v` | V | vctrl edge-flag thresholds |
 
-`tests/cases/model_nominal.txt` is a nominal set written by `model/nominal.py` from figures typed in from the tt block benches (schematic): the vco bench's band table and its five points on band 10, the dtc bench's delay of every code, the detector bench's cycle table, the divider bench's window edges and delays with the divider clocked from n3 and p3 (open 3 eighths before the sampled edge plus 182.1 ps, close 1 eighth after it plus 196.9 ps) and the pump bench's preset settling (12.7 us). The other bands are taken to have the shape of band 10, scaled to their own 0.45 to 1.15 V span. The nominal set is a test input for the logic bench and the model's own tests, not a fit, and the sign-off runs use the sets that `model/fit.py` measures at each corner.
+`tests/cases/model_nominal.txt` is a nominal set written by `model/nominal.py` from figures typed in from the tt block benches (schematic): the vco bench's band table and its five points on band 10, the dtc bench's delay of every code, the detector bench's cycle table (with five points beyond 216 ps from the same deck, its coarse sweep started at -0.46 and +0.16 of a period), the divider bench's window edges and delays with the divider clocked from n3 and p3 (open 3 eighths before the sampled edge plus 182.1 ps, close 1 eighth after it plus 196.9 ps) and the pump bench's preset settling (12.7 us). The other bands are taken to have the shape of band 10, scaled to their own 0.45 to 1.15 V span. The nominal set is a test input for the logic bench and the model's own tests, not a fit, and the sign-off runs use the sets that `model/fit.py` measures at each corner.
 
 ## Harness, driver and runs
 
