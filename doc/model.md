@@ -119,7 +119,7 @@ Each spur channel (13 + F for F = 1/4096, 1/256, 1/64, 63/64, and the channel wh
 
 ## Results on the nominal set
 
-From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set), 3.0 minutes on one core:
+From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set), 3.3 minutes on one core:
 
 | Case | Result |
 | --- | --- |
