@@ -2,7 +2,7 @@
 
 The model replaces every analog block of `spice/pll_core.sp` by a SystemVerilog module of the same name in `model/`, and `model/pll_core.sv` wires them as the transistor top does. Its ports are those of the transistor top without the supplies, and the reference input is `ref_clk`, because `ref` is a SystemVerilog keyword. The loop logic (`rtl/`) is closed around it unchanged, under Verilator for the C driver and the long cases, and under Icarus for the logic bench and the step run. Every model reads one parameter set per corner at run time.
 
-The model is event driven with exact times. Times are reals in seconds, and the simulators only wake the models at the right femtosecond. Between events the filter is solved in closed form and the ring phase is the integral of its frequency over that solution, so the sampled error, the DTC edge and the window edges come out to well under a femtosecond (the block checks hold them to 0.2 fs). The filter ripple within each cycle, including the packet from the sampler, is integrated into the ring phase. A reference cycle costs a handful of events, and the Verilated loop runs about 15,000 reference cycles a second on one core.
+The model is event driven with exact times. Times are reals in seconds, and the simulators only wake the models at the right femtosecond. Between events the filter is solved in closed form and the ring phase is the integral of its frequency over that solution, so the sampled error, the DTC edge and the window edges come out to well under a femtosecond (the block checks hold them to 0.2 fs). The filter ripple within each cycle, including the packet from the sampler, is integrated into the ring phase. A reference cycle costs a handful of events. The Verilated loop runs about 15,000 reference cycles a second on one core, and the same models under Icarus about 500.
 
 ## Time structure
 
@@ -54,7 +54,7 @@ Division cycle j has its sampled ring edge at phase S_j (a whole number). The wi
 
 ### Sampler and comparator
 
-For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter 1.5 ns after the DTC edge, the middle of the transistor pulse, which waits about 1.2 ns after the hold. `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler starts its tap ramp only inside the window, so there the held difference is the curve's earliest value and the comparator reads early on either side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
+For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter 1.5 ns after the DTC edge, the middle of the transistor pulse, which waits about 1.2 ns after the hold. `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler's tap ramp still runs from a ring edge inside the window, so the held difference keeps the side of the error (late when the last window closed with no DTC edge inside it) and sits at the curve's end on that side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
 
 ### Helper
 
@@ -92,7 +92,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `bias_settle` | s | enable to bias and regulator settled |
 | `flag_low_v`, `flag_high_v` | V | vctrl edge-flag thresholds |
 
-`tests/cases/model_nominal.txt` is a nominal set written by `model/nominal.py` from figures typed in from the tt block benches (schematic): the vco bench's band table and its five points on band 10, the dtc bench's delay of every code, the detector bench's cycle table, the divider bench's window delays (313 ps and 308 ps) and the pump bench's preset settling (12.7 us). The other bands are taken to have the shape of band 10, scaled to their own 0.45 to 1.15 V span. The nominal set is a test input for the logic bench and the model's own tests, not a fit, and the sign-off runs use the sets that `model/fit.py` measures at each corner.
+`tests/cases/model_nominal.txt` is a nominal set written by `model/nominal.py` from figures typed in from the tt block benches (schematic): the vco bench's band table and its five points on band 10, the dtc bench's delay of every code, the detector bench's cycle table (with five points beyond 216 ps from the same deck, its coarse sweep started at -0.46 and +0.16 of a period), the divider bench's window edges and delays with the divider clocked from n3 and p3 (open 3 eighths before the sampled edge plus 182.1 ps, close 1 eighth after it plus 196.9 ps) and the pump bench's preset settling (12.7 us). The other bands are taken to have the shape of band 10, scaled to their own 0.45 to 1.15 V span. The nominal set is a test input for the logic bench and the model's own tests, not a fit, and the sign-off runs use the sets that `model/fit.py` measures at each corner.
 
 ## Harness, driver and runs
 
@@ -103,7 +103,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `python3 model/cases.py PARAMS` | the cold starts and the fractional spur sweep on one parameter set |
 | `python3 model/step.py PARAMS STATE` | the step run from a given loop state, one sampled error a cycle |
 
-The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 400 polls, and reads back BAND and GAIN. The host then holds the loop and, if asked, writes one line a reference cycle with the ring phase at the rising edge.
+The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 400 polls, and reads back BAND and GAIN. The host then holds the loop and, if asked, drifts the ring or writes one line a reference cycle with the ring phase at the rising edge.
 
 ### Cold starts
 
@@ -123,16 +123,26 @@ From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set)
 
 | Case | Result |
 | --- | --- |
-| cold start 13.9375, 9.0, 14.0 | locked and held, K 688.6, 714 and 714 (no update on an integer channel) |
+| cold start 13.9375, 9.0, 14.0 | locked and held, K 688.7, 714 and 714 (no update on an integer channel) |
 | cold start 12 + 4095/4096 | locked after 791,128 cycles and held, K 691.3 |
 | cold start 13 + 1/64, 13 + 63/64 | locked and held, K 693.0 and 694.1 |
 | spur 13 + 1/4096 | -46.9 dBc at 12.2 kHz |
-| spur 13 + 1/256 | -54.4 dBc at 195.3 kHz |
+| spur 13 + 1/256 | -54.7 dBc at 195.3 kHz |
 | spur 13 + 1/64 | -62.8 dBc at 781.2 kHz |
-| spur 13 + 63/64 | -52.6 dBc at 781.3 kHz |
-| spur 13 + 221/32768 (peaking, 337 kHz) | -61.2 dBc at 337.2 kHz |
+| spur 13 + 63/64 | -52.9 dBc at 781.2 kHz |
+| spur 13 + 221/32768 (peaking, 337 kHz) | -58.8 dBc at 337.2 kHz |
 
-The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.2 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
+The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.0 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
+
+With the nominal set the ring tunes by only 0.6% from 0.70 V down to 0.45 V (the vco bench's band 10 gives 656.6 and 652.5 MHz there, 16 MHz/V against 141 to 263 MHz/V above 0.7 V). The host's `--drift PPB` option adds PPB parts per billion to the ring's frequency trim each cycle once the loop holds lock, and stops at VCTRL_EDGE, at a loss of lock or after `--drift-cycles`. At 13.9375 on the nominal set (model):
+
+| Drift a cycle | Outcome |
+| --- | --- |
+| +4000 ppb | lock lost after 2368 cycles, before the low flag |
+| +200 ppb | VCTRL_EDGE at 0.449 V after 49,600 cycles, still LOCKED |
+| -4000 ppb | VCTRL_EDGE at 1.150 V after 23,040 cycles, still LOCKED |
+
+A ring that speeds up quickly therefore leaves the window before vctrl reaches the low flag, because the loop gain has nearly gone at the bottom of the curve.
 
 ## Limits of the model
 
