@@ -1,5 +1,6 @@
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -21,6 +22,8 @@ def fit_figures(values):
         "fit_dtc_check_ps": values["dtc_check_error"] * 1e12,
         "fit_detector_fc_per_ps": loop.detector_gain(values) * 1e3,
         "fit_detector_zero_ps": loop.detector_zero(values) * 1e12,
+        "fit_cmp_offset_mv": values["cmp_offset_v"] * 1e3,
+        "fit_cmp_span_mv": values["cmp_span_v"] * 1e3,
         "fit_filter_c1_pf": values["filter_c1"] * 1e12,
         "fit_bias_settle_us": values["bias_settle"] * 1e6,
     }
@@ -36,8 +39,8 @@ def run_cases(parameters, work):
     done = subprocess.run([sys.executable, str(cases), str(parameters)], cwd=ROOT, capture_output=True, text=True)
     (work / "cases.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        if FIGURE.match(line):
-            print(line.strip())
+        if FIGURE.match(line) or line.startswith("#"):
+            print(line.rstrip())
     if done.returncode != 0:
         print(f"model bench: model/cases.py exited {done.returncode}", file=sys.stderr)
         return False
@@ -49,7 +52,7 @@ def main():
     try:
         setup = fit.Setup.from_environment()
         values = fit.measure(setup)
-        parameters = setup.work / "params.txt"
+        parameters = setup.work.parent / "params.txt"
         fit.write_parameters(parameters, values)
         model = loop.read_parameters(parameters)
         loop.report(model)
@@ -59,8 +62,10 @@ def main():
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
     fit_minutes = (time.monotonic() - started) / 60
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_minutes = {fit_minutes:.3f}")
-    ok = run_cases(parameters, setup.work)
+    print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}")
+    ok = run_cases(parameters, setup.work.parent)
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
 

@@ -1,6 +1,7 @@
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -11,9 +12,9 @@ BINARY = ROOT / "build" / "model" / "loop"
 
 @pytest.fixture(scope="module")
 def binary():
-    done = subprocess.run(["make", "-s", "-C", str(ROOT), "-f", "model/Makefile.inc", "model"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr[-2000:]
+    sys.path.insert(0, str(ROOT / "model"))
+    import cases
+    cases.build()
     return BINARY
 
 
@@ -66,3 +67,13 @@ def test_gain_crosses_the_dtc_spread_from_its_reset_value(binary, tmp_path, corn
     assert done.returncode == 0, done.stderr
     assert figures["locked"] == 1 and figures["held"] == 1
     assert figures["gain"] == pytest.approx(true_gain, rel=0.01)
+
+
+@pytest.mark.parametrize("drift, side", [(-4000, "high"), (200, "low")])
+def test_drift_raises_the_edge_flag_in_lock(binary, drift, side):
+    done, figures = bring_up(binary, "--int-n", "13", "--frac", "61440", "--max-polls", "16", "--poll-cycles", "2048",
+                             "--hold", "4096", "--drift", str(drift), "--drift-cycles", "120000")
+    assert done.returncode == 0, done.stderr
+    assert figures["drift_flag"] == 1 and figures["drift_locked"] == 1
+    vctrl = float(re.search(r"vctrl (\S+) V", done.stdout).group(1))
+    assert (vctrl > 1.14) if side == "high" else (vctrl < 0.46)

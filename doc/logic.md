@@ -51,7 +51,7 @@ Registers are 32 bits wide at word offsets. Unused bits read 0 and writes to the
 - BAND_FIXED keeps the ring on MANUAL.BAND through the BAND step. The search still runs for its full time, so vctrl is recentred as usual.
 - GAIN_HOLD stops the LMS in every sequencer step. The gears are still timed.
 - RELOCK restarts the sequencer at BAND from ACQUIRE, TRACK or LOCKED. K is kept.
-- GAIN_LOAD copies GAIN_INIT into K and clears GAIN_RANGE. In IDLE, K follows GAIN_INIT without it.
+- GAIN_LOAD copies GAIN_INIT into K, restarts the LMS replica and clears the rail part of GAIN_RANGE. In IDLE, K follows GAIN_INIT without it.
 
 ### CHANNEL and RECIP
 
@@ -74,7 +74,7 @@ GEAR 0 to 2 selects an LMS gear from coarse to fine, and 3 holds K. In the seque
 | 6 | MANUAL |
 
 - LOCKED is 1 in the LOCKED step only.
-- GAIN_RANGE is set when one VCO period needs more than 127 DTC codes, or when K stays within one DTC step of a rail for 256 updates. It is cleared by GAIN_LOAD or by leaving IDLE.
+- GAIN_RANGE is set when one VCO period needs more than 127 DTC codes, or when K stays within one DTC step of a rail for 256 updates (see Gain LMS).
 - VCTRL_LOW and VCTRL_HIGH are the synchronized edge flags.
 - LOL is set when lock is lost in LOCKED, VCTRL_EDGE when either edge flag is seen in LOCKED, and TIMEOUT when ACQUIRE times out. These three are sticky.
 
@@ -86,7 +86,7 @@ The driver brings the PLL up as follows.
 2. Write CHANNEL with INT_N and FRAC, and RECIP with round(2^19 / N.F).
 3. Write GAIN_INIT with the expected K (714 at the typical corner). K follows it while the logic is in IDLE.
 4. Write CTRL with ENABLE set.
-5. Poll STATUS until LOCKED is set. The sequence takes about 50 us to ACQUIRE, and each LMS gear then takes 4096 cycles or 64 periods of min(F, 1 - F), whichever is longer.
+5. Poll STATUS until LOCKED is set. The sequence takes about 60 us to ACQUIRE, and each LMS gear then takes 4096 cycles or 64 periods of min(F, 1 - F), whichever is longer.
 6. Read BAND and GAIN to log the band and K.
 
 To change channel, the driver writes CHANNEL and RECIP and then CTRL with ENABLE and RELOCK set. A relock for a vctrl edge flag is the same write without a channel change, and it should be placed in a refresh window because the clock is not usable until LOCKED returns. After LOL the logic relocks by itself, and the driver can clear the sticky bits by writing them back as 1.
@@ -149,11 +149,32 @@ The accumulator adds the 16-bit fraction F each cycle. At the falling edge after
 | K | unsigned Q11.16, rails 256 and 2048 |
 | code | 7 bits, saturating at 127 |
 
+While ENABLE is low the residue is held at 0, so each start begins from the same state, and on an integer channel r stays 0 and the replica's x stays exactly 0. The product (1 - r) x RECIP is registered a cycle ahead of the multiply by K. Its multiplier takes 1 - r from a register kept one accumulator step ahead of the remainder, so no subtraction comes before it. That register resets to the step after the reset value of F, which is why the reset value of CHANNEL is a parameter of the modulator as well.
+
 ## Gain LMS
 
-K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle, and K moves only on samples taken with the sampler on.
+K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle.
+
+K moves only on samples taken with the sampler on and with the DTC edge inside the window (`hit`). Outside the window the tap ramp never starts, so the comparator reads early on either side of it and its sign carries no information. With K 30% off, the edges that leave the window after each residue wrap are skipped, and the update works on the cycles in which the loop has pulled the edge back inside.
+
+Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is a third of the expected one, K started at 690 never converges (the errors span more than a VCO period), while K started within about 30% of the DTC's own value does. The pull-in range of the calibration is therefore set by the driver's GAIN_INIT, not by the rails.
 
 GAIN_RANGE is set when one VCO period needs more than 127 codes (K above 127 x N.F), or when K stays within one DTC step of a rail for 256 updates. The first part follows K in the same cycle as the code that it describes, and the second holds until GAIN_LOAD or IDLE.
+
+## Co-simulation wrapper
+
+`benches/cosim/loop_logic.v` is the logic as the transistor decks see it through ngspice's `d_cosim` on Icarus. It has scalar ports, inputs in the order `ref_clk sign div_clk hit edge_lo edge_hi`, and the outputs `b0..b5 m0 m1 m2 c0..c6 sampler_en helper_en preset bias_en ldo_en`.
+
+| Parameter | Meaning | Default |
+| --- | --- | --- |
+| INT_N, FRAC | channel, FRAC in Q0.16 | 13, 61440 |
+| RECIP | round(2^19 / N.F) | 37617 |
+| GAIN_INIT | K in Q11.16 | 46792704 (714) |
+| BAND | ring band | 32 |
+| MOD_AHEAD | modulus look-ahead in accumulator steps | 1 |
+| LOOP_ON | 1 turns the sampler and helper on and releases the preset | 1 |
+
+The wrapper makes no bus access. It sets the reset values of the register block instead: CTRL with ENABLE and MANUAL, CHANNEL, RECIP and GAIN_INIT from the parameters, and MANUAL with the band, the sampler and helper enables and the preset from LOOP_ON, and gear 2. The supplies are therefore on from reset, and the first falling reference edge launches the first code and modulus. Reset is asserted in the `#0` slot and released at least 1 ps later once the reference is high, so that the registers are cleared and not clocked (see the note on the wrapper's reset).
 
 ## Divider count and its clock crossing
 
@@ -191,6 +212,29 @@ The flow must constrain the crossing as follows.
 
 ## Verification
 
-`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears).
+`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears, K 30% off at F = 1/64).
 
 The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the unused low bits of K in the code product (K enters as Q11.6), and the unused address and data bits of the bus. `yosys -p "read_slang rtl/*.sv; synth -top pll_logic"` synthesizes it with no warning.
+
+### Logic bench
+
+The sign-off bench `logic` runs `tests/logic/logic_bench.py`, which prints three figures:
+
+- `unknown_outputs` from `tests/logic/tb_reset.sv` in Icarus. The test drives the logic and the co-simulation wrapper through reset, every register, a start, MANUAL and a second reset placed off both clocks, and counts each output that is ever x or z once reset has been asserted.
+- `cases` and `failures` from `tests/logic/tb_logic.sv`, which closes the logic around the real-number block models (`model/*.sv`) in Verilator, with assertions on. It reads the parameter set `tests/cases/model_nominal.txt`, and drives the logic only through APB as the driver would. Icarus runs the same bench about 25 times slower (18 minutes).
+
+Each case starts from reset and goes through the whole bring-up. A case fails if any of its checks fails or any assertion fires, and a failed case is named in the log.
+
+| Case | Run | Checks |
+| --- | --- | --- |
+| `non_converging_dtc` | DTC step at 0.3 of the nominal (K would be 2300), K started at 1900, 13.9375 | GAIN_RANGE set, K runs up to the upper rail and stays |
+| `fractional_13_9375` | K 3% high | LOCKED, nearest band, count 256 in lock, K within 1% |
+| `integer_9_0`, `integer_14_0` | K 2% high | LOCKED after exactly three 4096-cycle gears, nearest band, K unchanged |
+| `relock_low_edge`, `relock_high_edge` | ring drifts while locked until the edge flag, then RELOCK | flag seen with no LOL, vctrl at vmid on entry to ACQUIRE, band moved, LOCKED again inside the flags |
+| `acquire_k_30_high`, `acquire_k_30_low` | K 30% off at 13 + 1/64 | LOCKED, K within 1% |
+| `loss_of_lock` | ring steps 6% slower while locked | LOL, back to BAND, relocks by itself, LOL sticky until cleared |
+| `acquire_timeout` | sampler window capture held low | TIMEOUT after 8192 cycles, never TRACK, LOCKED once released |
+
+The drift of the relock cases is 12 and 25 ppm a microsecond, far faster than warming. The low edge is reached at a ring trim of 1.011 and the high edge at 0.895, because the ring's tuning curve is flat below about 0.7 V.
+
+The patch `tests/faults/lms_inverted.patch` inverts the LMS update. In `non_converging_dtc` K then runs down instead of up, which the case catches by the direction of K.
