@@ -46,7 +46,10 @@ CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator r
 LOAD_SHIFT_GUESS = -0.0012        # every load of the top against the inv_2 pairs, tt
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
-SETTLE_ESTIMATE = 0.9e-6          # model settling time until model/loop.py has a fitted parameter set
+# Settling time of a 5% start on 13.9375 from model/loop.py on each corner's fitted parameters,
+# as the model bench reports it. The settling bench does not run the fit itself, because the fit
+# alone takes 11 to 12 processor minutes a corner.
+MODEL_SETTLING = {"tt": 840e-9, "ss_cold": 2560e-9, "ff_hot": 900e-9}
 LOOP_START = 0.02
 PHASE_STEP = -0.03                # the reference moves early by this share of a VCO period
 BEFORE_STEP = 10
@@ -851,22 +854,12 @@ def detector_zero(raw, held):
 
 # SETTLING RUN
 
-def model_settling(oscillator):
-    """Settling time from the linear model on this corner's fitted parameters, when fit.py gives them."""
-    fit_script = ROOT / "model" / "fit.py"
-    if not fit_script.is_file():
-        log(f"model/fit.py is not in this tree; the run length uses the estimate {SETTLE_ESTIMATE * 1e9:.0f} ns")
-        return SETTLE_ESTIMATE, "estimate"
-    parameters = WORK / "model.params"
-    done = subprocess.run([sys.executable, str(fit_script), "--out", str(parameters)], cwd=ROOT,
-                          capture_output=True, text=True)
-    (WORK / "fit.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationFailed(f"model/fit.py failed: {done.stderr.strip()[-300:]}")
-    sys.path.insert(0, str(ROOT / "model"))
-    import loop as loop_model
-    p = loop_model.read_parameters(parameters)
-    return loop_model.settling_time(p, target=F_VCO), "model"
+def model_settling():
+    """The model's settling time at this corner, and where it came from."""
+    if CORNER not in MODEL_SETTLING:
+        raise SimulationFailed(f"no model settling time for corner {CORNER}")
+    log(f"run length from the model bench's settling time at {CORNER}, {MODEL_SETTLING[CORNER] * 1e9:.0f} ns")
+    return MODEL_SETTLING[CORNER], "model bench"
 
 
 def settle_run(start_error):
@@ -894,7 +887,7 @@ def settle_run(start_error):
         opening -= T_VCO
     arming = opening - T_VCO / 2
     count = int(math.floor(F_VCO * arming + phase0 - ckn + 1e-6)) - int(math.floor(phase0 - ckn)) 
-    duration, source = model_settling(oscillator)
+    duration, source = model_settling()
     cycles = int(math.ceil(1.5 * duration / T_REF))
     stop = first + cycles * T_REF + 3e-9
     log(f"settling run: {cycles} cycles ({source} {duration * 1e9:.0f} ns plus half again), "
@@ -1011,7 +1004,6 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
                                                            np.interp(starts[settled], t, data[probes[15]]), 1)[0]),
         "held_slope_mv_per_pct": 10 * held_slope,
         "model_settle_ns": duration * 1e9,
-        "model_settle_from_model": int(source == "model"),
         "cycles": dtc.size - 1,
         "band": oscillator.band,
         "vctrl_preset_v": oscillator.vctrl,
@@ -1159,7 +1151,7 @@ def fitted_parameters():
     started = time.monotonic()
     done = subprocess.run([sys.executable, str(script), "--out", str(parameters)], cwd=ROOT,
                           capture_output=True, text=True)
-    (WORK / "fit.log").write_text(done.stdout + done.stderr)
+    (WORK / "model_fit.log").write_text(done.stdout + done.stderr)
     log(f"model/fit.py ended after {(time.monotonic() - started) / 60:.2f} min")
     if done.returncode != 0 or not parameters.is_file():
         raise SimulationFailed(f"model/fit.py failed: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -1219,6 +1211,9 @@ def main():
     arguments, rest = parser.parse_known_args()
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "progress.log").write_text("")
+    # ngspice reads this before each deck. The kit's models are written for HSPICE compatibility,
+    # and without it the ring at band 10 runs 2.2% fast at tt.
+    (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     if arguments.mode == "model":
         bench = ROOT / "model" / "bench.py"
         if not bench.is_file():
