@@ -917,8 +917,9 @@ def settle_run(start_error):
     meters = [("sampler", "iout", "vmeter_smp"), ("helper", "icp", "vmeter_help"), ("vflags", "vctrl", "vmeter_flags")]
     lines += core.derived("pll_core_settle", {"ring", "divider", "outbuf"}, extra, additions, meters)
     lines += [f".include {ROOT / 'benches' / 'behavioural' / 'ring_model.sp'}"]
-    lines += ["xcore " + " ".join(core_ports(core, extra)) + " pll_core_settle"]
-    lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
+    # The output buffers are left out with the ring, so their outputs are tied to ground.
+    ports = ["0" if re.fullmatch(r"out\d", port) else port for port in core_ports(core, extra)]
+    lines += ["xcore " + " ".join(ports) + " pll_core_settle"]
     lines += [f"xring {vctrl_net} " + " ".join(ring) + f" ring_model fmid={f0:.6e} vmid={x:.5f} slope={slope:.6e} "
               f"curve={curve:.6e} phase0={phase0:.6f} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f} rise={rise:.4f} fall={fall:.4f}"]
     edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 2)]
