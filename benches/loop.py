@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib.util
 import json
 import math
 import os
@@ -43,13 +44,15 @@ FIT_RUN = 62e-9                   # the oscillator with every load of the top, a
 FIT_EDGES = (8e-9, 28e-9, 48e-9)
 FIT_CODES = (0, 127, 64)
 CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
-LOAD_SHIFT_GUESS = -0.0012        # every load of the top against the inv_2 pairs, tt
+LOAD_SHIFT_GUESS = 0.00056         # every load of the top against the inv_2 pairs, tt
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
-# Settling time of a 5% start on 13.9375 from model/loop.py on each corner's fitted parameters,
-# as the model bench reports it. The settling bench does not run the fit itself, because the fit
-# alone takes 11 to 12 processor minutes a corner.
-MODEL_SETTLING = {"tt": 840e-9, "ss_cold": 2560e-9, "ff_hot": 900e-9}
+# Detector gain (C per second of lateness) and filter R, C1, C2 of each corner, as model/fit.py
+# measured them for the model bench. The settling bench does not run the fit itself, because the
+# fit alone takes 11 to 12 processor minutes a corner.
+MODEL_LOOP = {"tt": (3.42e-5, 20.02e3, 40.03e-12, 0.995e-12),
+              "ss_cold": (3.49e-5, 21.81e3, 44.91e-12, 1.117e-12),
+              "ff_hot": (2.04e-5, 18.40e3, 35.40e-12, 0.879e-12)}
 LOOP_START = 0.02
 PHASE_STEP = -0.03                # the reference moves early by this share of a VCO period
 BEFORE_STEP = 10
@@ -854,12 +857,33 @@ def detector_zero(raw, held):
 
 # SETTLING RUN
 
-def model_settling():
-    """The model's settling time at this corner, and where it came from."""
-    if CORNER not in MODEL_SETTLING:
-        raise SimulationFailed(f"no model settling time for corner {CORNER}")
-    log(f"run length from the model bench's settling time at {CORNER}, {MODEL_SETTLING[CORNER] * 1e9:.0f} ns")
-    return MODEL_SETTLING[CORNER], "model bench"
+def model_module(name):
+    """A module of model/ under a name of its own, since this script is also called loop."""
+    if str(ROOT / "model") not in sys.path:
+        sys.path.append(str(ROOT / "model"))
+    spec = importlib.util.spec_from_file_location(f"model_{name}", ROOT / "model" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_settling(oscillator, start_error):
+    """Settling time from model/loop.py's linear loop with this run's own oscillator gain, under the
+    lock rule of the settling run."""
+    if CORNER not in MODEL_LOOP:
+        raise SimulationFailed(f"no fitted detector and filter for corner {CORNER}")
+    loop_model = model_module("loop")
+    gain, r, c1, c2 = MODEL_LOOP[CORNER]
+    model = loop_model.Loop(gain, oscillator.slope(oscillator.vctrl), F_VCO, r, c1, c2, T_REF)
+    errors = loop_model.simulate(model, 4000, error=start_error * T_VCO) / T_VCO
+    for end in range(CHECK_CYCLES, errors.size + 1):
+        span = errors[end - CHECK_CYCLES:end]
+        drift = span[-CHECK_CYCLES // 2:].mean() - span[:CHECK_CYCLES // 2].mean()
+        if np.all(np.abs(span) <= 0.05) and abs(drift) <= 0.005:
+            log(f"model/loop.py settles a {start_error:+.3f} start in {end} cycles with "
+                f"{oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V")
+            return end * T_REF, "model"
+    raise SimulationFailed("the linear model does not settle in 4000 cycles")
 
 
 def settle_run(start_error):
@@ -887,7 +911,7 @@ def settle_run(start_error):
         opening -= T_VCO
     arming = opening - T_VCO / 2
     count = int(math.floor(F_VCO * arming + phase0 - ckn + 1e-6)) - int(math.floor(phase0 - ckn)) 
-    duration, source = model_settling()
+    duration, source = model_settling(oscillator, start_error)
     cycles = int(math.ceil(1.5 * duration / T_REF))
     stop = first + cycles * T_REF + 3e-9
     log(f"settling run: {cycles} cycles ({source} {duration * 1e9:.0f} ns plus half again), "
@@ -1174,8 +1198,7 @@ def model_errors(parameters, state, tag):
 def compare_with_model(run, parameters, band, gain):
     """The model from the transistor run's own state at its first sample, with the phase and the
     frequency offset fitted to the cycles before the step, then step_error_pct on the cycles after."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import agreement
+    agreement = model_module("agreement")
     measured = run["raw"] * T_VCO
     cycles = measured.size
     state = {"band": band, "gain_word": gain, "int_n": INT_N, "frac": FRAC, "vctrl": run["vctrl"],
