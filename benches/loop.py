@@ -58,7 +58,7 @@ PHASE_STEP = -0.03                # the reference moves early by this share of a
 BEFORE_STEP = 10
 AFTER_STEP = 25
 CHECK_CYCLES = 32
-LINEAR_RANGE = 0.06
+LINEAR_RANGE = 0.05                # half of the sampler's narrowest linear span over the corners, about the charge zero
 HELD_DELAY = 2e-9                 # from the DTC edge to the settled held difference
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2"]
@@ -996,11 +996,11 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
     last = slice(-CHECK_CYCLES // 2 - 1, -1)
 
     # CHARGE PER CYCLE
-    # Each cycle runs from just before its DTC edge to just before the next. The pulse lies within
-    # the first 4 ns, and the rest of the cycle is the pump's leakage.
+    # Each cycle runs from just before its DTC edge to just before the next. The sampler's whole
+    # cycle counts, because its make-before-break steering moves charge between the pulse and
+    # the rest of the cycle.
     starts = dtc[:-1] - 0.5e-9
-    pulse = np.array([charge(t, data[probes[13]], start, start + 4e-9) for start in starts])
-    sampler_leak = np.array([charge(t, data[probes[13]], start + 4e-9, start + T_REF) for start in starts])
+    pulse = np.array([charge(t, data[probes[13]], start, start + T_REF) for start in starts])
     helper_charge = np.array([charge(t, data[probes[14]], start, start + T_REF) for start in starts])
     flags_charge = np.array([charge(t, data[probes[16]], start, start + T_REF) for start in starts])
     charge_slope, charge_intercept = np.polyfit(errors[:-1], pulse, 1)
@@ -1021,8 +1021,7 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
         "settled_held_mv": 1e3 * float(np.mean(held[last])),
         "charge_zero_pct": 100 * charge_zero,
         "charge_gain_fc_per_pct": 1e15 * charge_slope / 100,
-        "settled_pulse_fc": 1e15 * float(np.mean(pulse[settled])),
-        "sampler_leak_fc": 1e15 * float(np.mean(sampler_leak[settled])),
+        "settled_sampler_fc": 1e15 * float(np.mean(pulse[settled])),
         "helper_leak_fc": 1e15 * float(np.mean(helper_charge[settled])),
         "flags_charge_fc": 1e15 * float(np.mean(flags_charge[settled])),
         "zero_drift_uv_per_cycle": 1e6 * float(np.polyfit(np.arange(CHECK_CYCLES // 2),
