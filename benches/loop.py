@@ -1232,16 +1232,17 @@ def main():
                         help="settling run: DTC edge late by this share of a VCO period at the start")
     parser.add_argument("--max-step", type=float, default=None, help="transient maximum step, seconds")
     arguments, rest = parser.parse_known_args()
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "progress.log").write_text("")
-    # ngspice reads this before each deck. The kit's models are written for HSPICE compatibility,
-    # and without it the ring at band 10 runs 2.2% fast at tt.
-    (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     if arguments.mode == "model":
         bench = ROOT / "model" / "bench.py"
         if not bench.is_file():
             raise SimulationFailed("model/bench.py is not in this tree")
         return subprocess.run([sys.executable, str(bench), *rest], cwd=ROOT).returncode
+
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "progress.log").write_text("")
+    # ngspice reads this before each deck. The kit's models are written for HSPICE compatibility,
+    # and without it the ring at band 10 runs 2.2% fast at tt.
+    (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     if rest:
         parser.error(f"unknown arguments {rest}")
     global MAX_STEP
