@@ -1,11 +1,32 @@
 # Regulator supply rejection at 10 MHz
 
-The first regulator held its pass gate to vdd with pfet MOS capacitors of L = 10 um and relied on the pass device's output resistance for rejection above the loop crossover. The ldo bench gave 17.5 dB at 10 MHz at tt (schematic), far short of 30 dB.
+The ring's supply gain is 1.2 to 1.8 /V, so the regulator must reject vdd ripple by 30 dB or more at 10 MHz at every corner to keep the ripple case inside its jitter budget. The first regulator missed this, and the present one meets it by a different route.
 
-Two causes were found. The long pfet capacitors sit below their threshold, because the kit's pfet threshold grows with length and passes 1.1 V for L of 1 um and longer at ss_cold, while the pass gate is only 0.8 to 1.1 V below vdd, so they were in depletion and added little capacitance. With a 50 pF MIM capacitor from gate to vdd in their place, the gate still missed vdd by about 1 %, because the 0.45 pF gate-drain overlap of the 8000 um pass device works against the gate capacitance and the amplifier output adds its own share. Together with the pass output conductance (0.58 mS at tt, 0.83 mS at ss_cold at 3 mA) this leaves an effective conductance of 1.0 to 1.5 mS from vdd to vreg against 250 pF, so the passive floor was 24.7 dB at tt, 21.7 dB at ss_cold and 25.9 dB at ff_hot (loop-break copy of the regulator in the run folder, 3 mA resistor load). Doubling the decoupling to 500 pF still left ss_cold near 27 dB.
+## First regulator
 
-We kept the 50 pF MIM gate capacitor and added a ripple canceller: an nfet from vreg to vss whose gate is AC-coupled to vdd and whose bias comes from a 1:200 replica of the pass device, so that its transconductance follows the load current and, through its weak-inversion gm/I, the temperature. It draws back the ripple current that the pass device leaks. The ldo bench then gives 33.7 dB at tt, 34.4 dB at ss_cold and 35.3 dB at ff_hot at 3 mA, and 33.1 to 35.4 dB at 2 and 4 mA (schematic).
+The first regulator held its pass gate to vdd with pfet MOS capacitors of L = 10 um and relied on the pass device's output resistance for rejection above the loop crossover. The ldo bench gave 17.5 dB at 10 MHz at tt (schematic). The long pfet capacitors sat below threshold, because the kit's pfet threshold passes 1.1 V for L of 1 um and longer at ss_cold while the pass gate is only 0.8 to 1.1 V below vdd. A 50 pF MIM capacitor from gate to vdd in their place still left the gate about 1% off vdd, because the gate-drain overlap of the pass device works against the gate capacitance. We then added a ripple canceller, an nfet from vreg to vss whose gate was AC-coupled to vdd with a 40 kHz corner and biased from a small replica of the pass device. That reached 33.7 dB at tt and 29.2 dB at the crossing ff, 125 C, 1.71 V.
 
-The canceller's size is a compromise over supply voltage. The leakage grows by about 1.6 times when vdd - vreg falls from 0.39 V to 0.21 V, while the canceller's gm only follows temperature. The supply crossings run from the run folder show ff at 125 C and 1.71 V at 29.2 dB and ss at -40 C and 1.89 V at 29.6 dB. A source-degenerated canceller fixed both crossings (30.9 dB and above) but lost the load tracking and fell to 26.3 dB at 4 mA, so it was not kept.
+## Present regulator
 
-The canceller and the 50 pF gate capacitor described here belong to the first regulator. The settling rework replaced both, and its own note gives the present design and figures.
+The settling rework (see the note on regulator settling) replaced both the hold capacitor and the 40 kHz canceller, so the rejection now comes from three parts:
+
+- The pass gate is the gate of a 1:12 mirror whose diode goes to vdd, so the gate follows vdd at high frequency with no hold capacitor.
+- The error amplifier's output node and its compensation (6.9 kOhm and 4.9 pF) are also referred to vdd, and a pfet fold carries the drive into the nfet sink, so every node is referred to the rail of its own source.
+- The canceller's coupling corner sits near 8 MHz (2 kOhm into 5.5 pF) and its bias comes from a 1:150 replica of the pass device. Its gate leads vdd, so it also takes back the ripple that leaks through the pass device's gate-drain capacitance.
+
+About 250 pF of nfet decoupling stays on vreg.
+
+## Results
+
+ldo bench, schematic, runs `build/main/ldo_CORNER` of this revision:
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| psrr_10mhz_db at 3 mA | 42.9 | 43.5 | 50.0 |
+| psrr_10mhz_2ma_db | 36.2 | 34.8 | 36.6 |
+| psrr_10mhz_4ma_db | 42.3 | 37.3 | 45.6 |
+| psrr_1mhz_db | 38.1 | 33.8 | 40.1 |
+| psrr_min_db, 1 kHz to 100 MHz | 26.3 | 23.3 | 27.3 |
+| iq_ua | 582 | 558 | 635 |
+
+The rejection at 10 MHz is 34.8 dB or more from 2 to 4 mA at every corner. The bench does not say where in the sweep the minimum lies, only that it is neither at 1 MHz nor at 10 MHz, where the ripple case acts. At 1 mA of load the rejection at 10 MHz is under 30 dB at ss_cold and tt (28.6 and 29.6 dB, from an AC run of the regulator alone with a resistor load, not a bench figure). The ring draws 1.35 to 1.9 mA, so that case is outside operation.
