@@ -178,8 +178,9 @@ module pll_logic #(
 
     // GAIN TRIM
     // A sign counts only when the sampler was on and the DTC edge fell inside the window.
-    // Outside the window the tap ramp never starts, so the comparator reads early on
-    // either side and its sign says nothing. In IDLE, K follows GAIN_INIT.
+    // Outside it the sign holds only while the edge stays within about half a period and
+    // the divider keeps its windows, and a cycle with no ring edge in a window reads early
+    // whatever the error. In IDLE, K follows GAIN_INIT.
     gain_lms #(
         .GAIN_WIDTH(GAIN_WIDTH),
         .GAIN_RESET(RESET_GAIN[GAIN_WIDTH-1:0])

@@ -155,7 +155,7 @@ While ENABLE is low the residue is held at 0, so each start begins from the same
 
 K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle.
 
-K moves only on samples taken with the sampler on and with the DTC edge inside the window (`hit`). Outside the window the tap ramp never starts, so the comparator reads early on either side of it and its sign carries no information. With K 30% off, the edges that leave the window after each residue wrap are skipped, and the update works on the cycles in which the loop has pulled the edge back inside.
+K moves only on samples taken with the sampler on and with the DTC edge inside the window (`hit`). Outside the window the held difference sits at the end of the sampler's curve. Its sign keeps the side of the error only while the edge is within about half a period of the sampled ring edge, and a cycle in which no ring edge fell in a window reads early whatever the error. With K 30% off, the edges that leave the window after each residue wrap are skipped, and the update works on the cycles in which the loop has pulled the edge back inside.
 
 Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is a third of the expected one, K started at 690 never converges (the errors span more than a VCO period), while K started within about 30% of the DTC's own value does. The pull-in range of the calibration is therefore set by the driver's GAIN_INIT, not by the rails.
 
