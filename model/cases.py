@@ -24,7 +24,7 @@ readable line, all from the real-number model under Verilator."""
 F_REF = 50e6
 GAIN_RESET = 714 << 16             # K at register reset, Q11.16
 POLL_CYCLES = 4096
-MAX_POLLS = 400                    # 1.6 M cycles, 33 ms, about twice the slowest bring-up
+MAX_POLLS = 260                    # 1.06 M cycles, 21 ms, a third more than the slowest bring-up
 HOLD_CYCLES = 8192                 # 164 us with LOCKED read every 256 cycles
 RECORD_CYCLES = 65536              # 1.31 ms, 763 Hz a bin
 SPUR_N = 13

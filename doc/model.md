@@ -103,7 +103,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `python3 model/cases.py PARAMS` | the cold starts and the fractional spur sweep on one parameter set |
 | `python3 model/step.py PARAMS STATE` | the step run from a given loop state, one sampled error a cycle |
 
-The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 400 polls, and reads back BAND and GAIN. The host then holds the loop and, if asked, drifts the ring or writes one line a reference cycle with the ring phase at the rising edge.
+The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 260 polls (1.06 M cycles, a third more than the slowest bring-up seen, 791,128 cycles at 12 + 4095/4096), and reads back BAND and GAIN. The host then holds the loop and, if asked, drifts the ring or writes one line a reference cycle with the ring phase at the rising edge.
 
 ### Cold starts
 
@@ -143,6 +143,29 @@ With the nominal set the ring tunes by only 0.6% from 0.70 V down to 0.45 V (the
 | -4000 ppb | VCTRL_EDGE at 1.150 V after 23,040 cycles, still LOCKED |
 
 A ring that speeds up quickly therefore leaves the window before vctrl reaches the low flag, because the loop gain has nearly gone at the bottom of the curve.
+
+## Results at the corners
+
+The `model` bench fits a parameter set at each corner from the schematic blocks and then runs `model/cases.py` on it. The figures below are the model's, on the sets that `signoff sim signoff/skystrobe.toml model` fitted at each corner (out folders `build/models/model_tt`, `model_ss` and `model_ff`), with the cases run again on those sets after the gain LMS began to take signs only from samples inside the window.
+
+| Case | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| cold start 13.9375 | 1 | 0 | 1 |
+| cold start 9.0 | 1 | 1 | 1 |
+| cold start 14.0 | 1 | 1 | 1 |
+| cold start 12 + 4095/4096 | 1 | 0 | 1 |
+| cold start 13 + 1/64 | 1 | 1 | 1 |
+| cold start 13 + 63/64 | 1 | 0 | 1 |
+| spur 13 + 1/4096 (dBc) | -46.1 | -41.7 | -48.2 |
+| spur 13 + 1/256 (dBc) | -59.5 | -53.8 | -63.5 |
+| spur 13 + 1/64 (dBc) | -61.6 | -48.5 | -50.0 |
+| spur 13 + 63/64 (dBc) | -53.1 | not measured, no lock | -55.1 |
+| spur at the peaking frequency (dBc) | -61.3 at 377.7 kHz | -52.2 at 249.5 kHz | -66.6 at 357.8 kHz |
+
+The three misses at ss_cold are listed, not mended here.
+
+- At 13.9375 and 13 + 63/64 the band search keeps band 3, which runs at 709.0 MHz at vmid in the ss_cold set and is the nearest band there. Its tuning ratio at 0.45 V is 0.987, so it reaches down only to 699.6 MHz, above both channels (696.9 and 699.2 MHz). vctrl runs to the low flag, lock is lost, and the next search picks band 3 again. Band 4 (681.1 MHz at vmid) reaches both channels near 0.89 V. The ring tunes 1.3% below vmid and 9.5% above it, so the nearest band at vmid is the wrong choice whenever it is faster than the channel by more than about 1.3%.
+- At 12 + 4095/4096 the loop runs on band 5 near 0.74 V, where the ring's gain is a third of that at 0.9 V, and K starts 27% above the 560 that the ss_cold DTC needs. Each of the rare residue wraps moves the DTC edge by about a quarter of a period, outside the window, and K wanders (814 after 1.6 M cycles) while the loop loses lock again and again. We have not found the mechanism in full.
 
 ## Limits of the model
 
