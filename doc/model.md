@@ -146,7 +146,7 @@ A ring that speeds up quickly therefore leaves the window before vctrl reaches t
 
 ## Results at the corners
 
-The `model` bench fits a parameter set at each corner from the schematic blocks and then runs `model/cases.py` on it. The figures below are the model's, on the sets that `signoff sim signoff/skystrobe.toml model` fitted at each corner (out folders `build/models/model_tt`, `model_ss` and `model_ff`), with the cases run again on those sets after the gain LMS began to take signs only from samples inside the window.
+The `model` bench fits a parameter set at each corner from the schematic blocks and then runs `model/cases.py` on it. The figures below are the model's, on the sets that `signoff sim signoff/skystrobe.toml model` fitted at each corner (out folders `build/models/model_tt`, `model_ss` and `model_ff`), with the cases run again on those sets after the gain LMS began to take signs only from samples inside the window. The runner took 3.3, 8.6 and 3.2 minutes at tt, ss_cold and ff_hot, the ss_cold run being longer because each of its four bring-ups without lock polls to the bound.
 
 | Case | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -165,7 +165,7 @@ The `model` bench fits a parameter set at each corner from the schematic blocks 
 The three misses at ss_cold are listed, not mended here.
 
 - At 13.9375 and 13 + 63/64 the band search keeps band 3, which runs at 709.0 MHz at vmid in the ss_cold set and is the nearest band there. Its tuning ratio at 0.45 V is 0.987, so it reaches down only to 699.6 MHz, above both channels (696.9 and 699.2 MHz). vctrl runs to the low flag, lock is lost, and the next search picks band 3 again. Band 4 (681.1 MHz at vmid) reaches both channels near 0.89 V. The ring tunes 1.3% below vmid and 9.5% above it, so the nearest band at vmid is the wrong choice whenever it is faster than the channel by more than about 1.3%.
-- At 12 + 4095/4096 the loop runs on band 5 near 0.74 V, where the ring's gain is a third of that at 0.9 V, and K starts 27% above the 560 that the ss_cold DTC needs. Each of the rare residue wraps moves the DTC edge by about a quarter of a period, outside the window, and K wanders (814 after 1.6 M cycles) while the loop loses lock again and again. We have not found the mechanism in full.
+- At 12 + 4095/4096 the loop runs on band 5 near 0.74 V, where the ring's gain is a third of that at 0.9 V, and K starts 27% above the 560 that the ss_cold DTC needs. Each of the rare residue wraps moves the DTC edge by about a quarter of a period, outside the window, and K wanders (803.7 after 1.07 M cycles) while the loop loses lock again and again. We have not found the mechanism in full.
 
 ## Limits of the model
 
