@@ -22,6 +22,8 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 - `ring_frequency(setup, band, vctrl)` gives the frequency of the loaded ring with the regulator settled, from one short run. With `seen_at` it gives what a run at that maximum step reads instead.
 - `ring_setting(setup, values, target)` starts from the band and vctrl that a parameter set predicts and searches vctrl with `ring_frequency` until the ring is within 30 ppm of the target.
 
+Each `ring_frequency` run takes about 110 s here. As a check of the band table and the tuning curves together, the tt parameter set put 696.875 MHz at band 9 and 0.8328 V, and a `ring_frequency` run there read 67 ppm low. One secant step brought it to 0.8330 V and within 1 ppm (run folder `build/fit/dev_tt`, schematic).
+
 Every deck starts with the same `.spiceinit` that signoff gives its own decks. Without `ngbehavior=hsa` the expansion of the ring's loads alone took 18 to 26 s a run.
 
 ## Ring
