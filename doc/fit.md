@@ -120,9 +120,11 @@ Model bench, schematic netlists, one run a corner:
 | bias_settle (us) | 19.7 | 23.6 | 16.4 |
 | flag thresholds (V) | 0.451, 1.151 | 0.451, 1.151 | 0.449, 1.147 |
 | settling time of a 5% start at 700 MHz (ns) | 840 | 2560 | 900 |
-| fit minutes, wall and CPU | 13.3, 11.1 | 12.7, 10.7 | 13.3, 12.1 |
+| fit minutes, wall and CPU | 12.7, 11.6 | 12.7, 10.7 | 13.3, 12.1 |
+| model cases: cold starts locked | 6 of 6 | 3 of 6 | 6 of 6 |
+| model cases: worst frac_spur_dbc | -46.7 | 0 (13 + 63/64 lost lock), else -41.7 | -48.0 |
 
-Run folders: `build/fit/model_tt`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). Every figure above comes from the model on the schematic fit. The tt run's own log shows the loop model before the band was chosen at the preset level, and the tt column gives `python3 model/loop.py` on that run's `params.txt` with the present rule.
+Run folders: `build/fit/model_tt2`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). Every figure above comes from the model on the schematic fit.
 
 At ss_cold the 700 MHz channel misses both rows. The band whose preset frequency lies nearest 700 MHz (band 3, 709 MHz) must be pulled down by 1.3%, and at ss_cold the ring gains only 0.4% from 0.45 to 0.7 V, because the vctrl footer is below its threshold there. vctrl settles at 0.64 V, where the oscillator gain is 10.5 MHz/V against 145 MHz/V at tt, and the loop gain falls by a factor of 14. The model cases show the same thing: at ss_cold the cold starts on 13.9375 and on 13 + 63/64 end in ACQUIRE or BAND with VCTRL_EDGE set. Choosing the band whose preset frequency lies just below the target would keep vctrl above the preset level, where the gain is healthy, but that is a change to the band search and was not made here.
 
@@ -142,7 +144,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
-- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 17 minutes at tt and 25 at ss_cold.
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out.
 - The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
 - No mismatch is simulated, so the comparator's offset is systematic only.
