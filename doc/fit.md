@@ -54,7 +54,7 @@ The comparator's offset comes from a staircase of input differences at the held 
 
 ## Other parts
 
-- **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.01%. C1 therefore follows the netlist, and the planted fault below moves it.
+- **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.02%. C1 therefore follows the netlist, and the planted fault below moves it.
 - **Helper.** Each pump current is the mean over the middle 3 ns of a 6 ns pulse, so the switching charge is left out. The edge inside the window must leave the pump within 5% of a pulse's charge.
 - **Start.** `bias_settle` is the later of the times at which vreg and the preset vctrl stay within 1 mV of their final values. The preset vctrl is the slower one because of the vmid source.
 - **Flags.** The thresholds are the vctrl at which the nodes that the flag flops sample cross half supply in a DC sweep. A DC sweep leaves out the preamplifiers' 200 ns lag, which the vflags bench reports apart.
@@ -69,9 +69,9 @@ Each run prints its own errors in the bench log. The figures below are from the 
 | tuning ratio | every cycle of each ramp | 7 points from a local quadratic | cycles within 90 to 110 ppm of the curve |
 | DTC delay | 16 codes | 112 codes from the bit-weight and bow fit | fit codes 0.5 to 2.2 ps, held-out codes 1.4 to 2.4 ps (under 0.09 LSB) |
 | sampler curve | 30 to 32 offsets | linear between them in the models | |
-| filter | 51 AC points | R, C1, C2 | within 0.002% |
+| filter | 51 AC points | R, C1, C2 | within 0.002% (0.012% with the C1 fault) |
 
-The band table's error comes from the regulator, not from the fit. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
+The held-out bands miss by more than the fit bands, and we put most of that down to the regulator rather than to the fit's form. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
 
 ## Loop model
 
