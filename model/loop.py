@@ -181,13 +181,13 @@ def ring_curve(p, band):
 
 
 def ring_setting(p, target):
-    """Band, vctrl and oscillator gain (Hz/V) at which the loop locks on TARGET. The band is the one
-    whose frequency with vctrl preset to filter_vmid lies nearest the target, as the band search
-    counts at the preset level and keeps the nearer band."""
-    bands = p["ring_f_band"]
+    """Band, vctrl and oscillator gain (Hz/V) at which the loop locks on TARGET. The band is the
+    fastest one whose frequency with vctrl preset to filter_vmid is not above the target, as the
+    band search counts at the preset level and keeps that band."""
     preset = np.array([ring_curve(p, band)(p["filter_vmid"]) for band in range(BANDS)])
-    order = np.argsort(np.abs(np.log(preset / target)))
-    for band in order[:3]:
+    slower = np.flatnonzero(preset <= target)
+    kept = int(slower[0]) if slower.size else BANDS - 1
+    for band in (kept,):
         curve = ring_curve(p, band)
         grid = np.linspace(V_LOW, V_HIGH, 701)
         values = curve(grid) - target

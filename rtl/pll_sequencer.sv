@@ -2,7 +2,7 @@
 module pll_sequencer #(
     parameter int                    GAIN_WIDTH    = 27,
     parameter int                    COUNT_WIDTH   = 11,
-    parameter int                    BIAS_CYCLES   = 1000,      // 20 us
+    parameter int                    BIAS_CYCLES   = 1600,      // 32 us
     parameter int                    BAND_SETTLE   = 16,
     parameter int                    LOCK_HITS     = 64,
     parameter int                    ACQUIRE_LIMIT = 8192,
@@ -70,7 +70,9 @@ module pll_sequencer #(
     // The count is compared with 256 x N.F / N, the count at the target frequency with
     // the modulus held at N. Bands are tried from the top bit down and kept while still
     // too fast. After the sixth count the last probe is either the result or the band
-    // above it, and the seventh count takes the other of the two.
+    // above it, and the seventh count takes the other of the two. Of those two the faster
+    // band that is not too fast is kept, so vctrl settles at or above vmid, because the
+    // ring's fine tuning is flat below about 0.7 V at the slow corner.
     logic                          counting;         // a count of ours is running
     logic [2:0]                    search_step;
     logic [5:0]                    probe;
@@ -79,22 +81,23 @@ module pll_sequencer #(
     logic [5:0]                    first_band;
     logic signed [ERROR_WIDTH-1:0] first_error;
     logic signed [ERROR_WIDTH-1:0] error;
-    logic [ERROR_WIDTH-1:0]        error_size;
-    logic [ERROR_WIDTH-1:0]        first_size;
     logic [5:0]                    kept;
     logic [5:0]                    neighbour;
-    logic [5:0]                    nearer;
+    logic [5:0]                    chosen;
+    logic                          first_fast;
+    logic                          probe_fast;
     logic                          measured;
     logic                          search_over;
 
     assign error       = $signed({1'b0, 15'(count) * 15'(int_n), 8'b0})
                        - $signed(ERROR_WIDTH'({int_n, frac}));
-    assign error_size  = error[ERROR_WIDTH-1] ? ERROR_WIDTH'(-error) : ERROR_WIDTH'(error);
-    assign first_size  = first_error[ERROR_WIDTH-1] ? ERROR_WIDTH'(-first_error)
-                                                     : ERROR_WIDTH'(first_error);
     assign kept        = error > 0 ? probe : result;
     assign neighbour   = kept != probe ? kept : (probe == 6'd63 ? probe : probe + 6'd1);
-    assign nearer      = error_size < first_size ? probe : first_band;
+    assign first_fast  = first_error > 0;
+    assign probe_fast  = error > 0;
+    assign chosen      = first_fast == probe_fast
+                       ? ((probe < first_band) != first_fast ? probe : first_band)
+                       : (first_fast ? probe : first_band);
     assign measured    = state == BAND && counting && count_done;
     assign search_over = measured && search_step == 3'd6;
 
@@ -267,7 +270,7 @@ module pll_sequencer #(
             if (state_next == MANUAL || (band_fixed && (state_next == BAND || search_over)))
                 band <= manual_band;
             else if (search_over)
-                band <= nearer;
+                band <= chosen;
             else if (state_next == BAND)
                 band <= state != BAND ? 6'd32 : probe_next;
         end

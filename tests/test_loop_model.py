@@ -121,7 +121,8 @@ def test_sign_error_is_unstable():
 def test_ring_setting_finds_band_and_gain():
     p = parameters()
     band, vctrl, kvco = loop.ring_setting(p, 575e6)
-    assert abs(math.log(p["ring_f_band"][band] / 575e6)) <= math.log(1.02) / 2 + 1e-9
+    assert p["ring_f_band"][band] <= 575e6 < p["ring_f_band"][band - 1]
+    assert vctrl >= 0.8
     assert p["ring_f_band"][band] * (1 + 0.2 * (vctrl - 0.8)) == pytest.approx(575e6, rel=1e-6)
     assert kvco == pytest.approx(0.2 * p["ring_f_band"][band], rel=1e-3)
 

@@ -116,32 +116,18 @@ module tb_logic;
         core.xring.retune(scale);
     endtask
 
-    function automatic int nearest_band(input real target);
-        int  best;
-        real distance, best_distance;
-        best = 0;
-        best_distance = 1.0e30;
-        for (int b = 0; b < 64; b++) begin
-            distance = core.xring.scale * core.xring.band_frequency[b] - target;
-            if (distance < 0.0)
-                distance = -distance;
-            if (distance < best_distance) begin
-                best_distance = distance;
-                best          = b;
-            end
-        end
-        return best;
+    // The search keeps the fastest band that is not faster than the target at vmid.
+    function automatic int kept_band(input real target);
+        for (int b = 0; b < 64; b++)
+            if (core.xring.scale * core.xring.band_frequency[b] <= target)
+                return b;
+        return 63;
     endfunction
 
-    // The band search resolves a count, so a band whose distance from the target is
-    // within 0.5% of the target of the nearest one is as good.
-    function automatic bit band_is_nearest(input int chosen, input real target);
-        real best, distance;
-        best     = core.xring.scale * core.xring.band_frequency[nearest_band(target)] - target;
-        distance = core.xring.scale * core.xring.band_frequency[chosen] - target;
-        best     = best < 0.0 ? -best : best;
-        distance = distance < 0.0 ? -distance : distance;
-        return distance <= best + 0.005 * target;
+    // The band search resolves a count of 256, so a band kept for a target within 0.5%
+    // of the true one is as good.
+    function automatic bit band_is_kept(input int chosen, input real target);
+        return chosen >= kept_band(1.005 * target) && chosen <= kept_band(0.995 * target);
     endfunction
 
     // BOOKKEEPING
@@ -267,8 +253,8 @@ module tb_logic;
         start(13, 61440, k_true * 1.03);
         wait_for_step(LOCKED_STEP, 60000, reached, cycles);
         check(reached, $sformatf("LOCKED after %0d cycles from K 3%% high", cycles));
-        check(band_is_nearest(band, target),
-              $sformatf("band %0d, nearest %0d", band, nearest_band(target)));
+        check(band_is_kept(band, target),
+              $sformatf("band %0d, kept %0d", band, kept_band(target)));
         hold_lock(4000, held);
         check(held && logic_core.count >= 255 && logic_core.count <= 257,
               $sformatf("LOCKED held for 4000 cycles, divider count %0d", logic_core.count));
@@ -290,8 +276,8 @@ module tb_logic;
         wait_for_step(LOCKED_STEP, 20000, reached, cycles);
         check(reached && cycles >= 3 * 4096 && cycles < 3 * 4096 + 16,
               $sformatf("LOCKED after three 4096-cycle gears (TRACK %0d cycles)", cycles));
-        check(band_is_nearest(band, target),
-              $sformatf("band %0d, nearest %0d", band, nearest_band(target)));
+        check(band_is_kept(band, target),
+              $sformatf("band %0d, kept %0d", band, kept_band(target)));
         hold_lock(2000, held);
         check(held && logic_core.gain == logic_core.gain_init,
               $sformatf("LOCKED held, K kept at GAIN_INIT on an integer channel (K %.4f)", gain_now()));
@@ -385,7 +371,7 @@ module tb_logic;
               $sformatf("LOL and back to BAND %0d cycles after the step, LOCKED cleared", cycles));
         wait_for_step(LOCKED_STEP, 60000, reached, cycles);
         read_register(STATUS, word);
-        check(reached && word[16] && word[4] && band_is_nearest(band, target),
+        check(reached && word[16] && word[4] && band_is_kept(band, target),
               $sformatf("LOCKED again by itself on band %0d (was %0d), LOL kept", band, band_before));
         write_register(STATUS, 32'h0001_0000);
         read_register(STATUS, word);

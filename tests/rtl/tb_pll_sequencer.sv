@@ -164,21 +164,12 @@ module tb_pll_sequencer;
 
     always @(dut.state) steps_seen.push_back(dut.state);
 
-    function automatic int nearest_band(input real target);
-        int  best;
-        real distance, best_distance;
-        best = 0;
-        best_distance = 1.0e9;
-        for (int b = 0; b < 64; b++) begin
-            distance = ring_frequency(b, VMID) - target;
-            if (distance < 0.0)
-                distance = -distance;
-            if (distance < best_distance) begin
-                best_distance = distance;
-                best = b;
-            end
-        end
-        return best;
+    // The search keeps the fastest band that is not faster than the target at vmid.
+    function automatic int kept_band(input real target);
+        for (int b = 0; b < 64; b++)
+            if (ring_frequency(b, VMID) <= target)
+                return b;
+        return 63;
     endfunction
 
     task automatic wait_for_step(input int step, input int limit, output bit reached);
@@ -243,15 +234,15 @@ module tb_pll_sequencer;
         // Bring-up at 13.9375 from K 5% off.
         set_channel(13, 61440);
         apb_write(GAIN_INIT, 32'($rtoi(750.0 * 65536.0)));
-        expected_band = nearest_band(0.05 * 13.9375);
+        expected_band = kept_band(0.05 * 13.9375);
         apb_write(CTRL, ENABLE);
         check(bias_en && ldo_en, "bring-up: ENABLE turns the bias and the regulator on");
-        wait_for_step(BAND_STEP, 1100, reached);
-        check(reached && filter_preset, "bring-up: BIAS lasts 1000 cycles with the filter preset");
+        wait_for_step(BAND_STEP, 1700, reached);
+        check(reached && filter_preset, "bring-up: BIAS lasts 1600 cycles with the filter preset");
         wait_for_step(ACQUIRE_STEP, 2100, reached);
         apb_read(BAND, word, error);
         check(reached && word == expected_band,
-              $sformatf("bring-up: band search keeps the nearest band (%0d, expected %0d)", word,
+              $sformatf("bring-up: band search keeps the fastest band not above the target (%0d, expected %0d)", word,
                         expected_band));
         wait_for_step(LOCKED_STEP, 40000, reached);
         apb_read(STATUS, word, error);
@@ -312,10 +303,10 @@ module tb_pll_sequencer;
         check(reached && word[16] && !word[4] && !locked,
               $sformatf("LOL: a frequency jump gives LOL, clears LOCKED and returns to BAND (STATUS 0x%08h)",
                         word));
-        expected_band = nearest_band(0.05 * 13.9375);
+        expected_band = kept_band(0.05 * 13.9375);
         wait_for_step(LOCKED_STEP, 40000, reached);
         check(reached && band == expected_band,
-              $sformatf("LOL: relocked on the nearest band for the faster ring (%0d, expected %0d)", band,
+              $sformatf("LOL: relocked on the kept band for the faster ring (%0d, expected %0d)", band,
                         expected_band));
         apb_write(STATUS, 32'h0007_0000);
 
@@ -359,7 +350,7 @@ module tb_pll_sequencer;
         apb_write(CTRL, ENABLE);
         wait_for_step(LOCKED_STEP, 40000, reached);
         apb_read(BAND, word, error);
-        check(reached && word == nearest_band(0.05 * 14.0),
+        check(reached && word == kept_band(0.05 * 14.0),
               $sformatf("integer channel 14.0: LOCKED on band %0d", word));
 
         set_channel(12, 256);

@@ -100,7 +100,7 @@ The sequencer (`rtl/pll_sequencer.sv`) walks the steps below. Every output is re
 | Step | Outputs | LMS | Leaves when |
 | --- | --- | --- | --- |
 | IDLE | bias and regulator off, filter preset, sampler and helper off, modulus held at N | K follows GAIN_INIT | ENABLE set (to MANUAL if MANUAL is set) |
-| BIAS | bias and regulator on, filter preset | held | 1000 cycles (20 us) counted |
+| BIAS | bias and regulator on, filter preset | held | 1600 cycles (32 us) counted |
 | BAND | filter preset, sampler and helper off, modulus held at N | held | seven counts done |
 | ACQUIRE | filter released, sampler and helper on, fractional modulus | gear 0 | 64 hits in a row (to TRACK), or 8192 cycles (to BAND, TIMEOUT set) |
 | TRACK | as ACQUIRE | gears 0, 1, 2 in turn | the last gear ends with K settled |
@@ -115,7 +115,7 @@ The band search runs with the filter at vmid and the modulus held at N, so the d
 
 error = 256 x count x N - 2^16 x N.F
 
-in units of 2^-16 of the reference frequency, where a positive error means that the ring is too fast. Bands are tried from the top bit down, and a band is kept while the ring is still too fast on it, because a higher band is slower. After six counts the search has the highest band B that is still too fast, and its last probe was either B or B + 1. The seventh count takes the other of the two (B + 1 is held at 63), and the band with the smaller error is kept. One count resolves about N / 256 of the reference frequency (0.4% of f_vco at N = 13), while adjacent bands are 2% to 4% apart.
+in units of 2^-16 of the reference frequency, where a positive error means that the ring is too fast. Bands are tried from the top bit down, and a band is kept while the ring is still too fast on it, because a higher band is slower. After six counts the search has the highest band B that is still too fast, and its last probe was either B or B + 1. The seventh count takes the other of the two (B + 1 is held at 63). Of the two, the faster band that is not too fast is kept, and where both are too fast the slower one. vctrl therefore settles at or above vmid, because the ring's fine tuning is flat below about 0.7 V at ss_cold (0.4% from 0.45 to 0.7 V), and a band kept as the nearer one could leave the loop there with a tenth of its gain, or with a band that cannot reach the channel at all. One count resolves about N / 256 of the reference frequency (0.4% of f_vco at N = 13), while adjacent bands are 2% to 4% apart.
 
 With BAND_FIXED set the ring stays on MANUAL.BAND and the counts run for the same time, which keeps the vctrl recentring of a relock.
 
@@ -228,8 +228,8 @@ Each case starts from reset and goes through the whole bring-up. A case fails if
 | Case | Run | Checks |
 | --- | --- | --- |
 | `non_converging_dtc` | DTC step at 0.3 of the nominal (K would be 2300), K started at 1900, 13.9375 | GAIN_RANGE set, K runs up to the upper rail and stays |
-| `fractional_13_9375` | K 3% high | LOCKED, nearest band, count 256 in lock, K within 1% |
-| `integer_9_0`, `integer_14_0` | K 2% high | LOCKED after exactly three 4096-cycle gears, nearest band, K unchanged |
+| `fractional_13_9375` | K 3% high | LOCKED, kept band, count 256 in lock, K within 1% |
+| `integer_9_0`, `integer_14_0` | K 2% high | LOCKED after exactly three 4096-cycle gears, kept band, K unchanged |
 | `relock_low_edge`, `relock_high_edge` | ring drifts while locked until the edge flag, then RELOCK | flag seen with no LOL, vctrl at vmid on entry to ACQUIRE, band moved, LOCKED again inside the flags |
 | `acquire_k_30_high`, `acquire_k_30_low` | K 30% off at 13 + 1/64 | LOCKED, K within 1% |
 | `loss_of_lock` | ring steps 6% slower while locked | LOL, back to BAND, relocks by itself, LOL sticky until cleared |
