@@ -53,7 +53,7 @@ xct vdt 0 smp dp dn dsign strongarm
 xtl dsign 0 0 vdd vdd dsl sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(smp) v(tap_p) v(tap_n) v(win) v(wid) v(held_p) v(held_n) i(vctl) v(sign) v(dsign)
-+ v(xs.pon) v(xs.go) v(xct.cke) i(vsup) i(vsac)
++ v(xs.out_on) v(xs.go) v(xct.cke) i(vsup) i(vsac)
 
 .control
 set num_threads=1
@@ -184,7 +184,7 @@ foreach run 1 2 3 4 5 6
   reset
   let tstop = (const.ncyc+1.6)*nr*tvr
   tran 10p $&tstop
-  let tv = const.pcur
+  let tcur = const.pcur
   let vh = v(vdd)[0]/2
   let dtap = v(tap_p)-v(tap_n)
   let vdiff = v(held_p)-v(held_n)
@@ -192,7 +192,7 @@ foreach run 1 2 3 4 5 6
   while k le const.ncyc
     let ts = -1
     meas tran ts when v(smp)=$&vh rise=$&k
-    let tlo = ts-tv/2
+    let tlo = ts-tcur/2
     let tc = -1
     meas tran tc when dtap=0 rise=1 td=$&tlo
     let tg = -1
@@ -217,20 +217,20 @@ foreach run 1 2 3 4 5 6
     let const.vd[i] = vdv
     let const.sg[i] = sv
     let const.grp[i] = const.gcur
-    let const.per[i] = tv
+    let const.per[i] = tcur
     let const.n = const.n+1
     let k = k+1
   end
   if $run = 1
     let pwv = -1
-    meas tran pwv trig v(xs.pon) val=$&vh rise=2 targ v(xs.pon) val=$&vh fall=2
+    meas tran pwv trig v(xs.out_on) val=$&vh rise=2 targ v(xs.out_on) val=$&vh fall=2
     if pwv lt 0
       echo "no pulse in the second cycle"
       quit 1
     end
     let const.pw = pwv
-    let t0 = 2*const.ncur*tv
-    let t1 = (const.ncyc+1)*const.ncur*tv
+    let t0 = 2*const.ncur*tcur
+    let t1 = (const.ncyc+1)*const.ncur*tcur
     let iav = 0
     meas tran iav avg i(vsup) from=$&t0 to=$&t1
     let icv = 0
@@ -411,7 +411,7 @@ let kpde = kg[3]*1e15*1e-12
 let kpdl = kg[4]*1e15*1e-12
 let kpd450 = kg[5]*1e15*1e-12
 let zero = zg[1]*1e12
-let zpct = zg[1]/tv*100
+let zpct = zg[1]*696.875e6*100
 let zeroe = zg[3]*1e12
 let zerol = zg[4]*1e12
 let zero450 = zg[5]*1e12
