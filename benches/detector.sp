@@ -278,10 +278,11 @@ end
 * FIT, ZEROS, LINEAR RANGE AND SIGN OF EACH GROUP
 * The fit takes the cycles within 3% of a period of offset zero, and its zero is where a cycle
 * delivers no charge. The linear range is the widest span, the same on both sides of that zero,
-* over which every cycle's charge stays within 10% of the fit; cycles within 2% of the zero are
+* over which every cycle's charge stays within 10% of the fit. Cycles within 2% of the zero are
 * left out of the test because the fit there is too small to compare. The comparator zero is the
-* midpoint between the latest offset that gives 0 and the earliest that gives 1. A sign error is
-* a cycle more than 2 ps outside both zeros whose charge or comparator has the wrong sign.
+* midpoint between the latest offset that gives 0 and the earliest that gives 1, so outside the
+* fine sweep it is only known to the step of its sweep. A sign error is a cycle more than 2 ps
+* outside both zeros whose charge or comparator has the wrong sign.
 let kg = vector(6)*0
 let zg = vector(6)*0
 let sz = vector(6)*0

@@ -20,8 +20,8 @@ xa4 a3 vss vss vdd vdd a4 sky130_fd_sc_hd__inv_1
 xa5 a4 vss vss vdd vdd a5 sky130_fd_sc_hd__inv_1
 
 * TAP_N START PATH
-* tap_n falls at the crossing, so this path has one stage more than tap_p;
-* the smp paths carry the matching half stage as gate load
+* tap_n falls at the crossing, so this path has one stage more than tap_p. The smp paths carry
+* the matching half stage as gate load.
 xb2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__inv_1
 xb3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__inv_1
 xb4 b3 vss vss vdd vdd b4 sky130_fd_sc_hd__inv_1
@@ -207,8 +207,8 @@ xdcp2 vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 xdcn2 vss vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ cascode bias decoupling
 
 * TRANSCONDUCTOR
-* Degenerated NMOS pair, folded into PMOS cascodes and an NMOS cascode mirror; iout sources
-* when held_n is above held_p
+* Degenerated NMOS pair, folded into PMOS cascodes and an NMOS cascode mirror. iout sources
+* when held_n is above held_p.
 xmir fr held_n sr vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 1/gm about 2.5 kOhm at 20 uA
 xmio fo held_p so vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 1/gm about 2.5 kOhm at 20 uA
 xrdeg sr so vss sky130_fd_pr__res_high_po_0p35 l=20                                          $ about 19 kOhm, sets Gm near 80 uA/V

@@ -1,8 +1,8 @@
 .subckt strongarm vdd vss clk inp inn out
 
 * EVALUATION DELAY
-* Evaluation waits about 0.6 ns after clk, so the sampler's hold is over in every corner;
-* the sampler holds back its charge pulse until this decision and its kick-back are done
+* Evaluation waits about 0.6 ns after clk, so the sampler's hold is over at every corner. The
+* sampler holds back its charge pulse until this decision and its kick-back are done.
 xd1 clk vss vss vdd vdd ck1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xd2 ck1 vss vss vdd vdd ck2 sky130_fd_sc_hd__clkdlybuf4s15_1
 xd3 ck2 vss vss vdd vdd ck3 sky130_fd_sc_hd__inv_2
