@@ -12,4 +12,6 @@ The start and end ramps are now identical, with identical trip inverters. The st
 | charge per volt (fC/V) | 27.3 | 28.5 | 22.6 |
 | held slope (mV/ps) | 1.035 | 0.937 | 1.137 |
 
-Bench `detector`, schematic, runs build/detector/fin3-tt, fin3-ss_cold and fin3-ff_hot. The spread is now 1.10 to 1, and the gain at tt is within 3% of the first loop's 0.0274 fC/ps. At 450 MHz the gain is 0.0273, 0.0260 and 0.0247 fC/ps.
+Bench `detector`, schematic, runs build/detector/fin3-tt, fin3-ss_cold and fin3-ff_hot. The spread is now 1.10 to 1, and the gain at tt is within 4% of the first loop's 0.0274 fC/ps. At 450 MHz the gain is 0.0273, 0.0260 and 0.0247 fC/ps.
+
+The bench's `pulse_ps` is the time the output pair is driven on, 480, 598 and 395 ps. It includes the make-before-break overlaps, in which the current splits between the output and dummy pairs, so it overstates the effective width, and `gm_ua_per_v` (56.9, 47.7 and 57.1 uA/V) understates the transconductance. A DC run of the transconductor at tt gives 61.5 uA/V, linear within 1% over 0.2 V each way (build/detector/lab/gmdc_tt, schematic). At ss_cold both bench figures fall just outside the first-cut ranges of the architecture (200 to 500 ps, 50 to 100 uA/V) while their product, which sets the gain, is within 6% of tt.
