@@ -66,7 +66,7 @@ repeat 2
   end
 
   * TRIPS
-  * The flag changes one clock-to-output after a falling reference edge. The
+  * The flag changes one clock-to-output after a rising reference edge. The
   * vctrl level at that edge is taken on the way up and on the way down.
   * The preamplifiers trail the ramp by about 10 mV, so the trip is the mean
   * of the two and the lag is half their difference.
@@ -80,9 +80,9 @@ repeat 2
     meas tran down_flag when v(flag_hi)=$&half fall=1 td=2.3u
   end
   let after = up_flag - 10n
-  meas tran up_clock when v(ref)=$&half fall=1 td=$&after
+  meas tran up_clock when v(ref)=$&half rise=1 td=$&after
   let after = down_flag - 10n
-  meas tran down_clock when v(ref)=$&half fall=1 td=$&after
+  meas tran down_clock when v(ref)=$&half rise=1 td=$&after
   meas tran up_trip find v(vctrl) at=$&up_clock
   meas tran down_trip find v(vctrl) at=$&down_clock
   let trip = (up_trip + down_trip)/2

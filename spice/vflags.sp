@@ -68,10 +68,11 @@ cwlo lo vss 2f
 cwls ls vss 2f
 
 * DECISION
-* The flops take both flags on the falling reference edge, well clear of the
-* DTC edge and the sampler's pulse, and hold them until the next one.
-xclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_1
-xflag_lo clk_b ls vss vss vdd vdd edge_lo sky130_fd_sc_hd__dfxtp_1
-xflag_hi clk_b hs vss vss vdd vdd edge_hi sky130_fd_sc_hd__dfxtp_1
-cwclk_b clk_b vss 2f
+* The flops take both flags on the rising reference edge, about 14 ns after
+* the sampler's last pulse, when vctrl is at its quietest. The flags then
+* stand still around the falling edge on which the logic reads them.
+xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
+xflag_lo clk_buf ls vss vss vdd vdd edge_lo sky130_fd_sc_hd__dfxtp_1
+xflag_hi clk_buf hs vss vss vdd vdd edge_hi sky130_fd_sc_hd__dfxtp_1
+cwclk_buf clk_buf vss 2f
 .ends vflags

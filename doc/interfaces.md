@@ -24,7 +24,7 @@ Every analog block is one subcircuit in `spice/NAME.sp`, named as its file. The 
 | strongarm | vdd vss clk inp inn out | decides shortly after `clk` rises, `out` high when `inp > inn`, held until the next decision |
 | helper | vdd vss refd win en ibias icp | pumps 10 uA while the `refd` edge is outside the window, silent inside it |
 | filter | vdd vss vctrl preset vmid | series R and C1 with C2 across, from `vctrl` to `vss`; `preset` high ties `vctrl` to `vmid` |
-| vflags | vdd vss clk vctrl vreg edge_lo edge_hi | on each falling `clk` edge, `edge_lo` goes high if `vctrl` is below 0.45 V and `edge_hi` if it is above 1.15 V, held until the next falling edge; thresholds from its own ladder on `vreg`, about 3 uA |
+| vflags | vdd vss clk vctrl vreg edge_lo edge_hi | on each rising `clk` edge, `edge_lo` goes high if `vctrl` is below 0.45 V and `edge_hi` if it is above 1.15 V, held until the next rising edge; thresholds from its own ladder on `vreg`, 3 to 4 uA |
 
 The loop top adds four outputs after `out7`, each through a `sky130_fd_sc_hd__buf_2` on vdd:
 
@@ -48,7 +48,7 @@ The loop runs on the 50 MHz reference. The channel 13.9375 gives 696.875 MHz, a 
 | pump outputs | sampler `iout` and helper `icp` on `vctrl` |
 | edge flags | vflags `clk` on the `ref` pin, `vctrl` beside the filter, `vreg` as its reference |
 
-The window opens on an n3 rising edge and closes on the next n3 falling edge (the p3 rising edge), so it is half a period wide. n3 rises an eighth of a period before p0, and the window trails its ring edges by the divider's input inv_2 and one gate (100 to 250 ps over corners and frequency), so its centre lies within a fraction of an eighth of a period of the p2 rising edge that the loop samples. The divider bench prints the worst offset at 450 and 700 MHz on every corner.
+The window opens on an n3 rising edge and closes on the next n3 falling edge (the p3 rising edge), so it is about half a period wide. n3 rises an eighth of a period before p0, and the window trails its ring edges by the divider's input inv_2 and one gate (100 to 270 ps over corners and frequency), so its centre lies close to the p2 rising edge that the loop samples. The divider bench prints the worst offset at 450 and 700 MHz on every corner.
 
 For the models, the window opens 3 eighths of a period before the sampled edge (`win_open_eighths` = -3) and closes 1 eighth after it (`win_close_eighths` = 1), each edge delayed as the divider bench measures.
 

@@ -14,7 +14,7 @@ The ladder takes about 0.75 uA from vreg. A 0.2 pF MIM capacitor on each tap fil
 
 ## Comparators
 
-Each flag is a preamplifier followed by a kit `dfxtp_1`, which takes the decision on the falling reference edge and holds it until the next one. The falling edge comes about 6 ns after the DTC edge and 4 ns after the sampler's pulse, when vctrl has settled from both. The clock is the reference pin through a kit inverter.
+Each flag is a preamplifier followed by a kit `dfxtp_1`, which takes the decision on the rising reference edge and holds it until the next one. That edge comes about 14 ns after the sampler's last pulse and 3 ns before the next DTC edge, so vctrl is at its quietest. The flags then stand still around the falling edge on which the logic reads them. The clock is the reference pin through a kit buffer.
 
 A StrongARM on vctrl was not used, because its input pair switches on and off every cycle. Its gate charge would reach vctrl at 50 MHz, and the 1 pF of C2 turns each femtocoulomb into 1 mV of ripple at the reference rate. The preamplifier input gates sit at a steady bias, and the bench shows a few uV of ripple on the filter.
 
@@ -29,12 +29,12 @@ At about 0.3 uA a branch the preamplifiers trail vctrl by roughly 200 ns. The be
 
 ## Results
 
-vflags bench, schematic, folders `build/window/vf_tt`, `vf_ss` and `vf_ff`:
+vflags bench, schematic, folders `build/window/vf2_tt`, `vf2_ss_cold` and `vf2_ff_hot`:
 
 | Corner | low_trip_v | high_trip_v | lag (mV) | decision_delay_ns | vctrl_ripple_uv | current_ua |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.4501 | 1.1512 | 10.2 / 8.2 | 0.30 | 3.7 | 3.50 |
-| ss_cold | 0.4507 | 1.1533 | 11.9 / 7.5 | 0.46 | 2.3 | 3.05 |
-| ff_hot | 0.4490 | 1.1464 | 9.2 / 9.1 | 0.22 | 5.1 | 4.19 |
+| tt | 0.4501 | 1.1513 | 10.7 / 8.6 | 0.31 | 3.3 | 3.71 |
+| ss_cold | 0.4503 | 1.1529 | 11.9 / 7.5 | 0.51 | 1.6 | 3.17 |
+| ff_hot | 0.4485 | 1.1459 | 9.2 / 9.0 | 0.27 | 4.7 | 4.40 |
 
 The lag column gives the low flag, then the high flag. Mismatch was not simulated. The input pairs are 4 um2 (high) and 5.6 um2 (low), so we expect an offset sigma of a few mV, small against the 0.7 V band.
