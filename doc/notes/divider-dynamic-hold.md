@@ -8,4 +8,4 @@ Every rising-edge flop now has a keeper that holds x low while the clock is high
 
 The first keeper put the 0.42/4 um device on y and added a pfet keeper on y. It fixed the count at ff_hot, but the 14 fF it hung on y slowed every flop, and at ss_cold the divider missed 5 of 10 counts at 1.1 GHz (divider bench, `build/window/div_ss`). The present keeper adds under 1 fF to y and to the clock, and the y keeper was dropped, because with x held firmly low y droops by leakage alone, over tens of nanoseconds.
 
-An isolated toggle flop with 20 ns clock phases at ff_hot, which lost its state after 14 ns without a keeper, now changes only on its clock edges.
+An isolated toggle flop with 20 ns clock phases at ff_hot, which lost its state after 14 ns without a keeper, now changes only on its clock edges (a deck outside the project's benches). The divider bench then counted every cycle at every corner (`build/window/div_tt3`, `div_ss3` and `div_ff3`).

@@ -25,8 +25,8 @@ The divider bench drives the divider from the real regulator and ring, with ever
 
 | Corner | f (MHz) | open delay (ps) | close delay (ps) | mean offset (%) | folder |
 | --- | --- | --- | --- | --- | --- |
-| tt | TT700 |
-| tt | TT450 |
+| tt | 694.7 | 130 | 184 | -1.55 | `build/window/div_tt3` |
+| tt | 446.8 | 148 | 215 | -4.37 | `build/window/div_tt3` |
 | ss_cold | 710.9 | 175 | 223 | +1.67 | `build/window/div_ss3` |
 | ss_cold | 451.7 | 205 | 265 | -1.85 | `build/window/div_ss3` |
 | ff_hot | 688.2 | 99 | 163 | -3.47 | `build/window/div_ff3` |
@@ -34,4 +34,4 @@ The divider bench drives the divider from the real regulator and ring, with ever
 
 The worst single window was 6.07% early (ff_hot, 444 MHz) and the latest was 1.69% late (ss_cold, 711 MHz), against an eighth of a period (12.5%). The margin is 6.4% of a period at the early end and 10.8% at the late end. The window is wider than half a period by the difference of its two delays (50 to 75 ps), because the closing edge comes through the inv_2's slower rising output.
 
-The count matched 8 + m in every division cycle, on the ring at both frequencies and at 1.1 GHz on trapezoids, at every corner.
+The count matched 8 + m in every division cycle, on the ring at both frequencies and at 1.1 GHz on trapezoids, at every corner. For the speed margin, a deck outside the project's benches ran the divider alone on the same trapezoids at ss_cold, and it counted every cycle at 1.3 and 1.5 GHz as well.
