@@ -22,6 +22,8 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 - `ring_frequency(setup, band, vctrl)` gives the frequency of the loaded ring with the regulator settled, from one short run. With `seen_at` it gives what a run at that maximum step reads instead.
 - `ring_setting(setup, values, target)` starts from the band and vctrl that a parameter set predicts and searches vctrl with `ring_frequency` until the ring is within 30 ppm of the target.
 
+Each `ring_frequency` run takes about 110 s here. As a check of the band table and the tuning curves together, the tt parameter set put 696.875 MHz at band 9 and 0.8328 V, and a `ring_frequency` run there read 67 ppm low. One secant step brought it to 0.8330 V and within 1 ppm (run folder `build/fit/dev_tt`, schematic).
+
 Every deck starts with the same `.spiceinit` that signoff gives its own decks. Without `ngbehavior=hsa` the expansion of the ring's loads alone took 18 to 26 s a run.
 
 ## Ring
@@ -52,7 +54,7 @@ The comparator's offset comes from a staircase of input differences at the held 
 
 ## Other parts
 
-- **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.01%. C1 therefore follows the netlist, and the planted fault below moves it.
+- **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.02%. C1 therefore follows the netlist, and the planted fault below moves it.
 - **Helper.** Each pump current is the mean over the middle 3 ns of a 6 ns pulse, so the switching charge is left out. The edge inside the window must leave the pump within 5% of a pulse's charge.
 - **Start.** `bias_settle` is the later of the times at which vreg and the preset vctrl stay within 1 mV of their final values. The preset vctrl is the slower one because of the vmid source.
 - **Flags.** The thresholds are the vctrl at which the nodes that the flag flops sample cross half supply in a DC sweep. A DC sweep leaves out the preamplifiers' 200 ns lag, which the vflags bench reports apart.
@@ -67,9 +69,9 @@ Each run prints its own errors in the bench log. The figures below are from the 
 | tuning ratio | every cycle of each ramp | 7 points from a local quadratic | cycles within 90 to 110 ppm of the curve |
 | DTC delay | 16 codes | 112 codes from the bit-weight and bow fit | fit codes 0.5 to 2.2 ps, held-out codes 1.4 to 2.4 ps (under 0.09 LSB) |
 | sampler curve | 30 to 32 offsets | linear between them in the models | |
-| filter | 51 AC points | R, C1, C2 | within 0.002% |
+| filter | 51 AC points | R, C1, C2 | within 0.002% (0.012% with the C1 fault) |
 
-The band table's error comes from the regulator, not from the fit. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
+The held-out bands miss by more than the fit bands, and we put most of that down to the regulator rather than to the fit's form. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
 
 ## Loop model
 
@@ -118,9 +120,11 @@ Model bench, schematic netlists, one run a corner:
 | bias_settle (us) | 19.7 | 23.6 | 16.4 |
 | flag thresholds (V) | 0.451, 1.151 | 0.451, 1.151 | 0.449, 1.147 |
 | settling time of a 5% start at 700 MHz (ns) | 840 | 2560 | 900 |
-| fit minutes, wall and CPU | 13.3, 11.1 | 12.7, 10.7 | 13.3, 12.1 |
+| fit minutes, wall and CPU | 12.7, 11.6 | 12.7, 10.7 | 13.3, 12.1 |
+| model cases: cold starts locked | 6 of 6 | 3 of 6 | 6 of 6 |
+| model cases: worst frac_spur_dbc | -46.7 | 0 (13 + 63/64 lost lock), else -41.7 | -48.0 |
 
-Run folders: `build/fit/model_tt`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). Every figure above comes from the model on the schematic fit. The tt run's own log shows the loop model before the band was chosen at the preset level, and the tt column gives `python3 model/loop.py` on that run's `params.txt` with the present rule.
+Run folders: `build/fit/model_tt2`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). Every figure above comes from the model on the schematic fit.
 
 At ss_cold the 700 MHz channel misses both rows. The band whose preset frequency lies nearest 700 MHz (band 3, 709 MHz) must be pulled down by 1.3%, and at ss_cold the ring gains only 0.4% from 0.45 to 0.7 V, because the vctrl footer is below its threshold there. vctrl settles at 0.64 V, where the oscillator gain is 10.5 MHz/V against 145 MHz/V at tt, and the loop gain falls by a factor of 14. The model cases show the same thing: at ss_cold the cold starts on 13.9375 and on 13 + 63/64 end in ACQUIRE or BAND with VCTRL_EDGE set. Choosing the band whose preset frequency lies just below the target would keep vctrl above the preset level, where the gain is healthy, but that is a change to the band search and was not made here.
 
@@ -140,7 +144,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
-- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 17 minutes at tt and 25 at ss_cold.
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out.
 - The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
 - No mismatch is simulated, so the comparator's offset is systematic only.
