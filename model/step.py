@@ -8,13 +8,15 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 
-USAGE = """usage: python3 model/step.py PARAMS STATE
+USAGE = """usage: python3 model/step.py PARAMS STATE [--window]
 
 STATE is a JSON file with band, gain_word (Q11.16), int_n, frac (Q0.16), vctrl and vc1 (V),
 phase_s (sampled error of cycle 0, s, positive late), frequency_ppm (ring against the channel
 at the start), step_period (reference step as a share of the VCO period, positive delays the
 reference), step_after (first cycle whose reference edge is stepped) and cycles.
-Prints error_K = seconds for K from 0, the DTC edge minus the sampled ring edge."""
+Prints error_K = seconds for K from 0, the DTC edge minus the sampled ring edge. With --window,
+each sample also prints outside_K, the DTC edges outside the window since the sample before, and
+helper_K, 1 when the helper pumped in that time."""
 
 KEYS = {"band": int, "gain_word": int, "int_n": int, "frac": int, "vctrl": float, "vc1": float,
         "phase_s": float, "frequency_ppm": float, "step_period": float, "step_after": int, "cycles": int}
@@ -55,6 +57,17 @@ def read_state(path):
 
 
 def run(params, state):
+    samples = run_samples(params, state)
+    if samples["complete"]:
+        return samples["errors"]
+    raise StepFailed(samples["problem"])
+
+
+def run_samples(params, state):
+    """Error, DTC edges outside the window and helper activity of each sample. A run whose
+    window went unpaired for so long that the bench stopped early is returned with complete
+    False, the samples it took and the DTC edges outside the window after the last of them
+    (tail), and one that gave no samples at all fails."""
     channel = state["int_n"] + state["frac"] / 65536.0
     recip = round(2 ** 19 / channel)
     with tempfile.TemporaryDirectory(prefix="step-") as work:
@@ -75,18 +88,32 @@ def run(params, state):
         plusargs += [f"+{name}={state[name]:.12g}" for name in ["vctrl", "vc1", "phase_s", "frequency_ppm", "step_period"]]
         done = subprocess.run(["vvp", "-n", str(image)] + plusargs, capture_output=True, text=True, cwd=work)
 
-    errors = {}
+    found = {"error": {}, "outside": {}, "helper": {}}
+    tail = 0
     for line in done.stdout.splitlines():
-        if line.startswith("error_"):
-            name, _, value = line.partition("=")
-            errors[int(name.strip()[len("error_"):])] = float(value)
-    if done.returncode != 0 or len(errors) != state["cycles"]:
-        problem = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise StepFailed(f"the step run gave {len(errors)} of {state['cycles']} cycles: {' / '.join(problem)}")
-    return [errors[k] for k in range(state["cycles"])]
+        name, _, value = line.partition("=")
+        kind, _, index = name.strip().partition("_")
+        if kind in found and index.isdigit():
+            found[kind][int(index)] = float(value)
+        elif name.strip() == "outside_tail":
+            tail = int(value)
+    count = len(found["error"])
+    problem = f"the step run gave {count} of {state['cycles']} cycles: " + \
+        " / ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
+    if any(sorted(series) != list(range(count)) for series in found.values()):
+        raise StepFailed(problem)
+    stopped = "cycles sampled inside the window" in done.stdout + done.stderr
+    if count == 0 or (done.returncode != 0 and not stopped) or count > state["cycles"]:
+        raise StepFailed(problem)
+    return {"errors": [found["error"][k] for k in range(count)],
+            "outside": [int(found["outside"][k]) for k in range(count)],
+            "helper": [int(found["helper"][k]) for k in range(count)], "tail": tail,
+            "complete": count == state["cycles"] and done.returncode == 0, "problem": problem}
 
 
 def main(argv):
+    window = "--window" in argv[1:]
+    argv = [argv[0]] + [word for word in argv[1:] if word != "--window"]
     if len(argv) != 3:
         print(USAGE, file=sys.stderr)
         return 2
@@ -94,12 +121,19 @@ def main(argv):
         params = pathlib.Path(argv[1])
         if not params.is_file():
             raise StepFailed(f"no parameter set {params}")
-        errors = run(params, read_state(argv[2]))
+        state = read_state(argv[2])
+        samples = run_samples(params, state) if window else {"errors": run(params, state)}
     except StepFailed as failure:
         print(f"step run failed: {failure}", file=sys.stderr)
         return 1
-    for index, value in enumerate(errors):
+    for index, value in enumerate(samples["errors"]):
         print(f"error_{index} = {value:.6e}")
+        if window:
+            print(f"outside_{index} = {samples['outside'][index]}")
+            print(f"helper_{index} = {samples['helper'][index]}")
+    if window and not samples["complete"]:
+        print(f"step run stopped early: {samples['problem']}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -80,3 +80,21 @@ def test_missing_parameter_fails(tmp_path):
     done = run(tmp_path, params=broken)
     assert done.returncode != 0
     assert "filter_c2" in done.stderr
+
+
+def test_placement_survives_a_step_on_the_first_edge(tmp_path):
+    values = errors(run(tmp_path, step_period=0.0, step_after=0, phase_s=-0.05 * T_VCO))
+    assert len(values) == 35
+    assert values[0] == pytest.approx(-0.05 * T_VCO, abs=1e-15)
+
+
+def test_window_lines_follow_each_error(tmp_path):
+    path = tmp_path / "state.json"
+    path.write_text(json.dumps(dict(STATE, step_period=0.0)))
+    done = subprocess.run([sys.executable, str(STEP), str(NOMINAL), str(path), "--window"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert len(lines) == 3 * 35
+    assert lines[:3] == [lines[0], "outside_0 = 0", "helper_0 = 0"]
+    assert all(line.endswith("= 0") for line in lines if not line.startswith("error_"))

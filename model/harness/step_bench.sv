@@ -98,20 +98,32 @@ module step_bench;
     );
 
     // RUN
-    int  recorded = 0;
-    real errors [CYCLES];
+    // Each sample also keeps the DTC edges that fell outside the window since the last
+    // sample, and whether the helper pumped in that time. The sampler counts every DTC edge
+    // in held_count but only the paired ones in error_count, so the two counts are read
+    // together here, without a race against the DTC edge.
+    int   recorded = 0;
+    real  errors [CYCLES];
+    int   outside [CYCLES];
+    logic pumped [CYCLES];
+    int   unpaired = 0;
+    logic pumping = 1'b0;
+
+    always @(core.pump_current)
+        if (core.pump_current != 0.0)
+            pumping = 1'b1;
 
     always @(core.error_count)
         if (recorded < CYCLES) begin
-            errors[recorded] = core.error;
+            errors[recorded]  = core.error;
+            outside[recorded] = core.held_count - core.error_count - unpaired;
+            pumped[recorded]  = pumping || core.pump_current != 0.0;
+            unpaired          = core.held_count - core.error_count;
+            pumping           = 1'b0;
             recorded++;
         end
 
     initial begin
-        real first_edge;
-        real first_tap;
-        real whole;
-
         vctrl         = plusarg("vctrl");
         vc1           = plusarg("vc1");
         phase_s       = plusarg("phase_s");
@@ -119,33 +131,45 @@ module step_bench;
         step_period   = plusarg("step_period");
         t_ref         = model_pkg::value("t_ref");
         t_vco         = t_ref / (INT_N + FRAC / 65536.0);
+    end
 
-        // The models stay unpowered through the reset edge, so no window or pump acts
-        // before the state is placed. Once the first code is on the DTC, the bias is
-        // settled, the filter nodes and ring trim are set, and the ring phase is placed
-        // to give cycle 0 its sampled error.
+    // PLACEMENT
+    // The models stay unpowered through the reset edge, so no window or pump acts
+    // before the state is placed. Once the first code is on the DTC, the bias is
+    // settled, the filter nodes and ring trim are set, and the ring phase is placed
+    // to give cycle 0 its sampled error. This runs apart from the reference process,
+    // because the step restarts the reference with disable fork and would otherwise
+    // cancel a placement still waiting when STEP_AFTER is 0.
+    initial begin
+        real first_edge;
+        real first_tap;
+        real whole;
+
+        wait (ref_clk === 1'b1);
+        wait (ref_clk === 1'b0);
+        #1;
+        core.xbias.ready = 1'b1;
+        core.xbias.vmid  = model_pkg::value("filter_vmid");
+        core.xfilt.load(vctrl, vc1);
+        core.xring.retune(1.0);
+        core.xring.retune((1.0 + frequency_ppm * 1e-6) / t_vco / core.xring.frequency(BAND_BITS, vctrl));
+        #1;
+        first_edge = 1.5 * t_ref + core.xdtc.delay_of(core.code);
+        first_tap  = first_edge - phase_s;
+        whole      = $floor(core.xring.phase_at(now())) + 64.0;
+        core.xring.align(first_tap, whole);
+        core.xdiv.start(whole);
+    end
+
+    // REFERENCE PROCESS
+    initial begin
+        wait (t_ref > 0.0);
         fork
             forever begin
                 #(model_pkg::delay_ps(t_ref / 2.0));
                 ref_clk = 1'b1;
                 #(model_pkg::delay_ps(t_ref / 2.0));
                 ref_clk = 1'b0;
-            end
-            begin
-                wait (ref_clk === 1'b1);
-                wait (ref_clk === 1'b0);
-                #1;
-                core.xbias.ready = 1'b1;
-                core.xbias.vmid  = model_pkg::value("filter_vmid");
-                core.xfilt.load(vctrl, vc1);
-                core.xring.retune(1.0);
-                core.xring.retune((1.0 + frequency_ppm * 1e-6) / t_vco / core.xring.frequency(BAND_BITS, vctrl));
-                #1;
-                first_edge = 1.5 * t_ref + core.xdtc.delay_of(core.code);
-                first_tap  = first_edge - phase_s;
-                whole      = $floor(core.xring.phase_at(now())) + 64.0;
-                core.xring.align(first_tap, whole);
-                core.xdiv.start(whole);
             end
         join_none
 
@@ -164,17 +188,26 @@ module step_bench;
         end
     end
 
+    task automatic print_samples();
+        for (int k = 0; k < recorded; k++) begin
+            $display("error_%0d = %.6e", k, errors[k]);
+            $display("outside_%0d = %0d", k, outside[k]);
+            $display("helper_%0d = %0d", k, pumped[k]);
+        end
+    endtask
+
     initial begin
         wait (recorded == CYCLES);
-        for (int k = 0; k < CYCLES; k++)
-            $display("error_%0d = %.6e", k, errors[k]);
+        print_samples();
         $finish;
     end
 
+    // The DTC edges outside the window after the last sample tell a run that lost the
+    // window at its end from one that only started late.
     initial begin
         #(model_pkg::delay_ps((CYCLES + 4) * model_pkg::value("t_ref")));
-        for (int k = 0; k < recorded; k++)
-            $display("error_%0d = %.6e", k, errors[k]);
+        print_samples();
+        $display("outside_tail = %0d", core.held_count - core.error_count - unpaired);
         $fatal(1, "step bench: only %0d of %0d cycles sampled inside the window", recorded, CYCLES);
     end
 
