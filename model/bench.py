@@ -33,9 +33,9 @@ def run_cases(parameters, work):
     """The model cases on the same parameter set; their figure lines are passed through."""
     cases = ROOT / "model" / "cases.py"
     if not cases.is_file():
-        print("model bench: model/cases.py is not in this tree, so cold_locked and frac_spur_dbc are not measured",
+        print("model bench: model/cases.py is not in this tree, so cold_locked and frac_spur_dbc cannot be measured",
               file=sys.stderr)
-        return True
+        return False
     done = subprocess.run([sys.executable, str(cases), str(parameters)], cwd=ROOT, capture_output=True, text=True)
     (work / "cases.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
