@@ -23,4 +23,4 @@ $(MODEL_BINARY): $(MODEL_SOURCES) $(MODEL_RTL) $(MODEL_HARNESS) $(MODEL_HOST) sw
 # OWN TESTS
 model-test: model
 	$(PYTHON) -m pytest -q tests/test_model_blocks.py tests/test_model_spectrum.py tests/test_model_step.py \
-		tests/test_model_driver.py tests/test_model_loop.py
+		tests/test_model_driver.py tests/test_model_loop.py tests/test_model_start.py

@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import loop  # noqa: E402
+import start  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -47,6 +48,18 @@ def run_cases(parameters, work):
     return True
 
 
+def run_starts(parameters):
+    """The early and late starts at 13.9375 from the preset state, on the fitted set."""
+    tag = f"fitted set, corner {loop.read_parameters(parameters)['corner']}"
+    try:
+        for name, value in start.STARTS.items():
+            start.start_run(parameters, name, value, tag)
+    except (start.StartFailed, loop.ParameterError) as failure:
+        print(f"model bench: {failure}", file=sys.stderr)
+        return False
+    return True
+
+
 def main():
     started = time.monotonic()
     try:
@@ -65,7 +78,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_minutes = {fit_minutes:.3f}")
     print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}")
-    ok = run_cases(parameters, setup.work.parent)
+    started_ok = run_starts(parameters)
+    ok = run_cases(parameters, setup.work.parent) and started_ok
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
 

@@ -102,6 +102,7 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `make model-test` | the model's own tests |
 | `python3 model/cases.py PARAMS` | the cold starts and the fractional spur sweep on one parameter set |
 | `python3 model/step.py PARAMS STATE` | the step run from a given loop state, one sampled error a cycle |
+| `python3 model/start.py PARAMS` | the early and late starts at 13.9375 (`--start-error -0.05` runs the early one alone) |
 
 The Verilated harness (`model/harness/harness.sv` and `main.cpp`) drives the APB port of `pll_logic` from the C driver (`sw/skystrobe.c`). The driver writes CHANNEL, RECIP and GAIN_INIT, sets ENABLE, polls STATUS every 4096 cycles for at most 260 polls (1.06 M cycles, a third more than the slowest bring-up seen, 791,128 cycles at 12 + 4095/4096), and reads back BAND and GAIN. The host then holds the loop and, if asked, drifts the ring or writes one line a reference cycle with the ring phase at the rising edge.
 
@@ -115,7 +116,20 @@ Each spur channel (13 + F for F = 1/4096, 1/256, 1/64, 63/64, and the channel wh
 
 ### Step run
 
-`model/step.py` compiles the models with the co-simulation wrapper `loop_logic` under Icarus, with the band, preset and regulator enable static as in the transistor run. The state gives band, gain word, channel, vctrl, vc1, the sampled error of cycle 0 (`phase_s`), the ring's offset from the channel at the start (`frequency_ppm`, set by scaling the ring's frequency), the reference step as a share of the VCO period, the first stepped cycle (`step_after`) and the number of cycles. The models stay unpowered through the wrapper's reset edge. Once the first code is on the DTC, the bias is made ready, the filter nodes are loaded and the ring phase is placed so that cycle 0 reads `phase_s`. Reference edges from cycle `step_after` on are delayed by the step (a positive step makes the DTC edge late). Each cycle prints `error_K = seconds`.
+`model/step.py` compiles the models with the co-simulation wrapper `loop_logic` under Icarus, with the band, preset and regulator enable static as in the transistor run. The state gives band, gain word, channel, vctrl, vc1, the sampled error of cycle 0 (`phase_s`), the ring's offset from the channel at the start (`frequency_ppm`, set by scaling the ring's frequency), the reference step as a share of the VCO period, the first stepped cycle (`step_after`) and the number of cycles. The models stay unpowered through the wrapper's reset edge. Once the first code is on the DTC, the bias is made ready, the filter nodes are loaded and the ring phase is placed so that cycle 0 reads `phase_s`. Reference edges from cycle `step_after` on are delayed by the step (a positive step makes the DTC edge late). Each cycle prints `error_K = seconds`. With `--window` each sample also prints `outside_K`, the DTC edges that fell outside the window since the sample before (the sampler's held count less its paired count), and `helper_K`, which is 1 when the helper's pump current was not zero in that time.
+
+### Early and late starts
+
+The window opens a quarter period before the sampled ring edge and closes a quarter period after it, so a window that sits off centre shows as a start that is caught on one side only. `model/start.py` runs the step run at 13.9375 from the logic's preset, once with the first DTC edge 5% of a VCO period early and once 5% late. The band and vctrl come from the band rule of `model/loop.py` (`ring_setting`), vc1 is at vctrl, the gain word is the reference period over the set's DTC step (t_ref / ((dtc_delay_127 - dtc_delay_0) / 127)), and no step is applied. Each run lasts four times the linear model's settling estimate for the same start (`settling_time`), at least 64 and at most 1000 cycles.
+
+A start is judged on the raw sampled error (DTC edge minus sampled ring edge, as in the transistor settling run) with the lock rule over 32 samples:
+
+- every error within 5% of the period,
+- the mean of the last 16 within 0.5% of the period of the mean of the 16 before,
+- no DTC edge outside the window, taken from `outside_K`,
+- the helper silent, taken from `helper_K`.
+
+`start_early_locked` and `start_late_locked` are 1 when the rule holds over the last 32 samples of the run and no DTC edge after them fell outside the window. A run whose DTC edges miss the window takes fewer samples than cycles, because the step run stops at a fixed time, and the DTC edges outside the window after its last sample are counted apart. `start_early_cycles` and `start_late_cycles` count the reference cycles to the end of the first span that meets the rule, with any DTC edge outside the window counted as a cycle of its own. A start that never meets the rule within its run prints 99999 cycles. A run that gives no samples, or output that cannot be read, fails the bench. The `model` bench runs both starts on the fitted set after the fit and before the cases.
 
 ## Results on the nominal set
 
@@ -131,6 +145,15 @@ From `python3 model/cases.py tests/cases/model_nominal.txt` (model, nominal set)
 | spur 13 + 1/64 | -62.8 dBc at 781.2 kHz |
 | spur 13 + 63/64 | -52.9 dBc at 781.2 kHz |
 | spur 13 + 221/32768 (peaking, 337 kHz) | -58.8 dBc at 337.2 kHz |
+
+From `python3 model/start.py tests/cases/model_nominal.txt` (model, nominal set), 2 seconds on one core, on band 9 at 0.8675 V with K 690.17 and 156 cycles a run:
+
+| Start | Locked | Cycles to settle | Worst error, last 32 | Drift of the 16-cycle means |
+| --- | --- | --- | --- | --- |
+| early, -5% | 1 | 37 | 1.75% | -0.012% |
+| late, +5% | 1 | 40 | 1.97% | -0.072% |
+
+Neither start put a DTC edge outside the window or turned the helper on. With both window delays of the nominal set made 0.22 of a period longer (model), the late start is unchanged, while the early start's first DTC edge comes before the window opens. It has 6 DTC edges outside the window and the helper on in 3 samples, and settles after 45 cycles, so a window that is off centre shows in the cycles and misses of one start only.
 
 The model tests also start the loop with the nominal set's DTC replaced by the slow and fast corners' step and code-0 delay (35.71 ps and 1.889 ns, 23.37 ps and 1.031 ns), from K at 714. At 13 + 63/64 and 13 + 1/64, the two hardest ends of that spread, K reaches 561.0 and 853.6 against 560.1 and 855.8, and the loop locks and holds.
 
