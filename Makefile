@@ -3,15 +3,17 @@ VENV          := .venv
 PYTHON        := $(CURDIR)/$(VENV)/bin/python
 SYSTEM_PYTHON ?= python3
 TOOLS         := signoff ngspice iverilog verilator
+LOCK_OUT      := build/lock
 
 # The sign-off benches call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env tools test lock signoff clean
+.PHONY: all env tools test lock lock-early signoff clean
 
 all: rtl
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 
 # PYTHON ENVIRONMENT
 env: $(VENV)/installed
@@ -28,13 +30,18 @@ tools:
 	done
 
 # OWN TESTS
-test: env tools rtl rtl-test
+test: env tools rtl rtl-test model
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
+# The transistor loop at tt, with its progress shown as it runs, and its lock transient plotted.
 lock: env tools rtl
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/skystrobe.sim.loop/spec/loop/tt/lock.npz doc/plots/lock_tt.png
+	benches/follow.sh $(LOCK_OUT)/loop signoff sim $(CONFIG) loop --corner tt --out $(LOCK_OUT)/loop
+	$(PYTHON) benches/plot_lock.py $(LOCK_OUT)/loop/spec/loop/tt/loop.npz doc/plots/lock_tt.png
+
+# The settling run started 5% of a period early, the other side of the window from sign-off's start.
+lock-early: env tools rtl
+	benches/follow.sh $(LOCK_OUT)/early signoff sim $(CONFIG) settle --corner tt -D settle_start=-0.05 --out $(LOCK_OUT)/early
 
 signoff: env tools rtl
 	signoff run $(CONFIG)
