@@ -69,8 +69,9 @@ def test_gain_crosses_the_dtc_spread_from_its_reset_value(binary, tmp_path, corn
     assert figures["gain"] == pytest.approx(true_gain, rel=0.01)
 
 
-@pytest.mark.parametrize("drift, side", [(-4000, "high"), (200, "low")])
+@pytest.mark.parametrize("drift, side", [(-4000, "high"), (400, "low")])
 def test_drift_raises_the_edge_flag_in_lock(binary, drift, side):
+    # the band rule leaves vctrl above vmid in lock, so the downward drift must be the larger
     done, figures = bring_up(binary, "--int-n", "13", "--frac", "61440", "--max-polls", "16", "--poll-cycles", "2048",
                              "--hold", "4096", "--drift", str(drift), "--drift-cycles", "120000")
     assert done.returncode == 0, done.stderr
