@@ -1,7 +1,7 @@
 .subckt filter vdd vss vctrl preset vmid
 
 * ZERO RESISTOR
-xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=41.4 $ about 460 ohm/um plus the heads, 20 kOhm
+xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=50.1 $ about 460 ohm/um plus the heads, 24 kOhm
 
 * INTEGRATING CAPACITOR
 * 22 plates of 30 x 30 um, 19,800 um2, 40.1 pF at typical

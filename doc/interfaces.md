@@ -67,5 +67,5 @@ Every register of the logic changes on the falling reference edge. At the fallin
 | Gain word K | the reference period in DTC steps, about 714 |
 | Window | a half VCO period, 717 ps at 696.9 MHz |
 | Sampler | Gm 50 to 100 uA/V, pulse 200 to 500 ps, linear over at least 0.06 of a period |
-| Filter | R 20 kOhm, C1 40 pF, C2 1 pF |
+| Filter | R 24 kOhm, C1 40 pF, C2 1 pF |
 | Helper pump | 10 uA |
