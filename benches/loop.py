@@ -37,7 +37,7 @@ T_VCO = 1.0 / F_VCO
 MAX_STEP = 14e-12
 VMID = 0.8
 BAND_PROBES = (0, 31, 63)
-VCTRL_PROBES = (0.70, 0.80, 0.90)
+VCTRL_PROBES = (0.80, 0.90, 1.00)
 PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
 SETTLED_RUN = 150e-9              # oscillator alone at the channel, long enough for the regulator
 FIT_RUN = 62e-9                   # the oscillator with every load of the top, and three DTC edges
@@ -507,8 +507,8 @@ class Oscillator:
 def find_oscillator():
     """Band and vctrl from the oscillator alone. The period is interpolated between the bands measured
     so far, which places the channel within a band or two, and the search ends when two adjacent
-    bands bracket it at vmid. The nearer one is then measured at two more control voltages, and
-    once long enough at the channel to leave the regulator and the band plates settled."""
+    bands bracket it at vmid. The slower of the two is then measured at two more control voltages,
+    and once long enough at the channel to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
     plate_fit = Plates()
@@ -541,7 +541,9 @@ def find_oscillator():
         state = regulator_state([float(np.interp(estimate, bands, [measured[b][1] for b in bands]))])[0]
     else:
         raise SimulationFailed("the band search did not bracket the channel")
-    best = min((low, high), key=lambda band: abs(math.log(measured[band][0] / F_VCO)))
+    # The logic keeps the fastest band that is not faster than the channel at vmid, so vctrl
+    # settles at or above vmid, where the fine tuning has its gain.
+    best = high
 
     state = regulator_state([measured[best][1]])[0]
     others = [vctrl for vctrl in VCTRL_PROBES if vctrl != VMID]
