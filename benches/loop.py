@@ -1008,9 +1008,26 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
     charge_slope, charge_intercept = np.polyfit(errors[:-1], pulse, 1)
     charge_zero = -charge_intercept / charge_slope
     settled = slice(-CHECK_CYCLES // 2, None)
+
+    # STATIC OFFSET
+    # In lock every cycle's charge into the filter sums to the change of its stored charge. The
+    # sampler's share is its slope times the error from its charge zero, so the offset from the
+    # detector's zero splits into the charge zero, the other currents and the loop's own drift.
+    # The unmetered rest is the preset switches and every other leak onto the two filter nodes.
+    _, _, c1, c2 = MODEL_LOOP[CORNER]
+    span = starts[settled]
+    stored = (c1 * np.diff(np.interp(span[[0, -1]], t, data[probes[15]]))[0]
+              + c2 * np.diff(np.interp(span[[0, -1]], t, data[probes[6]]))[0]) / (span.size - 1)
+    metered = float(np.mean(pulse[settled] + helper_charge[settled] + flags_charge[settled]))
+    unmetered = stored - metered
+    leak = float(np.mean(helper_charge[settled] + flags_charge[settled])) + unmetered
     figures = {
         "locked": int(result.locked),
-        "static_offset_pct": 100 * result.mean_error,
+        "static_offset_pct": 100 * (result.mean_error - zero),
+        "offset_from_charge_zero_pct": 100 * (charge_zero - zero),
+        "offset_from_leakage_pct": -100 * leak / charge_slope,
+        "offset_from_drift_pct": 100 * stored / charge_slope,
+        "sampled_error_mean_pct": 100 * result.mean_error,
         "static_offset_abs_pct": 100 * abs(result.mean_error),
         "worst_error_pct": 100 * result.worst_error,
         "drift_pct": 100 * result.drift,
@@ -1026,6 +1043,8 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
         "settled_sampler_fc": 1e15 * float(np.mean(pulse[settled])),
         "helper_leak_fc": 1e15 * float(np.mean(helper_charge[settled])),
         "flags_charge_fc": 1e15 * float(np.mean(flags_charge[settled])),
+        "unmetered_charge_fc": 1e15 * unmetered,
+        "stored_charge_fc": 1e15 * stored,
         "zero_drift_uv_per_cycle": 1e6 * float(np.polyfit(np.arange(CHECK_CYCLES // 2),
                                                            np.interp(starts[settled], t, data[probes[15]]), 1)[0]),
         "held_slope_mv_per_pct": 10 * held_slope,
@@ -1147,6 +1166,8 @@ def analyse_transistor(data, probes, oscillator, fit, gain, lsb, first):
         "locked": int(result.locked),
         "power_mw": power * 1e3,
         "worst_before_step_pct": 100 * result.worst_before_step,
+        "worst_last_32_pct": 100 * float(errors[-CHECK_CYCLES - 1:-1][np.argmax(np.abs(errors[-CHECK_CYCLES - 1:-1]))]),
+        "end_offset_pct": 100 * float(np.mean(errors[-9:-1])),
         "first_correction_pct": 100 * (errors[BEFORE_STEP + 1] - errors[BEFORE_STEP]),
         "dtc_quantization_pct": 100 * float(np.max(np.abs(quantization))),
         "step_seen_pct": 100 * (errors[BEFORE_STEP] - errors[BEFORE_STEP - 1]),

@@ -370,6 +370,17 @@ def test_step_lock_one_window_displaced(cycle):
     assert result.window_misses == 1
 
 
+@pytest.mark.parametrize("cycle", [0, 9, 10, 35])
+@pytest.mark.parametrize("margin, locked", [(-1e-12, False), (1e-12, True)])
+def test_step_lock_window_closes_at_the_dtc_edge(cycle, margin, locked):
+    # The window is moved early until it closes just before or just after its DTC edge.
+    dtc, windows, ring, issued, helper, errors = step_case()
+    windows[cycle] += dtc[cycle] + margin - windows[cycle, 1]
+    result = pllmeas.step_lock(dtc, windows, ring, issued, helper, errors)
+    assert result.locked is locked
+    assert result.window_misses == (0 if locked else 1)
+
+
 def test_step_lock_modulus_applied_a_division_late():
     result = pllmeas.step_lock(*step_case(late_modulus=True))
     assert not result.locked
