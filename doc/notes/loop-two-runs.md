@@ -12,7 +12,7 @@ We judge the loop in two command benches that share `benches/loop.py`. Each one 
 
 Both benches start with the same presets.
 
-- The band is searched on the oscillator alone (regulator, ring, an inv_2 pair and an output buffer on every node). The period is interpolated between the bands measured so far, and the search ends when two adjacent bands bracket the channel at 0.8 V. The nearer band is then measured at 0.7 and 0.9 V, and a quadratic gives the tuning curve.
+- The band is searched on the oscillator alone (regulator, ring, an inv_2 pair and an output buffer on every node). The period is interpolated between the bands measured so far, and the search ends when two adjacent bands bracket the channel at 0.8 V. The slower of the two is kept, which is the fastest band that is not faster than the channel at vmid, as the sequencer chooses it. vctrl therefore lies at or above vmid. The kept band is then measured at 0.9 and 1.0 V, and a quadratic gives the tuning curve.
 - One 150 ns run of the oscillator alone at the channel corrects the curve's offset and leaves a snapshot of every ring and regulator node. The short runs read high or low by up to 0.1% while the regulator recovers from the ring's start, and the settled run does not.
 - The fit run is `pll_core` with only the filter left out and vctrl held by a source. It starts from the snapshot, so its ring runs on from where the settled run stopped. It gives the ring's frequency with every real load, the tap waveform, the window's delays from its ckp edges, and the DTC delay at codes 0, 64 and 127 with the DTC's real loads. The gain word is the reference period over the DTC step.
 - The preset vctrl comes from the tuning curve moved by the fit run's frequency. The fit run is repeated once if that moves vctrl by more than 10 mV from where it ran.
