@@ -48,11 +48,14 @@ LOAD_SHIFT_GUESS = 0.00056         # every load of the top against the inv_2 pai
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # Detector gain (C per second of lateness) and filter R, C1, C2 of each corner, as model/fit.py
-# measured them for the model bench. The settling bench does not run the fit itself, because the
-# fit alone takes 11 to 12 processor minutes a corner.
-MODEL_LOOP = {"tt": (3.42e-5, 20.02e3, 40.03e-12, 0.995e-12),
-              "ss_cold": (3.49e-5, 21.81e3, 44.91e-12, 1.117e-12),
-              "ff_hot": (2.04e-5, 18.40e3, 35.40e-12, 0.879e-12)}
+# measured them for the model bench (detector 0.0231, 0.0215 and 0.0313 fC/ps; R scaled from the
+# fit of the 20 kOhm filter to the 24 kOhm one, whose resistor has the same length ratio). The
+# settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor
+# minutes a corner. These figures set the settling run's length (half again the model's settling
+# time) and the split of the static offset; the lock rule reads the simulated errors alone.
+MODEL_LOOP = {"tt": (2.31e-5, 24.02e3, 40.03e-12, 0.995e-12),
+              "ss_cold": (2.15e-5, 26.17e3, 44.91e-12, 1.117e-12),
+              "ff_hot": (3.13e-5, 22.08e3, 35.40e-12, 0.879e-12)}
 LOOP_START = 0.02
 PHASE_STEP = -0.03                # the reference moves early by this share of a VCO period
 BEFORE_STEP = 10

@@ -22,7 +22,7 @@ Both benches start with the same presets.
 
 The ring becomes `benches/behavioural/ring_model.sp`: a phase integrator whose frequency is the fitted tuning curve at this corner, and eight nodes that are limited sines with the fitted swing and 20 to 80% edge times, so the sampler's tap inverters see ring-like edges. The divider becomes part of `benches/behavioural/settle_logic.v`. Like the transistor divider, the ckn edge that ends a count arms the window and takes the modulus present then, and the window is ckp high while armed. Its opening and closing delays are the fit run's, less the bridges' own delay. The regulator stays, because the edge flags take their thresholds from vreg, and a steady sink stands for the ring.
 
-The run starts on channel 13.9375 with the reference late by the chosen share of a VCO period (`--start-error`, 0.05 by default, the `settle_start` entry of `[vars]`). The ring's start phase is placed from the DTC delay that the fit run measured at the first code. The run lasts 1.5 times the settling time that `model/loop.py` gives for the same start under the same lock rule. The model's loop takes this run's own oscillator gain at the preset vctrl, and the detector gain and filter values that `model/fit.py` measured at the corner for the model bench (tt: 34.2 uC/s, 20.0 kOhm, 40.0 pF, 0.995 pF; ss_cold: 34.9 uC/s, 21.8 kOhm, 44.9 pF, 1.117 pF; ff_hot: 20.4 uC/s, 18.4 kOhm, 35.4 pF, 0.879 pF). The settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor minutes a corner, so these values must be updated when the fit's results move.
+The run starts on channel 13.9375 with the reference late by the chosen share of a VCO period (`--start-error`, 0.05 by default, the `settle_start` entry of `[vars]`). The ring's start phase is placed from the DTC delay that the fit run measured at the first code. The run lasts 1.5 times the settling time that `model/loop.py` gives for the same start under the same lock rule. The model's loop takes this run's own oscillator gain at the preset vctrl, and the detector gain and filter values that `model/fit.py` measured at the corner for the model bench (tt: 23.1 uC/s, 24.0 kOhm, 40.0 pF, 0.995 pF; ss_cold: 21.5 uC/s, 26.2 kOhm, 44.9 pF, 1.117 pF; ff_hot: 31.3 uC/s, 22.1 kOhm, 35.4 pF, 0.879 pF). The resistances are the fitted ones of the 20 kOhm filter scaled to the 24 kOhm one, whose resistor is the same device at a longer length. The settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor minutes a corner, so these values must be updated when the fit's results move.
 
 The lock rule (`pllmeas.settled_lock`) holds over the last 32 reference cycles:
 
