@@ -45,6 +45,29 @@ On all 35 cycles (36 samples) the window must hold the DTC edge, the divider clo
 
 Each ngspice run logs its wall and processor minutes, time points and Newton iterations, and the benches print `run_minutes` and `processor_minutes`. The logic prints each reference edge, and the bench writes every fifth one to `progress.log` in its run folder.
 
+### Where the time goes
+
+We took the decks of one tt run (build/speed/base, schematic) and cut them short: the fit deck to 33 ns, the transistor deck to 50 ns and the settling deck to 45 ns, with the vectors under comparison added to the saved ones. The run folders are under build/speed/exp and every figure below is from the schematic.
+
+The fit deck takes 53.8 ms of processor a time point in the transient (fit_base, 53.3 ms in the repeat fit_base2). Every step is at the 14 ps maximum, with 4.4 Newton iterations a point and no rejected points. Device evaluation takes 79% of that time, factoring 8%, solving 2.5%, the truncation error 3% and the rest 8%. The operating point comes first and costs 27 s, because the direct Newton solve fails and dynamic gmin stepping takes 595 iterations. Together with 9 s of parsing and expansion, this is why the bench logs 64 ms a point for the 62 ns fit run (4.75 processor minutes, 55.8 ms a point in its transient alone). In the full transistor run the operating point is about 1% of the time.
+
+The settling deck keeps about 70% of the circuit equations (4892 against 7181) and takes 35.5 ms a point with 3.7 iterations a point (settle_base). It runs 13% more points than the 14 ps maximum gives, most of them caused by the logic's events.
+
+Every device is evaluated at every iteration, whether it switches or not, so a block costs roughly its share of the devices. The kit's poly resistors cost more than their number suggests, because their body resistance depends on the terminal and substrate voltages and is evaluated as a behavioural expression. With all 61 of them replaced by linear resistors, the fit deck's transient took 16% less time at the same iterations (fit_linres). The table gives the transient time saved when one block is left out of the fit deck. These decks were made only to measure.
+
+| Block left out | Transient time saved | Run |
+| --- | --- | --- |
+| sampler | 26% | drop_sampler |
+| divider | 18% | drop_divider |
+| edge flags (31 poly resistors in the ladder) | 15% | drop_flags |
+| output buffers and ring dummies | 11% | drop_outbuf |
+| helper | 11% | drop_helper |
+| kit logic buffers, replaced by 1 Ohm | 8% | drop_buffers |
+| DTC | 5% | drop_dtc |
+| comparator | 4% | drop_strongarm |
+
+The logic in d_cosim costs little evaluation time, but each logic event forces a time point and rejects the steps around it. With the logic's outputs held by constant sources, the transistor deck ran 3602 time points in place of 3943, of which 229 had been rejected, and its transient took 5% less time (loop_base, loop_const). In the settling deck, where the behavioural divider takes every ckp and ckn edge, the same change saved 10% of the points and 14% of the time (settle_base, settle_const).
+
 What we tried, at tt:
 
 | Change | Result |
@@ -55,5 +78,15 @@ What we tried, at tt:
 | regulator started from its operating point at the ring's current | the start transient fell from about 2 mV on vreg to a few hundred microvolts |
 | ring, plates and regulator started from a settled snapshot | the fit run and the whole top run steady from their first cycle |
 | saved vectors cut to those the analysis reads | kept |
+| bypass of devices whose voltages have not moved (`bypass=1`), fit deck 33 ns | 10% less time a point, but the ring edges 1.5% of a period and the idle sampler's held node 48 mV from the base (fit_bypass). On the oscillator alone it saved 38%, and the ring drifted 11% of a period in 29 cycles while vreg moved 10 mV (osc_bypass against osc_base, the band 0 deck). Not used |
+| vntol 10 uV and abstol 0.1 nA | the same edges and held voltages (4 uV), 4.30 against 4.39 iterations a point, and 6% and then 1.5% less time in two runs (fit_vntol, fit_vntol2), so about 2%. Not used |
+| reltol 2e-3 | 4.34 iterations a point, no gain (fit_reltol2) |
+| Gear, second order | no gain, and the ring edges 3.7% of a period apart (fit_gear) |
+| trtol 1 with a 28 ps maximum step | 28% more time points, 925 of them rejected, 24% more time, and the ring edges 1.2% of a period apart (fit_trtol1_28p) |
+| d_cosim output delay 100 ps against 10 ps, transistor deck 50 ns | the same time points and rejected points (3937 and 228 against 3943 and 229), no gain (loop_delay100) |
+| saved vectors cut from 25 to 6, transistor deck 50 ns | the same points, iterations and results, no gain (loop_fewsaves) |
+| operating point straight to gmin stepping (`noopiter`), fit deck | 494 against 595 iterations and 25 s against 27.5 s, the same results, under 1% of the fit run (fit_noopiter) |
 
-The cost of a step is set by the ring's edges, which keep the step at or below 14 ps almost everywhere, and by the number of devices. The oscillator alone costs 7 to 10 ms a time point and the whole top 35 to 60 ms, with about 4.3 Newton iterations a point and 70 points a nanosecond. The settling deck, with about half the devices, costs nearly as much a nanosecond as the whole top, because the behavioural ring's tap edges and the sampler's own chains keep the step as short.
+The processor time of device evaluation varied by up to 10% between runs with the same time points and iterations, so we judged small gains by those counts.
+
+A change is adopted only if it saves at least 20% of the processor time a point while every compared edge (ring, window and DTC) stays within 0.2% of a period of the base and every held voltage within 1 mV. None of the changes above does, so the benches keep trapezoidal integration, a 14 ps maximum step, KLU and the default tolerances. At the rates of the short decks (4.2 processor seconds a nanosecond for the transistor deck and 2.9 for the settling deck), the transistor run of 743 ns needs about 52 processor minutes at tt and the settling run of 1325 ns about 63, against the 55 and 50 minutes of earlier full runs. With 8 to 10 minutes of presets each, neither bench meets 30 minutes a corner on one core.
