@@ -66,7 +66,7 @@ Every device is evaluated at every iteration, whether it switches or not, so a b
 | DTC | 5% | drop_dtc |
 | comparator | 4% | drop_strongarm |
 
-The logic in d_cosim costs little evaluation time, but each logic event forces a time point and rejects the steps around it. With the logic's outputs held by constant sources, the transistor deck ran 3602 time points in place of 3943, of which 229 had been rejected, and its transient took 5% less time (loop_base, loop_const). In the settling deck, where the behavioural divider takes every ckp and ckn edge, the same change saved 10% of the points and 14% of the time (settle_base, settle_const).
+The logic in d_cosim and its bridges cost little evaluation time, but they add time points and rejected steps around the logic's events. With the logic's outputs held by constant sources, the transistor deck ran 3602 time points in place of 3943, of which 229 had been rejected, and its transient took 5% less time (loop_base, loop_const). In the settling deck, where the behavioural divider takes every ckp and ckn edge, the same change saved 10% of the points and 14% of the time (settle_base, settle_const).
 
 What we tried, at tt:
 
