@@ -4,7 +4,7 @@ module gain_lms #(
     parameter logic [GAIN_WIDTH-1:0] GAIN_RESET   = GAIN_WIDTH'(714) << 16,
     parameter logic [GAIN_WIDTH-1:0] GAIN_MIN     = GAIN_WIDTH'(256) << 16,
     parameter logic [GAIN_WIDTH-1:0] GAIN_MAX     = '1,
-    parameter int                    GEAR_SHIFT_0 = 0,
+    parameter int                    GEAR_SHIFT_0 = -1,        // lobes only, so mu = 2
     parameter int                    GEAR_SHIFT_1 = 3,
     parameter int                    GEAR_SHIFT_2 = 6
 ) (
@@ -17,7 +17,8 @@ module gain_lms #(
     input  logic [1:0]            gear,          // 0 coarse to 2 fine, 3 holds K
     input  logic [15:0]           residue,       // residue of the judged sample
     input  logic                  residue_valid,
-    input  logic                  run,           // the sign is a valid sample
+    input  logic                  sampler_on,    // the sign is a valid sample
+    input  logic                  hit,           // the DTC edge fell inside the window
     input  logic                  sign,          // 1 when the DTC edge was late
     output logic [GAIN_WIDTH-1:0] gain,          // K, Q11.16
     output logic                  gain_range
@@ -51,6 +52,36 @@ module gain_lms #(
     assign phase_next     = phase + frequency
                           + (centred >>> 3) + (centred >>> 5) + (centred >>> 7) + (centred >>> 8)
                           - (phase >>> 3) - (phase >>> 5) - (phase >>> 7) - (phase >>> 8);
+
+    // SAMPLE SELECTION
+    // A lobe runs from a residue wrap for as long as x keeps the sign it had at the wrap.
+    // Gear 0 counts only lobes. After a wrap that moves the edge out of the window the
+    // loop comes back far slower than the replica, and the replica's second lobe would
+    // then push K the wrong way. Gears 1 and 2 count every hit as well, except after a
+    // miss until the next wrap. A miss takes the sign of the first miss of its run, the
+    // only one that the comparator is sure to read on the right side.
+    logic        [15:0] residue_last;
+    logic signed [16:0] residue_step;
+    logic               wrap_now;
+    logic               hit_last;                                     // the last sample hit
+    logic               seen;                                         // a hit since the sampler came on
+    logic               lobe_active;
+    logic               lobe_sign;                                    // x at the wrap, 1 negative
+    logic               side;                                         // sign of the first miss of a run
+    logic               hold;
+    logic               lobe_now;
+    logic               hold_now;
+    logic               side_now;
+    logic               counted;
+    logic               used_sign;
+
+    assign residue_step = $signed({1'b0, residue}) - $signed({1'b0, residue_last});
+    assign wrap_now     = residue_step >= 17'sd32768 || residue_step <= -17'sd32768;
+    assign lobe_now     = wrap_now || (lobe_active && error[WIDTH-1] == lobe_sign);
+    assign hold_now     = (hold && !wrap_now) || !hit;
+    assign side_now     = hit_last ? sign : side;
+    assign used_sign    = hit ? sign : side_now;
+    assign counted      = sampler_on && (lobe_now ? hit || seen : hit && !hold_now && gear != 2'd0);
 
     // UPDATE
     // A K that is too large stretches each DTC delay by (1 - r) times the gain error, so
@@ -110,8 +141,15 @@ module gain_lms #(
             rail_count   <= '0;
             beyond_q     <= 1'b0;
             range_sticky <= 1'b0;
+            residue_last <= '0;
+            hit_last     <= 1'b0;
+            seen         <= 1'b0;
+            lobe_active  <= 1'b0;
+            lobe_sign    <= 1'b0;
+            side         <= 1'b0;
+            hold         <= 1'b0;
         end else begin
-            pending <= residue_valid && run && gear != 2'd3 && error != '0 && !load;
+            pending <= residue_valid && counted && gear != 2'd3 && error != '0 && !load;
 
             if (load) begin
                 phase     <= -(WIDTH'(1) << 23);
@@ -120,7 +158,25 @@ module gain_lms #(
                 phase     <= phase_next;
                 frequency <= frequency_next;
                 step      <= shifted;
-                raise     <= sign ^ error[WIDTH-1];
+                raise     <= used_sign ^ error[WIDTH-1];
+            end
+
+            if (residue_valid)
+                residue_last <= residue;
+
+            if (load || !sampler_on) begin
+                hit_last    <= 1'b0;
+                seen        <= 1'b0;
+                lobe_active <= 1'b0;
+                hold        <= 1'b0;
+            end else if (residue_valid) begin
+                hit_last    <= hit;
+                seen        <= seen || hit;
+                lobe_active <= lobe_now;
+                hold        <= hold_now;
+                side        <= side_now;
+                if (wrap_now)
+                    lobe_sign <= error[WIDTH-1];
             end
 
             if (load) begin

@@ -177,10 +177,10 @@ module pll_logic #(
     );
 
     // GAIN TRIM
-    // A sign counts only when the sampler was on and the DTC edge fell inside the window.
-    // Outside it the sign holds only while the edge stays within about half a period and
-    // the divider keeps its windows, and a cycle with no ring edge in a window reads early
-    // whatever the error. In IDLE, K follows GAIN_INIT.
+    // Signs count only with the sampler on. Outside the window the comparator reads the
+    // side of the error only for the first edge of a run of misses, so the trim takes the
+    // window hit as well and carries that first sign through the run. In IDLE, K follows
+    // GAIN_INIT.
     gain_lms #(
         .GAIN_WIDTH(GAIN_WIDTH),
         .GAIN_RESET(RESET_GAIN[GAIN_WIDTH-1:0])
@@ -190,7 +190,8 @@ module pll_logic #(
         .gear,
         .residue      (applied_residue),
         .residue_valid(applied_valid),
-        .run          (sampler_en && hit),
+        .sampler_on   (sampler_en),
+        .hit,
         .sign,
         .gain,
         .gain_range

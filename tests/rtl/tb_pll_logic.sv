@@ -17,6 +17,7 @@ module tb_pll_logic;
     logic [15:0] recip   = 16'd37617;
     logic [26:0] gain_init = 27'(714 * GAIN_ONE);
     logic        sign    = 1'b0;
+    logic        window_hit = 1'b1;
 
     logic        load = 1'b0;
     logic        restart = 1'b0;
@@ -37,7 +38,7 @@ module tb_pll_logic;
 
     gain_lms trim (
         .ref_clk, .rst_n, .int_n, .frac, .gain_init, .load, .gear, .residue(applied_residue),
-        .residue_valid(applied_valid), .run(1'b1), .sign, .gain, .gain_range
+        .residue_valid(applied_valid), .sampler_on(1'b1), .hit(window_hit), .sign, .gain, .gain_range
     );
 
     residue_modulator #(.MOD_AHEAD(2)) modulator_ahead (
@@ -48,7 +49,8 @@ module tb_pll_logic;
 
     gain_lms trim_ahead (
         .ref_clk, .rst_n, .int_n, .frac, .gain_init, .load, .gear, .residue(applied_residue_ahead),
-        .residue_valid(applied_valid_ahead), .run(1'b1), .sign, .gain(gain_ahead), .gain_range()
+        .residue_valid(applied_valid_ahead), .sampler_on(1'b1), .hit(window_hit), .sign, .gain(gain_ahead),
+        .gain_range()
     );
 
     wire b0, b1, b2, b3, b4, b5, m0, m1, m2, c0, c1, c2, c3, c4, c5, c6;
@@ -122,7 +124,16 @@ module tb_pll_logic;
     localparam real LOOP_INTEGRAL     = 0.005;
     localparam real NOISE             = 0.0014;             // 2 ps at 1435 ps
 
-    typedef enum {SIGN_MODEL, SIGN_RANDOM} sign_source_t;
+    // The windowed loop stands for the slow corner: no charge outside the window and a
+    // flat sampler curve over its early end, so an edge moved out of the window by a wrap
+    // comes back only through the weak helper. Outside the window only the first edge of
+    // a run of misses reads its own side, and the rest read late, as the sampler model does.
+    localparam real WINDOW_EARLY = -0.26;                  // VCO periods
+    localparam real WINDOW_LATE  = 0.27;
+    localparam real FLAT_EARLY   = -0.2;
+    localparam real HELPER       = 0.0002;
+
+    typedef enum {SIGN_MODEL, SIGN_RANDOM, SIGN_WINDOW} sign_source_t;
 
     sign_source_t source;
     real          true_gain;
@@ -177,6 +188,7 @@ module tb_pll_logic;
         source    = how;
         loop_phase = 0.0;
         loop_frequency = 0.0;
+        window_hit = 1'b1;
         reference_dropped = 0;
         code_mismatches = 0;
         launch = -1;
@@ -195,7 +207,7 @@ module tb_pll_logic;
     // rising edge samples with the code just launched.
     task automatic run_cycle();
         int j;
-        real late;
+        real late, late_pull;
 
         @(negedge ref_clk);
         #1;
@@ -219,9 +231,21 @@ module tb_pll_logic;
         end else begin
             late = code * channel() / true_gain - (1.0 - residue_of[j] / 65536.0)
                  - loop_phase + NOISE * $dist_normal(seed, 0, 1000) / 1000.0;
-            sign = late > 0.0;
-            loop_frequency += LOOP_INTEGRAL * late;
-            loop_phase     += LOOP_PROPORTIONAL * late + loop_frequency;
+            if (source == SIGN_WINDOW && (late < WINDOW_EARLY || late > WINDOW_LATE)) begin
+                sign = window_hit ? late > 0.0 : 1'b1;
+                window_hit = 1'b0;
+                loop_frequency += late < 0.0 ? -HELPER : HELPER;
+                loop_phase     += loop_frequency;
+            end else begin
+                if (source == SIGN_WINDOW && late < FLAT_EARLY)
+                    late_pull = 0.0;
+                else
+                    late_pull = late;
+                sign = late > 0.0;
+                window_hit = 1'b1;
+                loop_frequency += LOOP_INTEGRAL * late_pull;
+                loop_phase     += LOOP_PROPORTIONAL * late_pull + loop_frequency;
+            end
         end
     endtask
 
@@ -373,6 +397,15 @@ module tb_pll_logic;
         k_end = gain / 65536.0;
         check(k_end > 560.0 * 0.98 && k_end < 560.0 * 1.02,
               $sformatf("gear 0 at 13 + 1/64: K from 860 within 2%% of 560 in 4096 cycles (K %.2f)", k_end));
+
+        // Near-integer channel with no charge outside the window: K 27% high moves the edge
+        // out of the window at every wrap, and the edge comes back early and slowly.
+        start(12, 511.0 / 512.0, 714.0, 560.0, SIGN_WINDOW);
+        run(16384);
+        k_end = gain / 65536.0;
+        check(k_end > 560.0 * 0.98 && k_end < 560.0 * 1.02,
+              $sformatf("gear 0 at 12 + 511/512 with a window: K from 714 within 2%% of 560 in 32 wraps (K %.2f)",
+                        k_end));
 
         // Gear 3 holds K whatever the signs.
         gear = 2'd3;

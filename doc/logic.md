@@ -129,14 +129,14 @@ In LOCKED the counter runs back to back over 256-cycle windows with the fraction
 
 | Gear | mu (DTC steps of K per VCO period of x) | Use |
 | --- | --- | --- |
-| 0 | 1 | ACQUIRE, first TRACK gear |
+| 0 | 2, inside lobes only | ACQUIRE, first TRACK gear |
 | 1 | 2^-3 | second TRACK gear |
 | 2 | 2^-6 | last TRACK gear, LOCKED |
 | 3 | 0 | K held |
 
 Each TRACK gear lasts at least 4096 cycles and until 64 residue wraps have passed, which is 64 periods of min(F, 1 - F). A wrap is a carry of the accumulator below F = 1/2 and a cycle without a carry above it. On an integer channel there is no wrap and a gear lasts 4096 cycles. The last gear repeats until K has moved by no more than one DTC step over a whole gear, and only then is LOCKED entered.
 
-Gear 0 is sized by the DTC spread. At F = 1/64 a gear is 4096 cycles with only 64 wraps, and x is large only for a few cycles after each wrap, so mu must be near 1 for K to cross from 560 to 860 in one gear. The RTL testbench shows this crossing in both directions.
+Gear 0 is sized by the DTC spread. At F = 1/64 a gear is 4096 cycles with only 64 wraps, and x is large only for a few cycles after each wrap, so mu must be near 1 for K to cross from 560 to 860 in one gear. Gear 0 counts only the first lobe after each wrap (see Gain LMS), which holds half of the sum of |x|, so its mu is 2. The RTL testbench shows this crossing in both directions.
 
 ## Residue modulator
 
@@ -155,7 +155,14 @@ While ENABLE is low the residue is held at 0, so each start begins from the same
 
 K is the reference period in DTC steps, about 690 at the typical corner, so it does not depend on the channel. The update is K += mu x sign(e) x x, where e is the comparator's sign (1 for a late DTC edge) and x is the centred residue passed through a replica of the loop's phase-error transfer (two accumulators with the nominal loop constants). A K that is too large makes the edge late where x is negative, so the update steps it down. On an integer channel x is zero and K holds. The replica runs on every cycle.
 
-K moves only on samples taken with the sampler on and with the DTC edge inside the window (`hit`). Outside the window the held difference sits at the end of the sampler's curve. Its sign keeps the side of the error only while the edge is within about half a period of the sampled ring edge, and a cycle in which no ring edge fell in a window reads early whatever the error. With K 30% off, the edges that leave the window after each residue wrap are skipped, and the update works on the cycles in which the loop has pulled the edge back inside.
+K moves only on samples taken with the sampler on. Which of them count depends on the gear:
+
+- A lobe starts at a residue wrap and lasts while x keeps the sign it took at the wrap. Inside a lobe every sample counts once a hit has been seen since the sampler came on.
+- Gear 0 counts nothing outside lobes.
+- Gears 1 and 2 also count hits outside lobes, but after a miss none until the next wrap.
+- A miss counts with the sign of the first miss of its run, carried through the run.
+
+A wrap steps the DTC edge by the gain error times a period before the loop has answered, so in the first lobe the error and x have the same shape whatever the loop does. With K far off the edge leaves the window, where the sampler gives no charge, and the loop brings it back through the flat end of the sampler curve and the helper, far slower than the replica. By then x is in its second lobe, of opposite sign, while the error still has the sign of the step, so samples taken there push K the wrong way. Outside the window the comparator reads the side of the error right for the first edge of a run of misses. Later edges of the run read late, because a window has closed with no DTC edge inside it, which is wrong for an early edge. The edge stays on its side until it comes back through the window, so the first sign is carried. Once K is close, the edge stays in the window and the loop is linear, and every hit counts again (see the note on the gain trim on a near-integer channel).
 
 Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is a third of the expected one, K started at 690 never converges (the errors span more than a VCO period), while K started within about 30% of the DTC's own value does. The pull-in range of the calibration is therefore set by the driver's GAIN_INIT, not by the rails.
 
@@ -212,7 +219,7 @@ The flow must constrain the crossing as follows.
 
 ## Verification
 
-`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears, K 30% off at F = 1/64).
+`make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, gear 0 on 12 + 511/512 with K 27% high and a loop that gets no charge outside the window, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears, K 30% off at F = 1/64).
 
 The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the unused low bits of K in the code product (K enters as Q11.6), and the unused address and data bits of the bus. `yosys -p "read_slang rtl/*.sv; synth -top pll_logic"` synthesizes it with no warning.
 
