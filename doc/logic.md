@@ -162,7 +162,9 @@ K moves only on samples taken with the sampler on. Which of them count depends o
 - Gears 1 and 2 also count hits outside lobes, but after a miss none until the next wrap.
 - A miss counts with the sign of the first miss of its run, carried through the run.
 
-A wrap steps the DTC edge by the gain error times a period before the loop has answered, so in the first lobe the error and x have the same shape whatever the loop does. With K far off the edge leaves the window, where the sampler gives no charge, and the loop brings it back through the flat end of the sampler curve and the helper, far slower than the replica. By then x is in its second lobe, of opposite sign, while the error still has the sign of the step, so samples taken there push K the wrong way. Outside the window the comparator reads the side of the error right for the first edge of a run of misses. Later edges of the run read late, because a window has closed with no DTC edge inside it, which is wrong for an early edge. The edge stays on its side until it comes back through the window, so the first sign is carried. Once K is close, the edge stays in the window and the loop is linear, and every hit counts again (see the note on the gain trim on a near-integer channel).
+A wrap steps the DTC edge by the gain error times a period before the loop has answered, so in the first lobe the error and x have the same shape whatever the loop does. With K far off the edge leaves the window, where the sampler gives no charge, and the loop brings it back through the flat end of the sampler curve and the helper, far slower than the replica. By then x is in its second lobe, of opposite sign, while the error still has the sign of the step, so samples taken there push K the wrong way. Outside the window the comparator reads the side of the error right for the first edge of a run of misses. Later edges of the run read late, because a window has closed with no DTC edge inside it, which is wrong for an early edge. The edge stays on its side until it comes back through the window, so the first sign is carried. Once K is close, the edge stays in the window and the loop is linear, and every hit counts again.
+
+At small F only the first cycles after a wrap carry the gain error. The rest of each sample is the rounding error of the code, up to one code, and the gap between the comparator's zero and the charge zero, which lies 7 to 42 ps on the late side over the corners. The comparator therefore reads late in nearly every sample, and the trim pulls K toward the true value only from the side where the first lobe reads early. That side is below the true K for F near 0 and above it for F near 1. Gear 0 counts only the first lobe, so the late readings step K past the true value to that side, and gears 1 and 2 bring it back. This relies on the comparator reading late at the charge zero (see the note Logic: gain trim at small and near-integer fractions).
 
 Sign-LMS needs the loop to be at least partly in lock. With a DTC whose step is a third of the expected one, K started at 690 never converges (the errors span more than a VCO period), while K started within about 30% of the DTC's own value does. The pull-in range of the calibration is therefore set by the driver's GAIN_INIT, not by the rails.
 
@@ -220,6 +222,8 @@ The flow must constrain the crossing as follows.
 ## Verification
 
 `make rtl-test` runs two self-checking Icarus testbenches. `tests/rtl/tb_pll_logic.sv` checks the modulator and the LMS against a bit-exact reference and a behavioural DTC and loop (code and modulus timing, error feedback, K moving toward the true gain from either side, gear 0 crossing the spread at F = 1/64, gear 0 on 12 + 511/512 with K 27% high and a loop that gets no charge outside the window, GAIN_RANGE at both rails), and the wrapper's launch timing from either reference level. `tests/rtl/tb_pll_sequencer.sv` runs the register block and the sequencer around a behavioural ring, divider and detector (reset values, bus errors, bring-up, band choice, relock, loss of lock by window and by count, ACQUIRE time-out, MANUAL, BAND_FIXED, integer and near-integer gears, K 30% off at F = 1/64).
+
+The model bench closes the RTL around the block models at every corner. Its cold starts include 12 + 4095/4096 and its spur channels run down to F = 1/4096, which is where the gain trim is weakest.
 
 The RTL is kept clean under `verilator --lint-only -Wall`. The waivers are the unused low bits of K in the code product (K enters as Q11.6), and the unused address and data bits of the bus. `yosys -p "read_slang rtl/*.sv; synth -top pll_logic"` synthesizes it with no warning.
 
