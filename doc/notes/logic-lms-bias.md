@@ -4,7 +4,7 @@ With the 24 kOhm filter and the detector gains of the present fits (0.0231, 0.02
 
 | Case (main, model) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| K at 13 + 1/4096 | 716.59 | 555.14 | 857.59 |
+| K at 13 + 1/4096 | 716.51 | 555.11 | 857.59 |
 | worst fractional spur (dBc) | -28.86 (13 + 1/4096) | -41.06 (13 + 1/4096) | -36.99 (13 + 63/64) |
 | cold starts locked | 6 of 6 | 5 of 6 (12 + 4095/4096 in TRACK band 6, K 838.26, LOL) | 6 of 6 |
 
