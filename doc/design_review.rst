@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, the finding stays on ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - R 20 kOhm with C1 16 pF put the zero at 0.5 MHz. Peaking stayed above 1.6 dB and reached 3.9 dB at the fast corner and 450 MHz.
      - bandwidth and peaking
      - C1 near 40 pF (zero near 0.2 MHz), C2 near 1 pF, crossover near 1.35 MHz, loop gain spread within 2.4:1. Built into ``spice/filter.sp``.
-     - ``pump`` bench prints the filter's zero and pole. The model bench (bandwidth and peaking at 450, 575 and 700 MHz) is not built yet.
+     - ``pump`` bench prints the filter's zero and pole. The model bench gives ``bandwidth`` and ``peaking`` at 450, 575 and 700 MHz at every corner, and ``fault_filter_c1`` (C1 at a tenth) must move ``peaking``. R rose to 24 kOhm to hold the slow corner's 450 MHz bandwidth (see the note on that bandwidth).
    * - R2
      - The helper was silent for errors under one VCO period while the sampler pulls the right way only within half a period, so half of random starts settled a period off.
      - lock and cold start
      - One window, a quarter period each side of the sampled edge, gates the pulser and is the helper's silent zone.
-     - ``detector`` bench (charge with the window low), ``pump`` bench (charge with the edge inside the window), ``loop`` bench (helper silent in lock). Cold start at every phase needs the model and stays pending.
+     - ``detector`` bench (charge with the window low), ``pump`` bench (charge with the edge inside the window), ``settle`` and ``loop`` benches (helper silent in lock), model bench (early and late starts of 5%, ``model_start_early`` and ``model_start_late``, and the cold starts of ``cold_start``).
    * - R3
      - A short DTC pins the gain word at its rail, but sign-LMS dithers off the rail, so a 256-cycle clip never happens and the range flag never rises.
      - out-of-range flag
      - ``gain_range`` is set when one VCO period needs more than 127 codes, or when K stays within one step of a rail for 256 updates.
-     - RTL test ``tests/rtl/tb_pll_logic.sv`` (true gain beyond the rail). The logic bench around the model is not built yet.
+     - RTL test ``tests/rtl/tb_pll_logic.sv`` (true gain beyond the rail), and the logic bench's ``non_converging_dtc`` case (GAIN_RANGE set, K at its rail), which ``fault_lms_inverted`` must fail.
    * - R4
      - On near-integer channels sign(r - 1/2) holds for thousands of cycles, so comparator offset walks K to a rail.
      - fractional spur, false range flag
      - Sign-LMS on the residue passed through a digital replica of the loop's error transfer. An integer channel holds K.
-     - RTL test (integer channel holds K, gain too high and too low). The model spur sweep at F = 1/4096, 1/256, 1/64 and 63/64 is not built yet.
+     - RTL test (integer channel holds K, gain too high and too low). The model bench's spur sweep at F = 1/4096, 1/256, 1/64 and 63/64 (``fractional_spur``).
    * - R5
      - 5-bit bands left the target a whole step from a band's centre, ACQUIRE had no exit and warming after lock ran vctrl out of its window.
      - lock at the slow corner, lock on warming
      - 6-bit bands, the neighbour band counted and the nearer kept, ACQUIRE timeout, loss of lock back to BAND, vctrl edge flags.
-     - Bands: ``vco`` bench. The ``loop`` bench's own band search keeps the nearer neighbour. The sequencer, edge flags and their logic cases are not built yet.
+     - Bands: ``vco`` bench. The sequencer keeps the fastest band that is not faster than the channel at vmid, and the loop benches' presets keep the same band (see the note on the band choice). ``tests/rtl/tb_pll_sequencer.sv`` (band choice, ACQUIRE time-out, loss of lock), the logic bench (relock from each vctrl edge, loss of lock and recovery, ACQUIRE time-out) and the ``vflags`` bench (edge flags' trip points, delay, kick and current).
    * - R6
      - The fractional spur budget ignored closed-loop peaking and reached -34.6 dBc at the fast corner and 450 MHz.
      - fractional spur
      - With the R1 filter and a 0.5% gain error and 0.3% INL bow budget, -42 dBc. The sweep places an offset at each corner's peaking frequency.
-     - Model bench, not built yet.
+     - Model bench: the spur sweep adds a channel whose fractional offset lies on each corner's peaking frequency from ``model/loop.py`` (``fractional_spur``).
    * - R7
      - The ring's supply gain is 1.2 to 1.8 /V, so 26 dB of rejection left 28 ps peak-to-peak for the ripple case.
      - supply jitter
@@ -71,29 +71,74 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A 0.1-period step put 0.45 V on the held node, beyond the transconductor's linear range.
      - model agreement
      - The start error is 0.05 of a period, inside the sampler's linear range of at least 0.06 of a period.
-     - ``detector`` bench (linear range), ``loop`` bench (start error). The model comparison is not built yet.
+     - ``detector`` bench (linear range, ``detector_linear_range`` rows), ``settle`` bench (start error), and ``model_agreement`` in the ``loop`` bench.
    * - L1
      - Integer channels (9.0, 14.0) never leave TRACK, because each gear waits for residue wraps that never come. Just below an integer the gear ends after 4096 cycles with few useful updates.
      - cold start on integer channels
      - Time each gear by 64 periods of min(F, 1 - F), at least 4096 cycles, and 4096 cycles alone when F is 0.
-     - Sequencer not built yet. Bring-up cases at 9.0, 14.0 and F = 4095/4096 are listed as pending.
+     - ``tests/rtl/tb_pll_sequencer.sv`` (integer and near-integer gear lengths), the logic bench's ``integer_9_0`` and ``integer_14_0`` cases, and the model bench's cold starts at 9.0, 14.0 and 12 + 4095/4096 (``cold_start``).
    * - L2
      - A relock enters BAND with vctrl still at the edge that caused it, so the search keeps the same band and the loop relocks with no range left.
      - relock
      - Hold the filter preset to vmid through BAND and release it on entry to ACQUIRE.
-     - Sequencer not built yet. A relock case from each vctrl edge is listed as pending.
+     - The logic bench's ``relock_low_edge`` and ``relock_high_edge`` cases, which must find vctrl back within the edge flags' thresholds after the relock.
    * - L3
      - The gears move K by about 64, 16 and 4 in 4096 cycles, far less than the 248 steps between typical and fast DTC gain, so LOCKED is set with K 17% low.
      - fractional spur after lock
      - Scale mu so the first gear can cross the DTC spread, leave TRACK only when K has settled, and start the spur run from K's reset value.
-     - Gears not built yet (the loop runs one fixed gear). Listed as pending.
+     - ``tests/rtl/tb_pll_logic.sv`` (gear 0 moves K from 560 to 860 and back at F = 1/64 in one gear), and the model bench's spur sweep, which starts every case from K's reset value (``fractional_spur``).
    * - L4
      - ACQUIRE needs 64 hits in a row, but with K 30% off each wrap jumps the DTC edge out of the window, so ACQUIRE times out forever at F = 1/64.
      - cold start at the slow corner
      - Run the first LMS gear during ACQUIRE. Cold starts at F = 1/64 and 63/64 at the slow and fast corners.
-     - Sequencer not built yet. Listed as pending.
+     - The logic bench's ``acquire_k_30_high`` and ``acquire_k_30_low`` cases, and the model bench's cold starts at F = 1/64 and 63/64 at every corner (``cold_start``).
    * - L5
      - Band search uses a frequency count that no port or circuit provides. The reference domain cannot count 21 to 113 MHz divider edges.
      - band search
      - A counter clocked by the divider output, stopped before the reference domain reads it, with that clock constrained in the flow.
-     - Band search not built yet (the ``loop`` bench measures the band itself). Listed as pending.
+     - ``rtl/band_counter.sv`` counts on the divider output, stops itself one edge after its gate falls, and hands back an acknowledge through two flops, so the reference domain reads a count that is still. ``tests/rtl/tb_pll_sequencer.sv`` checks the band choice from that count, and the transistor deck drives the counter from the divider through the co-simulation. Its clock constraint in the logic's flow is not built yet and stays on ``signoff/pending``.
+   * - F1
+     - The divider's retiming delayed the window by 313, 391 and 255 ps (tt, ss_cold, ff_hot) against a 359 ps quarter period at 696.9 MHz, with p2 sampled. At ss_cold the sampled edge lay outside the window at zero error, and at tt a start 5% early left it.
+     - lock at the slow corner, one-sided capture at tt
+     - The flop leaves the window path, and the divider runs on n3 and p3 while the sampler keeps p2 (see the note on window centring). The worst window centre lies 6.1% of a period early (ff_hot, 444 MHz) and 1.7% late (ss_cold, 711 MHz), against 12.5% (``divider`` bench, schematic, build/window/div_tt3, div_ss3 and div_ff3).
+     - ``window_centring`` in the ``divider`` bench at 450 and 700 MHz at every corner. Starts 5% early and 5% late in the model bench (``model_start_early``, ``model_start_late``), and ``make lock-early`` for the settling run at tt.
+   * - F2
+     - The detector's linear range was about 3% of the period at ss_cold, under the 5% start error and the 6% of R12, and the detector bench failed there.
+     - lock and model agreement at the slow corner
+     - The sampler's output stage was rebuilt (lvt switch pairs, a follower of vctrl onto the dummy node, make-before-break drive). The range is 11.6, 10.4 and 10.6% of the period with the window centred, at least 7.3% with it an eighth early or late, and at least 8.7% at 450 MHz (``detector`` bench, schematic, build/detector/fin3-tt, fin3-ss_cold and fin3-ff_hot).
+     - ``detector_linear_range``, ``detector_linear_range_early``, ``detector_linear_range_late`` and ``detector_linear_range_450`` (at least 6%) in the sign-off run, with the detector's gain, zero and sign rows.
+   * - F3
+     - In the tt lock the sampled error drifted from -2% to +3.5% of the period over the last microsecond, and the error was read from a fitted detector zero.
+     - lock passes while still settling
+     - The settling run measures every cycle's charge into the filter and splits the offset from the detector's zero into the charge zero, the metered leakage of the helper and edge flags, and the unmetered rest. The charge zero lies within 26 ps of the tap crossing and the comparator zero 7 to 42 ps before it (see the note on the detector zero). In the settling runs of build/main/settle-CORNER the mean sampled error of the last 16 cycles was +0.25, -1.27 and -1.33% of the period from the tap crossing, with a drift of at most 0.30% (read from the run's data with the bench's lock rule, because the bench itself stopped on the co-simulation's messages, see the note on the loop runs at the three corners).
+     - The settling run prints the static offset from the detector's zero at each corner, split into the charge zero, the metered leakage (helper and edge flags) and the unmetered rest, and its lock rule holds the mean of the last 16 cycles within 0.5% of the period of the 16 before (``tests/test_pllmeas.py``, drift bound, both signs).
+   * - F4
+     - The loop bench took 93 minutes a corner, and a rerun on a shared machine hit its 116-minute bound before ``lock_typical`` was measured.
+     - nothing more fits in CI
+     - Two benches that run side by side, each from its own presets, with presets from oscillator-alone and fit runs instead of whole-top trials, KLU, the ring and regulator started from a settled snapshot, and a 14 ps step after a trial at 28 ps. Not met: a run needs about 60 minutes of ngspice a corner (52 processor minutes for the transistor run, 52 to 62 for the settling run), because every one of the top's 1100 devices is evaluated on every iteration at a step held to 14 ps. Step, tolerance, bypass and co-simulation trials saved no more than 2% at equal accuracy (see the note on the two loop runs).
+     - Each bench prints ``run_minutes`` and ``processor_minutes``. Sign-off stops each at 30 minutes, so both stay on ``signoff/pending`` under their rows.
+   * - F5
+     - ff_hot missed at 6.1% of the period and ss_cold gave no figure.
+     - ``lock_corners``
+     - F1 to F4, then lock at every corner. Not met. On the transistor run (build/main/loop-CORNER, schematic) the divider, window and helper were clean on all 36 samples at tt and ss_cold, but one sample before the step read 5.75% and 5.05% of the period against 5%. At ff_hot the start was placed half a period off and the run never entered the window.
+     - ``lock_corners`` in the ``loop`` bench and ``lock_settling`` in the ``settle`` bench at every corner, both on ``signoff/pending`` with these figures.
+   * - V1
+     - A settling run that kept every block but the oscillator and divider as transistors still cost about 26 ms a step, so two starts and the transistor run in sequence would take 110 to 120 minutes a corner.
+     - CI over its limit
+     - The runs are separate benches that run side by side, each from its own presets, and the early start moved to the model bench and ``make lock-early``.
+     - Minutes printed by each bench, and CI's own minutes printed last by ``.ci/run``. See F4 for what is not met.
+   * - V2
+     - The behavioural oscillator was fitted to a vco run with stand-in loads, which left the whole top 790 ppm fast, so a transistor run started from the settling state drifted by 5 to 6% of the period in ten cycles.
+     - model agreement
+     - The settling run's ring is fitted to a run of ``pll_core`` with every real load, started from the oscillator's settled state (see the note on the two loop runs). The model's start phase and frequency offset are fitted by least squares to the transistor run's ten cycles before the step (``model/step.py``).
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_model_step.py``.
+   * - V3
+     - Ten cycles started in lock never tested the transistor divider, so a divider that applies the modulus one division late would pass.
+     - a broken divider passes both lock rows
+     - Window, count and helper are checked on all 35 transistor cycles, which cover two residue periods with every carry cycle.
+     - ``pllmeas.step_lock`` in the ``loop`` bench, and ``tests/test_pllmeas.py`` (one displaced window at each cycle, the modulus a division late, a count one off, the helper once, a window that closes before the DTC edge).
+   * - V4
+     - The largest per-cycle phase difference after a step read only 16.5% for a model with 1.45 times the loop gain.
+     - model agreement blind to gain errors
+     - ``step_error_pct`` compares the per-cycle corrections e[k+1] - e[k] over the 25 cycles after the step, as a share of the transistors' first correction.
+     - ``tests/test_agreement.py``: a model with 0.8 and with 1.25 times the loop gain reads between 20% and 40%, over the row's 20%.

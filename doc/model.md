@@ -169,26 +169,25 @@ A ring that speeds up quickly therefore leaves the window before vctrl reaches t
 
 ## Results at the corners
 
-The `model` bench fits a parameter set at each corner from the schematic blocks and then runs `model/cases.py` on it. The figures below are the model's, on the sets that `signoff sim signoff/skystrobe.toml model` fitted at each corner (out folders `build/models/model_tt`, `model_ss` and `model_ff`), with the cases run again on those sets after the gain LMS began to take signs only from samples inside the window. The runner took 3.3, 8.6 and 3.2 minutes at tt, ss_cold and ff_hot, the ss_cold run being longer because each of its four bring-ups without lock polls to the bound.
+The `model` bench fits a parameter set at each corner from the schematic blocks and then runs `model/cases.py` on it. The figures below are the model's, with the 24 kOhm filter and the gain trim's lobe selection (see the note on the gain trim at small fractions). The tt and ff_hot columns come from whole bench runs (`signoff sim signoff/skystrobe.toml model --corner CORNER`, out folders `build/lms/model-tt` and `build/lms/model-ff_hot`). The ss_cold column is `model/cases.py` on the set fitted in `build/lms/model-ss_cold` (out folder `build/lms/cases-a2-ss_cold`). The cases took 2.8 to 3.4 minutes a corner.
 
 | Case | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| cold start 13.9375 | 1 | 0 | 1 |
+| cold start 13.9375 | 1, K 704.6 | 1, K 562.7 | 1, K 854.4 |
 | cold start 9.0 | 1 | 1 | 1 |
 | cold start 14.0 | 1 | 1 | 1 |
-| cold start 12 + 4095/4096 | 1 | 0 | 1 |
+| cold start 12 + 4095/4096 | 1, after 787,029 cycles | 1, after 787,029 cycles | 1, after 787,029 cycles |
 | cold start 13 + 1/64 | 1 | 1 | 1 |
-| cold start 13 + 63/64 | 1 | 0 | 1 |
-| spur 13 + 1/4096 (dBc) | -46.1 | -41.7 | -48.2 |
-| spur 13 + 1/256 (dBc) | -59.5 | -53.8 | -63.5 |
-| spur 13 + 1/64 (dBc) | -61.6 | -48.5 | -50.0 |
-| spur 13 + 63/64 (dBc) | -53.1 | not measured, no lock | -55.1 |
-| spur at the peaking frequency (dBc) | -61.3 at 377.7 kHz | -52.2 at 249.5 kHz | -66.6 at 357.8 kHz |
+| cold start 13 + 63/64 | 1 | 1 | 1 |
+| spur 13 + 1/4096 (dBc) | -49.3 | -41.1 | -47.2 |
+| spur 13 + 1/256 (dBc) | -46.0 | -48.2 | -62.2 |
+| spur 13 + 1/64 (dBc) | -49.6 | -56.2 | -45.1 |
+| spur 13 + 63/64 (dBc) | -56.9 | -54.1 | -50.8 |
+| spur at the peaking frequency (dBc) | -46.7 at 359.4 kHz | -53.5 at 308.2 kHz | -58.8 at 435.7 kHz |
+| bandwidth over 450, 575 and 700 MHz (MHz) | 1.87 to 2.01 | 1.15 to 1.77 | 2.38 to 2.47 |
+| peaking (dB) | 0.77 to 0.81 | 0.98 | 0.78 to 0.80 |
 
-The three misses at ss_cold are listed, not mended here.
-
-- At 13.9375 and 13 + 63/64 the band search keeps band 3, which runs at 709.0 MHz at vmid in the ss_cold set and is the nearest band there. Its tuning ratio at 0.45 V is 0.987, so it reaches down only to 699.6 MHz, above both channels (696.9 and 699.2 MHz). vctrl runs to the low flag, lock is lost, and the next search picks band 3 again. Band 4 (681.1 MHz at vmid) reaches both channels near 0.89 V. The ring tunes 1.3% below vmid and 9.5% above it, so the nearest band at vmid is the wrong choice whenever it is faster than the channel by more than about 1.3%.
-- At 12 + 4095/4096 the loop runs on band 5 near 0.74 V, where the ring's gain is a third of that at 0.9 V, and K starts 27% above the 560 that the ss_cold DTC needs. Each of the rare residue wraps moves the DTC edge by about a quarter of a period, outside the window, and K wanders (803.7 after 1.07 M cycles) while the loop loses lock again and again. We have not found the mechanism in full.
+The true K is about 690.5 at tt, 560.4 at ss_cold and 855.8 at ff_hot. The ss_cold bandwidth and peaking come from the 24 kOhm set of an earlier bench run (`build/main/modelR-ss_cold`), whose fit the gain trim does not touch. On 12 + 4095/4096 each gear waits for 64 residue wraps, one every 4096 cycles, so that bring-up takes 15.7 ms.
 
 ## Limits of the model
 

@@ -1,0 +1,56 @@
+# Loop: the two runs at the three corners
+
+We ran both loop benches at tt, ss_cold and ff_hot on the schematic, six runs side by side, with the benches' 30-minute bound raised to 90 minutes in a copy of the configuration (run folders build/main/settle-CORNER and build/main/loop-CORNER). Neither bench passed at any corner, for three separate reasons.
+
+## Run time
+
+| Bench | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| settling run, ngspice (min) | 67.8 | 70.0 | 61.0 |
+| settling run, ngspice processor (min) | 59.2 | 61.7 | 52.3 |
+| transistor run, whole bench (min) | 85.3 | 85.0 | 82.4 |
+| transistor run, ngspice (min) | 61.3 | 59.9 | 59.3 |
+| transistor run, ngspice processor (min) | 52.6 | 51.6 | 50.8 |
+| transistor run, model fit (min) | 13.7 | 13.6 | 13.9 |
+
+Eight to eleven processes shared the eight cores for most of these runs, so the wall minutes are up to a third above the processor minutes (75.9 processor minutes for the whole tt transistor bench). Either way both benches are about twice the 30 minutes a corner that sign-off allows them, so in sign-off they stop at that bound. The note on the two loop runs gives where the time goes and what was tried against it.
+
+## Settling run
+
+Each settling run ended with ngspice's co-simulation printing `error: time reversal ... in icarus shim vpi!` (84, 87 and 95 times at tt, ss_cold and ff_hot). The shim prints it when ngspice rejects a time step after the logic has already been advanced to it. The bench fails a run on any error line, so it printed no figure. The rejected steps come from the logic's bridges (the note on the two loop runs: 229 rejected points in 50 ns of the transistor deck, none with the logic outputs held by sources). The reversals are 2 to 13 ps, less than one time step, but the logic's state at those points is not checked, so the runs do not count.
+
+Read from the same data with the bench's lock rule (`pllmeas.settled_lock`), outside the bench and only to see where the loop went, every corner settles:
+
+| Figure (% of the period) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| first sampled error | +12.5 | +12.3 | +12.0 |
+| worst of the last 32 cycles | 1.77 | 3.03 | 2.75 |
+| mean of the last 16 cycles, from the tap crossing | +0.25 | -1.27 | -1.33 |
+| drift between the last two 16-cycle means | 0.17 | 0.01 | 0.30 |
+| helper cycles | 0 | 0 | 0 |
+
+The first sample lies 7% of a period later than the 5% start that the bench placed, at every corner. The placement uses the DTC delay that the fit run measured at the first code, so the first edge of the settling run is later than that by about 100 ps. We did not find why.
+
+## Transistor run
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| locked | 0 | 0 | 0 |
+| start error (% of the period, placed at +2) | +2.92 | +2.52 | -41.96 |
+| worst of the ten cycles before the step (%) | 5.75 | 5.05 | -51.56 |
+| corrections of the wrong sign before the step | 1 | 6 | 0 |
+| window misses, count misses, helper cycles | 0, 0, 0 | 0, 0, 0 | 33, 0, 32 |
+| mean of the last 8 cycles (%) | +2.31 | +3.21 | -49.48 |
+| `step_error_pct` | 441.6 | 20.58 | not made |
+| power (mW) | 7.62 | 6.03 | 9.87 |
+
+At tt and ss_cold the divider, the window and the helper were clean on all 36 samples, and the run missed the rule only because one sample before the step read 5.75% and 5.05% of the period against the 5% bound, with the DTC's quantization moving the sampled error by up to 2% from cycle to cycle. The model comparison at tt fitted a frequency offset of 259 ppm to the ten cycles before the step, and its corrections after the step then bore no relation to the transistors'. At ff_hot the first sample lay 42% of a period early, outside the window, the helper pumped on 32 cycles and the error never came back within 35 cycles, so the start placement failed there. The fit run at ff_hot moved the oscillator by +761 ppm against the stand-in loads and the preset vctrl by 3 mV. We did not trace the placement further.
+
+## What stays open
+
+- The benches' run time (about 60 minutes of ngspice a run), which keeps both out of sign-off.
+- The co-simulation's time reversal on rejected steps in the settling deck.
+- The transistor run's start placement (half a period at ff_hot, and the 7% late first sample of the settling run).
+- The model comparison's fitted frequency offset at tt.
+
+Each is on `signoff/pending` under the rows that it keeps open.
