@@ -4,65 +4,96 @@ skystrobe is clock IP for a DRAM interface PHY on SKY130 at 1.8 V. It is a fract
 
 ```
  ref 50 MHz --> DTC --> sampler: T&H -> Gm -> pulser --> filter --> vctrl
-                 ^ code      ^ window  | held                 |
-                 |           |         v                      v
+                 ^ code      ^ window  | held            |     |
+                 |           |         v                 |     +--> vflags (edge_lo, edge_hi)
    logic <- sign +- StrongARM          regulator --> ring (4 stages, 64 bands)
-   | | |                                              | p0..p3, n0..n3
-   | | +- band ---------------------------------------+
-   | +- modulus --> divider (3 x TSPC 2/3) <-- p0/n0 -+
-   +- enable --> helper (PFD + pump outside the window)    output buffers --> PHY
+   | | | |                                            | p0..p3, n0..n3
+   | | | +- band -------------------------------------+
+   | | +- modulus --> divider (3 x TSPC 2/3) <- n3/p3 +
+   | |                  +- out --> band counter       output buffers --> PHY
+   | +- enable --> helper (PFD + pump outside the window)
+   +- APB3 registers (channel, reciprocal, control, status, band, gain word)
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/pll_core.sp` wires them with the kit buffers that carry the logic's outputs. The logic is synthesisable SystemVerilog in `rtl/` and acts in the transistor deck through ngspice's `d_cosim` on Icarus. `doc/interfaces.md` gives the ports, polarity and loop timing, and `doc/design_review.rst` the review findings and what covers them.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, and `spice/pll_core.sp` wires them with the kit buffers that carry the logic's outputs. The logic is synthesisable SystemVerilog in `rtl/`: the start-up sequencer, band search on a count of the divider output, the residue modulator, the gear-shifted gain trim, lock and loss-of-lock detection and the APB3 register block. It acts in the transistor decks through ngspice's `d_cosim` on Icarus. `model/` holds real-number SystemVerilog models of every block, the fit that measures them at a corner, and the linear phase-domain model `model/loop.py`. `sw/` holds the C bring-up driver, which runs against the RTL and the models under Verilator. `doc/interfaces.md` gives the ports and loop timing, `doc/logic.md` the registers and the sequencer, `doc/model.md` the models, and `doc/design_review.rst` the review findings and what covers each.
 
 ## Results
 
-All figures below are from the schematic (transistors, junction areas and estimated wire loads) in the sign-off run of this commit (`signoff run signoff/skystrobe.toml`), bench and corner as named. The limits are the specification's.
+The figures below come from `.ci/run` on a clean clone of commit 1ec0059, which ran `signoff run signoff/skystrobe.toml` in 86 minutes on this 8-core machine (the spec checks 64 minutes, the two planted faults 18). Its verdict was `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and both planted faults were caught. Block figures are from the schematic (transistors, junction areas and estimated wire loads), model figures from the real-number model fitted to those schematics at the corner. No figure comes from an extracted layout. The limits are the specification's, or the plan's for the detector, divider and edge-flag rows.
 
-| Figure | Bench | tt | ss_cold | ff_hot | Limit |
-| --- | --- | --- | --- | --- | --- |
-| Lowest frequency, band 63 at 0.45 V (MHz) | vco | 269.0 | 200.1 | 349.4 | 450 or less |
-| Highest frequency, band 0 at 1.15 V (MHz) | vco | 999.7 | 882.2 | 1084.9 | 700 or more |
-| Worst adjacent band overlap (%) | vco | 9.03 | 6.27 | 10.97 | 5 or more |
-| Fine-tuning gain near 700 MHz (MHz/V) | vco | 175.5 | 128.6 | 200.7 | |
-| DTC range over 128 codes (ns) | dtc | 3.680 | 4.535 | 2.968 | 2.22 or more |
-| DTC step (ps) | dtc | 28.98 | 35.71 | 23.37 | |
-| DTC INL, end-point line (% of range) | dtc | 0.129 | 0.143 | 0.101 | |
-| DTC code-0 delay (ns) | dtc | 1.364 | 1.889 | 1.031 | |
-| Locked, channel 13.9375 from a 5% start error | loop | 1 | not aligned | 0 | 1 |
-| Worst sampled error, last 32 cycles (% of period) | loop | 4.78 | | 6.12 | 5 or less |
-| Residual sampled error, last 32 cycles (ps rms) | loop | 41.7 | | 61.6 | |
-| Mean frequency error, last 32 cycles (ppm) | loop | -1.8 | | -48.2 | 200 or less |
-| Power in lock, 696.9 MHz (mW) | loop | 7.55 | | 9.88 | 22 or less at tt |
-| Loop bench run time on one core (min) | loop | 93 | | 89 | |
+| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Lowest frequency, band 63 at 0.45 V (MHz) | vco | schematic | 269.0 | 200.1 | 349.4 | 450 or less |
+| Highest frequency, band 0 at 1.15 V (MHz) | vco | schematic | 999.7 | 882.2 | 1084.9 | 700 or more |
+| Worst adjacent band overlap (%) | vco | schematic | 9.03 | 6.27 | 10.97 | 5 or more |
+| DTC range over 128 codes (ns) | dtc | schematic | 3.680 | 4.535 | 2.968 | 2.22 or more |
+| Detector linear range, window centred (% of period) | detector | schematic | 11.6 | 10.4 | 10.6 | 6 or more |
+| Detector linear range, window an eighth early or late (%) | detector | schematic | 8.47 | 7.32 | 7.60 | 6 or more |
+| Detector linear range at 450 MHz (%) | detector | schematic | 8.96 | 9.52 | 8.69 | 6 or more |
+| Detector charge gain (fC/ps) | detector | schematic | 0.0283 | 0.0267 | 0.0256 | 0.022 to 0.034 |
+| Detector charge zero (% of period) | detector | schematic | +0.41 | -1.64 | +1.44 | within 2.5 |
+| Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 4.38 | 1.86 | 6.07 | 12.5 or less |
+| Count errors, channel and fastest band | divider | schematic | 0 | 0 | 0 | 0 |
+| Edge flag trips, low and high (V) | vflags | schematic | 0.450, 1.151 | 0.450, 1.153 | 0.449, 1.146 | 0.43 to 0.47, 1.13 to 1.17 |
+| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.87 to 2.01 | 1.15 to 1.76 | 2.38 to 2.47 | 1 to 4 |
+| Closed-loop peaking (dB) | model | model | 0.81 | 0.98 | 0.80 | 2 or less |
+| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -46.0 | -41.1 | -45.2 | -35 or less |
+| Cold starts by the C driver that lock (of 6) | model | model | 6 | 6 | 6 | every one |
+| Loop settles from a 5% early and a 5% late start | model | model | both | both | both | both |
+| Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | | 6 or more, 0 |
+| Unknown outputs after reset | logic | RTL (Icarus) | 0 | | | 0 |
 
-The loop locks at tt, but only just: the sampled error settles inside 2% of the period only at 1.56 us of the 1.6 us run, and it stays near 3% rms. At ff_hot it misses the 5% bound, and at ss_cold the bench could not align its start in five runs. The lock transient at tt is drawn below.
+The loop benches (`settle` and `loop`) need about an hour of ngspice a corner on one core, twice the 30 minutes that sign-off allows them, so in the sign-off run they stopped at that bound and their rows are open. We ran them once with the bound raised to 90 minutes in a copy of the configuration (run folders `build/main/settle-CORNER` and `build/main/loop-CORNER`, schematic). The note on the loop runs at the three corners gives the details.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Settling run, worst sampled error of the last 32 cycles (% of period) | settle | schematic, read outside the bench | 1.77 | 3.03 | 2.75 | 5 or less |
+| Transistor run, worst sampled error before the step (% of period) | loop | schematic | 5.75 | 5.05 | 51.6, start misplaced | 5 or less |
+| Transistor run, window, count or helper misses | loop | schematic | 0 | 0 | 33, 0, 32 | 0 |
+| Power in lock, 696.9 MHz (mW) | loop | schematic | 7.62 | 6.03 | 9.87 | 22 or less at tt |
+| Model against transistors, step_error_pct (%) | loop | model and schematic | 441.6 | 20.6 | not made | 20 or less |
+| Whole bench (min) | settle, loop | | 78, 85 | 82, 85 | 70, 82 | 30 or less |
 
-Figures come from `signoff` runs of the named bench on the schematic, with junction areas and estimated wire loads. No figure here comes from the model or an extracted layout, because neither exists yet. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`.
+Every settling run was voided by the co-simulation's time-reversal errors, and the table gives what the bench's own lock rule read from the same data. The transistor run at tt and ss_cold kept the window, the count and the helper clean on all 36 samples but crossed the 5% bound once before the step. At ff_hot its start was placed half a period off. The transistor run at tt is drawn below.
+
+![Transistor run at tt](doc/plots/lock_tt.png)
+
+Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The sign-off command `signoff` must be installed (it is on the project's machines, with ngspice 45, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, ngspice 45 with KLU and `d_cosim`, Icarus Verilog, Verilator and the SKY130 kit under `$PDK_ROOT`. `make tools` names any that is missing. `signoff`'s last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The Python packages go into a local `.venv` on first use.
 
-The main job locks channel 13.9375 (696.9 MHz) on transistors at the typical corner and draws the lock transient into `doc/plots/lock_tt.png`:
-
-    make lock
-
-The project's own tests (measurement code and the logic's self-checking testbench) run with:
+The project's own tests (the measurement code, the models and their driver, and the logic's self-checking testbenches) run with:
 
     make test
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/skystrobe.toml` at every corner, and prints the pending list.
+The main job runs the transistor loop at tt, shows its progress as it goes, and draws its lock transient into `doc/plots/lock_tt.png`. The loop benches need about an hour a corner on one core, more than the 30 minutes that sign-off allows them, so this target and `lock-early` run them from a copy of the configuration with a 120-minute bound:
+
+    make lock
+
+Other entry points:
+
+| Command | What it runs |
+| --- | --- |
+| `make lock-early` | the settling run at tt from a start 5% of a period early |
+| `make signoff` | `signoff run signoff/skystrobe.toml`, every bench at every corner |
+| `signoff sim signoff/skystrobe.toml BENCH --corner tt` | one bench at one corner |
+| `python3 model/cases.py PARAMS` | the model's cold starts and spur sweep on a fitted parameter set |
+| `python3 model/start.py PARAMS --start-error -0.05` | the model loop from the preset state with a start error |
+| `python3 model/loop.py PARAMS` | the linear loop's bandwidth and peaking |
+
+`.ci/run` installs what it uses, builds the RTL and the models, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and its own minutes.
 
 ## Layout of the project
 
 | Path | Contents |
 | --- | --- |
 | `spice/` | one subcircuit a block, and the loop top `pll_core.sp` |
-| `rtl/` | residue modulator, gain LMS and the loop logic core |
-| `benches/` | ngspice decks for each block, the loop bench `loop.py`, the measurement module `pllmeas.py`, and the `d_cosim` wrapper |
+| `rtl/` | sequencer, band counter, residue modulator, gain trim, register block and the logic top `pll_logic.sv` |
+| `model/` | real-number block models, their fit, the loop's harnesses, `loop.py`, the spur analysis and the model cases |
+| `sw/` | the C bring-up driver |
+| `benches/` | ngspice decks for each block, the loop benches `loop.py`, the measurement module `pllmeas.py`, the behavioural ring and divider, and the `d_cosim` wrapper |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the logic testbench, and test cases |
-| `doc/` | block interfaces, design review, design notes and plots |
+| `tests/` | tests of the measurement code and the models, the logic bench and reset test, RTL testbenches, planted faults and test cases |
+| `doc/` | interfaces, logic, models, fit, design review, design notes and plots |
