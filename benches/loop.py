@@ -48,8 +48,8 @@ LOAD_SHIFT_GUESS = 0.00056         # every load of the top against the inv_2 pai
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # Detector gain (C per second of lateness) and filter R, C1, C2 of each corner, as model/fit.py
-# measured them for the model bench (detector 0.0231, 0.0215 and 0.0313 fC/ps; R scaled from the
-# fit of the 20 kOhm filter to the 24 kOhm one, whose resistor has the same length ratio). The
+# measured them for the model bench (detector 0.0231, 0.0215 and 0.0313 fC/ps; R is the fit of
+# the 20 kOhm filter scaled by 24/20 for the longer resistor of the 24 kOhm one). The
 # settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor
 # minutes a corner. These figures set the settling run's length (half again the model's settling
 # time) and the split of the static offset; the lock rule reads the simulated errors alone.
