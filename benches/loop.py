@@ -174,6 +174,21 @@ class Core:
                 nets.update(nodes)
         return sorted(nets - set(ports) - {"0"})
 
+    def nets_below(self, cell, path):
+        """Every net inside one instance of `cell`, down through its own and the kit's cells, as paths."""
+        found = [f"{path}{net}".lower() for net in self.inner_nets(cell)]
+        for line in self.cells[cell][1]:
+            if line[0].lower() == "x":
+                name, _, inner = instance(line)
+                if inner in self.cells:
+                    found += self.nets_below(inner, f"{path}{name}.")
+        return found
+
+    def divider_state(self, path):
+        """The divider's count and window nodes, whose operating point is one of several stable states."""
+        outputs = [f"{path}{self.nets('divider')[port]}".lower() for port in ("out", "win")]
+        return outputs + self.nets_below("divider", f"{path}{self.find('divider')}.")
+
     def ring_nets(self):
         nets = self.nets("ring")
         return [nets[name] for name in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")]
@@ -600,6 +615,7 @@ class FitRun:
     win_rise: float                           # 20 to 80 % of the window edge
     dtc: dict                                 # code -> delay from ref to refd
     vctrl: float
+    divider_state: dict                       # node path -> volts at the start
 
 
 def dtc_lines(edges, codes, stop):
@@ -666,9 +682,13 @@ def fit_run(oscillator, vctrl):
     lines += oscillator.snapshot.ic(core, "xcore.")
     probes = [f"v(xcore.{sampler['tap_p']})", f"v(xcore.{sampler['tap_n']})", f"v(xcore.{divider['ckp']})",
               f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
-    lines += transient(FIT_RUN) + [".save " + " ".join(probes)] + control("fit", probes)
+    state = [f"v({net})" for net in core.divider_state("xcore.")]
+    lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
+    lines += control("fit", probes, [f"wrdata fit_divider.txt " + " ".join(state)])
     ngspice("fit", lines)
     data = read("fit", probes)
+    start = read("fit_divider", state)
+    divider_state = {name[2:-1]: float(start[name][0]) for name in state}
     t = data["time"]
     tap_p, tap_n = data[probes[0]], data[probes[1]]
     ckp, ckn = data[probes[2]], data[probes[3]]
@@ -706,7 +726,7 @@ def fit_run(oscillator, vctrl):
         f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
         f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
     return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
-                  win_rise, delays, vctrl)
+                  win_rise, delays, vctrl, divider_state)
 
 
 def paired(later, earlier, after):
@@ -1118,6 +1138,11 @@ def transistor_run():
         "about [" + " ".join(f"g_{name}" for name in DYNAMIC_OUTPUTS) + "] [" + " ".join(f"d_{name}" for name in DYNAMIC_OUTPUTS) + "] bridge_out"]
     lines += oscillator.snapshot.ic(core, "xcore.")
     lines += [f".ic v(xcore.{vctrl_net})={oscillator.vctrl:.5f} v(xcore.{filt}.zero)={oscillator.vctrl:.5f}"]
+
+    # The divider's flops have several stable operating points, and the deck's solution picks one.
+    # It starts in the fit run's state, so its windows open where the fit run's did.
+    terms = [f"v({name})={value:.5f}" for name, value in fit.divider_state.items()]
+    lines += [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
     probes = [f"v(xcore.{net})" for net in (refd, sampler["tap_p"], sampler["tap_n"], divider["ckp"], divider["ckn"],
                                             divider["win"], divider["m0"], divider["m1"], divider["m2"],
                                             sampler["held_p"], sampler["held_n"], vctrl_net)]
