@@ -23,13 +23,13 @@ Read from the same data with the bench's lock rule (`pllmeas.settled_lock`), out
 
 | Figure (% of the period) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| first sampled error | +12.5 | +12.3 | +12.0 |
+| first sampled error, placed at +5 | +4.94 | +5.18 | +4.93 |
 | worst of the last 32 cycles | 1.77 | 3.03 | 2.75 |
 | mean of the last 16 cycles, from the tap crossing | +0.25 | -1.27 | -1.33 |
 | drift between the last two 16-cycle means | 0.17 | 0.01 | 0.30 |
 | helper cycles | 0 | 0 | 0 |
 
-The first sample lies 7% of a period later than the 5% start that the bench placed, at every corner. The placement uses the DTC delay that the fit run measured at the first code, so the first edge of the settling run is later than that by about 100 ps. We did not find why.
+An earlier reading of this table gave the first sample as about +12% at every corner. That figure came from the DTC edge of the reference pulse at 2 ns, which comes before the divider arms its first window, and the bench's own analysis starts one edge later. The placed sample reads within 0.2% of the 5% aimed at.
 
 ## Transistor run
 
@@ -44,13 +44,14 @@ The first sample lies 7% of a period later than the 5% start that the bench plac
 | `step_error_pct` | 441.6 | 20.58 | not made |
 | power (mW) | 7.62 | 6.03 | 9.87 |
 
-At tt and ss_cold the divider, the window and the helper were clean on all 36 samples, and the run missed the rule only because one sample before the step read 5.75% and 5.05% of the period against the 5% bound, with the DTC's quantization moving the sampled error by up to 2% from cycle to cycle. The model comparison at tt fitted a frequency offset of 259 ppm to the ten cycles before the step, and its corrections after the step then bore no relation to the transistors'. At ff_hot the first sample lay 42% of a period early, outside the window, the helper pumped on 32 cycles and the error never came back within 35 cycles, so the start placement failed there. The fit run at ff_hot moved the oscillator by +761 ppm against the stand-in loads and the preset vctrl by 3 mV. We did not trace the placement further.
+At tt and ss_cold the divider, the window and the helper were clean on all 36 samples. The runs missed the rule on two counts before the step. One sample read 5.75% and 5.05% of the period against the 5% bound, with the DTC's quantization moving the sampled error by up to 2% from cycle to cycle, and 1 and 6 corrections had the wrong sign. At ff_hot the first sample lay 42% of a period early, outside the window, the helper pumped on 32 cycles and the error never came back within 35 cycles. The note on the divider's start state gives the cause, which is now fixed.
+
+At tt the model's sampled errors lie within 7.5 ps of the transistors' on all 36 samples (3.4 ps rms, model_errors.txt in build/main/loop-tt), and the per-cycle corrections after the step differ by at most 2.98 ps. The transistors' first correction after the step was only 0.68 ps, because the DTC's quantization changed by -0.21% of the period in that cycle and nearly cancelled the loop's own correction, so `step_error_pct` read 441.6%. At ss_cold the corrections differ by at most 4.33 ps against a first correction of 21.0 ps (20.58%). Taken net of the DTC's quantization, as the lock rule takes its corrections, the loop's first correction is 3.6 ps at tt and 3.9 ps at ss_cold, and the corrections differ by up to 3 ps and 4.3 ps, which is 82% and 110%. At ss_cold the sampled errors themselves drift apart, up to 28 ps (20.6 ps rms). We did not trace where the model's per-cycle corrections lose those 3 to 4 ps. The fitted frequency offset of 259 ppm at tt amounts to 1.1 mV of vctrl at the ring's 158 MHz/V.
 
 ## What stays open
 
 - The benches' run time (about 60 minutes of ngspice a run), which keeps both out of sign-off.
 - The co-simulation's time reversal on rejected steps in the settling deck.
-- The transistor run's start placement (half a period at ff_hot, and the 7% late first sample of the settling run).
-- The model comparison's fitted frequency offset at tt.
+- The model comparison, whose per-cycle corrections lie 3 to 4 ps from the transistors', and whose figure divides by a first correction that the DTC's quantization can nearly cancel.
 
 Each is on `signoff/pending` under the rows that it keeps open.
