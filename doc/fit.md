@@ -144,7 +144,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
-- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out.
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out.
 - The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
 - No mismatch is simulated, so the comparator's offset is systematic only.
