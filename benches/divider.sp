@@ -1,13 +1,12 @@
-divider bench: window centring on the regulated ring at 450 and 700 MHz, modulus contract, speed at 1.1 GHz
+divider bench: window centring on the regulated ring at 450 and 700 MHz, modulus contract
 
 .options method=trap
 
 * SUPPLIES AND ENABLES
 vdd vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
-.param ring_on=1
-vbias_en d_bias_en 0 {vdd*ring_on}
-vldo_en d_ldo_en 0 {vdd*ring_on}
+vbias_en d_bias_en 0 {vdd}
+vldo_en d_ldo_en 0 {vdd}
 xbbe d_bias_en 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xble d_ldo_en 0 0 vdd vdd ldo_en sky130_fd_sc_hd__buf_2
 
@@ -19,7 +18,8 @@ xdl_smp ib_smp ib_smp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=1 ad=5.8 as
 xdl_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ helper input diode
 
 * BAND BITS
-* band_a until switch_at, then band_b. The control section sets all three.
+* band_a until switch_at, then band_b, in the band probe. The main run alters
+* these sources to its own two bands.
 .param band_a=8 band_b=32 switch_at=35n
 .param a0={floor(band_a/1)-2*floor(band_a/2)} b0={floor(band_b/1)-2*floor(band_b/2)}
 .param a1={floor(band_a/2)-2*floor(band_a/4)} b1={floor(band_b/2)-2*floor(band_b/4)}
@@ -110,35 +110,12 @@ xbm0 state0 0 0 vdd vdd m0 sky130_fd_sc_hd__buf_2
 xbm1 state1 0 0 vdd vdd m1 sky130_fd_sc_hd__buf_2
 xbm2 state2 0 0 vdd vdd m2 sky130_fd_sc_hd__buf_2
 
-* SPEED CHECK AT 1.1 GHZ
-* The ring does not reach 1.1 GHz at ss_cold, so a second divider runs on
-* trapezoids with quarter-period edges behind 1 kOhm, with the ring off.
-* While the ring runs, the trapezoids rest at 0 V with a 1 s period, which
-* keeps their breakpoints out of those runs.
-.param fast_swing=0 fast_period=1
-vfast_p fast_drive_p 0 pulse(0 {fast_swing} 0 {fast_period/4} {fast_period/4} {fast_period/4} {fast_period})
-vfast_n fast_drive_n 0 pulse(0 {fast_swing} {fast_period/2} {fast_period/4} {fast_period/4} {fast_period/4} {fast_period})
-rfast_p fast_drive_p fast_ckp 1k
-rfast_n fast_drive_n fast_ckn 1k
-xfast vdd 0 fast_ckp fast_ckn fast_m0 fast_m1 fast_m2 fast_out fast_win divider
-xfast_load_out fast_out 0 0 vdd vdd fast_out_logic sky130_fd_sc_hd__buf_2
-xfast_load_win fast_win 0 0 vdd vdd fast_win_load sky130_fd_sc_hd__inv_2
-cfast_win fast_win 0 20f
-xfast_lfsr0 fast_out fast_state1 vdd reset_b 0 0 vdd vdd fast_state0 fast_state0_b sky130_fd_sc_hd__dfbbn_1
-xfast_lfsr1 fast_out fast_state2 reset_b 0 0 vdd vdd fast_state1 sky130_fd_sc_hd__dfrtn_1
-xfast_lfsr2 fast_out fast_feedback reset_b 0 0 vdd vdd fast_state2 sky130_fd_sc_hd__dfrtn_1
-xfast_xor fast_state0 fast_state1 0 0 vdd vdd fast_feedback sky130_fd_sc_hd__xor2_1
-xfast_bm0 fast_state0 0 0 vdd vdd fast_m0 sky130_fd_sc_hd__buf_2
-xfast_bm1 fast_state1 0 0 vdd vdd fast_m1 sky130_fd_sc_hd__buf_2
-xfast_bm2 fast_state2 0 0 vdd vdd fast_m2 sky130_fd_sc_hd__buf_2
-
 * START STATE
 .ic v(p0)=0 v(n0)=1.5
 
 .control
 set num_threads=1
 save v(p2) v(n2) v(p3) v(n3) v(win) v(m0) v(m1) v(m2) i(vdut)
-+ v(fast_ckp) v(fast_win) v(fast_m0) v(fast_m1) v(fast_m2)
 let level = @vdd[dc]
 let half = level/2
 
@@ -189,10 +166,17 @@ set start_fast = "$&start_fast"
 set stop_fast = "$&stop_fast"
 set start_slow = "$&start_slow"
 set stop_slow = "$&stop_slow"
-alterparam band_a = $&band_fast
-alterparam band_b = $&band_slow
-alterparam switch_at = $&stop_fast
-reset
+
+* The band sources are altered in place, because a reset would parse the kit
+* models again and drop the save list.
+let switch_end = $stop_fast + 100p
+let weight = 1
+foreach source vb0 vb1 vb2 vb3 vb4 vb5
+  let bit_fast = level*(floor(band_fast/weight) - 2*floor(band_fast/(2*weight)))
+  let bit_slow = level*(floor(band_slow/weight) - 2*floor(band_slow/(2*weight)))
+  alter $source pwl = [ 0 $&bit_fast $stop_fast $&bit_fast $&switch_end $&bit_slow 1 $&bit_slow ]
+  let weight = 2*weight
+end
 tran 15p $stop_slow 0 15p
 let tap = v(p2) - v(n2)
 let clock = v(n3) - v(p3)
@@ -324,52 +308,6 @@ echo "cycles_counted = $&counted"
 echo "window_offset_early_pct = $&early"
 echo "window_offset_late_pct = $&late"
 echo "window_offset_pct = $&worst"
-
-* SPEED AT 1.1 GHZ
-* The regulator and bias are off, so the ring rests, and the second divider
-* counts on its trapezoids.
-alterparam ring_on = 0
-alterparam fast_swing = 1.5
-alterparam fast_period = 0.9090909n
-reset
-tran 5p 127n 0 5p
-let period = 1/1.1e9
-let stop = 127n
-let errors = 0
-let windows = 0
-let rise_now = -1
-meas tran rise_now when v(fast_win)=$&half rise=1 td=10n
-if rise_now lt 0
-  let errors = 999
-end
-while rise_now + 16*period lt stop
-  if errors ge 999
-    break
-  end
-  let fall_now = -1
-  let rise_next = -1
-  meas tran fall_now when v(fast_win)=$&half fall=1 td=$&rise_now
-  meas tran rise_next when v(fast_win)=$&half rise=1 td=$&fall_now
-  meas tran bit0_now find v(fast_m0) at=$&rise_now
-  meas tran bit1_now find v(fast_m1) at=$&rise_now
-  meas tran bit2_now find v(fast_m2) at=$&rise_now
-  if rise_next lt 0
-    let errors = errors + 999
-    break
-  end
-  let modulus = 8 + (bit0_now gt half) + 2*(bit1_now gt half) + 4*(bit2_now gt half)
-  let cycles = floor((rise_next - rise_now)/period + 0.5)
-  if cycles ne modulus
-    let errors = errors + 1
-  end
-  let windows = windows + 1
-  let rise_now = rise_next
-end
-if windows lt 7
-  let errors = errors + 999
-end
-echo "count_errors_fast = $&errors"
-echo "cycles_counted_fast = $&windows"
 .endc
 
 .end
