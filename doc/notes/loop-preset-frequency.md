@@ -5,3 +5,5 @@ The first closed-loop trial ran at tt with a regulator stand-in (an ideal 1.5 V 
 Two causes were found in its waveforms. The ring ran 790 ppm fast, because the band and vctrl search measures the oscillator with inv_2 loads standing for the divider and the sampler, while the whole top loads those inverters with the real blocks. The error ramp is that frequency error. The earlier sampler also pumped the wrong way. With a held difference of +89 mV (a late DTC edge) vctrl rose by 1.1 mV instead of falling, so the loop could not pull the error back.
 
 The sampler in this release sinks current for a late edge, as the block interfaces require, and the loop bench at tt now locks with it. The loop bench now trims vctrl in its first start-up runs, which are the whole top with the sampler and helper off, until the ring is within 50 ppm of the channel. Only then does it align the reference edge to the window.
+
+The fit run of the two loop benches had the sampler and helper off in the same way. In the transistor runs at tt and ss_cold (build/main/loop-CORNER, schematic) the ring then ran at +200 ppm and -350 ppm from the channel once the regulator had settled, with vctrl still at its preset, and this offset drove the sampled error up over the ten cycles before the step. A fit run at tt with both enabled (build/main/en-tt, schematic) ran 103 ppm slower over the same 52 ns than one with both off, so the fit run now enables them as the loop does. That accounts for part of the offset only. The rest was not traced.
