@@ -1,10 +1,11 @@
 detector bench: sampler and StrongARM against a stepped tap phase
 
 * TIMING
-* smp runs at nref tap periods plus a step, so each reference edge lands one step later on the tap
-.param tvco={1/696.875e6} nref=14 tref={nref*tvco} ttap=1n
+* smp runs at nref tap periods plus a step, so each reference edge lands one step later on the tap.
+* The first reference edge comes one tap period after the tap starts.
+.param tvco={1/696.875e6} nref=14 tref={nref*tvco} ttap=1n tlead={tvco}
 .param off0=0 dstep=0 tcal=0 wcal=0 wshift=0 winamp={vdd}
-.param tsmp={ttap+tref+off0+tcal}
+.param tsmp={ttap+tlead+off0+tcal}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -29,7 +30,7 @@ cwtn tap_n 0 5f
 * The window spans a half period centred on the tap crossing, displaced by wshift
 vsm smd 0 pulse(0 {vdd} {tsmp-50p} 100p 100p {tref/2-100p} {tref+dstep})
 xsm smd 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
-vwi wid 0 pulse(0 {winamp} {ttap+tref-tvco/4-30p+wcal+wshift} 60p 60p {tvco/2-60p} {tref})
+vwi wid 0 pulse(0 {winamp} {ttap+tlead-tvco/4-30p+wcal+wshift} 60p 60p {tvco/2-60p} {tref})
 xwi wid 0 0 vdd vdd win sky130_fd_sc_hd__buf_2
 ven end 0 {vdd}
 xen end 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -42,8 +43,9 @@ xsb smp 0 0 vdd vdd smpb sky130_fd_sc_hd__inv_1
 xsl smpb sign 0 0 vdd vdd signq sky130_fd_sc_hd__dfxtp_1
 
 * DECISION AT 1 MV
-vdp dpd 0 pwl(0 1.2505 {ttap+1.5*tref} 1.2505 {ttap+1.5*tref+50p} 1.2495 {ttap+2.5*tref} 1.2495
-+ {ttap+2.5*tref+50p} 1.2505 {ttap+3.5*tref} 1.2505 {ttap+3.5*tref+50p} 1.2495)
+vdp dpd 0 pwl(0 1.2505 {ttap+tlead+0.5*tref} 1.2505 {ttap+tlead+0.5*tref+50p} 1.2495
++ {ttap+tlead+1.5*tref} 1.2495 {ttap+tlead+1.5*tref+50p} 1.2505 {ttap+tlead+2.5*tref} 1.2505
++ {ttap+tlead+2.5*tref+50p} 1.2495)
 vdn dnd 0 1.25
 rdp dpd dp 2k
 rdn dnd dn 2k
@@ -84,7 +86,7 @@ let ncur = 0
 
 * CALIBRATION
 * Aligns the first smp edge with the tap crossing and the window with its intended place
-tran 10p 25n
+tran 10p 4n
 let vh = v(vdd)[0]/2
 let dtap = v(tap_p)-v(tap_n)
 let ts = -1
@@ -182,7 +184,13 @@ foreach run 1 2 3 4 5 6
   alterparam winamp=$&wa
   alterparam wshift=$&ws
   reset
-  let tstop = (const.ncyc+1.6)*nr*tvr
+
+  * A run ends 1 ns after the charge window of its last cycle closes, and the coarse sweep at the end
+  * of its power window
+  let tstop = 1e-9+tvr+(const.ncyc-1)*(nr*tvr+stp)+o0+19e-9
+  if $run = 1
+    let tstop = tvr+const.ncyc*nr*tvr+1e-9
+  end
   tran 10p $&tstop
   let tcur = const.pcur
   let vh = v(vdd)[0]/2
@@ -229,8 +237,8 @@ foreach run 1 2 3 4 5 6
       quit 1
     end
     let const.pw = pwv
-    let t0 = 2*const.ncur*tcur
-    let t1 = (const.ncyc+1)*const.ncur*tcur
+    let t0 = tcur+const.ncur*tcur
+    let t1 = tcur+const.ncyc*const.ncur*tcur
     let iav = 0
     meas tran iav avg i(vsup) from=$&t0 to=$&t1
     let icv = 0
