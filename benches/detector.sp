@@ -185,8 +185,8 @@ foreach run 1 2 3 4 5 6
   alterparam wshift=$&ws
   reset
 
-  * A run ends 1 ns after the charge window of its last cycle closes, and the coarse sweep at the end
-  * of its power window
+  * A run ends 1 ns after the charge window of its last cycle closes, the coarse sweep 1 ns after its
+  * power window
   let tstop = 1e-9+tvr+(const.ncyc-1)*(nr*tvr+stp)+o0+19e-9
   if $run = 1
     let tstop = tvr+const.ncyc*nr*tvr+1e-9
