@@ -48,6 +48,10 @@ At tt and ss_cold the divider, the window and the helper were clean on all 36 sa
 
 At tt the model's sampled errors lie within 7.5 ps of the transistors' on all 36 samples (3.4 ps rms, model_errors.txt in build/main/loop-tt), and the per-cycle corrections after the step differ by at most 2.98 ps. The transistors' first correction after the step was only 0.68 ps, because the DTC's quantization changed by -0.21% of the period in that cycle and nearly cancelled the loop's own correction, so `step_error_pct` read 441.6%. At ss_cold the corrections differ by at most 4.33 ps against a first correction of 21.0 ps (20.58%). Taken net of the DTC's quantization, as the lock rule takes its corrections, the loop's first correction is 3.6 ps at tt and 3.9 ps at ss_cold, and the corrections differ by up to 3 ps and 4.3 ps, which is 82% and 110%. At ss_cold the sampled errors themselves drift apart, up to 28 ps (20.6 ps rms). We did not trace where the model's per-cycle corrections lose those 3 to 4 ps. The fitted frequency offset of 259 ppm at tt amounts to 1.1 mV of vctrl at the ring's 158 MHz/V.
 
+## Transistor run at ff_hot, after the divider fix
+
+With the divider started in the fit run's state (the note on the divider's start state), the transistor run at ff_hot was run again with the same 90-minute bound (build/main/loop2-ff_hot, schematic). The divider, the window and the helper were clean on all 36 samples, and every sample before the step lay within 3.66% of the period. Net of the DTC's quantization the error fell from 3.35% to 1.86% over the ten cycles, with corrections of -0.09 to -0.28% a cycle, except one of +0.01% (0.14 ps) from the ninth to the tenth sample. The rule counts that one as a correction of the wrong sign, so the run did not pass. It gave 9.98 mW, and `step_error_pct` read 36.1% with a fitted start offset of 105 ppm. The run took 80.9 minutes, 58.2 of them in ngspice.
+
 ## What stays open
 
 - The benches' run time (about 60 minutes of ngspice a run), which keeps both out of sign-off.
