@@ -2,6 +2,16 @@ vco bench: regulator and ring with the loop-top loads, every band at both ends o
 
 .options method=trap
 
+* The plain Newton attempt at the held operating point never converges, so it
+* is skipped, and gmin is stepped by 5 rather than 10, which saves about a
+* third of the iterations there.
+.options noopiter gminfactor=5
+
+* RUN END
+* A run ends at the seventh rising crossing, the last edge that is measured.
+.options autostop
+.meas tran tcross_end when v(p0)=v(n0) rise=7
+
 * SUPPLY AND ENABLES
 vsup vdd 0 {vdd}
 xenb vdd 0 0 vdd vdd en_bias sky130_fd_sc_hd__buf_2
@@ -284,5 +294,9 @@ if failures = 0
   echo "supply_gain_per_v = $&supply_gain_per_v"
   echo "iring_ma = $&iring_ma"
 end
+
+* Batch mode would otherwise run the circuit once more after this section and
+* report the run-end measure as failed.
+quit
 .endc
 .end
