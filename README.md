@@ -83,7 +83,7 @@ Other entry points:
 | `python3 model/start.py PARAMS --start-error -0.05` | the model loop from the preset state with a start error |
 | `python3 model/loop.py PARAMS` | the linear loop's bandwidth and peaking |
 
-`.ci/run` installs what it uses, builds the RTL and the models, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and its own minutes.
+`.ci/run` installs what it uses, builds the RTL and the models, runs `make test` beside `signoff run` on every configuration in `signoff/`, prints the tests' log after the sign-off, and then the pending list and its own minutes. Either failing fails the run.
 
 ## Layout of the project
 
