@@ -43,18 +43,19 @@ The figures below come from `.ci/run` on a clean clone of commit 1ec0059, which 
 | Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | | 6 or more, 0 |
 | Unknown outputs after reset | logic | RTL (Icarus) | 0 | | | 0 |
 
-The loop benches (`settle` and `loop`) need about an hour of ngspice a corner on one core, twice the 30 minutes that sign-off allows them, so in the sign-off run they stopped at that bound and their rows are open. We ran them once with the bound raised to 90 minutes in a copy of the configuration (run folders `build/main/settle-CORNER` and `build/main/loop-CORNER`, schematic). The note on the loop runs at the three corners gives the details.
+The loop benches (`settle` and `loop`) need about an hour of ngspice a corner on one core, twice the 30 minutes that sign-off allows them, so in the sign-off run they stopped at that bound and their rows are open. We ran them once with the bound raised to 90 minutes in a copy of the configuration (run folders `build/main/settle-CORNER` and `build/main/loop-CORNER`, schematic), and the transistor run at ff_hot once more after a fix to its start (`build/main/loop2-ff_hot`). The note on the loop runs at the three corners gives the details.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Settling run, worst sampled error of the last 32 cycles (% of period) | settle | schematic, read outside the bench | 1.77 | 3.03 | 2.75 | 5 or less |
-| Transistor run, worst sampled error before the step (% of period) | loop | schematic | 5.75 | 5.05 | 51.6, start misplaced | 5 or less |
-| Transistor run, window, count or helper misses | loop | schematic | 0 | 0 | 33, 0, 32 | 0 |
-| Power in lock, 696.9 MHz (mW) | loop | schematic | 7.62 | 6.03 | 9.87 | 22 or less at tt |
-| Model against transistors, step_error_pct (%) | loop | model and schematic | 441.6 | 20.6 | not made | 20 or less |
-| Whole bench (min) | settle, loop | | 78, 85 | 82, 85 | 70, 82 | 30 or less |
+| Transistor run, worst sampled error before the step (% of period) | loop | schematic | 5.75 | 5.05 | 3.66 | 5 or less |
+| Transistor run, corrections of the wrong sign before the step | loop | schematic | 1 | 6 | 1 | 0 |
+| Transistor run, window, count or helper misses | loop | schematic | 0 | 0 | 0 | 0 |
+| Power in lock, 696.9 MHz (mW) | loop | schematic | 7.62 | 6.03 | 9.98 | 22 or less at tt |
+| Model against transistors, step_error_pct (%) | loop | model and schematic | 441.6 | 20.6 | 36.1 | 20 or less |
+| Whole bench (min) | settle, loop | | 78, 85 | 82, 85 | 70, 81 | 30 or less |
 
-Every settling run was voided by the co-simulation's time-reversal errors, and the table gives what the bench's own lock rule read from the same data. The transistor run at tt and ss_cold kept the window, the count and the helper clean on all 36 samples but crossed the 5% bound once before the step. At ff_hot its start was placed half a period off. The transistor run at tt is drawn below.
+Every settling run was voided by the co-simulation's time-reversal errors, and the table gives what the bench's own lock rule read from the same data. The transistor run kept the window, the count and the helper clean on all 36 samples at every corner. At tt and ss_cold it crossed the 5% bound once before the step. At ff_hot it stayed within 3.66%, and its one correction of the wrong sign was +0.01% of the period. The first ff_hot run had its start placed half a period off, because the divider's flops settled in another state than in the fit run, and the divider now starts in the fit run's state. The transistor run at tt is drawn below.
 
 ![Transistor run at tt](doc/plots/lock_tt.png)
 
