@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1ec0059, which ran `signoff run signoff/skystrobe.toml` in 86 minutes on this 8-core machine (the spec checks 64 minutes, the two planted faults 18). Its verdict was `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and both planted faults were caught. Block figures are from the schematic (transistors, junction areas and estimated wire loads), model figures from the real-number model fitted to those schematics at the corner. No figure comes from an extracted layout. The limits are the specification's, or the plan's for the detector, divider and edge-flag rows.
+The figures below come from `.ci/run` on a clean clone of commit cfce1e4, which took 73 minutes on this 8-core machine, with `signoff run signoff/skystrobe.toml` spending 55 minutes on the spec checks and 17 on the two planted faults. The note on CI's run time gives where those minutes go. Its verdict was `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and both planted faults were caught. Block figures are from the schematic (transistors, junction areas and estimated wire loads), model figures from the real-number model fitted to those schematics at the corner. No figure comes from an extracted layout. The limits are the specification's, or the plan's for the detector, divider and edge-flag rows.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -28,12 +28,12 @@ The figures below come from `.ci/run` on a clean clone of commit 1ec0059, which 
 | Worst adjacent band overlap (%) | vco | schematic | 9.03 | 6.27 | 10.97 | 5 or more |
 | DTC range over 128 codes (ns) | dtc | schematic | 3.680 | 4.535 | 2.968 | 2.22 or more |
 | Detector linear range, window centred (% of period) | detector | schematic | 11.6 | 10.4 | 10.6 | 6 or more |
-| Detector linear range, window an eighth early or late (%) | detector | schematic | 8.47 | 7.32 | 7.60 | 6 or more |
+| Detector linear range, window an eighth early or late (%) | detector | schematic | 8.47 | 7.32 | 7.58 | 6 or more |
 | Detector linear range at 450 MHz (%) | detector | schematic | 8.96 | 9.52 | 8.69 | 6 or more |
 | Detector charge gain (fC/ps) | detector | schematic | 0.0283 | 0.0267 | 0.0256 | 0.022 to 0.034 |
 | Detector charge zero (% of period) | detector | schematic | +0.41 | -1.64 | +1.44 | within 2.5 |
 | Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 4.38 | 1.86 | 6.07 | 12.5 or less |
-| Count errors, channel and fastest band | divider | schematic | 0 | 0 | 0 | 0 |
+| Count errors, on the ring and at 1.1 GHz | divider, divider_speed | schematic | 0 | 0 | 0 | 0 |
 | Edge flag trips, low and high (V) | vflags | schematic | 0.450, 1.151 | 0.450, 1.153 | 0.449, 1.146 | 0.43 to 0.47, 1.13 to 1.17 |
 | Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.87 to 2.01 | 1.15 to 1.76 | 2.38 to 2.47 | 1 to 4 |
 | Closed-loop peaking (dB) | model | model | 0.81 | 0.98 | 0.80 | 2 or less |

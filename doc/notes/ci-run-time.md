@@ -1,0 +1,22 @@
+# CI run time
+
+`.ci/run` on a clean clone of cfce1e4 took 73 minutes on this 8-core machine, against the 75 minutes it is allowed and the 45 aimed at. The build took 2 minutes, `signoff run` 55 minutes on the spec checks and 17 on the two planted faults, and `make test` ran beside the spec checks (62 s for pytest). The run before it, on 1ec0059, took 86 minutes.
+
+Sign-off starts each bench as the first row that needs it comes up, in the order of the rows, so the benches of the locked rows start first and the plan's own rows (detector, divider, edge flags) come last. The bench minutes of the cfce1e4 run, every core busy:
+
+| Bench | tt | ss_cold | ff_hot | Started after (min) |
+| --- | --- | --- | --- | --- |
+| vco | 15.3 | 17.3 | 13.7 | 0 |
+| dtc | 6.0 | 6.1 | 6.0 | 0 |
+| loop | 30, stopped | 30, stopped | 30, stopped | 0 to 6 |
+| settle | 30, stopped | 30, stopped | 30, stopped | 6 to 14 |
+| model | 18.3 | 18.1 | 18.1 | 15 to 30 |
+| logic | 3.6 | | | 30 |
+| detector | 21.3 | 21.0 | 19.4 | 34 to 35 |
+| divider | 12.1 | 11.7 | 11.2 | 36 |
+| divider_speed | 3.8 | 3.8 | 3.8 | 44 to 47 |
+| vflags | 3.4 | 3.4 | 3.5 | 47 |
+
+The spec checks took about 420 core-minutes, and 180 of them are the six loop runs, which stop at their 30-minute bound without a figure because each needs about 80 minutes (the note on the loop runs at the three corners). The detector bench starts only when the loop runs free their cores, and its 20 minutes set the end of the spec checks. The faults rerun the model bench at every corner and the logic bench, so the fit's 13 minutes are paid again there.
+
+The divider, detector and vco benches were made faster without changing what they measure (their notes give the profiles and trials), and this took CI from 86 to 73 minutes. The fit of the model bench could not be made faster within the same accuracy (the note on the fit's run time). A loop bench that finishes within its bound would save most of its 30 minutes a corner, because its figures would come with it.
