@@ -19,4 +19,4 @@ Sign-off starts each bench as the first row that needs it comes up, in the order
 
 The spec checks took about 420 core-minutes, and 180 of them are the six loop runs, which stop at their 30-minute bound without a figure because each needs about 80 minutes (the note on the loop runs at the three corners). The detector bench starts only when the loop runs free their cores, and its 20 minutes set the end of the spec checks. The faults rerun the model bench at every corner and the logic bench, so the fit's 13 minutes are paid again there.
 
-The divider, detector and vco benches were made faster without changing what they measure (their notes give the profiles and trials), and this took CI from 86 to 73 minutes. The fit of the model bench could not be made faster within the same accuracy (the note on the fit's run time). A loop bench that finishes within its bound would save most of its 30 minutes a corner, because its figures would come with it.
+The divider, detector and vco benches were made faster without changing what they measure (their notes give the profiles and trials), and this took CI from 86 to 73 minutes. The fit of the model bench could not be made faster within the same accuracy (the note on the fit's run time). The six loop runs cost CI up to 180 core-minutes whether they finish or stop, so CI comes much closer to 45 minutes only when the loop benches run faster.
