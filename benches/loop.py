@@ -686,7 +686,7 @@ def fit_run(oscillator, vctrl):
               f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
     state = [f"v({net})" for net in core.divider_state("xcore.")]
     lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
-    lines += control("fit", probes, [f"wrdata fit_divider.txt " + " ".join(state)])
+    lines += control("fit", probes, ["wrdata fit_divider.txt " + " ".join(state)])
     ngspice("fit", lines)
     data = read("fit", probes)
     start = read("fit_divider", state)
