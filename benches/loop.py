@@ -672,9 +672,7 @@ def fit_run(oscillator, vctrl):
     lines += ["xcore " + " ".join(core_ports(core, ["vctrl"])) + " pll_core_fit"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
     lines += [f"vvc vctrl_src 0 {vctrl:.5f}", "rvc vctrl_src vctrl 100"]
-    # The sampler and the helper run as in the loop, because an enabled sampler slows the ring by
-    # about 100 ppm at tt.
-    levels = {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1, "smp_en": 1, "help_en": 1}
+    levels = {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}
     lines += static_sources(core, levels, skip=["m0", "m1", "m2", "c0", "c1", "c2", "c3", "c4", "c5", "c6"])
     modulus = INT_N - 8
     for bit in range(3):

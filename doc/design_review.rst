@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - F5
      - ff_hot missed at 6.1% of the period and ss_cold gave no figure.
      - ``lock_corners``
-     - F1 to F4, then lock at every corner, in three recorded attempts. Not met. On the transistor run (build/main/loop-CORNER, schematic) the divider, window and helper were clean on all 36 samples at tt and ss_cold, but one sample before the step read 5.75% and 5.05% of the period against 5%, with 1 and 6 corrections of the wrong sign. At ff_hot the start was first placed half a period off, because the divider's flops settled in a different state than in the fit run. With the divider started in the fit run's state (see the note on the divider's start state), every sample before the step lay within 3.66%, the window, count and helper were clean, and one correction of +0.01% of the period counted as the wrong sign (build/main/loop2-ff_hot, schematic). The fit run now also enables the sampler and helper, which moved the ring by 103 ppm at tt, to cut the start's frequency offset. No run has been made with that change yet.
+     - F1 to F4, then lock at every corner, in three recorded attempts. Not met. On the transistor run (build/main/loop-CORNER, schematic) the divider, window and helper were clean on all 36 samples at tt and ss_cold, but one sample before the step read 5.75% and 5.05% of the period against 5%, with 1 and 6 corrections of the wrong sign. At ff_hot the start was first placed half a period off, because the divider's flops settled in a different state than in the fit run. With the divider started in the fit run's state (see the note on the divider's start state), every sample before the step lay within 3.66%, the window, count and helper were clean, and one correction of +0.01% of the period counted as the wrong sign (build/main/loop2-ff_hot, schematic). A fit run with the sampler and helper enabled, tried against the start's frequency offset, left the samples at 6.69% (tt) and 5.63% (ss_cold) and was not kept (build/main/loop3-CORNER, schematic).
      - ``lock_corners`` in the ``loop`` bench and ``lock_settling`` in the ``settle`` bench at every corner, both on ``signoff/pending`` with these figures.
    * - V1
      - A settling run that kept every block but the oscillator and divider as transistors still cost about 26 ms a step, so two starts and the transistor run in sequence would take 110 to 120 minutes a corner.
