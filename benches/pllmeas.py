@@ -386,3 +386,39 @@ def average_power(time, current, volts, start, stop):
     values = np.concatenate(([np.interp(start, time, power)], power[inner],
                              [np.interp(stop, time, power)]))
     return float(np.trapezoid(values, grid) / (stop - start))
+
+
+# SUPPLY RIPPLE
+
+def time_interval_error(edge_times):
+    """Residuals of the edges about a straight-line fit, the ideal clock at the mean period."""
+    edges = _edges(edge_times, "edge_times", minimum=3)
+    index = np.arange(edges.size, dtype=float)
+    slope, offset = np.polyfit(index, edges - edges[0], 1)
+    return edges - edges[0] - (offset + slope * index)
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of the component of value at frequency over [start, stop].
+
+    The window should hold whole periods of the tone. The samples may be
+    spaced unevenly, as an ngspice transient writes them.
+    """
+    time = _edges(time, "time", minimum=2)
+    value = _series(value, "value")
+    if value.size != time.size:
+        raise ValueError("time and value differ in length")
+    if not frequency > 0:
+        raise ValueError("frequency must be positive")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window [{start}, {stop}] is empty or outside the data")
+
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inner], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inner],
+                              [np.interp(stop, time, value)]))
+    angle = 2 * np.pi * frequency * grid
+    span = stop - start
+    cosine = 2 * np.trapezoid(samples * np.cos(angle), grid) / span
+    sine = 2 * np.trapezoid(samples * np.sin(angle), grid) / span
+    return float(np.hypot(cosine, sine))

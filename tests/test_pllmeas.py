@@ -479,3 +479,39 @@ def test_average_power_rejects_empty_window(start, stop):
     time = np.linspace(0.0, 4e-9, 9)
     with pytest.raises(ValueError):
         pllmeas.average_power(time, np.full(9, -1e-3), 1.8, start, stop)
+
+
+# SUPPLY RIPPLE
+
+def test_time_interval_error_removes_the_mean_period():
+    edges = 3e-9 + np.arange(20) * PERIOD * 1.01
+    assert np.all(np.abs(pllmeas.time_interval_error(edges)) < 1e-20)
+
+
+def test_time_interval_error_of_a_sinusoid():
+    index = np.arange(70)
+    wander = 5e-12 * np.cos(2 * np.pi * index / 70)
+    tie = pllmeas.time_interval_error(index * PERIOD + wander)
+    assert np.ptp(tie) == pytest.approx(10e-12, rel=1e-3)
+    assert tie[0] - tie[35] == pytest.approx(10e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9], [1e-9, np.nan, 3e-9]])
+def test_time_interval_error_rejects_bad_edges(edges):
+    with pytest.raises(ValueError):
+        pllmeas.time_interval_error(edges)
+
+
+def test_tone_amplitude_uneven_grid():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 300e-9], rng.uniform(0.0, 300e-9, 20000))))
+    value = 1.8 + 0.01 * np.sin(2 * np.pi * 10e6 * time + 0.4) + 0.05 * np.sin(2 * np.pi * 700e6 * time)
+    amplitude = pllmeas.tone_amplitude(time, value, 10e6, 50e-9, 150e-9)
+    assert amplitude == pytest.approx(0.01, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 0.0), (-1e-9, 100e-9), (0.0, 400e-9)])
+def test_tone_amplitude_rejects_window_outside(start, stop):
+    time = np.linspace(0.0, 300e-9, 301)
+    with pytest.raises(ValueError):
+        pllmeas.tone_amplitude(time, np.ones(301), 10e6, start, stop)
