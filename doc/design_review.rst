@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The ring's supply gain is 1.2 to 1.8 /V, so 26 dB of rejection left 28 ps peak-to-peak for the ripple case.
      - supply jitter
      - 30 dB or more at 10 MHz at every corner, about 250 pF of MOS decoupling, pass gate held to vdd at high frequency.
-     - ``ldo`` bench (rejection at 10 MHz), ``vco`` bench (supply gain). The ripple bench is not built yet.
+     - ``ldo`` bench (rejection at 10 MHz), ``vco`` bench (supply gain), ``ripple`` bench (jitter with 10 mV of 10 MHz ripple on vdd) at every corner.
    * - R8
      - SKY130 is slower cold than hot at 1.5 V, so ss hot and ff cold corners would hide the range limits.
      - output range
