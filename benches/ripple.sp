@@ -302,7 +302,8 @@ end
 
 * RIPPLE RUN
 * The post script measures the last 150 ns, one and a half ripple periods. At
-* 200 steps a cycle the figure moved by 0.07 ps at tt, so 100 are used.
+* 200 steps a cycle the figure moved by 0.07 ps at tt and ss_cold, so 100 are
+* used.
 let settle = 30e-9
 let steps = 100
 if failures = 0

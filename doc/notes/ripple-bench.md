@@ -28,7 +28,7 @@ The ripple run lasts 180 ns at 100 steps a cycle. The post script takes the risi
 
 The window holds one and a half ripple periods. Over one whole period a line fit reads 0.92 to 1.14 of a sinusoid's peak-to-peak, depending on where the window starts, and 100 ns windows at tt read 13.3 to 17.3 ps from the same run (`build/ripple/ex4/r300`). Over one and a half periods the fit reads 1.00 to 1.05 of it, so the figure errs on the high side by at most 5%.
 
-The time step was checked at tt. At 200 steps a cycle the bench gave 15.84 ps against 15.77 ps at 100 (`build/ripple/step200`, schematic). In runs started at zero phase, 100-ns windows from 0 to 50 ns differed by at most 0.39 ps between 100 and 400 steps a cycle and by at most 0.07 ps between 200 and 400 (`build/ripple/ex4`).
+At 200 steps a cycle the bench gave 15.84 ps against 15.77 ps at 100 at tt (`build/ripple/step200`, schematic), and 24.56 ps against 24.49 ps at ss_cold (`build/ripple/step200_ss`), in 4.4 and 5.3 minutes. In runs started at zero phase, 100-ns windows from 0 to 50 ns differed by at most 0.39 ps between 100 and 400 steps a cycle and by at most 0.07 ps between 200 and 400 (`build/ripple/ex4`).
 
 The bench also prints, for the reader:
 
