@@ -69,4 +69,4 @@ Two runs at ss_cold split the ripple's paths (`build/ripple/splitA` and `splitB`
 | output buffers, inv_2 loads and band buffers only | 10.76 | 6.72 | 0.026 |
 | everything (the bench) | 24.49 | 17.35 | 0.284 |
 
-The regulator path alone gives 16.4 ps. The design review (finding R7) counted only this path, and a supply gain of 1.8 /V behind 30 dB of rejection gives 18 ps. At ss_cold the ring draws about 1.3 mA, where the regulator rejects 31 dB at 10 MHz. The loads on vdd add the rest. The inv_2 inputs on every phase change their capacitance with vdd and move the ring itself by 6.7 ps, and the output buffer's driver runs from vdd, so its delay follows the full 10 mV. The two parts add nearly in phase. More margin would need more rejection at the ring's light load at ss_cold, or less vdd sensitivity in the output buffer and the ring's loads.
+The regulator path alone gives 16.4 ps. The design review (finding R7) counted only this path, and a supply gain of 1.8 /V behind 30 dB of rejection gives 18 ps. At ss_cold the regulator carries about 1.3 mA, where it rejects 31 dB at 10 MHz. The loads on vdd add the rest. With the regulator clean, they still move the ring itself by 6.7 ps through the inv_2 inputs on every phase, the band switch gates and the 0.026 mV they put on vreg. The output buffer's driver runs from vdd, so its delay follows the full 10 mV. The two parts add largely in phase (16.4 and 10.8 ps give 24.5 ps). More margin would need more rejection at the ring's light load at ss_cold, or less vdd sensitivity in the output buffer and the ring's loads.
