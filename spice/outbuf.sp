@@ -1,8 +1,8 @@
 .subckt outbuf vdd vreg vss in out
 
 * INPUT STAGE ON VREG
-xmp1 mid in vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 4 fF on the ring node, fanout 6
-xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the pfet
+xmp1 mid in vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 16 fF on the ring node, wide for delay matching
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the pfet
 
 * LEVEL RESTORE AND DRIVER ON VDD
 * The pfet is hvt so that a vreg-high input (vdd - vreg up to 0.39 V) leaves
