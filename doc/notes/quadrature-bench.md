@@ -43,7 +43,9 @@ Nine samples gave no spacing, because the regulator did not sit where the ring c
 | 2, 8, 9, 17, 21, 29 | 0.321 to 0.385 | no steady oscillation at band 8 |
 | 14, 16, 23 | 0.584 to 0.662 | 590, 685 and 475 MHz at band 0 |
 
-Without mismatch vref is 0.751 V. Over the 30 samples it ranged from 0.321 to 0.923 V, and vreg followed at twice vref until the pass device ran out of headroom near 1.76 V. A probe with an offset source in series with the gate of xb1, the bandgap amplifier's input on tapa, moved vref by 17 mV per mV of offset (nominal models, `build/quad/probe/vos.sp`). An input offset of a few millivolts therefore accounts for most of the spread. The six lowest samples appear to sit in a second state of the bandgap, because a probe of the bias and regulator alone found nodea near 0.52 V in its two low samples against 0.70 V in the others (`build/quad/probe/bg.sp`). The quadrature row stays open until the reference holds vreg within the ring's reach in every sample.
+Without mismatch vref is 0.751 V. Over the 30 samples it ranged from 0.321 to 0.923 V, and vreg followed at twice vref until the pass device ran out of headroom near 1.76 V. A probe with an offset source in series with the gate of xb1, the bandgap amplifier's input on tapa, moved vref by 17 mV per mV of offset (nominal models, `build/quad/probe/vos.sp`). An input offset of a few millivolts therefore accounts for most of the spread. The six lowest samples appear to sit in a second state of the bandgap, because a probe of the bias and regulator alone found nodea near 0.52 V in its two low samples against 0.70 V in the others (`build/quad/probe/bg.sp`). The lowest state may come from the operating point rather than from power-up. For the two low samples of that probe, a 2 us supply ramp reached 0.55 and 0.67 V after 20 us, still rising slowly, where the operating point gave 0.31 and 0.32 V (`build/quad/probe/ramp7.sp` and `ramp10.sp`). Nodesets at the nominal bias levels did not move the operating point off the low state. Even the ramped values leave vreg at 1.09 and 1.34 V, and in sample 16 a vreg of 1.34 V gave at most 685 MHz at band 0.
+
+The quadrature row stays open until the reference holds vreg within the ring's reach in every sample.
 
 ## Run time
 
