@@ -121,6 +121,7 @@ let half = vnom / 2
 let period_target = 1428.6e-12
 let tolerance = 0.02
 let search_tolerance = 0.015
+let period_search = period_target * 1.0025
 
 * BAND SEARCH
 * Band 8 at 0.91 V gives 700 MHz at tt. A sample whose regulator sits
@@ -132,7 +133,9 @@ let search_tolerance = 0.015
 * let the period drift by 8% over the first 40 cycles. A band is taken once
 * its run is within 1.5% of 700 MHz and started within 50 uA. The measured run
 * must then be within 2%, because the coarse step reads the period about 0.25%
-* long.
+* long. The search aims at a period 0.25% long for the same reason, because a
+* sample between two bands could otherwise settle on the band that the
+* measured run puts just beyond 2% and never try the other one.
 let band = 8
 let period_tt = 1428.6e-12
 let slope_tt = 38e-12
@@ -196,7 +199,7 @@ while tries < 5
       let trimmed = 1
     end
     alter rsink r = sink_ohms
-    let near = abs(period_target / period - 1) lt search_tolerance
+    let near = abs(period_search / period - 1) lt search_tolerance
     if near & trimmed
       let found = 1
       let tries = 5
@@ -208,7 +211,7 @@ while tries < 5
         else
           let slope = (period - period_last) / (band - band_last)
         end
-        let band_next = floor(band + (period_target - period) / slope + 0.5)
+        let band_next = floor(band + (period_search - period) / slope + 0.5)
         let band_next = band_next * (band_next gt 0)
         let band_next = band_next + (63 - band_next) * (band_next gt 63)
       end
