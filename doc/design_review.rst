@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The divider clock and the tap buffer loaded only p0 and n0, which moved the quarter spacing by 5 to 6 ps before mismatch.
      - quadrature
      - The divider clock, the sampler tap and a dummy on every other node each present one kit inv_2.
-     - ``spice/pll_core.sp``, the ``vco`` bench and the ``quadrature`` bench carry every load. The quadrature bench's 30 samples at tt keep every spacing they measure within the window, but 9 samples find no 700 MHz band because the bias reference moves vreg (see the note on the quadrature bench).
+     - ``spice/pll_core.sp``, the ``vco`` bench and the ``quadrature`` bench carry every load. The quadrature bench's 30 samples at tt all find a band near 700 MHz and keep every spacing within the window (see the notes on the quadrature bench and on the bias reference under mismatch).
    * - R12
      - A 0.1-period step put 0.45 V on the held node, beyond the transconductor's linear range.
      - model agreement

@@ -23,7 +23,7 @@ We take the rising crossings of the outputs at half of vdd. Each spacing runs fr
 
 The operating point is solved with the ring held just before n0 rises, every band plate at the level the running ring leaves an open plate, and a start load on vreg that is switched off within 20 ps. In a 90 ns run at tt without mismatch, made with the first buffer, the spacing settled within 0.1 ps by the second cycle (`build/quad/probe`, long.sp).
 
-The regulator's output moves from sample to sample, so the bench searches for the band as the loop would. It starts at band 8, which gives 699.3 MHz at tt, and moves along the measured period for at most five short runs at a 28 ps step. Each short run also trims the start load to the current that the running ring draws in that sample. With the start load sized for tt alone, sample 25 started 0.72 mA out at band 8. At its own band its vreg drifted by 3% and its period by 8% over the first 40 cycles, and the spacing moved by up to 1.6 ps between cycles 5 to 9 and cycles 30 to 38. Trimmed, the same sample reads the same spacing within 0.03 ps from cycle 5 to cycle 30 (`build/quad/probe`, settle25 and new25). The spacing is then read in one run at a 10 ps step. At 28 ps the spacing read up to 0.4 ps away from a 7 ps run, and at 10 ps within 0.03 ps. A sample whose ring does not come within 2% of 700 MHz prints no spacing, so it fails the row.
+The regulator's output moves from sample to sample, so the bench searches for the band as the loop would. It starts at band 8, which gives 699.3 MHz at tt, and moves along the measured period for at most five short runs at a 28 ps step. The search aims at a period 0.25% long, because the 28 ps step reads the period that much long, and without it a sample between two bands could settle on the one that the measured run puts just beyond 2%. Each short run also trims the start load to the current that the running ring draws in that sample. With the start load sized for tt alone, sample 25 started 0.72 mA out at band 8. At its own band its vreg drifted by 3% and its period by 8% over the first 40 cycles, and the spacing moved by up to 1.6 ps between cycles 5 to 9 and cycles 30 to 38. Trimmed, the same sample reads the same spacing within 0.03 ps from cycle 5 to cycle 30 (`build/quad/probe`, settle25 and new25). The spacing is then read in one run at a 10 ps step. At 28 ps the spacing read up to 0.4 ps away from a 7 ps run, and at 10 ps within 0.03 ps. A sample whose ring does not come within 2% of 700 MHz prints no spacing, so it fails the row.
 
 ## Results
 
@@ -32,11 +32,12 @@ All figures are from the schematic at tt. The mismatch run is `signoff sim signo
 | Run | Folder | Samples measured | Spacing (ps) | Sigma per pair (ps) |
 | --- | --- | --- | --- | --- |
 | no mismatch | `build/quad/nom5` | 1 of 1 | 357.13 to 357.16 | |
-| 30 samples | `build/quad/final3` | 21 of 30 | 351.04 to 362.12 | 1.45 to 2.43 |
+| 30 samples, earlier bias reference | `build/quad/final3` | 21 of 30 | 351.04 to 362.12 | 1.45 to 2.43 |
+| 30 samples | `build/bias/quad4` | 30 of 30 | 349.57 to 362.49 | 1.94 to 2.99 |
 
-Over the 168 spacings of the 21 measured samples the mean is 357.10 ps and the sigma 2.16 ps, and none lies outside the window. The run without mismatch spreads by 0.03 ps, so the spread comes from the mismatch that signoff applies to each device. The buffer sizes behind these figures follow the note on output buffer delay matching.
+Over the 240 spacings of the 30 samples the mean is 357.15 ps and the sigma 2.31 ps, and none lies outside the window. With the earlier bias reference the 168 spacings of 21 samples gave a mean of 357.10 ps and a sigma of 2.16 ps. The run without mismatch spreads by 0.03 ps, so the spread comes from the mismatch that signoff applies to each device. The buffer sizes behind these figures follow the note on output buffer delay matching.
 
-Nine samples gave no spacing, because the regulator did not sit where the ring can reach 700 MHz.
+With the earlier bias reference nine samples gave no spacing, because the regulator did not sit where the ring can reach 700 MHz. The note on the bias reference under mismatch gives the cause and the fix.
 
 | Samples | vref at the operating point (V) | What the bench saw |
 | --- | --- | --- |
@@ -45,11 +46,10 @@ Nine samples gave no spacing, because the regulator did not sit where the ring c
 
 Without mismatch vref is 0.751 V. Over the 30 samples it ranged from 0.321 to 0.923 V, and vreg followed at twice vref until the pass device ran out of headroom near 1.76 V. A probe with an offset source in series with the gate of xb1, the bandgap amplifier's input on tapa, moved vref by 17 mV per mV of offset (nominal models, `build/quad/probe/vos.sp`). An input offset of a few millivolts therefore accounts for most of the spread. The six lowest samples appear to sit in a second state of the bandgap, because a probe of the bias and regulator alone found nodea near 0.52 V in its two low samples against 0.70 V in the others (`build/quad/probe/bg.sp`). The lowest state may come from the operating point rather than from power-up. For the two low samples of that probe, a 2 us supply ramp reached 0.55 and 0.67 V after 20 us, still rising slowly, where the operating point gave 0.31 and 0.32 V (`build/quad/probe/ramp7.sp` and `ramp10.sp`). Nodesets at the nominal bias levels did not move the operating point off the low state. Even the ramped values leave vreg at 1.09 and 1.34 V, and in sample 16 a vreg of 1.34 V gave at most 685 MHz at band 0.
 
-The quadrature row stays open until the reference holds vreg within the ring's reach in every sample.
 
 ## Run time
 
-A sample took 0.18 to 0.86 minutes on one core, 0.54 on average, with two samples running at a time on a machine that carried three to four other simulations. The 30 samples took 8.3 minutes and 16.2 processor minutes (`build/quad/final3`). A sample needs one to five short runs for the band and its start load, and one measured run. The run without mismatch takes one of each, 0.31 minutes (`build/quad/nom5`).
+A sample took 0.18 to 0.86 minutes on one core, 0.54 on average, with two samples running at a time on a machine that carried three to four other simulations. The 30 samples took 8.3 minutes and 16.2 processor minutes (`build/quad/final3`). A sample needs one to five short runs for the band and its start load, and one measured run. The run without mismatch takes one of each, 0.31 minutes (`build/quad/nom5`). With the present bias reference every sample settles within 0.20 to 0.39 minutes, and the 30 samples took 2.7 minutes on three cores and 7.3 processor minutes, on a machine loaded with about eight simulations (`build/bias/quad4`).
 
 ## Not run
 
