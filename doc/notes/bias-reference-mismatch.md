@@ -63,6 +63,20 @@ The vco rows still hold at every corner (`build/bias/vco-CORNER`, schematic, one
 | overlap_pct | 9.35 | 9.36 | 6.41 | 11.53 | 5 or more |
 | Bench time (min) | 10.9 | 9.2 | 11.4 | 8.6 | |
 
+The ldo bench ran at every corner with both circuits (`build/bias/ldo-CORNER` and `build/bias/ldo-old-CORNER`, schematic, under a minute each). The ib pins read the same current, and vref now reaches 95% of its final value 2.4 to 3.4 us after the ramp begins instead of 7.6 to 10.6 us. The rejection at 10 MHz, which the ripple case needs at 30 dB or more, moved by at most 4.3 dB and stays at 34.1 dB or more.
+
+| Figure | tt, earlier | tt | ss_cold, earlier | ss_cold | ff_hot, earlier | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| t_start_us | 8.99 | 2.80 | 10.65 | 3.35 | 7.56 | 2.35 |
+| psrr_10mhz_db at 3 mA | 42.9 | 43.0 | 43.5 | 42.0 | 50.0 | 45.6 |
+| psrr_10mhz_2ma_db | 36.2 | 35.5 | 34.8 | 34.1 | 36.6 | 35.2 |
+| psrr_10mhz_4ma_db | 42.3 | 44.6 | 37.3 | 38.7 | 45.6 | 50.7 |
+| psrr_1mhz_db | 38.1 | 36.4 | 33.8 | 37.9 | 40.1 | 36.9 |
+| psrr_min_db, 1 kHz to 100 MHz | 26.3 | 22.7 | 23.3 | 21.1 | 27.3 | 23.7 |
+| iq_ua | 582 | 586 | 558 | 560 | 635 | 629 |
+
+The lowest rejection fell by 2.2 to 3.6 dB, near 100 kHz, where the bandgap loop has little gain left. An AC run of the bias block and regulator at tt gave vreg 25.1 dB below vdd at 100 kHz against 39.4 dB before, and 48.9 dB against 36.5 dB at 1 kHz (`build/bias/ac-new`, `build/bias/ac-old` and `build/bias/ac3`, schematic). At 100 kHz ngate follows vdd at 19 mV/V, the tail carries that into the load diode, and xb5 passes it on to pbg, which then sits 7 mV/V off vdd and moves the current of xpr. No row bounds the rejection below 10 MHz, and this path is not fixed.
+
 The quadrature bench measured all 30 samples at tt, and all 240 spacings lie from 349.57 to 362.49 ps against 345.1 to 369.1 ps, with a mean of 357.15 ps, a sigma of 2.31 ps and 1.94 to 2.99 ps per pair (`build/bias/quad4`, schematic). Its band search now aims at a period 0.25% long, the bias of its coarse step. Aimed at 700 MHz itself, sample 22 settled on band 6, which the measured run put at +2.03%, and never tried band 7 (`build/bias/quad3`). With the new aim band 7 gave 693.0 MHz in the coarse run and the sample measured. The 30 samples took 2.7 minutes on three cores, 7.3 processor minutes.
 
 ## Not run
