@@ -347,7 +347,7 @@ let kpd = 0.027e-15/1e-12
 let ncyc = 3
 let lead = -150e-12
 let wlead = -120e-12
-* A 20 ps step halves the run time against 10 ps, and moves Am by several uV at tt
+* 20 ps rather than 10 ps holds the run time down. Am moved from 3.5 to 16 uV between them at tt.
 let tmax = 20e-12
 let d1 = ttap - tr/2
 let d2 = ttap - tf/2

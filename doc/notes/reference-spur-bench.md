@@ -16,7 +16,9 @@ Every block on `vctrl` and on the held nodes is the top's own schematic:
 - the filter, with its preset low
 - the edge flags, clocked by the raw reference and fed from `vreg`
 - the ring on `vctrl`, running in its band from the regulator, with the divider, tap and dummy inverters and the eight output buffers into 100 fF each, as in the vco bench
-- the bias block, which feeds the regulator, the sampler and the helper
+- the bias block, which feeds the regulator and the helper
+
+The sampler takes its 10 uA bias from a current source, as in the detector bench, because fed from the bias block the bench's operating point did not converge at ss_cold (see the note on the spur bench's operating point).
 
 The taps are trapezoids with the ring's swing and edges, through 500 Ohm into the sampler's tap inverters, as in the detector bench. They run at exactly 14 times the reference, so the channel is integer and the phase does not walk. The DTC edge (`refd`) and the window come from pulse sources through kit buffers (a buf_4 and a buf_2), with the wire loads of the top. The raw reference pin is driven through 50 Ohm and leads `refd` by 1.9 ns, the DTC's delay at an integer channel.
 
@@ -41,19 +43,38 @@ The first cycle after the operating point is sensitive to the start. A placement
 
 ## Results
 
-Schematic (transistors, junction areas and estimated wire loads). The spur run uses a 20 ps maximum step.
+Schematic (transistors, junction areas and estimated wire loads), with a 20 ps maximum step in the spur runs. Run folders are build/spur/fin-CORNER. The minutes are wall time from `run_minutes`, on a machine that carried six to eight other simulations throughout.
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| spur_dbc (dBc) | -102.3 | | |
-| Kvco (MHz/V) | 219.6 | | |
-| Am (uV) | 3.51 | | |
-| band | 9 | | |
-| lock voltage (V) | 0.857 | | |
-| net charge a cycle (fC) | +0.147 | | |
-| DTC edge after the tap crossing (ps) | +2.6 | | |
-| ring runs | 5 | | |
-| run time (min) | 6.4 | | |
-| run folder | build/spur/t5 | | |
+| spur_dbc (dBc) | -77.8 | -73.5 | -71.8 |
+| Kvco (MHz/V) | 214.9 | 184.7 | 207.7 |
+| Am (uV) | 60.0 | 114.4 | 123.8 |
+| band | 9 | 4 | 16 |
+| lock voltage (V) | 0.857 | 0.919 | 0.818 |
+| net charge a cycle (fC) | -0.043 | -0.319 | +0.642 |
+| DTC edge from the tap crossing (ps) | -5.3 | -5.6 | +0.7 |
+| ring runs | 5 | 6 | 5 |
+| run time (min) | 5.0 | 7.1 | 4.2 |
 
-The limit is -35 dBc at every corner.
+The limit is -35 dBc at every corner, and every corner meets it by more than 35 dB.
+
+The placement leaves a net charge of -0.32 fC a cycle at ss_cold and +0.64 fC at ff_hot (12 and 24 ps at 0.027 fC/ps), against -0.04 fC at tt. The charge of the spur run's cycles also drifts by up to 0.12 fC from one period to the next (+0.59, +0.64 and +0.72 fC at ff_hot), so the first cycle after the operating point is a rough guide to the later ones. At ff_hot the placement moved the edge 16 ps later and the charge rose, which a steady detector would not do. A longer placement run would place the edge better at the cost of 20 ns of simulation a cycle. Both residues are inside the detector's linear range, and their linear part is removed with the drift.
+
+## Accuracy of Am
+
+Am is a small residue, and it moved far more between runs than the limit's margin would suggest. At tt (schematic):
+
+| Run | Change | Am (uV) | spur_dbc |
+| --- | --- | --- | --- |
+| build/spur/t5 | sampler fed from the bias block, 20 ps step | 3.5 | -102.3 |
+| build/spur/step10 | as t5, 10 ps step | 16.2 | -89.0 |
+| build/spur/fin-tt | sampler fed from a 10 uA source, 20 ps step | 60.0 | -77.8 |
+
+The figure is therefore known only to within about 25 dB, and over these runs it lay between -102 and -72 dBc. That is still 36 dB or more under the limit. The 20 ps step was kept to hold the run time down, since the bench already takes 4 to 7 minutes a corner against an aim of 4. We did not time the 10 ps run.
+
+## Not covered
+
+- Kick-back from the sampler's tap inverters onto the ring is not in this bench, because the taps come from sources. It would reach the output as phase, not through `vctrl`.
+- The ring runs last about eight periods from the held start, so their frequencies read up to 0.1% off as the regulator recovers. Both points of the gain pair start the same way, so the gain is affected much less.
+- Random mismatch is not simulated.
