@@ -39,7 +39,7 @@ A ring run holds `vctrl` through 1 kOhm and starts from the held ring with the s
 
 In lock the loop puts the DTC edge where a reference cycle delivers no net charge. The placement run measures the charge of one cycle (sampler and helper, 1 ns before the edge to 18 ns after it) and moves the edge by that charge over a detector gain of 0.027 fC/ps. It also moves the window so that its centre falls on the tap crossing. The spur run then measures the net charge of each of its periods, and it prints the mean (`net_charge_fc`) and the same charge as a time offset at that gain (`net_charge_ps`).
 
-The first cycle after the operating point is sensitive to the start. A placement run made without the ring runs before it (so with an untrimmed start load) delivered 69 fC in that cycle at tt, against 0.10 fC in the bench (build/spur/dbg/p1 against build/spur/t5, schematic). The bench always runs the ring runs first, so its start load is trimmed when the placement run starts.
+The first cycle after the operating point is sensitive to the start. A placement run made without the ring runs before it (so with an untrimmed start load) delivered 69 fC in that cycle at tt, against 0.10 fC with the ring runs first (build/spur/dbg/p1 against build/spur/t5, schematic, both with the sampler still fed from the bias block). The bench always runs the ring runs first, so its start load is trimmed when the placement run starts.
 
 ## Results
 
