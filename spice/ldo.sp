@@ -78,6 +78,6 @@ xcbl vss bleedgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 p
 xbleed vreg bleedgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200:1
 
 * DECOUPLING
-xdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=330 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 250 pF, 33000 um2
+xdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=440 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 330 pF, 44000 um2; 250 pF left the ripple jitter at 25.3 ps at ss_cold
 cwreg vreg vss 100f
 .ends ldo

@@ -70,3 +70,7 @@ Two runs at ss_cold split the ripple's paths (`build/ripple/splitA` and `splitB`
 | everything (the bench) | 24.49 | 17.35 | 0.284 |
 
 The regulator path alone gives 16.4 ps. The design review (finding R7) counted only this path, and a supply gain of 1.8 /V behind 30 dB of rejection gives 18 ps. At ss_cold the regulator carries about 1.3 mA, where it rejects 31 dB at 10 MHz. The loads on vdd add the rest. With the regulator clean, they still move the ring itself by 6.7 ps through the inv_2 inputs on every phase, the band switch gates and the 0.026 mV they put on vreg. The output buffer's driver runs from vdd, so its delay follows the full 10 mV. The two parts add largely in phase (16.4 and 10.8 ps give 24.5 ps). More margin would need more rejection at the ring's light load at ss_cold, or less vdd sensitivity in the output buffer and the ring's loads.
+
+## After the buffer and bias changes
+
+The output buffer's wider input stage (the note on output buffer delay matching) brought ss_cold to 23.12 ps (`/tmp/iq/build/rip-ss` of that tree, schematic). The redesigned bias reference then moved vreg at ss_cold to 1.4945 V, the search chose band 2 at 0.840 V in place of band 3 at 0.934 V, and the figure rose to 25.33 ps, over the limit (ring_jitter_pp_ps 19.27, rejection 31.3 dB). The regulator's MOS decoupling went from 250 to 330 pF (m = 330 to 440), which gave 25.18 ps at 290 pF and 24.60 ps at 330 pF at ss_cold (schematic). The ldo bench at ss_cold then read 42.6 dB at 10 MHz at the ring's load (was 42.0), 35.3 dB at 2 mA (was 34.1), a 34.5 mV droop (was 38.5) and the same start. The row is met at ss_cold by 0.4 ps. The CI run's figures are in the README.
