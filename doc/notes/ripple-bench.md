@@ -73,4 +73,4 @@ The regulator path alone gives 16.4 ps. The design review (finding R7) counted o
 
 ## After the buffer and bias changes
 
-The output buffer's wider input stage (the note on output buffer delay matching) brought ss_cold to 23.12 ps (`/tmp/iq/build/rip-ss` of that tree, schematic). The redesigned bias reference then moved vreg at ss_cold to 1.4945 V, the search chose band 2 at 0.840 V in place of band 3 at 0.934 V, and the figure rose to 25.33 ps, over the limit (ring_jitter_pp_ps 19.27, rejection 31.3 dB). The regulator's MOS decoupling went from 250 to 330 pF (m = 330 to 440), which gave 25.18 ps at 290 pF and 24.60 ps at 330 pF at ss_cold (schematic). The ldo bench at ss_cold then read 42.6 dB at 10 MHz at the ring's load (was 42.0), 35.3 dB at 2 mA (was 34.1), a 34.5 mV droop (was 38.5) and the same start. The row is met at ss_cold by 0.4 ps. The CI run's figures are in the README.
+The output buffer's wider input stage (the note on output buffer delay matching) brought ss_cold to 23.12 ps (schematic, one `signoff sim` run at ss_cold). The redesigned bias reference then moved vreg at ss_cold to 1.4945 V, the search chose band 2 at 0.840 V in place of band 3 at 0.934 V, and the figure rose to 25.33 ps, over the limit (ring_jitter_pp_ps 19.27, rejection 31.3 dB). The regulator's MOS decoupling went from 250 to 330 pF (m = 330 to 440), which gave 25.18 ps at 290 pF and 24.60 ps at 330 pF at ss_cold (schematic). The ldo bench at ss_cold then read 42.6 dB at 10 MHz at the ring's load (was 42.0), 35.3 dB at 2 mA (was 34.1), a 34.5 mV droop (was 38.5) and the same start. The row is met at ss_cold by 0.4 ps. The CI run's figures are in the README.
