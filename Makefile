@@ -10,7 +10,7 @@ LOCK_MINUTES  := 120
 # The sign-off benches call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env tools test lock lock-early signoff clean
+.PHONY: all env tools test lock lock-early signoff clean layout
 
 all: rtl
 
@@ -50,6 +50,17 @@ lock: env tools rtl $(LOCK_CONFIG)
 # The settling run started 5% of a period early, the other side of the window from sign-off's start.
 lock-early: env tools rtl $(LOCK_CONFIG)
 	benches/follow.sh $(LOCK_OUT)/early signoff sim $(LOCK_CONFIG) settle --corner tt -D settle_start=-0.05 --out $(LOCK_OUT)/early
+
+# DTC LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dtc.gds
+
+build/layout/dtc.gds: layout/dtc.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dtc.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	test -s $@
 
 signoff: env tools rtl
 	signoff run $(CONFIG)

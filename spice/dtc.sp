@@ -4,7 +4,6 @@
 * Every current below is a whole number of 1 uA cells (lvt, w=1 l=1), so the
 * DAC, the ramp and the threshold reference keep their ratios at every corner.
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 cells; lvt puts the pin at 1.2 V at tt, 0.96 V at ss_cold
-cwbias ibias vss 20f $ gate line across about 530 cells
 
 * RAMP CURRENT
 * Cascode gates sit at vss. The regular pfet needs 1.2 to 1.3 V of gate drive at
@@ -14,12 +13,10 @@ xmrs rs ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=90 ad=0.29 as=0.29 p
 xmrc rx vss rs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA/um
 xmon rx gon ramp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 40 mV drop at ff_hot, where the ramp stops near 0.7 V
 xmdump rx gdump dac vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmon, so rx does not jump at release
-cwrx rx vss 2f
 
 * RAMP CAPACITOR AND HOLD
 xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF
 xmh ramp rb dac vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 150 ohm in series with the load; a wider switch injects more charge and bends the line
-cwramp ramp vss 5f
 
 * START-VOLTAGE DAC
 * Binary currents of 3 uA per LSB are steered into the 800 ohm load while their
@@ -58,7 +55,6 @@ xrl0 dac vss vss sky130_fd_pr__res_high_po_1p41 l=12.7 $ four 3.2 kohm units in 
 xrl1 dac vss vss sky130_fd_pr__res_high_po_1p41 l=12.7
 xrl2 dac vss vss sky130_fd_pr__res_high_po_1p41 l=12.7
 xrl3 dac vss vss sky130_fd_pr__res_high_po_1p41 l=12.7
-cwdac dac vss 10f
 
 * CODE INVERTERS
 xib0p cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settle well inside the 10 ns hold
@@ -90,7 +86,6 @@ xrq6 rq6 vss vss sky130_fd_pr__res_high_po_1p41 l=12.7
 * 2 pF holds that to 0.2 mV; 0.3 pF let it bend the line by 0.4 LSB. The pfet
 * runs in accumulation with its own well on vss, so vdd does not reach vth.
 xcq vss vth vss vss sky130_fd_pr__pfet_01v8 w=10 l=12 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 pF
-cwvth vth vss 3f
 
 * COMPARATOR
 * Three stages. The third copies half the second stage's pfet mirror against a
@@ -114,16 +109,12 @@ xic1p cmpb o5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xic1n cmpb o5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xic2p cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the output NAND
 xic2n cmp cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-cwcs cs vss 2f
-cwo3 o3 vss 1f
-cwo5 o5 vss 1f
 
 * REFERENCE EDGE
 xir1p rb ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the hold switch gate
 xir1n rb ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xir2p r rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xir2n r rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwrb rb vss 3f
 
 * RAMP STEERING
 * The ramp charges while ref is high and the comparator has not tripped, so it
@@ -139,8 +130,6 @@ xsx1p sy sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xsx1n sy sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsx2p gdump sy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsx2n gdump sy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwgon gon vss 2f
-cwgdump gdump vss 2f
 
 * OUTPUT
 xo1p outb r vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ out = cmp and r, so out falls a few gates after ref
@@ -149,5 +138,4 @@ xo1n outb r so vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xo2n so cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo3p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 fF of load in 90 ps (10 to 90 %) at tt
 xo3n out outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cwout out vss 3f
 .ends dtc
