@@ -144,22 +144,25 @@ proc draw_res {centre yc side} {
 
 # The top plate leaves through a metal4 tab over the bottom plate's edge, long
 # enough to keep its via 1.34 um from the capacitor. Other metal3 is kept as
-# far from the bottom plate.
-proc mim_item {x top bottom} {
-    set item [new_item bottom $x [expr {$x + 25.76}] 13.4 11.4]
-    set centre [expr {$x + 13.63}]
-    add_pin item $top [expr {$centre - 5.0}] -12.9 m3
-    add_pin item $bottom [expr {$centre + 11.87}] -11.3 m3
-    dict set item draw [list draw_mim $centre]
+# far from the bottom plate. The generator centres the bottom plate, which is
+# 1.86 um wider than the top plate and carries its own contact strip on the right.
+proc mim_item {x width length top bottom} {
+    set half [expr {($width + 1.86) / 2.0}]
+    set plate [expr {$length / 2.0 + 0.2}]
+    set item [new_item bottom $x [expr {$x + 2 * $half + 1.5}] [expr {$plate + 2.0}] $plate]
+    set centre [expr {$x + 1.5 + $half}]
+    set tab [expr {$centre - 0.73 - $width / 4.0}]
+    add_pin item $top $tab [expr {-($plate + 1.5)}] m3
+    add_pin item $bottom [expr {$centre + $half - 0.26}] [expr {-($plate - 0.1)}] m3
+    dict set item draw [list draw_mim $width $length $centre $tab $plate]
     return $item
 }
 
-proc draw_mim {centre yc side} {
-    place [device sky130_fd_pr__cap_mim_m3_1 w 22.4 l 22.4] $centre $yc
-    set x [expr {$centre - 5.0}]
-    vline m4 $x [expr {$yc + 10.9}] [expr {$yc + 13.15}] 0.5
-    pad via3 $x [expr {$yc + 12.9}] 0.32 0.32
-    pad m3 $x [expr {$yc + 12.9}] 0.42 0.42
+proc draw_mim {width length centre tab plate yc side} {
+    place [device sky130_fd_pr__cap_mim_m3_1 w $width l $length] $centre $yc
+    vline m4 $tab [expr {$yc + $plate - 0.5}] [expr {$yc + $plate + 1.75}] 0.5
+    pad via3 $tab [expr {$yc + $plate + 1.5}] 0.32 0.32
+    pad m3 $tab [expr {$yc + $plate + 1.5}] 0.42 0.42
 }
 
 # Accumulation capacitor: a pfet whose well, source and drain are all tied to
@@ -503,7 +506,7 @@ advance items x [list [mos_item $x $pfet 4 0.35 1 1 o1 ramp cs]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gdump dac]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gon ramp]]
 advance items x [list [mos_item $x $nfet 5 0.15 1 1 ramp rb dac]]
-advance items x [list [mim_item $x ramp vss]]
+advance items x [list [mim_item $x 22.4 22.4 ramp vss]]
 set y [tier 0 $items p n]
 
 # DAC TIER
