@@ -1,5 +1,3 @@
-# DTC layout from the kit's device generators, written to build/layout/dtc.gds by make layout.
-
 # GRID AND PAINT
 proc q {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 
@@ -90,9 +88,9 @@ proc add_pin {itemvar net x offset layer} {
     dict lappend item pins [list $net $x $offset $layer]
 }
 
-proc mos_item {x model w l ncol nrow drain gate source {row ""}} {
+proc mos_item {x model w l ncol nrow drain gate source} {
     set g [column_geometry $model $w $l $nrow]
-    if {$row eq ""} {set row [expr {[string match *pfet* $model] ? "top" : "bottom"}]}
+    set row [expr {[string match *pfet* $model] ? "top" : "bottom"}]
     set pitch [expr {[dict get $g width] + 0.27}]
     set first [expr {$x + [dict get $g width] / 2.0}]
     set last [expr {$first + ($ncol - 1) * $pitch}]

@@ -1,5 +1,3 @@
-"""Draws doc/plots/dtc_layout.png from the built DTC layout."""
-
 import os
 import sys
 
