@@ -54,13 +54,20 @@ lock-early: env tools rtl $(LOCK_CONFIG)
 # DTC LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/dtc.gds
+layout: build/layout/dtc.spice
 
 build/layout/dtc.gds: layout/dtc.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dtc.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	test -s $@
+
+# Magic's own merge writes a merged device's areas wrongly for ngspice's m, so
+# the flat extraction is merged by the project's script.
+build/layout/dtc.spice: build/layout/dtc.gds layout/extract.tcl layout/merge.py
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > build/layout/extract.log 2>&1 < /dev/null
+	@grep -i "error" build/layout/extract.log && exit 1 || true
+	python3 layout/merge.py build/layout/dtc_flat.spice $@
 
 signoff: env tools rtl
 	signoff run $(CONFIG)
