@@ -272,8 +272,11 @@ proc riser_point {net y kind} {
 }
 
 # Tracks are metal2. vss takes the lowest track and vdd the highest; other
-# nets are packed from the left, and a net with a riser starts at it.
+# nets are packed from the left, and a net with a riser starts at it. A
+# shielded net gets vss tracks on both sides over its whole length.
+set shielded {vth dac cs qs}
 proc assign_tracks {items} {
+    global shielded
     set spans [dict create]
     foreach item $items {
         foreach pin [dict get $item pins] {
@@ -298,6 +301,16 @@ proc assign_tracks {items} {
     foreach entry [lsort -real -index 1 $order] {
         lassign $entry net low high
         if {$net eq "vss" || $net eq "vdd"} continue
+        if {$net in $shielded} {
+            # Shields reach back to the vss riser, which ties them.
+            set reach [expr {min($low, [riser_x vss] - 0.3)}]
+            lappend ends $high $high $high
+            set chosen [llength $ends]
+            dict set tracks shield_below_$net [list [expr {$chosen - 2}] $reach $high]
+            dict set tracks $net [list [expr {$chosen - 1}] $low $high]
+            dict set tracks shield_above_$net [list $chosen $reach $high]
+            continue
+        }
         set chosen -1
         for {set k 0} {$k < [llength $ends]} {incr k} {
             if {[lindex $ends $k] < $low - 0.4} {set chosen $k; break}
@@ -375,6 +388,7 @@ proc tier {y0 items bottom_tap top_tap {well_all 0}} {
         set y [expr {$channel + 0.15 + $index * $track_pitch}]
         rect m2 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
         if {[riser_x $net] ne ""} {riser_point $net $y via2}
+        if {[string match shield_* $net]} {riser_point vss $y via2}
     }
 
     # TIES AND WELLS
@@ -452,7 +466,9 @@ proc centroid_table {} {
 # TOP CELL
 cellname create dtc
 load dtc
-set risers {vss vdd ibias ref out c0 c1 c2 c3 c4 c5 c6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 rs qs cs rx vth dac}
+# The threshold riser sits between the supply risers, and qs, the source of
+# its cascode, away from the comparator tail that follows the ramp.
+set risers {cs vss vth vdd qs ibias ref out c0 c1 c2 c3 c4 c5 c6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 rs dac}
 set x0 1.0
 
 # LOGIC TIER
@@ -501,6 +517,10 @@ for {set k 0} {$k < 7} {incr k} {
     advance items x [list [res_item $x [lindex $resistor_chain $k] [lindex $resistor_chain [expr {$k + 1}]]]] 1.5
 }
 advance items x [list [mos_item $x $pfet 4 0.35 1 1 o1 ramp cs]]
+
+# The ramp cascode sits beside its two switches, which keeps rx a short wire
+# within this tier.
+advance items x [list [mos_item $x $pfet 1 0.5 11 2 rx vss rs]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gdump dac]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gon ramp]]
 advance items x [list [mos_item $x $nfet 5 0.15 1 1 ramp rb dac]]
@@ -522,7 +542,6 @@ for {set bit 0} {$bit < 7} {incr bit} {
     advance items x [list [mos_item $x $nfet 0.42 0.15 [expr {$units / $switch_rows}] $switch_rows dx$bit c$bit vss]]
     advance items x [inv_item $x 0.84 0.42 c$bit cb$bit]
 }
-advance items x [list [mos_item $x $pfet 1 0.5 11 2 rx vss rs]]
 advance items x [list [mos_item $x $pfet 1 0.5 1 4 vth vss qs]]
 for {set k 0} {$k < 4} {incr k} {
     advance items x [list [res_item $x dac vss]] 1.5
