@@ -32,12 +32,12 @@ proc li_to_m3 {x y} {
 }
 
 # Substrate and well ties are drawn as wires, so LVS sees no device there.
-proc tap_strip {kind x1 x2 y} {
+proc tap_strip {kind x1 x2 y {contacts 1}} {
     if {$kind eq "p"} {set contact psc; set diffusion psd} else {set contact nsc; set diffusion nsd}
     rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
     rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
-    rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    if {$contacts} {rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]}
 }
 
 # DEVICE GENERATORS
@@ -103,6 +103,7 @@ proc mos_item {x model w l ncol nrow drain gate source} {
     }
     add_pin item $gate $strap_end [dict get $g far_contact] m3
     dict set item draw [list draw_mos $model $w $l $ncol $nrow $first $pitch $strap_end]
+    dict set item diffusion 1
     return $item
 }
 
@@ -316,7 +317,7 @@ proc assign_tracks {items} {
 
 # A tier is a row of items below a metal2 channel and a row above it, with
 # tie strips along both outer edges. Returns the tier's top edge.
-proc tier {y0 items bottom_tap top_tap {well_all 0}} {
+proc tier {y0 items bottom_tap top_tap {well_all 0} {bottom_align far}} {
     global track_pitch
     set bottom_height 0
     set top_height 0
@@ -332,12 +333,27 @@ proc tier {y0 items bottom_tap top_tap {well_all 0}} {
         set right [expr {max($right, [dict get $item right])}]
         set left [expr {min($left, [dict get $item left])}]
     }
+    # A lower row aligned with the channel gets a second p-tie strip along the
+    # channel, in local interconnect under the metal1 wires, joined to vss
+    # beside each transistor.
+    set near_tie [expr {$bottom_align eq "near"}]
+    if {$near_tie} {
+        set tied {}
+        foreach item $items {
+            if {[dict get $item row] eq "bottom" && [dict exists $item diffusion]} {
+                add_pin item vss [expr {[dict get $item left] - 0.5}] tie m1
+            }
+            lappend tied $item
+        }
+        set items $tied
+    }
     lassign [assign_tracks $items] tracks count
 
     # ROWS AND CHANNEL
     set bottom_tap_y [expr {$y0 + 0.385}]
     set bottom_near [expr {$y0 + 1.0 + $bottom_height}]
-    set channel [expr {$bottom_near + 0.2}]
+    set channel [expr {$bottom_near + 0.2 + 0.4 * $near_tie}]
+    set near_tie_y [expr {$bottom_near + 0.35}]
     set top_near [expr {$channel + $count * $track_pitch + 0.2}]
     set top_tap_y [expr {$top_near + $top_height + 0.6}]
     set y1 [expr {$top_tap_y + 0.6}]
@@ -345,18 +361,32 @@ proc tier {y0 items bottom_tap top_tap {well_all 0}} {
     # DEVICES AND PINS
     foreach item $items {
         # Items sit against their tie strip, which keeps every diffusion
-        # within 15 um of a tie, and reach the channel over longer wires.
+        # within 15 um of a tie, and reach the channel over longer wires,
+        # unless the lower row has its own tie strip along the channel.
         if {[dict get $item row] eq "top"} {
             set side 1
             set yc [expr {$top_tap_y - 0.6 - [dict get $item far]}]
+        } elseif {$near_tie} {
+            set side -1
+            set yc [expr {$bottom_near - [dict get $item near]}]
         } else {
             set side -1
             set yc [expr {$y0 + 1.0 + [dict get $item far]}]
         }
         {*}[dict get $item draw] $yc $side
+        if {$near_tie && [dict get $item row] eq "bottom" && [dict exists $item diffusion]} {
+            set tie_left [expr {[dict get $item left] - 0.7}]
+            tap_strip p $tie_left [expr {[dict get $item right] - 0.3}] $near_tie_y 0
+            pad mcon [expr {$tie_left + 0.2}] $near_tie_y 0.17 0.17
+            pad m1 [expr {$tie_left + 0.2}] $near_tie_y 0.26 0.29
+        }
         foreach pin [dict get $item pins] {
             lassign $pin net x offset layer
-            set y [expr {$yc + $side * $offset}]
+            if {$offset eq "tie"} {
+                set y $near_tie_y
+            } else {
+                set y [expr {$yc + $side * $offset}]
+            }
             set track_y [expr {$channel + 0.15 + [lindex [dict get $tracks $net] 0] * $track_pitch}]
             set end [expr {$track_y - $side * 0.16}]
             if {$layer eq "m1"} {
@@ -456,8 +486,11 @@ set risers {vss vdd ibias ref out c0 c1 c2 c3 c4 c5 c6 ds0 ds1 ds2 ds3 ds4 ds5 d
 set x0 1.0
 
 # LOGIC TIER
-# Comparator, reference edge, steering and output gates, then the ramp
-# devices and the ramp capacitor at the far right, away from the code lines.
+# Threshold capacitor and resistors, the reference edge, output and steering
+# gates, then the comparator, the ramp devices and the ramp capacitor at the
+# far right, away from the code lines. The nfets sit against the channel,
+# which keeps the comparator's nodes short, and a tie strip along the
+# channel keeps them within 15 um of the substrate tie.
 set items {}
 set x $x0
 proc advance {itemsvar xvar new {gap 1.0}} {
@@ -469,6 +502,11 @@ proc advance {itemsvar xvar new {gap 1.0}} {
 }
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
+advance items x [list [capfet_item $x 10 12 2 vth vss]]
+set resistor_chain {vth rq1 rq2 rq3 rq4 rq5 rq6 vss}
+for {set k 0} {$k < 7} {incr k} {
+    advance items x [list [res_item $x [lindex $resistor_chain $k] [lindex $resistor_chain [expr {$k + 1}]]]] 1.5
+}
 advance items x [inv_item $x 2 1 ref rb]
 advance items x [inv_item $x 0.84 0.42 rb r]
 advance items x [list [mos_item $x $pfet 1.5 0.15 1 1 outb r vdd]]
@@ -495,17 +533,12 @@ advance items x [list [mos_item $x $nfet 1 0.15 1 2 p4 o1 vss]]
 advance items x [list [mos_item $x $nfet 1 0.15 1 1 o1 o1 vss]]
 advance items x [list [mos_item $x $nfet 1 0.15 1 1 o2 o2 vss]]
 advance items x [list [mos_item $x $pfet 4 0.35 1 1 o2 vth cs]]
-advance items x [list [capfet_item $x 10 12 2 vth vss]]
-set resistor_chain {vth rq1 rq2 rq3 rq4 rq5 rq6 vss}
-for {set k 0} {$k < 7} {incr k} {
-    advance items x [list [res_item $x [lindex $resistor_chain $k] [lindex $resistor_chain [expr {$k + 1}]]]] 1.5
-}
 advance items x [list [mos_item $x $pfet 4 0.35 1 1 o1 ramp cs]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gdump dac]]
 advance items x [list [mos_item $x $nfet 6 0.15 1 1 rx gon ramp]]
 advance items x [list [mos_item $x $nfet 5 0.15 1 1 ramp rb dac]]
 advance items x [list [mim_item $x 22.4 22.4 ramp vss]]
-set y [tier 0 $items p n]
+set y [tier 0 $items p n 0 near]
 
 # DAC TIER
 # Per bit: cascode, the switch to the load, the dump switch and the code
