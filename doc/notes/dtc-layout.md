@@ -1,6 +1,6 @@
 # DTC layout
 
-The DTC is drawn by `layout/dtc.tcl`, a Magic script that places the kit's device generators and wires them with painted rectangles. `make layout` writes `build/layout/dtc.gds`, and `layout/plot_layout.py` draws `doc/plots/dtc_layout.png` from it. The cell is 159.4 um wide and 233.0 um tall, 37,141 um² as LVS measures it. It is clean in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic, and the planted fault is caught (`signoff run signoff/dtc.toml --only drc,lvs,pex,faults`).
+The DTC is drawn by `layout/dtc.tcl`, a Magic script that places the kit's device generators and wires them with painted rectangles. `make layout` writes `build/layout/dtc.gds`, and `layout/plot_layout.py` draws `doc/plots/dtc_layout.png` from it. The cell is 159.4 um wide and 233.0 um tall, 37,141 um² as LVS measures it. It is clean in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic, and the planted fault is caught (`signoff run signoff/dtc.toml --only lock,drc,lvs,pex,faults`, build/layout/check-v2).
 
 The extracted layout does not yet hold `dtc_range` at ss_cold. The comparator and the reference-edge gates are slower with the real wiring, and the latest code's out edge comes after ref falls. The section on extraction gives the runs.
 
@@ -85,4 +85,4 @@ The second attempt is the present layout, and at tt it moved the first out edge 
 
 ## Planted fault
 
-`tests/faults/dtc_cap_layout.patch` draws the ramp capacitor 22.4 x 11.2 um. The configuration's `fault_dtc_cap_layout` builds it with `make layout` and expects LVS to fail. On a patched clone, `signoff extract` reported `xcr is cap_mim_m3_1 area=501.76 in the schematic and area=250.88 in the layout`, and the faults check passed on the present layout.
+`tests/faults/dtc_cap_layout.patch` draws the ramp capacitor 22.4 x 11.2 um. The configuration's `fault_dtc_cap_layout` builds it with `make layout` and expects LVS to fail. On a patched clone, `signoff extract` reported `xcr is cap_mim_m3_1 area=501.76 in the schematic and area=250.88 in the layout`, and the faults check passed on the present layout (build/layout/check-v2) and on the first one (build/signoff/dtc).
