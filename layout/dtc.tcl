@@ -467,8 +467,11 @@ proc centroid_table {} {
 cellname create dtc
 load dtc
 # The threshold riser sits between the supply risers, and qs, the source of
-# its cascode, away from the comparator tail that follows the ramp.
-set risers {cs vss vth vdd qs ibias ref out c0 c1 c2 c3 c4 c5 c6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 rs dac}
+# its cascode, away from the comparator tail that follows the ramp. The code
+# lines must not face or cross ibias, because a kick on ibias recovers only
+# through the bias block and carries into the next codes. The ref riser,
+# whose edges come at the same time in every cycle, stands between them.
+set risers {cs vss vth vdd out c0 c1 c2 c3 c4 c5 c6 ref ibias qs ds0 ds1 ds2 ds3 ds4 ds5 ds6 rs dac}
 set x0 1.0
 
 # LOGIC TIER
