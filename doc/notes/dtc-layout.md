@@ -1,6 +1,6 @@
 # DTC layout
 
-The DTC is drawn by `layout/dtc.tcl`, a Magic script that places the kit's device generators and wires them with painted rectangles. `make layout` writes `build/layout/dtc.gds`, and `layout/plot_layout.py` draws `doc/plots/dtc_layout.png` from it. The cell is 159.4 um wide and 233.0 um tall, 37,141 um² as LVS measures it. It is clean in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic, and the planted fault is caught (`signoff run signoff/dtc.toml --only lock,drc,lvs,pex,faults`, build/layout/check-v2).
+The DTC is drawn by `layout/dtc.tcl`, a Magic script that places the kit's device generators and wires them with painted rectangles. `make layout` writes `build/layout/dtc.gds`, and `layout/plot_layout.py` draws `doc/plots/dtc_layout.png` from it. The cell measured 37,077 um² as LVS gives it in its first form. The shields and riser changes of the note on the DTC's linearity on its extracted layout took it to 44,612 um², and that is the layout committed. Every form was clean in the kit's KLayout deck and in Magic's full rules, and LVS matched the schematic. The figures of the CI run are in the README.
 
 The extracted layout does not yet hold `dtc_range` at ss_cold. The comparator and the reference-edge gates are slower with the real wiring, and the latest code's out edge comes after ref falls. The section on extraction gives the runs.
 
@@ -73,7 +73,18 @@ Every attempt was judged by the delay of code 127 at ss_cold from a short run wi
 | 2 | logic nfets against the channel with a second tie strip, capacitor and resistors moved to the left of the comparator | 9.12 | diag/C2 |
 | 3 | as 2, with the reference-edge and steering gates beside the ramp switches | 9.12 | diag/D2 |
 
-The second attempt is the present layout, and at tt it moved the first out edge 0.90 ns earlier (diag/C). It has not been through the dtc bench. The last 0.12 ns at ss_cold needs a faster comparator, which is a change to the circuit and not to the layout.
+The second attempt moved the first out edge 0.90 ns earlier at tt (diag/C). Merged with the shields of the note on the DTC's linearity, it raised the INL at tt to 1.88% (layout2 at its first shield change with this attempt, extracted, dtc bench), so the committed layout keeps the first placement with the shields and leaves attempts 2 and 3 out.
+
+A ramp capacitor of 0.8 pF (20 x 20 um) in place of 1.0 pF was tried in the schematic and the layout together, because it shortens the range at every corner:
+
+| Layout | Corner | Range (ns) | INL (%) | Latest out edge (ns) |
+| --- | --- | --- | --- | --- |
+| attempt 2 with the first shields, 0.8 pF | ss_cold | 4.359 | 2.50 | 8.29 |
+| attempt 2 with the first shields, 0.8 pF | ff_hot | 2.819 | | |
+| committed layout, 0.8 pF | ss_cold | none printed | | 9.08 |
+| committed layout, 0.8 pF | tt | 3.445 | 0.76 | 6.89 |
+
+The committed layout still missed the 9.0 ns bound at ss_cold by 0.08 ns. In the schematic, 0.8 pF left the loop model at tt with a fractional spur of -34.2 dBc and one cold start of six that lost lock (model bench at tt with the schematic DTC at 0.8 pF), so the capacitor stays at 1.0 pF. The last nanosecond at ss_cold needs a faster comparator, which is a change to the circuit.
 
 ## DRC and LVS issues met and fixed
 
