@@ -1,7 +1,8 @@
 .subckt vflags vdd vss clk vctrl vreg edge_lo edge_hi
 
 * THRESHOLD LADDER
-* 30 equal units from vreg, tapped at 9 and 23 units for 0.45 V and 1.15 V
+* 30 units from vreg, tapped at 9 and 23.25 units for 0.45 V and 1.16 V. The high tap sits a
+* quarter unit up because vreg is 1.8% low at ff_hot, where 23 units tripped at 1.129 V.
 xrl0 vss lad1 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1 $ units near 65 kOhm, 0.75 uA down the ladder
 xrl1 lad1 lad2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl2 lad2 lad3 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
@@ -24,8 +25,9 @@ xrl18 lad18 lad19 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl19 lad19 lad20 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl20 lad20 lad21 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl21 lad21 lad22 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl22 lad22 th_hi vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl23 th_hi lad24 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
+xrl22 lad22 lad23 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
+xrl23a lad23 th_hi vss sky130_fd_pr__res_xhigh_po_0p35 l=2.25 m=1
+xrl23b th_hi lad24 vss sky130_fd_pr__res_xhigh_po_0p35 l=6.75 m=1
 xrl24 lad24 lad25 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl25 lad25 lad26 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
 xrl26 lad26 lad27 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
