@@ -19,29 +19,53 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit cfce1e4, which took 73 minutes on this 8-core machine, with `signoff run signoff/skystrobe.toml` spending 55 minutes on the spec checks and 17 on the two planted faults. The note on CI's run time gives where those minutes go. Its verdict was `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and both planted faults were caught. Block figures are from the schematic (transistors, junction areas and estimated wire loads), model figures from the real-number model fitted to those schematics at the corner. No figure comes from an extracted layout. The limits are the specification's, or the plan's for the detector, divider and edge-flag rows.
+The figures below come from `.ci/run` on a clean clone of commit c357a57, which took 76 minutes on this 8-core machine. `signoff run signoff/skystrobe.toml` spent 51 minutes on the spec checks and 22 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The note on CI's run time gives where the minutes go. The loop configuration's verdict was `SIGNOFF FAIL`, on the edge flags' high trip at ff_hot (see below the table), and the DTC configuration's was `SIGNOFF OPEN`, with its planted fault caught. The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the last table). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, band 63 at 0.45 V (MHz) | vco | schematic | 269.0 | 200.1 | 349.4 | 450 or less |
-| Highest frequency, band 0 at 1.15 V (MHz) | vco | schematic | 999.7 | 882.2 | 1084.9 | 700 or more |
-| Worst adjacent band overlap (%) | vco | schematic | 9.03 | 6.27 | 10.97 | 5 or more |
-| DTC range over 128 codes (ns) | dtc | schematic | 3.680 | 4.535 | 2.968 | 2.22 or more |
+| Lowest frequency, band 63 at 0.45 V (MHz) | vco | schematic | 263.2 | 194.0 | 330.7 | 450 or less |
+| Highest frequency, band 0 at 1.15 V (MHz) | vco | schematic | 932.5 | 816.0 | 985.0 | 700 or more |
+| Worst adjacent band overlap (%) | vco | schematic | 9.36 | 6.40 | 11.53 | 5 or more |
+| Jitter with 10 mV, 10 MHz on vdd, peak-to-peak (ps) | ripple | schematic | 13.05 | 24.60 | 8.49 | 25 or less |
+| Quarter-period spacing at 700 MHz, 30 mismatch samples (ps) | quadrature | schematic | 349.6 to 362.5 | | | 345.1 to 369.1 |
+| Reference spur at 700 MHz (dBc) | ref_spur | schematic | -76.3 | -82.9 | -71.4 | -35 or less |
+| DTC range over 128 codes (ns) | dtc | schematic | 3.652 | 4.503 | 2.942 | 2.22 or more |
 | Detector linear range, window centred (% of period) | detector | schematic | 11.6 | 10.4 | 10.6 | 6 or more |
 | Detector linear range, window an eighth early or late (%) | detector | schematic | 8.47 | 7.32 | 7.58 | 6 or more |
 | Detector linear range at 450 MHz (%) | detector | schematic | 8.96 | 9.52 | 8.69 | 6 or more |
-| Detector charge gain (fC/ps) | detector | schematic | 0.0283 | 0.0267 | 0.0256 | 0.022 to 0.034 |
+| Detector charge gain (fC/ps) | detector | schematic | 0.0283 | 0.0267 | 0.0257 | 0.022 to 0.034 |
 | Detector charge zero (% of period) | detector | schematic | +0.41 | -1.64 | +1.44 | within 2.5 |
-| Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 4.38 | 1.86 | 6.07 | 12.5 or less |
+| Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 4.38 | 1.83 | 6.03 | 12.5 or less |
 | Count errors, on the ring and at 1.1 GHz | divider, divider_speed | schematic | 0 | 0 | 0 | 0 |
-| Edge flag trips, low and high (V) | vflags | schematic | 0.450, 1.151 | 0.450, 1.153 | 0.449, 1.146 | 0.43 to 0.47, 1.13 to 1.17 |
-| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.87 to 2.01 | 1.15 to 1.76 | 2.38 to 2.47 | 1 to 4 |
-| Closed-loop peaking (dB) | model | model | 0.81 | 0.98 | 0.80 | 2 or less |
-| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -46.0 | -41.1 | -45.2 | -35 or less |
+| Edge flag trips, low and high (V) | vflags | schematic | 0.450, 1.163 | 0.448, 1.160 | 0.442, 1.141 | 0.43 to 0.47, 1.13 to 1.17 |
+| Bias reference, 30 mismatch samples (V) | bias | schematic | 0.743 to 0.761 | | | 0.7275 to 0.7725 |
+| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 3.14 to 3.22 | 1.21 to 2.37 | 2.33 to 2.49 | 1 to 4 |
+| Closed-loop peaking (dB) | model | model | 0.58 | 0.94 | 0.81 | 2 or less |
+| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -38.2 | -48.4 | -43.3 | -35 or less |
 | Cold starts by the C driver that lock (of 6) | model | model | 6 | 6 | 6 | every one |
 | Loop settles from a 5% early and a 5% late start | model | model | both | both | both | both |
 | Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | | 6 or more, 0 |
 | Unknown outputs after reset | logic | RTL (Icarus) | 0 | | | 0 |
+
+In that CI run the edge flags' high trip read 1.1286 V at ff_hot, under its 1.13 V bound, because the new bias reference left vreg 1.8% low there. The high tap was then raised a quarter unit, and the edge-flag figures above come from one `signoff sim` run of the vflags bench at each corner after that change (schematic). The note on the edge flags' high trip gives both sets.
+
+The quadrature row and the bias rows hold every one of their 30 fixed-seed samples at tt. The ripple row is met at ss_cold by 0.4 ps, after the regulator's decoupling grew to 330 pF. The reference spur is read from a 50 MHz tone of a few tens of microvolts on vctrl, which the bench resolves only to within about 25 dB, so its margin is the figure that matters.
+
+### The drawn DTC
+
+`layout/dtc.tcl` places the kit's device generators in Magic and wires them, `make layout` writes the GDS and the project's own extraction (capacitance only, with parallel unit transistors merged into one instance each), and `signoff/dtc.toml` signs the block off as an analog block on that netlist. The layout is drawn below. The 529 lvt unit cells of the DAC, the ramp source and the biases share one common-centroid array with a ring of dummies, and grounded shields run beside vth, dac, cs and qs.
+
+| Figure | Source | tt | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- |
+| DTC range over 128 codes (ns) | extracted | 4.121 | none printed | 3.348 | 2.22 or more |
+| INL (% of range) | extracted | 0.85 | | 0.47 | plan: 0.3 or less |
+| Delay at code 0 (ns) | extracted | 3.68 | | 2.78 | |
+| Area (um2) | layout | 44,612 | | | |
+| DRC (KLayout deck and Magic's full rules), LVS, extraction | layout | clean, match, done | | | |
+
+![DTC layout](doc/plots/dtc_layout.png)
+
+With real wiring the comparator and the reference-edge gates are slower, so the first code fires 3.7 ns after the reference at tt against 1.3 ns in the schematic. At ss_cold the last codes then fire after the reference's high time, and the bench prints no range there. The layout's INL is 0.85% of range at tt and 0.47% at ff_hot, against the plan's 0.3%, and with the extracted netlist the model's fit stopped on a delay that does not rise with every code. The benches of the loop configuration therefore still simulate the DTC's schematic, which no longer carries estimated wire loads because LVS refuses ideal capacitors. Both items are on `signoff/pending`, and the two DTC layout notes give the runs.
 
 The loop benches (`settle` and `loop`) need about an hour of ngspice a corner on one core, twice the 30 minutes that sign-off allows them, so in the sign-off run they stopped at that bound and their rows are open. We ran them once with the bound raised to 90 minutes in a copy of the configuration (run folders `build/main/settle-CORNER` and `build/main/loop-CORNER`, schematic), and the transistor run at ff_hot once more after a fix to its start (`build/main/loop2-ff_hot`). The note on the loop runs at the three corners gives the details.
 
@@ -63,7 +87,7 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice 45 with KLU and `d_cosim`, Icarus Verilog, Verilator and the SKY130 kit under `$PDK_ROOT`. `make tools` names any that is missing. `signoff`'s last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The Python packages go into a local `.venv` on first use.
+The project needs the sign-off command `signoff`, ngspice 45 with KLU and `d_cosim`, Icarus Verilog, Verilator, Magic and the SKY130 kit under `$PDK_ROOT`. `make tools` names any that is missing. `signoff`'s last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The Python packages go into a local `.venv` on first use.
 
 The project's own tests (the measurement code, the models and their driver, and the logic's self-checking testbenches) run with:
 
@@ -79,22 +103,25 @@ Other entry points:
 | --- | --- |
 | `make lock-early` | the settling run at tt from a start 5% of a period early |
 | `make signoff` | `signoff run signoff/skystrobe.toml`, every bench at every corner |
+| `make layout` | the DTC's GDS and its extracted netlist, from `layout/dtc.tcl` |
+| `signoff run signoff/dtc.toml` | the drawn DTC: DRC, LVS, extraction and its range at every corner |
 | `signoff sim signoff/skystrobe.toml BENCH --corner tt` | one bench at one corner |
 | `python3 model/cases.py PARAMS` | the model's cold starts and spur sweep on a fitted parameter set |
 | `python3 model/start.py PARAMS --start-error -0.05` | the model loop from the preset state with a start error |
 | `python3 model/loop.py PARAMS` | the linear loop's bandwidth and peaking |
 
-`.ci/run` installs what it uses, builds the RTL and the models, runs `make test` beside `signoff run` on every configuration in `signoff/`, prints the tests' log after the sign-off, and then the pending list and its own minutes. Either failing fails the run.
+`.ci/run` installs what it uses, builds the RTL, the models and the DTC layout, and runs `make test` beside `signoff run` on every configuration in `signoff/`. The DTC's configuration starts on two cores once the loop configuration's planted faults begin, because those leave most cores idle. CI then prints the tests' log, the pending list and its own minutes. Any failure fails the run.
 
 ## Layout of the project
 
 | Path | Contents |
 | --- | --- |
 | `spice/` | one subcircuit a block, and the loop top `pll_core.sp` |
+| `layout/` | the DTC's Magic layout script, its extraction and merge, and the layout plot |
 | `rtl/` | sequencer, band counter, residue modulator, gain trim, register block and the logic top `pll_logic.sv` |
 | `model/` | real-number block models, their fit, the loop's harnesses, `loop.py`, the spur analysis and the model cases |
 | `sw/` | the C bring-up driver |
 | `benches/` | ngspice decks for each block, the loop benches `loop.py`, the measurement module `pllmeas.py`, the behavioural ring and divider, and the `d_cosim` wrapper |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the loop and DTC sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the models, the logic bench and reset test, RTL testbenches, planted faults and test cases |
 | `doc/` | interfaces, logic, models, fit, design review, design notes and plots |

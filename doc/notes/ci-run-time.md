@@ -20,3 +20,7 @@ Sign-off starts each bench as the first row that needs it comes up, in the order
 The spec checks took about 420 core-minutes, and 180 of them are the six loop runs, which stop at their 30-minute bound without a figure because each needs about 80 minutes (the note on the loop runs at the three corners). The detector bench starts only when the loop runs free their cores, and its 20 minutes set the end of the spec checks. The faults rerun the model bench at every corner and the logic bench, so the fit's 13 minutes are paid again there.
 
 The divider, detector and vco benches were made faster without changing what they measure (their notes give the profiles and trials), and this took CI from 86 to 73 minutes. The fit of the model bench could not be made faster within the same accuracy (the note on the fit's run time). The six loop runs cost CI up to 180 core-minutes whether they finish or stop, so CI comes much closer to 45 minutes only when the loop benches run faster.
+
+## The run of c357a57
+
+The ripple, quadrature, reference-spur and bias benches, the band-switch fault and the DTC's own configuration were added, and `.ci/run` on a clean clone of c357a57 took 76 minutes. The spec checks of the loop configuration took 51 minutes (3071 s) and its three faults 22 (1326 s), with the build and the last of the tests making up the rest. The spec checks ran faster than before although they held more benches, because the larger output buffers and the new bias reference moved the ring to lower bands, and the vco, divider and detector runs were shorter. The faults phase grew from 17 to 22 minutes, because the band-switch fault reruns the vco bench at every corner beside the model bench. The DTC's configuration ran on two cores beside those faults and finished in about 10 minutes (546 s of spec checks, DRC 12 s, LVS 7 s, its fault 34 s), so it added nothing to the end of the run. The minute over the 75 allowed is in the faults phase.
