@@ -378,14 +378,19 @@ def average_power(time, current, volts, start, stop):
     if current.size != time.size:
         raise ValueError("time and current differ in length")
     power = -np.broadcast_to(np.asarray(volts, dtype=float), time.shape) * current
+    grid, values = _window(time, power, start, stop)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def _window(time, values, start, stop):
+    """The samples inside [start, stop], with the values at both ends interpolated."""
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError(f"window [{start}, {stop}] is empty or outside the data")
-
     inner = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inner], [stop]))
-    values = np.concatenate(([np.interp(start, time, power)], power[inner],
-                             [np.interp(stop, time, power)]))
-    return float(np.trapezoid(values, grid) / (stop - start))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inner],
+                              [np.interp(stop, time, values)]))
+    return grid, samples
 
 
 # SUPPLY RIPPLE
@@ -410,13 +415,7 @@ def tone_amplitude(time, value, frequency, start, stop):
         raise ValueError("time and value differ in length")
     if not frequency > 0:
         raise ValueError("frequency must be positive")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise ValueError(f"window [{start}, {stop}] is empty or outside the data")
-
-    inner = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inner], [stop]))
-    samples = np.concatenate(([np.interp(start, time, value)], value[inner],
-                              [np.interp(stop, time, value)]))
+    grid, samples = _window(time, value, start, stop)
     angle = 2 * np.pi * frequency * grid
     span = stop - start
     cosine = 2 * np.trapezoid(samples * np.cos(angle), grid) / span
