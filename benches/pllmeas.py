@@ -421,3 +421,34 @@ def tone_amplitude(time, value, frequency, start, stop):
     cosine = 2 * np.trapezoid(samples * np.cos(angle), grid) / span
     sine = 2 * np.trapezoid(samples * np.sin(angle), grid) / span
     return float(np.hypot(cosine, sine))
+
+
+# LOOP RUN MEASUREMENTS
+
+def helper_activity(data, up, dn, dtc, vdd):
+    active = (data[up] > vdd / 2) | (data[dn] > vdd / 2)
+    return np.array([bool(active[(data["time"] >= start) & (data["time"] < stop)].any())
+                     for start, stop in zip(dtc[:-1], dtc[1:])])
+
+
+def modulus_at(data, names, times, vdd):
+    bits = [np.interp(times, data["time"], data[name]) > vdd / 2 for name in names]
+    return 8 + bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+
+
+def charge(time, current, start, stop):
+    """Charge into vctrl from a metered pump output between two times. The meter's current flows from
+    the pump into vctrl, so it is the charge delivered."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, grid))
+
+
+def detector_zero(raw, held):
+    """Raw error at which the held difference crosses zero, from a straight line through the samples."""
+    slope, intercept = np.polyfit(raw, held, 1)
+    if slope <= 0:
+        raise ValueError("the held difference does not rise with a late DTC edge")
+    return -intercept / slope, slope
+

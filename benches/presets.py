@@ -1,0 +1,437 @@
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import loopdeck
+import pllmeas
+from loopdeck import (F_VCO, INT_N, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, control,
+                      core_ports, deck_head, instance, kit_extra, log, ngspice, read, static_sources, transient)
+
+# RUN CHOICES
+VMID = 0.8
+BAND_PROBES = (0, 31, 63)
+VCTRL_PROBES = (0.80, 0.90, 1.00)
+PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
+SETTLED_RUN = 150e-9              # oscillator alone at the channel, long enough for the regulator
+FIT_RUN = 62e-9                   # the oscillator with every load of the top, and three DTC edges
+FIT_EDGES = (8e-9, 28e-9, 48e-9)
+FIT_CODES = (0, 127, 64)
+CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
+LOAD_SHIFT_GUESS = 0.00056         # every load of the top against the inv_2 pairs, tt
+
+# REGULATOR PRESET
+
+
+def regulator_state(currents):
+    """Operating points of the bias and regulator with a steady load in place of the running ring,
+    one for each current. The transistor runs start their regulator from these, so it needs no
+    microseconds of settling."""
+    core = Core()
+    bias = core.nets("bias")
+    ldo = core.nets("ldo")
+    lines = deck_head("regulator state")
+    lines += [f"xbias vdd 0 vdd ib_ldo ib_dtc ib_smp ib_cp vref vmid bias",
+              "xldo vdd 0 vref vdd ib_ldo vreg ldo", f"isink vreg 0 {currents[0]:.5e}"]
+    lines += [f"xib{k} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25" for k, pin in enumerate(["ib_dtc", "ib_smp", "ib_cp"])]
+    lines += [".control", "set num_threads=1"]
+    for index, current in enumerate(currents):
+        lines += [f"alter isink = {current:.5e}", "op", f"print all > regulator{index}.txt"]
+    lines += [".endc"]
+    ngspice("regulator", lines)
+    states = []
+    for index in range(len(currents)):
+        values = {}
+        for line in (WORK / f"regulator{index}.txt").read_text().splitlines():
+            found = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+            if found and "#" not in found.group(1) and not found.group(1).startswith(("m.", "i(", "v(")):
+                values[found.group(1)] = float(found.group(2))
+        if "vreg" not in values:
+            raise SimulationFailed("regulator operating point has no vreg")
+        state = {}
+        for node, value in values.items():
+            if node.startswith("xldo."):
+                state[("ldo", node[5:])] = value
+        for port, net in (("vreg", ldo["vreg"]), ("vref", ldo["vref"])):
+            state[("net", net)] = values[{"vreg": "vreg", "vref": "vref"}[port]]
+        states.append(state)
+    log("regulator state: vreg " + ", ".join(f"{s[('net', ldo['vreg'])]:.5f} V" for s in states)
+        + " at " + ", ".join(f"{c * 1e3:.2f} mA" for c in currents))
+    return states
+
+
+def regulator_ic(state, prefix, ldo_instance):
+    """.ic values for the regulator's nets, prefix being the path of the nets that hold the ldo."""
+    terms = []
+    for (kind, node), value in state.items():
+        path = f"{prefix}{ldo_instance}.{node}" if kind == "ldo" else f"{prefix}{node}"
+        terms.append(f"v({path})={value:.6f}")
+    return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
+
+# RING START STATE
+
+RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+
+
+def plates(core):
+    """{plate net: (ring node, band bit)} for the band capacitors inside the ring."""
+    ports, body = core.cells["ring"]
+    caps, switches = {}, {}
+    for line in body:
+        name, nodes, cell = instance(line)
+        if "cap_mim" in cell:
+            caps[nodes[1]] = nodes[0]
+        elif "nfet" in cell and nodes[1] in ports and re.fullmatch(r"b\d", nodes[1]):
+            switches[nodes[0]] = int(nodes[1][1:])
+    return {plate: (node, switches[plate]) for plate, node in caps.items() if plate in switches and node in RING_NODES}
+
+
+@dataclass
+class Plates:
+    ratio: float = 0.93                       # plate swing over ring-node swing
+    offset: float = 0.0                       # plate less ratio x node, settled
+
+
+def ring_start_ic(core, band, vreg, plate_fit, ring_path, ring_instance):
+    """The ring held just before n0 rises, with every open band plate where the running ring leaves
+    it. A plate starts where ratio x node + offset puts it, because an open plate that starts away
+    from that level creeps back through its switch junction over microseconds."""
+    ring = core.nets("ring") if ring_path else {node: node for node in RING_NODES}
+    values = {f"v({ring_path}{ring[node]})": (0.0 if node.startswith("p") else vreg) for node in RING_NODES}
+    for plate, (node, bit) in plates(core).items():
+        if not (band >> bit) & 1:
+            level = 0.0 if node.startswith("p") else vreg
+            values[f"v({ring_path}{ring_instance}.{plate})"] = plate_fit.ratio * level + plate_fit.offset
+    terms = [f"{name}={value:.5f}" for name, value in values.items()]
+    return [".ic " + " ".join(terms[index:index + 8]) for index in range(0, len(terms), 8)]
+
+
+@dataclass
+class Snapshot:
+    """Every ring and regulator node at the end of a settled oscillator run, and when that was."""
+    time: float
+    values: dict
+
+    def ic(self, core, path):
+        ring = core.nets("ring")
+        ldo = core.nets("ldo")
+        ring_instance, ldo_instance = core.find("ring"), core.find("ldo")
+        terms = []
+        for (kind, node), value in self.values.items():
+            if kind == "ring_port":
+                name = f"{path}{ring[node]}"
+            elif kind == "ring":
+                name = f"{path}{ring_instance}.{node}"
+            elif kind == "ldo":
+                name = f"{path}{ldo_instance}.{node}"
+            else:
+                name = f"{path}{ldo['vreg']}"
+            terms.append(f"v({name})={value:.6f}")
+        return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
+
+# OSCILLATOR ALONE
+
+
+def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=False):
+    """Regulator and ring with an inv_2 pair and an output buffer on every node, one run for each
+    (band, vctrl) case in one ngspice session. Returns the frequency and regulator current of each,
+    and the last data read."""
+    core = Core()
+    lines = deck_head(f"oscillator alone {tag}")
+    lines += ["xbias vdd 0 vdd ib_ldo ib_dtc ib_smp ib_cp vref vmid bias",
+              "xldo vdd 0 vref vdd ib_ldo vreg_ldo ldo", "vldo vreg_ldo vreg 0"]
+    lines += [f"xib{k} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25" for k, pin in enumerate(["ib_dtc", "ib_smp", "ib_cp"])]
+    lines += [f"vb{bit} sb{bit} 0 0" for bit in range(6)]
+    lines += [f"xbb{bit} sb{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2" for bit in range(6)]
+    lines += ["vc vctrl 0 0.8", "xring vreg 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+    for node in RING_NODES:
+        lines += [f"xl{node} {node} 0 0 vdd vdd l{node} sky130_fd_sc_hd__inv_2",
+                  f"xm{node} l{node} 0 0 vdd vdd m{node} sky130_fd_sc_hd__inv_2",
+                  f"xo{node} vdd vreg 0 {node} o{node} outbuf", f"co{node} o{node} 0 100f"]
+    vreg = state[("net", core.nets("ldo")["vreg"])]
+    if len({band for band, _ in cases}) != 1:
+        raise SimulationFailed("one oscillator session takes one band, because the plates start by band")
+    lines += ring_start_ic(core, cases[0][0], vreg, plate_fit, "", "xring") + regulator_ic(state, "", "xldo")
+    vectors = ["v(p2)", "v(n2)", "i(vldo)", "v(vreg)"] + list(saves)
+    if snapshot:
+        vectors += [f"v({node})" for node in RING_NODES]
+        vectors += [f"v(xring.{node})" for node in core.inner_nets("ring")]
+        vectors += [f"v(xldo.{node})" for node in core.inner_nets("ldo")]
+    lines += [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1"]
+    for index, (band, vctrl) in enumerate(cases):
+        lines += [f"alter vb{bit} = {VDD if (band >> bit) & 1 else 0}" for bit in range(6)]
+        lines += [f"alter vc = {vctrl:.5f}", f"tran {loopdeck.MAX_STEP:.3e} {run:.4e} 0 {loopdeck.MAX_STEP:.3e}",
+                  "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {tag}_{index}.txt " + " ".join(vectors)]
+    lines += [".endc"]
+    ngspice(tag, lines)
+    results = []
+    for index, (band, vctrl) in enumerate(cases):
+        data = read(f"{tag}_{index}", vectors)
+        edges = pllmeas.crossings(data["time"], data["v(p2)"] - data["v(n2)"], 0.0)
+        late = edges[edges > run - 20e-9]
+        middle = late[late < run - 10e-9]
+        frequency = pllmeas.mean_frequency(late)
+        drift = (pllmeas.mean_frequency(late[late >= run - 10e-9]) / pllmeas.mean_frequency(middle) - 1) * 1e6
+        inside = data["time"] > run - 20e-9
+        current = float(np.mean(data["i(vldo)"][inside]))
+        results.append((frequency, current))
+        log(f"{tag}: band {band} at {vctrl:.3f} V gives {frequency / 1e6:.3f} MHz "
+            f"({drift:+.0f} ppm between the last two 10 ns), {current * 1e3:.3f} mA")
+    return results, data
+
+
+@dataclass
+class Oscillator:
+    band: int
+    vctrl: float
+    fit: np.ndarray = None                   # f(v) = fit[0] + fit[1] (v - VMID) + fit[2] (v - VMID)^2, alone
+    current: float = CURRENT_GUESS
+    load_shift: float = 0.0                   # every load of the top against the inv_2 pairs, fractional
+    bands: dict = field(default_factory=dict)
+    plates: Plates = field(default_factory=Plates)
+    snapshot: Snapshot = None
+
+    def frequency(self, vctrl):
+        x = vctrl - VMID
+        return (self.fit[0] + self.fit[1] * x + self.fit[2] * x * x) * (1 + self.load_shift)
+
+    def slope(self, vctrl):
+        return (self.fit[1] + 2 * self.fit[2] * (vctrl - VMID)) * (1 + self.load_shift)
+
+    def solve(self):
+        """vctrl at which the fitted oscillator runs on the channel."""
+        vctrl = self.vctrl
+        for _ in range(20):
+            vctrl -= (self.frequency(vctrl) - F_VCO) / self.slope(vctrl)
+        if not 0.45 <= vctrl <= 1.15:
+            raise SimulationFailed(f"the channel needs vctrl {vctrl:.3f} V, outside 0.45 to 1.15 V")
+        return vctrl
+
+
+def find_oscillator():
+    """Band and vctrl from the oscillator alone. The period is interpolated between the bands measured
+    so far, which places the channel within a band or two, and the search ends when two adjacent
+    bands bracket it at vmid. The slower of the two is then measured at two more control voltages,
+    and once long enough at the channel to leave the regulator and the band plates settled."""
+    core = Core()
+    state = regulator_state([CURRENT_GUESS])[0]
+    plate_fit = Plates()
+    open_plate = next(plate for plate, (node, bit) in plates(core).items() if node == "p2")
+    measured = {}
+    batch = list(BAND_PROBES)
+    for round_index in range(5):
+        results = []
+        for band in batch:
+            saves = [f"v(xring.{open_plate})"] if band == 0 and round_index == 0 else []
+            result, data = ring_alone(f"band{band}", [(band, VMID)], state, plate_fit, saves=saves)
+            results += result
+            if saves:
+                steady = data["time"] > PROBE_RUN - 10e-9
+                ratio, offset = np.polyfit(data["v(p2)"][steady], data[saves[0]][steady], 1)
+                plate_fit = Plates(float(ratio), float(offset))
+                log(f"open band plates follow their node by {ratio:.4f}, offset {offset * 1e3:+.1f} mV")
+        measured.update({band: result for band, result in zip(batch, results)})
+        bands = sorted(measured)
+        periods = [1 / measured[band][0] for band in bands]
+        if not periods[0] <= T_VCO <= periods[-1]:
+            raise SimulationFailed("no band reaches the channel at vmid")
+        upper = int(np.searchsorted(periods, T_VCO))
+        low, high = bands[upper - 1], bands[upper]
+        if high - low == 1:
+            break
+        estimate = low + (T_VCO - periods[upper - 1]) / (periods[upper] - periods[upper - 1]) * (high - low)
+        batch = sorted({min(high - 1, max(low + 1, int(math.floor(estimate)))),
+                        min(high - 1, max(low + 1, int(math.ceil(estimate))))})
+        state = regulator_state([float(np.interp(estimate, bands, [measured[b][1] for b in bands]))])[0]
+    else:
+        raise SimulationFailed("the band search did not bracket the channel")
+    # The logic keeps the fastest band that is not faster than the channel at vmid, so vctrl
+    # settles at or above vmid, where the fine tuning has its gain.
+    best = high
+
+    state = regulator_state([measured[best][1]])[0]
+    others = [vctrl for vctrl in VCTRL_PROBES if vctrl != VMID]
+    results = dict(zip(others, ring_alone("tuning", [(best, vctrl) for vctrl in others], state, plate_fit)[0]))
+    results[VMID] = measured[best]
+    frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
+    currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
+    fit = np.polyfit(np.array(VCTRL_PROBES) - VMID, frequencies, 2)[::-1]
+    oscillator = Oscillator(best, VMID, fit, plates=plate_fit)
+    oscillator.vctrl = oscillator.solve()
+    oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, currents))
+    oscillator.bands = {band: measured[band][0] for band in sorted(measured)}
+
+    # SETTLED RUN
+    # The short runs read high or low by up to 0.1% while the regulator recovers from the ring's
+    # start, so one longer run at the channel corrects the fit and leaves the state to start from.
+    state = regulator_state([oscillator.current])[0]
+    [(frequency, current)], data = ring_alone("settled", [(best, oscillator.vctrl)], state, plate_fit,
+                                            run=SETTLED_RUN, snapshot=True)
+    oscillator.fit[0] += frequency - oscillator.frequency(oscillator.vctrl)
+    oscillator.current = current
+    values = {}
+    for node in RING_NODES:
+        values[("ring_port", node)] = float(data[f"v({node})"][-1])
+    for node in core.inner_nets("ring"):
+        values[("ring", node)] = float(data[f"v(xring.{node})"][-1])
+    for node in core.inner_nets("ldo"):
+        values[("ldo", node)] = float(data[f"v(xldo.{node})"][-1])
+    values[("vreg", "vreg")] = float(data["v(vreg)"][-1])
+    oscillator.snapshot = Snapshot(float(data["time"][-1]), values)
+    oscillator.vctrl = oscillator.solve()
+    log(f"band {best}, vctrl {oscillator.vctrl:.4f} V on the oscillator alone, "
+        f"slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, {oscillator.current * 1e3:.3f} mA")
+    return oscillator
+
+# OSCILLATOR WITH EVERY LOAD
+
+
+@dataclass
+class FitRun:
+    frequency: float
+    edges: np.ndarray                         # sampled tap rising crossings
+    openings: np.ndarray
+    closings: np.ndarray
+    open_delay: float
+    close_delay: float
+    vlow: float
+    vhigh: float
+    rise: float                               # 20 to 80 %, seconds
+    fall: float
+    win_rise: float                           # 20 to 80 % of the window edge
+    dtc: dict                                 # code -> delay from ref to refd
+    vctrl: float
+    divider_state: dict                       # node path -> volts at the start
+
+
+def dtc_lines(edges, codes, stop):
+    """Reference pulses at the given rising edges, with codes that change at each falling edge."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - 50e-12:.5e} 0", f"{edge + 50e-12:.5e} {VDD}",
+                   f"{edge + T_REF / 2 - 50e-12:.5e} {VDD}", f"{edge + T_REF / 2 + 50e-12:.5e} 0"]
+    lines = [f"vsrc refsrc 0 pwl({' '.join(points)})", "rsrc refsrc ref 50"]
+    for bit in range(7):
+        values = ["0 0"]
+        level = 0.0
+        for edge, code in zip(edges, codes):
+            target = VDD if (code >> bit) & 1 else 0.0
+            fall = edge - T_REF / 2
+            if target != level:
+                values += [f"{max(fall, 1e-12):.5e} {level}", f"{max(fall, 1e-12) + 60e-12:.5e} {target}"]
+                level = target
+        lines.append(f"vc{bit} d_c{bit} 0 pwl({' '.join(values)})")
+    return lines
+
+
+def fit_run(oscillator, vctrl):
+    """pll_core with the filter left out and vctrl held by a source: the ring with every load of the
+    top, the transistor divider counting on N, and the DTC with its real loads at three codes."""
+    core = Core()
+    ring = core.nets("ring")
+    sampler = core.nets("sampler")
+    divider = core.nets("divider")
+    filt = core.find("filter")
+    subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]])
+    vctrl_net = core.nets("filter")["vctrl"]
+    lines = deck_head("oscillator with every load") + subckt
+    lines += ["xcore " + " ".join(core_ports(core, ["vctrl"])) + " pll_core_fit"]
+    lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
+    lines += [f"vvc vctrl_src 0 {vctrl:.5f}", "rvc vctrl_src vctrl 100"]
+    levels = {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}
+    lines += static_sources(core, levels, skip=["m0", "m1", "m2", "c0", "c1", "c2", "c3", "c4", "c5", "c6"])
+    modulus = INT_N - 8
+    for bit in range(3):
+        level = VDD if (modulus >> bit) & 1 else 0.0
+        lines.append(f"vm{bit} d_m{bit} 0 pwl(0 0 10p 0 70p {level})")
+    lines += dtc_lines(FIT_EDGES, FIT_CODES, FIT_RUN)
+    lines += oscillator.snapshot.ic(core, "xcore.")
+    probes = [f"v(xcore.{sampler['tap_p']})", f"v(xcore.{sampler['tap_n']})", f"v(xcore.{divider['ckp']})",
+              f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
+    state = [f"v({net})" for net in core.divider_state("xcore.")]
+    lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
+    lines += control("fit", probes, ["wrdata fit_divider.txt " + " ".join(state)])
+    ngspice("fit", lines)
+    data = read("fit", probes)
+    start = read("fit_divider", state)
+    divider_state = {name[2:-1]: float(start[name][0]) for name in state}
+    t = data["time"]
+    tap_p, tap_n = data[probes[0]], data[probes[1]]
+    ckp, ckn = data[probes[2]], data[probes[3]]
+    edges = pllmeas.crossings(t, tap_p - tap_n, 0.0)
+    late = edges[edges > 10e-9]
+    frequency = pllmeas.mean_frequency(late)
+
+    # tap waveform after the start
+    steady = t > 10e-9
+    vlow = float(np.percentile(tap_p[steady], 1))
+    vhigh = float(np.percentile(tap_p[steady], 99))
+    swing = vhigh - vlow
+    low, high = vlow + 0.2 * swing, vlow + 0.8 * swing
+    rise = float(np.median(paired(pllmeas.crossings(t, tap_p, high), pllmeas.crossings(t, tap_p, low), 10e-9)))
+    fall = float(np.median(paired(pllmeas.crossings(t, tap_p, low, rising=False),
+                                  pllmeas.crossings(t, tap_p, high, rising=False), 10e-9)))
+
+    # window against the ckp edges that form it
+    win = data[probes[4]]
+    openings = pllmeas.crossings(t, win, VDD / 2)
+    closings = pllmeas.crossings(t, win, VDD / 2, rising=False)
+    ckp_rise = pllmeas.crossings(t, ckp - ckn, 0.0)
+    ckp_fall = pllmeas.crossings(t, ckp - ckn, 0.0, rising=False)
+    open_delay = float(np.median([opening - ckp_rise[ckp_rise < opening][-1] for opening in openings[openings > 10e-9]]))
+    close_delay = float(np.median([closing - ckp_fall[ckp_fall < closing][-1] for closing in closings[closings > 10e-9]]))
+    win_rise = float(np.median(paired(pllmeas.crossings(t, win, 0.8 * VDD), pllmeas.crossings(t, win, 0.2 * VDD), 10e-9)))
+
+    # DTC delay with its real loads
+    ref_rise = pllmeas.crossings(t, data["v(ref)"], VDD / 2)
+    smp_rise = pllmeas.crossings(t, data[probes[6]], VDD / 2)
+    delays = {}
+    for edge, code in zip(ref_rise, FIT_CODES):
+        delays[code] = float(smp_rise[smp_rise > edge][0] - edge)
+    log(f"fit run: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
+        f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
+        f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
+    return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
+                  win_rise, delays, vctrl, divider_state)
+
+
+def paired(later, earlier, after):
+    """Each crossing in `later` less the last crossing of `earlier` before it."""
+    return [edge - earlier[earlier < edge][-1] for edge in later[later > after] if np.any(earlier < edge)]
+
+
+def dtc_delay(fit, code):
+    codes = sorted(fit.dtc)
+    shape = np.polyfit(codes, [fit.dtc[c] for c in codes], 2)
+    return float(np.polyval(shape, code))
+
+
+def gain_word(fit):
+    lsb = (fit.dtc[127] - fit.dtc[0]) / 127
+    if not 5e-12 < lsb < 100e-12:
+        raise SimulationFailed(f"DTC step {lsb * 1e12:.1f} ps is not a working DTC")
+    return round(T_REF / lsb * 65536), lsb
+
+
+def presets():
+    """Band, vctrl and gain word for the channel. The fit run starts where the last load shift puts the
+    channel, and runs again, once, when its own shift moves the preset by more than 10 mV, because the
+    oscillator-alone tuning curve is only trusted near where it was measured."""
+    kit_extra()
+    oscillator = find_oscillator()
+    alone = oscillator.vctrl
+    for attempt in range(2):
+        oscillator.load_shift = LOAD_SHIFT_GUESS if attempt == 0 else oscillator.load_shift
+        vctrl = oscillator.solve()
+        fit = fit_run(oscillator, vctrl)
+        oscillator.load_shift = 0.0
+        oscillator.load_shift = fit.frequency / oscillator.frequency(fit.vctrl) - 1
+        oscillator.vctrl = oscillator.solve()
+        if abs(oscillator.vctrl - vctrl) < 10e-3:
+            break
+    log(f"every load moves the oscillator {oscillator.load_shift * 1e6:+.0f} ppm against the inv_2 pairs; "
+        f"vctrl {alone:.4f} V alone, {oscillator.vctrl:.4f} V with every load")
+    gain, lsb = gain_word(fit)
+    log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
+    return oscillator, fit, gain, lsb
