@@ -227,6 +227,8 @@ class Cost:
     timepoints: int = 0
     iterations: int = 0
     expansion_s: float = 0.0
+    reversals: int = 0            # time reversals that the Icarus shim of d_cosim printed
+    reversal_ps: float = 0.0      # the deepest of them
 
 
 COSTS = {}
@@ -246,8 +248,9 @@ def transient(stop, step=None, klu=True):
 
 
 def ngspice(name, lines, progress=False):
-    """Write and run one deck; fail on any error line or a missing data file. With progress, the
-    reference edges that the logic reports are logged as the run goes."""
+    """Write and run one deck; fail on any error line other than the co-simulation's time
+    reversals, which are counted. With progress, the reference edges that the logic reports are
+    logged as the run goes."""
     path = WORK / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n.end\n")
     log(f"{name}: ngspice started")
@@ -271,12 +274,19 @@ def ngspice(name, lines, progress=False):
     process.wait()
     text = output.decode(errors="replace")
     (WORK / f"{name}.log").write_text(text)
-    problems = [line for line in text.lower().splitlines()
-                if line.startswith("error") or "timestep too small" in line or "simulation interrupted" in line
-                or "fatal" in line or "can not be reused" in line]
+    # A reversal leaves the logic ahead of ngspice, so the run counts only once replay.check has
+    # matched the logic alone against what the run applied.
+    printed = text.lower().splitlines()
+    reversals = [re.fullmatch(r"error: time reversal \(([-+.e0-9]+)->([-+.e0-9]+)\) in icarus shim vpi!", line.strip())
+                 for line in printed]
+    depths = [float(found.group(1)) - float(found.group(2)) for found in reversals if found]
+    problems = [line for line, found in zip(printed, reversals)
+                if not found and (line.startswith("error") or "timestep too small" in line
+                                  or "simulation interrupted" in line or "fatal" in line or "can not be reused" in line)]
     minutes = (time.monotonic() - started) / 60
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cost = Cost(minutes, (used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60)
+    cost = Cost(minutes, (used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60,
+                reversals=len(depths), reversal_ps=1e12 * max(depths, default=0.0))
     for key, pattern in (("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
                          ("iterations", r"Transient iterations\s*=\s*(\d+)"),
                          ("expansion_s", r"Subckt and Param expansion time\s*=\s*([0-9.]+)")):
@@ -287,6 +297,8 @@ def ngspice(name, lines, progress=False):
     per_point = 60e3 * minutes / cost.timepoints if cost.timepoints else float("nan")
     log(f"{name}: ngspice ended after {minutes:.2f} min ({cost.cpu_minutes:.2f} min of processor), {cost.timepoints:.0f} time points, "
         f"{cost.iterations:.0f} iterations, {per_point:.1f} ms a point")
+    if depths:
+        log(f"{name}: {cost.reversals} time reversals of the co-simulation, the deepest {cost.reversal_ps:.1f} ps")
     if process.returncode != 0 or problems:
         raise SimulationFailed(f"{name}: ngspice exit {process.returncode}: {problems[:3]}")
     return text
