@@ -269,80 +269,114 @@ def settled_lock(dtc_edges, vco_edges, windows, moduli, helper_on, errors, f_tar
                         basic.frequency_ppm, window_misses, basic.count_misses, basic.helper_cycles)
 
 
-# STEP RUN
+# TRANSISTOR RUN
 
 @dataclass
-class StepResult:
+class LoopLockResult:
     locked: bool
     reasons: list = field(default_factory=list)
     window_misses: int = 0
     count_misses: int = 0
     helper_cycles: int = 0
-    wrong_corrections: int = 0
-    worst_before_step: float = 0.0
+    detector_zero: float = 0.0     # share of a period
+    charge_slope: float = 0.0      # V per share of a period
+    wrong_sign: int = 0
+    first_response_ppm: float = 0.0
+    first_error: float = 0.0       # from the zero
+    last_three: float = 0.0        # from the zero
 
 
-def step_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, cycles=35, before=10,
-              linear_limit=0.06, floor=0.005, quantization=None):
-    """The transistor run's rule on every one of `cycles` reference cycles, with a phase step
-    after `before` of them.
+def loop_lock(dtc_edges, windows, ring_edges, moduli, helper_on, errors, charges,
+              frequency_before, frequency_after, floor=0.01):
+    """The transistor run's lock rule over its n sampled DTC edges, cycle k running from edge k
+    to edge k + 1 and the last one to the end of the run.
 
-    The run gives cycles + 1 DTC edges and their sampled errors, and helper_on
-    for each cycle. windows are (open, close) pairs, and moduli[j] is the modulus
-    present at opening j. Every DTC edge must lie in a window of its own, the
-    divider clock's rising edges (ring_edges) from each opening to the next must
-    number the modulus of the first, and the helper must stay silent. Before the
-    step every error must lie within linear_limit, and each one beyond floor must
-    be followed by a correction of the opposite sign. The correction is the change
-    of the error less the DTC's own quantization, (e - q)[k+1] - (e - q)[k], which
-    the loop cannot act on; quantization defaults to none.
+    windows are (open, close) pairs and moduli[j] the modulus present at opening j. ring_edges
+    are the divider clock's rising edges. errors are the raw sampled errors as shares of the VCO
+    period (positive for a late DTC edge), charges the step of vctrl across each sample's pulse
+    (V), and the two frequencies the ring's over the cycle before the first pulse and the first
+    cycle after it. Errors are judged from the detector's zero, where a straight line through
+    charge against error crosses zero. A charge that does not vary leaves the zero NaN, and the
+    errors are then judged from 0.
     """
-    dtc = _edges(dtc_edges, "dtc_edges")
+    dtc = _edges(dtc_edges, "dtc_edges", minimum=5)
+    cycles = dtc.size
     windows = np.asarray(windows, dtype=float)
     ring = _edges(ring_edges, "ring_edges", minimum=2)
+    moduli = _series(moduli, "moduli")
+    helper_on = np.asarray(helper_on)
     errors = _series(errors, "errors")
-    moduli = np.asarray(moduli)
-    helper_on = np.asarray(helper_on, dtype=bool)
-    if dtc.size < cycles + 1 or errors.size < cycles + 1:
-        raise ValueError(f"the rule needs {cycles + 1} DTC edges and errors")
-    if helper_on.ndim != 1 or helper_on.size < cycles:
-        raise ValueError(f"helper_on needs an entry for each of {cycles} cycles")
-    if moduli.ndim != 1 or windows.ndim != 2 or moduli.size != windows.shape[0]:
-        raise ValueError("moduli must have one entry per window")
-    if not 1 < before < cycles:
-        raise ValueError("the step must fall inside the run")
+    charges = _series(charges, "charges")
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0 or not np.all(np.isfinite(windows)):
+        raise ValueError("windows must be finite (open, close) pairs")
+    if np.any(windows[:, 1] <= windows[:, 0]) or np.any(windows[1:, 0] <= windows[:-1, 1]):
+        raise ValueError("the windows do not pair: each must close after it opens and before the next opens")
+    if moduli.size != windows.shape[0] or np.any(moduli != np.round(moduli)) or np.any(moduli < 1):
+        raise ValueError("moduli must be one whole, positive number per window")
+    for name, array in (("helper_on", helper_on), ("errors", errors), ("charges", charges)):
+        if array.ndim != 1 or array.size != cycles:
+            raise ValueError(f"{name} must have one entry per DTC edge ({cycles})")
+    if not np.all((helper_on == 0) | (helper_on == 1)):
+        raise ValueError("helper_on must hold booleans")
+    helper_on = helper_on.astype(bool)
+    for name, value in (("frequency_before", frequency_before), ("frequency_after", frequency_after)):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive frequency")
+    if not (np.isfinite(floor) and floor >= 0):
+        raise ValueError("floor must be a share of a period, zero or more")
+    if np.ptp(errors) == 0:
+        raise ValueError("the sampled errors do not vary, so the detector's zero cannot be placed")
 
-    held = window_of(dtc[:cycles + 1], windows)
-    window_misses = int(np.count_nonzero(held < 0))
-    count_misses = 0
-    if window_misses == 0:
-        if np.any(np.diff(held) != 1):
-            raise ValueError("the windows do not follow the DTC edges one to one")
-        counts = vco_edges_between(windows[held, 0], ring)
-        count_misses = int(np.count_nonzero(counts != moduli[held[:-1]]))
-    helper_cycles = int(np.count_nonzero(helper_on[:cycles]))
+    # WINDOW, COUNT AND HELPER
+    # A cycle misses when its DTC edge lies outside every window, or in any window but the one
+    # after its predecessor's. The ring edges are counted from the last opening at or before the
+    # first DTC edge to the last opening that the ring edges cover.
+    held = window_of(dtc, windows)
+    follows = np.concatenate(([True], (held[:-1] < 0) | (held[1:] == held[:-1] + 1)))
+    window_misses = int(np.count_nonzero((held < 0) | ~follows))
+    first = max(int(np.searchsorted(windows[:, 0], dtc[0], side="right")) - 1, 0)
+    last = int(np.searchsorted(windows[:, 0], ring[-1], side="right")) - 1
+    count_misses, counted = 0, max(last - first, 0)
+    if counted:
+        counts = vco_edges_between(windows[first:last + 1, 0], ring)
+        count_misses = int(np.count_nonzero(counts != moduli[first:last]))
+    helper_cycles = int(np.count_nonzero(helper_on))
 
-    quantization = np.zeros(cycles + 1) if quantization is None else _series(quantization, "quantization")
-    if quantization.size < cycles + 1:
-        raise ValueError(f"quantization needs {cycles + 1} entries")
-    settling = errors[:before]
-    worst = float(settling[np.argmax(np.abs(settling))])
-    corrections = np.diff(settling - quantization[:before])
-    judged = np.abs(settling[:-1]) > floor
-    wrong = int(np.count_nonzero(judged & (corrections * settling[:-1] >= 0)))
+    # DETECTOR ZERO AND CHARGE SIGN
+    slope, intercept = np.polyfit(errors, charges, 1)
+    zero = -intercept / slope if slope != 0 else np.nan
+    origin = zero if slope != 0 else 0.0
+    offsets = errors - origin
+    judged = np.abs(offsets) > floor
+    wrong_sign = int(np.count_nonzero(judged & (charges * offsets >= 0)))
+
+    # FIRST RESPONSE AND END
+    response = frequency_after - frequency_before
+    first_response_ppm = float((frequency_after / frequency_before - 1) * 1e6)
+    first_error = float(offsets[0])
+    last_three = float(np.mean(errors[-3:]) - origin)
 
     reasons = []
     if window_misses:
-        reasons.append(f"DTC edge outside the window in {window_misses} of {cycles + 1} samples")
+        reasons.append(f"The DTC edge lay outside a window of its own on {window_misses} of {cycles} cycles.")
     if count_misses:
-        reasons.append(f"ring edges between openings differ from the modulus in {count_misses} of {cycles} cycles")
+        reasons.append(f"The ring edges between window openings differed from the modulus after "
+                       f"{count_misses} of {counted} openings.")
     if helper_cycles:
-        reasons.append(f"helper pumped in {helper_cycles} of {cycles} cycles")
-    if abs(worst) > linear_limit:
-        reasons.append(f"error {worst:+.4f} of a period before the step is outside the linear range {linear_limit}")
-    if wrong:
-        reasons.append(f"{wrong} corrections of the wrong sign before the step")
-    return StepResult(not reasons, reasons, window_misses, count_misses, helper_cycles, wrong, worst)
+        reasons.append(f"The helper pumped on {helper_cycles} of {cycles} cycles.")
+    if not slope < 0:
+        reasons.append(f"The charge does not fall as the DTC edge comes later (slope {slope:+.4g} V per period).")
+    if wrong_sign:
+        reasons.append(f"{wrong_sign} of {np.count_nonzero(judged)} pulses beyond {floor} of a period from the "
+                       f"zero charged the filter the wrong way.")
+    if not response * first_error < 0:
+        reasons.append(f"The ring moved {first_response_ppm:+.1f} ppm after the first pulse, which does not "
+                       f"reduce the first error of {first_error:+.4f} of a period.")
+    if not abs(last_three) < abs(first_error):
+        reasons.append(f"The last three errors average {last_three:+.4f} of a period from the zero, no closer "
+                       f"than the first at {first_error:+.4f}.")
+    return LoopLockResult(not reasons, reasons, window_misses, count_misses, helper_cycles, float(zero),
+                          float(slope), wrong_sign, first_response_ppm, first_error, last_three)
 
 
 # SETTLING AND POWER
