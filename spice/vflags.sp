@@ -1,40 +1,14 @@
 .subckt vflags vdd vss clk vctrl vreg edge_lo edge_hi
 
-* THRESHOLD LADDER
-* 30 units from vreg, tapped at 9 and 23.25 units for 0.45 V and 1.16 V. The high tap sits a
-* quarter unit up because vreg is 1.8% low at ff_hot, where 23 units tripped at 1.129 V.
-xrl0 vss lad1 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1 $ units near 65 kOhm, 0.75 uA down the ladder
-xrl1 lad1 lad2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl2 lad2 lad3 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl3 lad3 lad4 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl4 lad4 lad5 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl5 lad5 lad6 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl6 lad6 lad7 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl7 lad7 lad8 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl8 lad8 th_lo vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl9 th_lo lad10 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl10 lad10 lad11 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl11 lad11 lad12 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl12 lad12 lad13 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl13 lad13 lad14 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl14 lad14 lad15 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl15 lad15 lad16 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl16 lad16 lad17 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl17 lad17 lad18 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl18 lad18 lad19 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl19 lad19 lad20 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl20 lad20 lad21 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl21 lad21 lad22 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl22 lad22 lad23 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl23a lad23 th_hi vss sky130_fd_pr__res_xhigh_po_0p35 l=2.25 m=1
-xrl23b th_hi lad24 vss sky130_fd_pr__res_xhigh_po_0p35 l=6.75 m=1
-xrl24 lad24 lad25 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl25 lad25 lad26 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl26 lad26 lad27 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl27 lad27 lad28 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl28 lad28 lad29 vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xrl29 lad29 vreg vss sky130_fd_pr__res_xhigh_po_0p35 l=9 m=1
-xcth_lo th_lo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 $ about 0.2 pF, filters the ring's ripple on vreg
+* THRESHOLD DIVIDER
+* Each kit poly resistor is a behavioural element evaluated at every Newton iteration, so the
+* taps come from three long resistors and not from a ladder of units. The taps sit at 0.3027
+* and 0.7735 of vreg, which centres both trips between their bounds over tt and ff_hot, where
+* vreg is 1.8% low.
+xrd0 vss th_lo vss sky130_fd_pr__res_xhigh_po_0p69 l=190.4 m=1 $ 0.69 um wide for 4.6 times the area of 0.35 um, half the ratio mismatch
+xrd1 th_lo th_hi vss sky130_fd_pr__res_xhigh_po_0p69 l=296.3 m=1 $ 2 MOhm in all, 0.75 uA from vreg
+xrd2 th_hi vreg vss sky130_fd_pr__res_xhigh_po_0p69 l=142.6 m=1 $ long, so the fixed heads stay under 0.1% of each segment
+xcth_lo th_lo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 $ about 0.2 pF on the taps' 0.35 to 0.42 MOhm, a pole near 2 MHz against the ring's ripple
 xcth_hi th_hi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
 * BIAS

@@ -11,3 +11,5 @@ The high tap now sits a quarter unit higher, between resistors of l = 2.25 and 6
 | ff_hot | 0.4422 | 1.1413 |
 
 Delay, kick and current did not move (0.27 to 0.52 ns, 1.6 to 4.7 uV, 3.2 to 4.3 uA). The trips still follow vreg, so the flags move with any later change of the reference.
+
+The ladder has since been replaced by a divider of three resistors, whose taps are centred between the bounds over tt and ff_hot. The vctrl edge flags note gives its sizes and results.
