@@ -24,7 +24,7 @@ Every analog block is one subcircuit in `spice/NAME.sp`, named as its file. The 
 | strongarm | vdd vss clk inp inn out | decides shortly after `clk` rises, `out` high when `inp > inn`, held until the next decision |
 | helper | vdd vss refd win en ibias icp | pumps 10 uA while the `refd` edge is outside the window, silent inside it |
 | filter | vdd vss vctrl preset vmid | series R and C1 with C2 across, from `vctrl` to `vss`; `preset` high ties `vctrl` to `vmid` |
-| vflags | vdd vss clk vctrl vreg edge_lo edge_hi | on each rising `clk` edge, `edge_lo` goes high if `vctrl` is below 0.45 V and `edge_hi` if it is above 1.15 V, held until the next rising edge; thresholds from its own ladder on `vreg`, 3 to 4 uA |
+| vflags | vdd vss clk vctrl vreg edge_lo edge_hi | on each rising `clk` edge, `edge_lo` goes high if `vctrl` is below 0.45 V and `edge_hi` if it is above 1.15 V, held until the next rising edge; thresholds from its own three-resistor divider on `vreg`, 3 to 4 uA |
 
 The loop top adds four outputs after `out7`, each through a `sky130_fd_sc_hd__buf_2` on vdd:
 
