@@ -1,0 +1,264 @@
+import numpy as np
+
+import loop
+from fit_deck import (BIAS, LOOP_FREQUENCY, T_REF, V_MID, SimulationFailed, bias_loads, clock_source,
+                      control, input_gates, instance, log, pllmeas, pwl, read_table, running_integral,
+                      steps_of, subckt_ports)
+
+# DTC
+
+DTC_FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42, 85]
+DTC_CHECK_CODES = [21, 106]
+DTC_WARMUP = 1
+
+
+def code_sources(setup, codes, falls):
+    """Code bits through the top's kit buffers, code k set on the falling edge FALLS[k - 1]."""
+    lines = []
+    for bit in range(7):
+        levels = [setup.vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        lines += [f"vsc{bit} sc{bit} 0 {pwl(steps_of(levels, [0.0] + list(falls)))}",
+                  f"xbc{bit} sc{bit} 0 0 vdd vdd c{bit} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def dtc_basis(codes):
+    """Columns of the DTC fit: offset, one weight per code bit, and a bow over the range."""
+    codes = np.asarray(codes)
+    share = codes / 127.0
+    return np.column_stack([np.ones(codes.size)] + [(codes >> bit) & 1 for bit in range(7)] + [share * (1 - share)])
+
+
+def dtc_table(measured):
+    """Delay of all 128 codes from the measured ones (code: s): measured codes as measured, the
+    others from a fit on the bit weights and a bow. Returns the table and the fit's largest error
+    on the fit codes and on the held-out codes."""
+    fitted = [code for code in DTC_FIT_CODES if code in measured]
+    if len(fitted) < 10:
+        raise ValueError("the DTC fit needs ten codes")
+    weights, *_ = np.linalg.lstsq(dtc_basis(fitted), np.array([measured[c] for c in fitted]), rcond=None)
+    table = dtc_basis(np.arange(128)) @ weights
+    error = {code: measured[code] - table[code] for code in measured}
+    for code in measured:
+        table[code] = measured[code]
+    if np.any(np.diff(table) <= 0):
+        raise SimulationFailed("the DTC delay does not rise with the code")
+    held = [abs(error[code]) for code in measured if code not in fitted]
+    return table, max(abs(error[code]) for code in fitted), (max(held) if held else None)
+
+
+def edge_delays(time_axis, before, after, level, count):
+    """Delay from each rising crossing of BEFORE to the next one of AFTER, for COUNT edges."""
+    starts = pllmeas.crossings(time_axis, before, level)
+    stops = pllmeas.crossings(time_axis, after, level)
+    if starts.size != count or stops.size != count:
+        raise SimulationFailed(f"{starts.size} and {stops.size} edges where {count} were sent")
+    delays = stops - starts
+    if np.any(delays <= 0) or np.any(delays > T_REF / 2):
+        raise SimulationFailed("an edge does not follow the one that launched it")
+    return delays
+
+
+def measure_dtc(setup):
+    """Delay from the reference at the DTC input to its output for a subset of codes, with the
+    top's bias and reference buffer and the input gates of the blocks on its output."""
+    codes = [0] * DTC_WARMUP + DTC_FIT_CODES + DTC_CHECK_CODES
+    rises = [5e-9 + k * T_REF for k in range(len(codes))]
+    lines = setup.head("dtc codes on the detector's loads") + [BIAS] + bias_loads(["ib_ldo", "ib_smp", "ib_cp"])
+    lines += clock_source("ref", "ref", rises, T_REF / 2, setup.vdd)
+    lines += code_sources(setup, codes, [rise + T_REF / 2 for rise in rises[:-1]])
+    lines += ["xbref ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_4", "xblog refb 0 0 vdd vdd ref_logic sky130_fd_sc_hd__buf_2",
+              "cwref refb 0 15f", "xdtc vdd 0 refb c0 c1 c2 c3 c4 c5 c6 ib_dtc refd dtc", "cwrefd refd 0 20f",
+              "vwin win 0 0"]
+    for block, pins, prefix in (("sampler", {"smp": "refd", "win": "win"}, "ls"), ("strongarm", {"clk": "refd"}, "lc"),
+                                ("helper", {"refd": "refd", "win": "win"}, "lh")):
+        lines += input_gates(setup.all_cells, block, pins, prefix)
+    # the dtc bench found up to 8 ps of edge error at the default trtol with a 100 ps step
+    lines += [".options trtol=0.2"]
+    saves = ["v(ref)", "v(refb)", "v(refd)"]
+    lines += [f".tran 100p {rises[-1] + T_REF:.5e} 0 100p"] + control("run", saves, "dtc")
+    setup.run("dtc", lines, ["dtc.txt"])
+    data = read_table(setup, "dtc", saves)
+    half = setup.vdd / 2
+    delay = edge_delays(data["time"], data["v(refb)"], data["v(refd)"], half, len(codes))
+    buffer = edge_delays(data["time"], data["v(ref)"], data["v(refb)"], half, len(codes))
+    measured = dict(zip(codes[DTC_WARMUP:], delay[DTC_WARMUP:]))
+    table, fit_error, check_error = dtc_table(measured)
+    lsb = (table[127] - table[0]) / 127
+    log(f"dtc: t0 {table[0] * 1e9:.4f} ns, step {lsb * 1e12:.3f} ps, fit within {fit_error * 1e12:.2f} ps, "
+        f"held-out codes {check_error * 1e12:.2f} ps")
+    return {"dtc_delay": table, "dtc_lsb": lsb, "dtc_fit_error": fit_error, "dtc_check_error": check_error,
+            "dtc_input_delay": float(np.mean(buffer))}
+
+
+# SAMPLER AND COMPARATOR
+
+SAMPLER_WARMUP = 2
+SAMPLER_PERIODS = 6
+SAMPLER_BURST = (2, 1)             # ring periods of tap edges before and after each sampled edge
+SAMPLER_DRIVE_DELAY = 150e-12      # source edge to refd through the buf_4 and its load, tt
+SAMPLER_FINE = (-30e-12, 30e-12, 6e-12)
+SAMPLER_COARSE = 50e-12
+
+
+def tap_bursts(times, values, sampled, period):
+    """PWL points of both taps: the ring's waveform (one period from a rising crossing, TIMES and
+    the two columns of VALUES) over SAMPLER_BURST periods about each SAMPLED crossing, held between
+    bursts at the low plateau of tap_p. The sampler's tap path holds no state beyond the last two
+    edges, and the quiet stretches let the run take long steps."""
+    before, after = SAMPLER_BURST
+    plateau = times[int(np.argmin(values[:, 0]))]
+    level = values[int(np.argmin(values[:, 0]))]
+    points = [[(0.0, level[0])], [(0.0, level[1])]]
+    for edge in sampled:
+        start, stop = edge + plateau - before * period, edge + plateau + (after - 1) * period
+        for turn in range(-before, after + 1):
+            for time, value in zip(times[:-1], values[:-1]):
+                at = edge + turn * period + time
+                if start <= at <= stop:
+                    for column in range(2):
+                        points[column].append((at, value[column]))
+        for column in range(2):
+            points[column].append((stop + 1e-12, level[column]))
+    return points
+
+
+def sampler_offsets(window_open, window_close, period):
+    """Offsets to place: fine steps about zero for the gain, coarse steps across the window and a
+    little beyond each of its edges."""
+    fine = np.arange(SAMPLER_FINE[0], SAMPLER_FINE[1] + 1e-15, SAMPLER_FINE[2])
+    coarse = np.arange(window_open - 0.08 * period, window_close + 0.08 * period + SAMPLER_COARSE, SAMPLER_COARSE)
+    coarse = coarse[(coarse < fine[0] - SAMPLER_FINE[2]) | (coarse > fine[-1] + SAMPLER_FINE[2])]
+    return np.sort(np.concatenate([fine, coarse]))
+
+
+def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
+    """Per cycle after the warm-up: offset of the DTC edge from the sampled tap crossing, charge
+    into vctrl over the cycle, held difference at the comparator's decision, the sign it gave and
+    the held common mode. SAMPLED holds the tap crossings as placed, one a cycle."""
+    time_axis, half = data["time"], vdd / 2
+    refd = pllmeas.crossings(time_axis, data["v(refd)"], half)
+    taps = pllmeas.crossings(time_axis, data["v(tap_p)"] - data["v(tap_n)"], 0.0)
+    decide = pllmeas.crossings(time_axis, data["v(xcmp.cke)"], half)
+    if refd.size != len(sampled) or decide.size < len(sampled):
+        raise SimulationFailed(f"sampler: {refd.size} DTC edges and {decide.size} decisions for {len(sampled)} cycles")
+    charge = running_integral(time_axis, data["i(vout)"])
+    rows = []
+    for k in range(warmup, len(sampled)):
+        edge = refd[k]
+        sampled_edge = taps[np.argmin(np.abs(taps - sampled[k]))]
+        if abs(sampled_edge - sampled[k]) > 0.02 * cycle:
+            raise SimulationFailed("sampler: the tap crossing is not where the source put it")
+        decision = decide[decide > edge][0]
+        delivered = float(np.diff(np.interp([edge - 0.5e-9, edge + cycle - 0.5e-9], time_axis, charge))[0])
+        held = np.interp(decision, time_axis, data["v(held_p)"] - data["v(held_n)"])
+        common = np.interp(decision, time_axis, 0.5 * (data["v(held_p)"] + data["v(held_n)"]))
+        sign = int(np.interp(edge + cycle - 1e-9, time_axis, data["v(sign)"]) > half)
+        rows.append((edge - sampled_edge, delivered, held, sign, common))
+    rows = np.array(sorted(rows))
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise SimulationFailed("sampler: two cycles landed on the same offset")
+    return rows
+
+
+def check_sampler(rows, window_open, window_close):
+    """The detector's polarity inside the window: early edges source charge and give sign 0, late
+    edges sink it and give sign 1, away from the zero by a tenth of the window."""
+    zero = loop.detector_zero({"smp_offset": rows[:, 0], "smp_charge": rows[:, 1]})
+    margin = 0.1 * (window_close - window_open)
+    early = (rows[:, 0] > window_open + margin) & (rows[:, 0] < zero - margin)
+    late = (rows[:, 0] > zero + margin) & (rows[:, 0] < window_close - margin)
+    wrong = np.count_nonzero(rows[early, 1] <= 0) + np.count_nonzero(rows[late, 1] >= 0) \
+        + np.count_nonzero(rows[early, 3] != 0) + np.count_nonzero(rows[late, 3] != 1)
+    if wrong:
+        raise SimulationFailed(f"sampler: {wrong} charges or signs of the wrong polarity inside the window")
+    return zero
+
+
+def measure_sampler(setup, ring, vctrl=V_MID):
+    """Charge into vctrl, held difference and sign against the DTC edge's offset from the sampled
+    ring edge. The taps replay the loaded ring's own waveform at the loop channel in bursts about
+    each sampled edge, and the window sits where the divider put it in the same ring run. A kit
+    buf_4 gives the DTC edge, so that a cycle lasts six ring periods in place of a reference period."""
+    period = 1 / LOOP_FREQUENCY
+    window_open, window_close = ring["window_rise"], ring["window_fall"]
+    offsets = np.concatenate([np.zeros(SAMPLER_WARMUP), sampler_offsets(window_open, window_close, period)])
+    cycle = SAMPLER_PERIODS * period
+    sampled = (np.arange(offsets.size) + 1) * cycle
+
+    lines = setup.head("sampler and comparator against the DTC edge offset") + [f".param vctrl={vctrl}", BIAS]
+    lines += bias_loads(["ib_ldo", "ib_dtc", "ib_cp"])
+    lines += clock_source("refd", "drefd", sampled + offsets - SAMPLER_DRIVE_DELAY, cycle / 2, setup.vdd)
+    lines += ["xdrive drefd 0 0 vdd vdd refd sky130_fd_sc_hd__buf_4", "cwrefd refd 0 20f", "cwwin win 0 10f",
+              f"vsen sen 0 {setup.vdd}", "xbse sen 0 0 vdd vdd smp_en sky130_fd_sc_hd__buf_2", "vout iout 0 {vctrl}"]
+    sampler = {"vdd": "vdd", "vss": "0", "tap_p": "tap_p", "tap_n": "tap_n", "smp": "refd", "win": "win",
+               "en": "smp_en", "ibias": "ib_smp", "iout": "iout", "held_p": "held_p", "held_n": "held_n"}
+    strongarm = {"vdd": "vdd", "vss": "0", "clk": "refd", "inp": "held_p", "inn": "held_n", "out": "sign"}
+    lines += [instance("xsmp", subckt_ports(setup.all_cells, "sampler"), sampler, "sampler"),
+              instance("xcmp", subckt_ports(setup.all_cells, "strongarm"), strongarm, "strongarm")]
+    lines += input_gates(setup.all_cells, "helper", {"refd": "refd", "win": "win"}, "lh")
+    bursts = tap_bursts(ring["tap_times"], ring["tap_values"], sampled, period)
+    for column, node in enumerate(("tap_p", "tap_n")):
+        lines += [f"vs{node} s{node} 0 {pwl(bursts[column])}", f"rs{node} s{node} {node} 100"]
+    edge = ring["window_edge"]
+    points = [(0.0, 0.0)]
+    for centre in sampled:
+        for at, level in ((centre + window_open, setup.vdd), (centre + window_close, 0.0)):
+            points += [(at - edge / 2, points[-1][1]), (at + edge / 2, level)]
+    lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
+    saves = ["v(tap_p)", "v(tap_n)", "v(refd)", "v(win)", "v(held_p)", "v(held_n)", "v(sign)", "v(xcmp.cke)",
+             "i(vout)"]
+    lines += [f".tran 20p {sampled[-1] + cycle:.5e} 0 50p"] + control("run", saves, "sampler")
+    setup.run("sampler", lines, ["sampler.txt"])
+    rows = sampler_cycles(read_table(setup, "sampler", saves), sampled, cycle, setup.vdd)
+    zero = check_sampler(rows, window_open, window_close)
+    log(f"sampler: {rows.shape[0]} offsets from {rows[0, 0] * 1e12:.0f} to {rows[-1, 0] * 1e12:.0f} ps, "
+        f"zero at {zero * 1e12:.1f} ps")
+    return {"smp_offset": rows[:, 0], "smp_charge": rows[:, 1], "smp_held": rows[:, 2],
+            "smp_sign": rows[:, 3].astype(int), "held_common": float(np.median(rows[:, 4]))}
+
+
+def staircase_turn(decisions, differences):
+    """Input difference at which the decisions turn from 0 to 1 over an ascending staircase, and the
+    width of the span over which they go both ways (zero for a clean turn). The turn is the middle
+    of that span, each end halfway between two steps."""
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.size < 3 or decisions[0] or not decisions[-1]:
+        raise SimulationFailed("the decisions do not run from 0 at the bottom of the staircase to 1 at its top")
+    first_one = int(np.argmax(decisions))
+    last_zero = int(decisions.size - 1 - np.argmax(~decisions[::-1]))
+    lower = 0.5 * (differences[first_one - 1] + differences[first_one])
+    upper = 0.5 * (differences[last_zero] + differences[last_zero + 1])
+    return 0.5 * (lower + upper), upper - lower
+
+
+def measure_comparator(setup, common):
+    """Input-referred offset of the StrongARM at the held nodes' common mode, from a staircase of
+    input differences, one a decision, first 1 mV steps and then 0.05 mV steps about the turn. Where
+    the decisions go both ways over more than a step, the coarse staircase gives the middle."""
+    start, step, count = -30e-3, 1e-3, 61
+    clock = 5e-9
+    for run in range(2):
+        tag = f"comparator_{run}"
+        differences = start + step * np.arange(count)
+        changes = [0.0] + [clock * (k + 0.5) for k in range(1, count)]
+        lines = setup.head("comparator offset") + clock_source("clk", "dclk", clock * (1 + np.arange(count + 1)),
+                                                               clock / 2, setup.vdd)
+        lines += ["xbclk dclk 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+                  f"vsp sp 0 {pwl(steps_of([common + d / 2 for d in differences], changes))}",
+                  f"vsn sn 0 {pwl(steps_of([common - d / 2 for d in differences], changes))}",
+                  "rsp sp inp 2k", "rsn sn inn 2k", "cinp inp 0 50f", "cinn inn 0 50f",
+                  "xcmp vdd 0 clk inp inn out strongarm"]
+        saves = ["v(out)"]
+        lines += [f".tran 20p {clock * (count + 1.5):.4e} 0 50p"] + control("run", saves, tag)
+        setup.run(tag, lines, [f"{tag}.txt"])
+        data = read_table(setup, tag, saves)
+        # decision k is taken on the clock edge at (k + 1) clock and read just before the next one
+        reads = np.interp(clock * (np.arange(count) + 2) - 0.3e-9, data["time"], data["v(out)"]) > setup.vdd / 2
+        turn, width = staircase_turn(reads, differences)
+        if width > 0:
+            log(f"comparator: decides both ways over {width * 1e3:.1f} mV at {common:.3f} V common mode")
+            break
+        start, step, count = turn - 1e-3, 0.05e-3, 41
+    log(f"comparator: offset {turn * 1e3:.3f} mV at {common:.3f} V common mode")
+    return {"cmp_offset_v": round(float(turn), 7), "cmp_span_v": round(float(width), 7)}

@@ -1,0 +1,467 @@
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import loop
+from fit_deck import (BIAS, LOOP_FREQUENCY, PHASES, V_MID, SimulationFailed, bias_loads, eighths,
+                      input_gates, instance, instance_nodes, log, mean_between, pllmeas, printed, pwl,
+                      read_table, ring_taps, running_integral, steps_of, subckt_ports, top_text)
+
+# RING
+
+# The ring runs at the largest step that keeps its waveform, and trap then reads its frequency low
+# by STEP_ERROR (step x f)^2: 1700 ppm at 28 ps and 577 MHz, 3400 ppm at 40 ps (tt, against a
+# 14 ps run). Each measured frequency is raised by that amount.
+STEP_ERROR = 6.4
+RING_STEP = 25e-12
+TYPICAL_SUPPLY_GAIN = 1.4         # 1/V, tt
+BAND_FIT = [0, 1, 2, 4, 8, 16, 32, 63, 42]
+BAND_CHECK = [21, 50]
+RAMP = (0.38, 1.22)
+TUNE_TARGETS = (450e6, 575e6, 700e6)
+TUNE_VOLTAGES = (0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.15)
+START_SETTLE = 12e-9
+
+
+class Segment:
+    """Band and vctrl for one stretch of a ring run: vctrl steps to START, holds for SETTLE, then
+    runs linearly to STOP over DURATION, during which every cycle is measured."""
+
+    def __init__(self, band, start, settle, duration, stop=None):
+        self.band, self.start, self.settle, self.duration = band, start, settle, duration
+        self.stop = start if stop is None else stop
+
+    def vctrl(self, time):
+        share = np.clip((time - self.settle) / self.duration, 0.0, 1.0)
+        return self.start + share * (self.stop - self.start)
+
+
+def plan_frequency(band, vctrl=V_MID):
+    """The plan's band span at tt, 1020 down to 300 MHz, for sizing runs before anything is measured."""
+    return 1020e6 * (300 / 1020) ** (band / 63) * (1 + 0.2 * (vctrl - V_MID))
+
+
+def ring_loads(setup):
+    """The real next stages of every ring node, as the top places them: the divider and the sampler
+    themselves, the kit dummies and the output buffers with 100 fF each. The helper only loads
+    the window, so its input gates stand in for it."""
+    top, cells = top_text(), setup.all_cells
+    taps = ring_taps(top, cells)
+    lines = [BIAS, "xldo vdd 0 vref vdd ib_ldo vreg_ldo ldo", "vldo vreg_ldo vreg 0", "vring vreg vreg_ring 0",
+             "xring vreg_ring 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"] + bias_loads(["ib_dtc", "ib_cp"])
+
+    # divider at modulus 13, and the sampler idle
+    divider = {"vdd": "vdd", "vss": "0", "ckp": taps["ckp"], "ckn": taps["ckn"], "m0": "vdd", "m1": "0",
+               "m2": "vdd", "out": "divout", "win": "win"}
+    sampler = {"vdd": "vdd", "vss": "0", "tap_p": taps["tap_p"], "tap_n": taps["tap_n"], "smp": "0", "win": "win",
+               "en": "0", "ibias": "ib_smp", "iout": "vctrl"}
+    lines += [instance("xdiv", subckt_ports(cells, "divider"), divider, "divider"),
+              instance("xsmp", subckt_ports(cells, "sampler"), sampler, "sampler"),
+              "cwwin win 0 10f", "cdivout divout 0 10f"]
+    lines += input_gates(cells, "helper", {"win": "win"}, "lh")
+
+    # kit dummies on the other phases, and the cells that they drive
+    driven = set(PHASES)
+    for depth in range(2):
+        found = set()
+        for line in top.splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x") and words[-1].startswith("sky130_fd_sc_hd__") \
+                    and words[1] in driven:
+                nodes = ["0" if word == "vss" else word for word in words[1:-1]]
+                lines.append(" ".join([f"{words[0]}_{depth}"] + nodes + [words[-1]]))
+                found.add(nodes[-1])
+        driven = found
+
+    # the edge flags load vreg and vctrl; their clock stays low
+    if re.search(r"(?m)^x\S+ .* vflags$", top):
+        instance_nodes(top, cells, "vflags")
+        nodes = {"vdd": "vdd", "vss": "0", "clk": "0", "vctrl": "vctrl", "vreg": "vreg"}
+        lines.append(instance("xflags", subckt_ports(cells, "vflags"), nodes, "vflags"))
+
+    for line in top.splitlines():
+        words = line.split()
+        if words and words[-1] == "outbuf" and words[4] in PHASES:
+            lines += [f"{words[0]} vdd vreg 0 {words[4]} {words[5]} outbuf", f"c{words[5]} {words[5]} 0 100f"]
+    return lines, taps
+
+
+def segment_starts(segments):
+    """Start of each segment and the end of the last."""
+    return np.cumsum([0.0] + [segment.settle + segment.duration for segment in segments])
+
+
+HELD = {"p0": 1.4, "p1": 1.4, "p2": 1.4, "p3": 1.4, "n0": 0.1, "n1": 0.1, "n2": 0.1, "n3": 1.0}
+
+
+def ring_run(setup, segments, tag, step=RING_STEP, currents=None, until=None):
+    """One transient of the loaded ring through SEGMENTS in turn. The ring starts from a held phase
+    that draws less from vreg than the running ring, and a sink that is switched off within 20 ps
+    makes up the difference at the operating point, so the regulator starts near its running state.
+    CURRENTS gives the held and running loads when they are known; otherwise a short first run
+    reads them. With UNTIL the same deck stops early, and only the segments that end by then are
+    measured."""
+    starts = segment_starts(segments)
+    stop = starts[-1] if until is None else until
+    lines = setup.head(f"ring through {len(segments)} settings")
+    for bit in range(6):
+        levels = [setup.vdd if (segment.band >> bit) & 1 else 0.0 for segment in segments]
+        lines.append(f"vb{bit} b{bit} 0 {pwl(steps_of(levels, starts[:-1]))}")
+    points = [(0.0, segments[0].start)]
+    for segment, start in zip(segments, starts[:-1]):
+        points += [(start, points[-1][1]), (start + 0.5e-9, segment.start), (start + segment.settle, segment.start),
+                   (start + segment.settle + segment.duration, segment.stop)]
+    lines.append(f"vc vctrl 0 {pwl(points)}")
+    loads, taps = ring_loads(setup)
+    lines += loads + [".ic " + " ".join(f"v({node})={level}" for node, level in HELD.items())]
+    pair = [f"v({taps[name]})" for name in ("tap_p", "tap_n", "ckp", "ckn")]
+    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)"]))
+    lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", "rsink vreg sink_r 1e9", "vsink sink_r sink_d 0",
+              "xsink sink_d sg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.03 as=2.9 pd=16.32 ps=22.32"]
+    if currents:
+        trim = [f"let held_load = {currents[0]:.6e}", f"let running_load = {currents[1]:.6e}"]
+    else:
+        # a first short run reads the held load at the operating point and the running load
+        trim = ["save i(vldo)", f"tran {step:.4e} 4n 0 {step:.4e}", "let held_load = i(vldo)[0]",
+                "meas tran running_load avg i(vldo) from=2n to=4n"]
+    trim += ["let sink = running_load - held_load", "if sink > 20e-6", "  alter rsink = 1.5 / sink", "end",
+             "print held_load running_load"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *trim,
+              "save " + " ".join(saves), f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
+              f"wrdata {tag}.txt " + " ".join(saves), ".endc"]
+    out = setup.run(tag, lines, [f"{tag}.txt"])
+    data = read_table(setup, tag, saves)
+    data["tap"] = data[pair[0]] - data[pair[1]]
+    data["held_current"] = printed(out, "held_load")
+    measured = [segment for segment, end in zip(segments, starts[1:]) if end <= stop]
+    return ring_cycles(data, measured, starts, step), data, starts, taps
+
+
+def ring_cycles(data, segments, starts, step):
+    """One row per ring cycle measured in each segment: segment, band, frequency (raised by the
+    step error), mean vreg, vctrl at the middle of the cycle, and the regulator's mean load."""
+    time_axis = data["time"]
+    edges = pllmeas.crossings(time_axis, data["tap"], 0.0, rising=True)
+    vreg = running_integral(time_axis, data["v(vreg)"])
+    current = running_integral(time_axis, data["i(vldo)"])
+    rows = []
+    for index, (segment, start) in enumerate(zip(segments, starts[:-1])):
+        begin = start + segment.settle
+        inside = edges[(edges >= begin) & (edges <= begin + segment.duration)]
+        if inside.size < 4:
+            raise SimulationFailed(f"band {segment.band} gave {inside.size} ring edges in its "
+                                   f"{segment.duration * 1e9:.1f} ns")
+        first, last = inside[:-1], inside[1:]
+        frequency = 1 / (last - first)
+        frequency *= 1 + STEP_ERROR * (step * frequency) ** 2
+        supply = mean_between(time_axis, vreg, first, last)
+        load = mean_between(time_axis, current, first, last)
+        volts = segment.vctrl(0.5 * (first + last) - start)
+        rows += [(index, segment.band, *values) for values in zip(frequency, supply, volts, load)]
+    rows = np.array(rows)
+    if np.any(rows[:, 5] <= 0):
+        raise SimulationFailed("the regulator delivers no current to the ring")
+    return rows
+
+
+def supply_gain(rows):
+    """Supply gain (1/V) of the ring from every cycle of segments that hold vctrl: log f = a_segment
+    + g vreg, with one g for the run."""
+    held = np.array([abs(row[4] - rows[rows[:, 0] == row[0], 4][0]) < 1e-9 for row in rows])
+    use = rows[held]
+    segments = use[:, 0].astype(int)
+    names = np.unique(segments)
+    design = np.zeros((use.shape[0], names.size + 1))
+    for column, name in enumerate(names):
+        design[segments == name, column] = 1.0
+    design[:, -1] = use[:, 3]
+    if np.ptp(use[:, 3]) < 1e-3:
+        raise SimulationFailed("vreg moves too little in the ring run to read the supply gain")
+    solution, *_ = np.linalg.lstsq(design, np.log(use[:, 2]), rcond=None)
+    return float(solution[-1])
+
+
+def refer_to_supply(rows, vreg_final, gain):
+    """Each cycle's frequency moved along the supply gain GAIN to the settled regulator VREG_FINAL."""
+    return rows[:, 2] * np.exp(gain * (vreg_final - rows[:, 3]))
+
+
+def regulator_dc(setup, current):
+    """vreg at the operating point with a resistor drawing CURRENT at 1.5 V."""
+    if not 0.2e-3 < current < 5e-3:
+        raise SimulationFailed(f"regulator: a ring current of {current * 1e3:.3f} mA is no running ring")
+    lines = setup.head("regulator operating point") + [BIAS] + bias_loads(["ib_dtc", "ib_smp", "ib_cp"])
+    lines += ["xldo vdd 0 vref vdd ib_ldo vreg ldo", f"rring vreg 0 {1.5 / current:.3f}",
+              ".control", "set num_threads=1", "op", "let vreg_op = v(vreg)", "print vreg_op", ".endc"]
+    vreg = printed(setup.run("regulator", lines), "vreg_op")
+    if not 1.3 < vreg < 1.7:
+        raise SimulationFailed(f"regulator: vreg {vreg:.3f} V at {current * 1e3:.3f} mA")
+    return vreg
+
+
+def band_periods(parameters, bands):
+    """Period against band: T0 + D + k D^2, with D the sum of the set bits' weights."""
+    bands = np.asarray(bands)
+    bits = np.column_stack([(bands >> bit) & 1 for bit in range(6)])
+    load = bits @ parameters[1:7]
+    return parameters[0] + load + parameters[7] * load ** 2
+
+
+def fit_bands(bands, frequencies):
+    """Parameters of band_periods from measured bands; at least eight bands, every bit among them."""
+    bands, periods = np.asarray(bands), 1 / np.asarray(frequencies, dtype=float)
+    if bands.size < 8 or len(set(bands.tolist())) != bands.size:
+        raise ValueError("the band fit needs eight different bands")
+    bits = np.column_stack([np.ones(bands.size)] + [(bands >> bit) & 1 for bit in range(6)])
+    if np.linalg.matrix_rank(bits) < 7:
+        raise ValueError("the fit bands must set every bit on its own")
+    # in nanoseconds, so that the parameters are of one size
+    nanoseconds = periods * 1e9
+    linear, *_ = np.linalg.lstsq(bits, nanoseconds, rcond=None)
+    solution = least_squares(lambda x: (band_periods(x, bands) - nanoseconds) / nanoseconds,
+                             np.concatenate([linear, [0.0]]), xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    return np.concatenate([solution.x[:7] * 1e-9, [solution.x[7] * 1e9]])
+
+
+def band_table(measured):
+    """All 64 band frequencies from the measured ones (band: Hz), with the fit's largest error on
+    the fit bands and on the held-out bands."""
+    fitted = [band for band in BAND_FIT if band in measured]
+    parameters = fit_bands(fitted, [measured[band] for band in fitted])
+    table = 1 / band_periods(parameters, np.arange(64))
+    if np.any(np.diff(table) >= 0):
+        raise SimulationFailed("the band fit does not fall from band 0 to band 63")
+    error = {band: measured[band] / table[band] - 1 for band in measured}
+    fit_error = max(abs(error[band]) for band in fitted)
+    held = [abs(error[band]) for band in measured if band not in fitted]
+    return table, fit_error, (max(held) if held else None)
+
+
+def measure_bands(setup):
+    """Frequency at ring_v_mid of the fit and check bands in one run, referred to the settled
+    regulator by the supply gain that the start of the run shows."""
+    segments = []
+    # from band 63 down, so that no plate floats while the regulator recovers from the start
+    for band in sorted(BAND_FIT + BAND_CHECK, reverse=True):
+        slow = 0.75 * plan_frequency(band)
+        segments.append(Segment(band, V_MID, 3e-9, (START_SETTLE if not segments else 0.0) + 5 / slow))
+    rows, data, _, _ = ring_run(setup, segments, "bands")
+    currents = {segment.band: float(np.mean(rows[rows[:, 0] == index, 5])) for index, segment in enumerate(segments)}
+    current = float(np.mean(list(currents.values())))
+    vreg_final = regulator_dc(setup, current)
+    gain = supply_gain(rows)
+    corrected = refer_to_supply(rows, vreg_final, gain)
+    measured = {}
+    for index, segment in enumerate(segments):
+        # the first cycle of a band still carries its plates' charge from the last band
+        cycles = np.flatnonzero(rows[:, 0] == index)[1:]
+        measured[segment.band] = float(np.mean(corrected[cycles[-5:]]))
+    table, fit_error, check_error = band_table(measured)
+    log("ring at {:.2f} V: ".format(V_MID) + ", ".join(f"{b}:{measured[b] / 1e6:.2f}" for b in sorted(measured))
+        + f" MHz; supply gain {gain:.3f}/V; fit within {fit_error * 1e6:.0f} ppm, held-out bands "
+        f"{check_error * 1e6:.0f} ppm")
+    return {"ring_f_band": table, "ring_measured": measured, "ring_fit_error": fit_error,
+            "ring_check_error": check_error, "ring_supply_gain": gain, "ring_current": current,
+            "ring_band_current": currents, "ring_held_current": data["held_current"], "vreg_final": vreg_final}
+
+
+def local_quadratic(x, y, at, width=0.1):
+    near = np.abs(x - at) <= width
+    if np.count_nonzero(near) < 4:
+        near = np.argsort(np.abs(x - at))[:4]
+    return float(np.polyval(np.polyfit(x[near] - at, y[near], 2), 0.0))
+
+
+def tuning_curve(volts, frequency):
+    """f(v)/f(ring_v_mid) at TUNE_VOLTAGES from the cycles of one ramp, and the largest scatter
+    of a cycle about the smoothed curve."""
+    volts, frequency = np.asarray(volts), np.asarray(frequency)
+    if volts.min() > TUNE_VOLTAGES[0] or volts.max() < TUNE_VOLTAGES[-1]:
+        raise SimulationFailed("the vctrl ramp does not span the control window")
+    middle = local_quadratic(volts, frequency, V_MID)
+    ratios = np.array([local_quadratic(volts, frequency, v) for v in TUNE_VOLTAGES]) / middle
+    smooth = np.array([local_quadratic(volts, frequency, v) for v in volts])
+    if np.any(np.diff(ratios) <= 0):
+        raise SimulationFailed("the ring does not speed up with vctrl over the whole window")
+    return ratios, float(np.abs(frequency / smooth - 1).max())
+
+
+def tuning_segments(bands_result):
+    """The bands nearest 450, 575 and 700 MHz, the segments of the tuning run, and the held and
+    running loads that it starts from."""
+    table = bands_result["ring_f_band"]
+    bands = [int(np.argmin(np.abs(np.log(table / target)))) for target in TUNE_TARGETS]
+    hold = bands[-1]
+    segments = [Segment(hold, V_MID, 3e-9, 17 / (0.97 * table[hold]))]
+    for band in reversed(bands):
+        segments.append(Segment(band, RAMP[0], 3e-9, 18 / (0.97 * table[band]), RAMP[1]))
+    measured = bands_result["ring_band_current"]
+    nearest = min(measured, key=lambda band: abs(np.log(table[band] / table[hold])))
+    return bands, segments, (bands_result["ring_held_current"], measured[nearest])
+
+
+def held_stretch(data, taps, starts, segments, vdd):
+    """Window timing and tap waveform from the first segment of the tuning run, where the 700 MHz
+    band holds ring_v_mid."""
+    begin, end = starts[0] + segments[0].settle, starts[1]
+    window = window_timing(data, taps, begin, end, vdd)
+    edges = pllmeas.crossings(data["time"], data["tap"], 0.0)
+    edges = edges[(edges > begin) & (edges < end)]
+    tap_times, tap_values = tap_waveform(data, taps, edges, 1 / LOOP_FREQUENCY)
+    return {"tap_times": tap_times, "tap_values": tap_values, **window}
+
+
+def measure_tuning(setup, bands_result):
+    """Tuning curves of the bands nearest 450, 575 and 700 MHz, each from a ramp of vctrl over the
+    control window. The 700 MHz band first holds ring_v_mid for a division cycle, which gives the
+    window's delays and the tap waveform for the sampler."""
+    bands, segments, currents = tuning_segments(bands_result)
+    rows, data, starts, taps = ring_run(setup, segments, "tuning", currents=currents)
+    corrected = refer_to_supply(rows, bands_result["vreg_final"], bands_result["ring_supply_gain"])
+
+    ratios, scatter = [], []
+    for number in range(len(bands)):
+        cycles = rows[:, 0] == len(bands) - number
+        curve, spread = tuning_curve(rows[cycles, 4], corrected[cycles])
+        ratios.append(curve)
+        scatter.append(spread)
+    log("tuning bands " + ", ".join(str(b) for b in bands) + ", f/f(0.8 V) at 0.45 and 1.15 V: "
+        + ", ".join(f"{r[0]:.4f}/{r[-1]:.4f}" for r in ratios) + f"; cycles within {max(scatter) * 1e6:.0f} ppm "
+        "of the smoothed curves")
+
+    return {"ring_tune_band": np.array(bands), "ring_tune_v": np.array(TUNE_VOLTAGES),
+            "ring_tune_ratio": np.array(ratios), "ring_tune_scatter": max(scatter),
+            **held_stretch(data, taps, starts, segments, setup.vdd)}
+
+
+def measure_window(setup, bands_result):
+    """The tuning run's deck stopped 1 ns after its held stretch, so that the sampler need not wait
+    for the ramps. It gives the window and the tap waveform as held_stretch reads them, and the
+    fit checks them against the whole tuning run."""
+    _, segments, currents = tuning_segments(bands_result)
+    _, data, starts, taps = ring_run(setup, segments, "window", currents=currents,
+                                     until=segment_starts(segments)[1] + 1e-9)
+    return held_stretch(data, taps, starts, segments, setup.vdd)
+
+
+def window_timing(data, taps, begin, end, vdd):
+    """The divider's window in the loaded ring: the ring edges that open and close it in eighths of
+    a period from the sampled edge, its delays from them, and its edges against the sampled edge."""
+    span = (data["time"] >= begin) & (data["time"] <= end)
+    time_axis = data["time"][span]
+
+    def crossings(node, partner):
+        return pllmeas.crossings(time_axis, data[f"v({node})"][span] - data[f"v({partner})"][span], 0.0)
+
+    sampled = crossings(taps["tap_p"], taps["tap_n"])
+    opening, closing = crossings(taps["ckp"], taps["ckn"]), crossings(taps["ckn"], taps["ckp"])
+    window = data["v(win)"][span]
+    rises = pllmeas.crossings(time_axis, window, vdd / 2, rising=True)
+    falls = pllmeas.crossings(time_axis, window, vdd / 2, rising=False)
+    if sampled.size < 4 or rises.size == 0 or falls[falls > rises[0]].size == 0:
+        raise SimulationFailed("window: the divider opened and closed no window while the ring was held")
+    period = float(np.mean(np.diff(sampled)))
+    rise, fall = rises[0], falls[falls > rises[0]][0]
+    if not (opening < rise).any() or not (closing < fall).any():
+        raise SimulationFailed("window: no ring edge before the window")
+    open_edge, close_edge = opening[opening < rise][-1], closing[closing < fall][-1]
+    if not (0 < rise - open_edge < period / 2 and 0 < fall - close_edge < period / 2):
+        raise SimulationFailed("window: an edge trails its ring edge by half a period or more")
+
+    # the opening edge is the ckp edge before the sampled edge, as the top's phases put it
+    open_eighths = -eighths(taps["tap_p"], taps["ckp"]) or -8
+    close_eighths = open_eighths + eighths(taps["ckn"], taps["ckp"])
+    sampled_edge = sampled[np.argmin(np.abs(sampled - (open_edge - open_eighths * period / 8)))]
+    if abs(close_edge - sampled_edge - close_eighths * period / 8) > period / 16 \
+            or abs(open_edge - sampled_edge - open_eighths * period / 8) > period / 16:
+        raise SimulationFailed("window: the ring edges before the window edges are not those that the top names")
+    low = pllmeas.crossings(time_axis, window, 0.1 * vdd, rising=True)
+    high = pllmeas.crossings(time_axis, window, 0.9 * vdd, rising=True)
+    edge = float(high[high > rise][0] - low[low <= rise][-1])
+    log(f"window: opens {open_eighths}/8 + {(rise - open_edge) * 1e12:.1f} ps, closes {close_eighths}/8 + "
+        f"{(fall - close_edge) * 1e12:.1f} ps, from {(rise - sampled_edge) * 1e12:.0f} to "
+        f"{(fall - sampled_edge) * 1e12:.0f} ps about the sampled edge")
+    return {"win_open_eighths": open_eighths, "win_close_eighths": close_eighths,
+            "win_open_delay": float(rise - open_edge), "win_close_delay": float(fall - close_edge),
+            "window_rise": float(rise - sampled_edge), "window_fall": float(fall - sampled_edge),
+            "window_edge": edge}
+
+
+def simplify(times, values, tolerance):
+    """Indices of a PWL through the samples that follows every column of VALUES within TOLERANCE."""
+    keep = {0, len(times) - 1}
+    while True:
+        chosen = sorted(keep)
+        worst, where = 0.0, None
+        for left, right in zip(chosen[:-1], chosen[1:]):
+            if right - left < 2:
+                continue
+            span = slice(left, right + 1)
+            share = (times[span] - times[left]) / (times[right] - times[left])
+            line = values[left] + np.outer(share, values[right] - values[left])
+            error = np.abs(values[span] - line).max(axis=1)
+            index = int(np.argmax(error))
+            if error[index] > worst:
+                worst, where = error[index], left + index
+        if worst <= tolerance or where is None:
+            return chosen
+        keep.add(where)
+
+
+def tap_waveform(data, taps, edges, period):
+    """One period of the sampled pair from the loaded ring, from one rising crossing to the next,
+    stretched to PERIOD and cut to a short PWL within 5 mV."""
+    if edges.size < 3:
+        raise SimulationFailed("too few ring cycles for the tap waveform")
+    start, stop = edges[-3], edges[-2]
+    grid = np.linspace(start, stop, 201)
+    values = np.column_stack([np.interp(grid, data["time"], data[f"v({taps['tap_p']})"]),
+                              np.interp(grid, data["time"], data[f"v({taps['tap_n']})"])])
+    values[-1] = values[0]
+    times = (grid - start) * period / (stop - start)
+    chosen = simplify(times, values, 0.005)
+    return times[chosen], values[chosen]
+
+
+# RING API
+
+def ring_frequency(setup, band, vctrl, duration=40e-9, tag=None, seen_at=None, gain=None, vreg_final=None):
+    """Frequency (Hz) of the ring with every load of the top at BAND and VCTRL, with the regulator
+    settled: one run measures the cycles of DURATION after the start and refers each to the settled
+    regulator by the supply gain seen as vreg recovers from the start (or GAIN), and to a vanishing
+    time step. With SEEN_AT, the frequency is the one that a run at that maximum step shows instead."""
+    tag = tag or f"ring_{band}_{round(vctrl * 1e4)}"
+    rows, _, _, _ = ring_run(setup, [Segment(band, vctrl, 3e-9, duration)], tag)
+    vreg_final = vreg_final or regulator_dc(setup, float(np.mean(rows[:, 5])))
+    if gain is None:
+        try:
+            gain = supply_gain(rows)
+        except SimulationFailed:
+            # vreg held within 1 mV, where the supply gain hardly matters
+            gain = TYPICAL_SUPPLY_GAIN
+    corrected = refer_to_supply(rows, vreg_final, gain)
+    frequency = float(np.mean(corrected[-8:]))
+    if seen_at:
+        frequency /= 1 + STEP_ERROR * (seen_at * frequency) ** 2
+    return frequency
+
+
+def ring_setting(setup, values, target, tolerance=30e-6, runs=4, seen_at=None):
+    """Band and vctrl that put the loaded ring on TARGET (Hz): the band and vctrl that the parameter
+    set VALUES predicts, then a secant search on vctrl with ring_frequency until within TOLERANCE.
+    Returns band, vctrl, the measured frequency and the local gain (Hz/V)."""
+    band, vctrl, kvco = loop.ring_setting(values, target)
+    points = []
+    for run in range(runs):
+        frequency = ring_frequency(setup, band, vctrl, tag=f"setting_{run}", seen_at=seen_at)
+        points.append((vctrl, frequency))
+        log(f"setting {run}: band {band}, vctrl {vctrl:.5f} V, {(frequency / target - 1) * 1e6:+.0f} ppm")
+        if abs(frequency / target - 1) < tolerance:
+            break
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            (v1, f1), (v2, f2) = points[-2:]
+            kvco = (f2 - f1) / (v2 - v1)
+        vctrl = float(np.clip(vctrl + (target - frequency) / kvco, loop.V_LOW, loop.V_HIGH))
+    vctrl, frequency = min(points, key=lambda point: abs(point[1] - target))
+    return band, vctrl, frequency, kvco
