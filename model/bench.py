@@ -1,9 +1,11 @@
+import argparse
 import pathlib
 import re
 import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -30,41 +32,58 @@ def fit_figures(values):
     }
 
 
-def run_cases(parameters, work):
-    """The model cases on the same parameter set; their figure lines are passed through."""
+def case_lines(parameters, work, jobs=1):
+    """The model cases on the same parameter set: whether they ran, and their figure and comment
+    lines."""
     cases = ROOT / "model" / "cases.py"
     if not cases.is_file():
         print("model bench: model/cases.py is not in this tree, so cold_locked and frac_spur_dbc cannot be measured",
               file=sys.stderr)
-        return False
-    done = subprocess.run([sys.executable, str(cases), str(parameters)], cwd=ROOT, capture_output=True, text=True)
+        return False, []
+    done = subprocess.run([sys.executable, str(cases), str(parameters), "--jobs", str(jobs)], cwd=ROOT,
+                          capture_output=True, text=True)
     (work / "cases.log").write_text(done.stdout + done.stderr)
-    for line in done.stdout.splitlines():
-        if FIGURE.match(line) or line.startswith("#"):
-            print(line.rstrip())
+    lines = [line.rstrip() for line in done.stdout.splitlines() if FIGURE.match(line) or line.startswith("#")]
     if done.returncode != 0:
         print(f"model bench: model/cases.py exited {done.returncode}", file=sys.stderr)
-        return False
-    return True
+        return False, lines
+    return True, lines
 
 
-def run_starts(parameters):
-    """The early and late starts at 13.9375 from the preset state, on the fitted set."""
+def start_lines(parameters, jobs=1):
+    """The early and late starts at 13.9375 from the preset state, on the fitted set: whether both
+    could be judged, and their lines in that order."""
     tag = f"fitted set, corner {loop.read_parameters(parameters)['corner']}"
-    try:
-        for name, value in start.STARTS.items():
-            start.start_run(parameters, name, value, tag)
-    except (start.StartFailed, loop.ParameterError) as failure:
-        print(f"model bench: {failure}", file=sys.stderr)
-        return False
-    return True
+    lines = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(start.start_lines, parameters, name, value, tag) for name, value in start.STARTS.items()]
+        try:
+            for run in runs:
+                lines += run.result()[1]
+        except (start.StartFailed, loop.ParameterError) as failure:
+            print(f"model bench: {failure}", file=sys.stderr)
+            return False, lines
+        finally:
+            pool.shutdown(cancel_futures=True)
+    return True, lines
 
 
-def main():
+def run_cases(parameters, work, jobs=1):
+    ok, lines = case_lines(parameters, work, jobs)
+    print("\n".join(lines))
+    return ok
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block fit, loop model, starts and model cases at one corner")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at a time, one thread each (default 3)")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     started = time.monotonic()
     try:
         setup = fit.Setup.from_environment()
-        values = fit.measure(setup)
+        values = fit.measure(setup, jobs=arguments.jobs)
         parameters = setup.work.parent / "params.txt"
         fit.write_parameters(parameters, values)
         model = loop.read_parameters(parameters)
@@ -77,9 +96,17 @@ def main():
     fit_minutes = (time.monotonic() - started) / 60
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_minutes = {fit_minutes:.3f}")
-    print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}")
-    started_ok = run_starts(parameters)
-    ok = run_cases(parameters, setup.work.parent) and started_ok
+    print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}", flush=True)
+
+    # STARTS AND CASES
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        starts = pool.submit(start_lines, parameters, min(2, arguments.jobs))
+        cases = pool.submit(case_lines, parameters, setup.work.parent, arguments.jobs)
+        started_ok, lines = starts.result()
+        print("\n".join(lines), flush=True)
+        cases_ok, lines = cases.result()
+        print("\n".join(lines))
+    ok = started_ok and cases_ok
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import fcntl
 import math
 import pathlib
@@ -6,6 +7,8 @@ import subprocess
 import sys
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 
 import numpy as np
 
@@ -16,9 +19,7 @@ import spur  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "loop"
 
-USAGE = """usage: python3 model/cases.py PARAMS
-
-Prints cold_locked once per bring-up case and frac_spur_dbc once per spur channel, each with a
+ABOUT = """Prints cold_locked once per bring-up case and frac_spur_dbc once per spur channel, each with a
 readable line, all from the real-number model under Verilator."""
 
 F_REF = 50e6
@@ -93,11 +94,11 @@ def cold_start(params, tag, int_n, frac):
     figures, notes = run_loop(params, int_n, frac)
     locked = int(figures["locked"] == 1 and figures["held"] == 1 and figures["assertion_failures"] == 0)
     state = notes[-1] if notes else "no status"
-    print(f"# cold start {channel_name(int_n, frac)} from K {GAIN_RESET / 65536:.0f}: "
-          f"{'locked' if figures['locked'] else 'not locked'} after {figures['lock_cycles']:.0f} cycles, "
-          f"{'held' if figures['held'] else 'not held'} for {HOLD_CYCLES} cycles, {state}, "
-          f"{figures['assertion_failures']:.0f} assertion failures (model, {tag})")
-    print(f"cold_locked = {locked}")
+    return [f"# cold start {channel_name(int_n, frac)} from K {GAIN_RESET / 65536:.0f}: "
+            f"{'locked' if figures['locked'] else 'not locked'} after {figures['lock_cycles']:.0f} cycles, "
+            f"{'held' if figures['held'] else 'not held'} for {HOLD_CYCLES} cycles, {state}, "
+            f"{figures['assertion_failures']:.0f} assertion failures (model, {tag})",
+            f"cold_locked = {locked}"]
 
 
 def spur_case(params, tag, int_n, frac, work):
@@ -105,20 +106,19 @@ def spur_case(params, tag, int_n, frac, work):
     offset = min(frac, 65536 - frac) / 65536 * F_REF
     figures, notes = run_loop(params, int_n, frac, record=RECORD_CYCLES, trace=trace)
     if not (figures["locked"] == 1 and figures["held"] == 1):
-        print(f"# spur {channel_name(int_n, frac)}: not measured, the loop did not hold lock "
-              f"({notes[-1] if notes else 'no status'}); printed as 0 dBc so that the row fails (model, {tag})")
-        print("frac_spur_dbc = 0")
-        return
+        return [f"# spur {channel_name(int_n, frac)}: not measured, the loop did not hold lock "
+                f"({notes[-1] if notes else 'no status'}); printed as 0 dBc so that the row fails (model, {tag})",
+                "frac_spur_dbc = 0"]
     phase, hits, locked = read_trace(trace, int_n, frac)
     result = spur.scan(phase, F_REF)
     misses = int(np.sum(hits == 0))
     close = "none" if result.close is None else f"{result.close.dbc:.1f} dBc at {result.close.frequency / 1e3:.2f} kHz"
-    print(f"# spur {channel_name(int_n, frac)} ({offset / 1e3:.1f} kHz fractional offset), K from "
-          f"{GAIN_RESET / 65536:.0f} calibrated to {figures['gain']:.2f}: worst {result.worst.dbc:.1f} dBc at "
-          f"{result.worst.frequency / 1e3:.1f} kHz from 10 kHz to 25 MHz; closer than 10 kHz: {close}; "
-          f"record {result.samples} cycles ({result.resolution:.0f} Hz a bin, Blackman-Harris), "
-          f"{misses} window misses, LOCKED on {int(np.sum(locked))} cycles (model, {tag})")
-    print(f"frac_spur_dbc = {result.worst.dbc:.2f}")
+    return [f"# spur {channel_name(int_n, frac)} ({offset / 1e3:.1f} kHz fractional offset), K from "
+            f"{GAIN_RESET / 65536:.0f} calibrated to {figures['gain']:.2f}: worst {result.worst.dbc:.1f} dBc at "
+            f"{result.worst.frequency / 1e3:.1f} kHz from 10 kHz to 25 MHz; closer than 10 kHz: {close}; "
+            f"record {result.samples} cycles ({result.resolution:.0f} Hz a bin, Blackman-Harris), "
+            f"{misses} window misses, LOCKED on {int(np.sum(locked))} cycles (model, {tag})",
+            f"frac_spur_dbc = {result.worst.dbc:.2f}"]
 
 
 def peaking_fraction(p):
@@ -129,12 +129,28 @@ def peaking_fraction(p):
     return peak, max(frac, 1)
 
 
+def print_in_order(cases, jobs):
+    """Runs CASES (functions that return their lines) on up to JOBS threads and prints each case's
+    lines in the order of CASES. A failure is raised once the cases before it are printed, and the
+    cases not yet started are dropped."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(case) for case in cases]
+        try:
+            for future in futures:
+                print("\n".join(future.result()), flush=True)
+        finally:
+            pool.shutdown(cancel_futures=True)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print(USAGE, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="model/cases.py", description=ABOUT)
+    parser.add_argument("params")
+    parser.add_argument("--jobs", type=int, default=1, help="model runs at a time (default 1)")
+    arguments = parser.parse_args(argv[1:])
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     started = time.monotonic()
-    params = pathlib.Path(argv[1]).resolve()
+    params = pathlib.Path(arguments.params).resolve()
     try:
         p = loop.read_parameters(params)
     except (loop.ParameterError, OSError) as failure:
@@ -144,15 +160,20 @@ def main(argv):
 
     try:
         build()
-        for int_n, frac in COLD_STARTS:
-            cold_start(params, tag, int_n, frac)
-
         peak, peak_frac = peaking_fraction(p)
-        print(f"# peaking frequency {peak / 1e3:.1f} kHz at {SPUR_N * F_REF / 1e6:.0f} MHz from the linear loop "
-              f"model (model/loop.py), so the peaking channel is {channel_name(SPUR_N, peak_frac)}")
+        peaking = (f"# peaking frequency {peak / 1e3:.1f} kHz at {SPUR_N * F_REF / 1e6:.0f} MHz from the linear loop "
+                   f"model (model/loop.py), so the peaking channel is {channel_name(SPUR_N, peak_frac)}")
+        fractions = SPUR_FRACTIONS + [peak_frac]
         with tempfile.TemporaryDirectory(prefix="cases-") as work:
-            for frac in SPUR_FRACTIONS + [peak_frac]:
-                spur_case(params, tag, SPUR_N, frac, work)
+            # Each spur case gets a folder of its own, because the peaking channel can be one of the
+            # others and its trace would then be written by two runs at once.
+            folders = [pathlib.Path(work) / str(index) for index in range(len(fractions))]
+            for folder in folders:
+                folder.mkdir()
+            cases = [partial(cold_start, params, tag, int_n, frac) for int_n, frac in COLD_STARTS]
+            cases.append(lambda: [peaking])
+            cases += [partial(spur_case, params, tag, SPUR_N, frac, folder) for frac, folder in zip(fractions, folders)]
+            print_in_order(cases, arguments.jobs)
     except CaseFailed as failure:
         print(f"model cases failed: {failure}", file=sys.stderr)
         return 1

@@ -81,9 +81,9 @@ def judge(samples, t_vco):
             "first": float(errors[0])}
 
 
-def start_run(params, name, start_error, tag):
-    """One start from the preset state. Prints a readable line and the two figures, and returns
-    the result. A run that cannot be judged raises StartFailed."""
+def start_lines(params, name, start_error, tag):
+    """One start from the preset state: the result, and a readable line and the two figures to
+    print. A run that cannot be judged raises StartFailed."""
     p = loop.read_parameters(params)
     cycles, estimate = run_length(p, start_error)
     state = preset_state(p, start_error, cycles)
@@ -95,13 +95,20 @@ def start_run(params, name, start_error, tag):
     result = judge(samples, t_vco)
     guide = "no linear estimate" if estimate is None else f"{MARGIN} x the linear estimate of {estimate}"
     settled = "never settled" if result["cycles"] == UNSETTLED else f"settled after {result['cycles']} cycles"
-    print(f"# {name} start {start_error * 100:+.1f}% at 13.9375 (band {state['band']}, vctrl {state['vctrl']:.4f} V, "
-          f"K {state['gain_word'] / 65536:.2f}): first sampled error {result['first'] * 100:+.2f}%, {settled}; over the last "
-          f"{SPAN} of {result['samples']} samples ({guide}) worst {result['worst'] * 100:.3f}%, drift "
-          f"{result['drift'] * 100:+.4f}%, {result['misses']} DTC edges outside the window, helper on in "
-          f"{result['helper']} samples (model, {tag})")
-    print(f"start_{name}_locked = {int(result['locked'])}")
-    print(f"start_{name}_cycles = {result['cycles']}")
+    lines = [f"# {name} start {start_error * 100:+.1f}% at 13.9375 (band {state['band']}, vctrl {state['vctrl']:.4f} V, "
+             f"K {state['gain_word'] / 65536:.2f}): first sampled error {result['first'] * 100:+.2f}%, {settled}; over "
+             f"the last {SPAN} of {result['samples']} samples ({guide}) worst {result['worst'] * 100:.3f}%, drift "
+             f"{result['drift'] * 100:+.4f}%, {result['misses']} DTC edges outside the window, helper on in "
+             f"{result['helper']} samples (model, {tag})",
+             f"start_{name}_locked = {int(result['locked'])}",
+             f"start_{name}_cycles = {result['cycles']}"]
+    return result, lines
+
+
+def start_run(params, name, start_error, tag):
+    """One start, printed as it ends."""
+    result, lines = start_lines(params, name, start_error, tag)
+    print("\n".join(lines))
     return result
 
 
