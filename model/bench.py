@@ -70,7 +70,8 @@ def start_lines(parameters, jobs=1):
 
 def run_cases(parameters, work, jobs=1):
     ok, lines = case_lines(parameters, work, jobs)
-    print("\n".join(lines))
+    for line in lines:
+        print(line, flush=True)
     return ok
 
 
@@ -98,15 +99,10 @@ def main(argv=None):
     print(f"fit_minutes = {fit_minutes:.3f}")
     print(f"fit_cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.3f}", flush=True)
 
-    # STARTS AND CASES
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        starts = pool.submit(start_lines, parameters, min(2, arguments.jobs))
-        cases = pool.submit(case_lines, parameters, setup.work.parent, arguments.jobs)
-        started_ok, lines = starts.result()
-        print("\n".join(lines), flush=True)
-        cases_ok, lines = cases.result()
-        print("\n".join(lines))
-    ok = started_ok and cases_ok
+    started_ok, lines = start_lines(parameters, min(2, arguments.jobs))
+    for line in lines:
+        print(line, flush=True)
+    ok = run_cases(parameters, setup.work.parent, arguments.jobs) and started_ok
     print(f"run_minutes = {(time.monotonic() - started) / 60:.3f}")
     return 0 if ok else 1
 
