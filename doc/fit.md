@@ -26,6 +26,37 @@ Each `ring_frequency` run takes about 110 s here. As a check of the band table a
 
 Every deck starts with the same `.spiceinit` that signoff gives its own decks. Without `ngbehavior=hsa` the expansion of the ring's loads alone took 18 to 26 s a run.
 
+## Order of the runs
+
+On one job, the default, the runs go one after another in the order of the table above, with the regulator's operating point after the band run. The transistor loop bench runs the fit this way beside its own deck. With `--jobs N` up to N runs go at once, each a separate ngspice process on one thread, and each run starts as soon as the results that it takes are in. Where several could start, they start in this order:
+
+| Run | Takes |
+| --- | --- |
+| bands, then the regulator's operating point | |
+| window | band table and ring loads from the band run |
+| tuning | band table and ring loads from the band run |
+| dtc, filter, helper | |
+| sampler | window timing and tap waveform from the window run |
+| comparator | held common mode from the sampler |
+| bias | ring current from the band run |
+| flags | vreg at the regulator's operating point |
+
+The window run is the tuning deck stopped 1 ns after its held stretch, so that the sampler can start while the tuning ramps still run. ngspice takes the same time points in both decks up to that stop, and the two give the same window timing and tap waveform. Once both have ended, the fit compares every value of the window run with the tuning run's. If one differs, the window run is dropped and the sampler and comparator run again on the tuning run's values. A fit on one job makes no window run.
+
+Each run returns its own values, and they are merged in the order of a one-job run, so the parameter file does not depend on the number of jobs. The first run that fails ends those still running, and the fit fails.
+
+The model bench runs the fit on three jobs. It then runs the two starts side by side, and after them the model cases on three jobs (`model/cases.py --jobs 3`). The starts took about a second at tt, so the cases follow them. Every line is printed in the order of a one-job run.
+
+The code is split by block, and `model/fit.py` keeps every name that other code imports from it:
+
+| Module | Contains |
+| --- | --- |
+| `model/fit.py` | command line, order of the runs, parameter file |
+| `model/fit_deck.py` | corner, deck runner, top wiring, sources |
+| `model/fit_ring.py` | ring and regulator runs, `ring_frequency`, `ring_setting` |
+| `model/fit_detector.py` | DTC, sampler and comparator |
+| `model/fit_blocks.py` | filter, helper, bias and flags |
+
 ## Ring
 
 The ring is measured with every load of the top, read from `spice/pll_core.sp`: the divider's clock phases, the sampler's tap phases, the kit cells on the other phases and the buffers. The divider runs at a fixed modulus of 13 and the sampler is idle, so their input inv_2 carry their own loads as in the loop.
@@ -144,7 +175,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
-- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out.
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out. On three jobs the fit took 4.0 minutes of wall time at tt and the whole bench 4.5, against 5.6 and 7.8 on one job on the same machine, and 4.8 and 5.5 against 6.1 and 7.6 at ss_cold (run folders `build/par2_tt`, `build/orig/build/base_tt`, `build/par_ss_cold` and `build/orig/build/base_ss_cold`, schematic).
 - The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
 - No mismatch is simulated, so the comparator's offset is systematic only.

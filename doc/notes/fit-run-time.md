@@ -40,4 +40,33 @@ A change of 1e-5 on the tap_p values of the sampler deck moved the held differen
 
 ## Result
 
-No change was kept, and the fit still takes 12 to 13 minutes a corner. The sampler run alone takes about 4 minutes and cannot be shortened within those limits, and the ring runs have neither idle segments nor a step or option that keeps their edges. Running the DTC, filter and helper decks beside the band run, and the sampler beside the tuning ramps from a run of the tuning run's first segment alone (once that run is shown to give the same window and tap waveform), would bring the wall time to about 10 minutes with the same results, but it needs a second core and saves no processor time.
+No simulator change was kept, and a fit on one core still takes 12 to 13 minutes a corner under that load. The sampler run alone takes about 4 minutes and cannot be shortened within those limits, and the ring runs have neither idle segments nor a step or option that keeps their edges. What remains is to run independent decks side by side, which needs more cores and saves no processor time.
+
+## Runs side by side
+
+The fit runs its independent decks as parallel ngspice processes of one thread each (`model/fit.py --jobs N`, one job by default). The model bench runs it on three jobs, then the two starts side by side and the model cases on three jobs. The fit's own document gives the order of the runs.
+
+The sampler takes the window and the tap waveform from the tuning run's held stretch, and the ramps after that stretch take most of the tuning run. A window run, the tuning deck stopped 1 ns after the held stretch, gives them within about 27 s, so the sampler starts beside the ramps. We ran that deck by hand against the tuning run of `build/base_tt` (run folder `build/trial/held`, schematic). ngspice wrote the same 1186 rows to the last digit, and only the last row differs, because ngspice cuts the last step to the stop. The fit still compares every value of the window run with the tuning run's and runs the sampler again if one differs.
+
+We ran the bench at tt and at ss_cold on one job before the change, on a copy of the tree at 0e98778, and on three jobs after it, with other benches sharing the machine (`signoff sim signoff/skystrobe.toml model --corner CORNER`, schematic). The bench's processor minutes are the user and system time of `signoff sim`.
+
+| Corner | Run folder | Jobs | Fit wall (min) | Fit processor (min) | Cases (min) | Bench wall (min) | Bench processor (min) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | `build/orig/build/base_tt` | 1 | 5.61 | 5.60 | 2.20 | 7.84 | 7.85 |
+| tt | `build/par2_tt` | 3 | 4.00 | 6.38 | 0.53 | 4.55 | 7.74 |
+| ss_cold | `build/orig/build/base_ss_cold` | 1 | 6.14 | 6.12 | 1.45 | 7.61 | 7.64 |
+| ss_cold | `build/par_ss_cold` | 3 | 4.81 | 7.79 | 0.68 | 5.52 | 9.52 |
+
+| Run at tt | One job (s) | Three jobs (s) |
+| --- | --- | --- |
+| bands | 130.6 | 128.6 |
+| tuning | 107.8 | 111.0 |
+| window | | 27.8 |
+| sampler | 62.6 | 77.3 |
+| dtc | 19.4 | 19.5 |
+| flags | 7.6 | 9.3 |
+| comparator, filter, helper, bias, regulator | 8.4 | 9.6 |
+
+At both corners the parameter file of the three-job run is byte-identical to that of the one-job run, and so is every figure that the bench prints apart from the minutes. The comment lines carry the same text in another order, with the window line twice. Two more runs gave the same parameter file at tt: a first three-job run with the starts still beside the cases (run folder `build/par_tt`, bench 4.81 minutes), and a fit of the new code on one job, run outside signoff on the same header and netlist (run folder `build/dev/jobs1`).
+
+On three jobs the band run comes first, and the fit then waits for the longer of the tuning run (111 s at tt) and the window, sampler and comparator runs (108 s). The fit took 0.8 processor minutes more at tt and 1.7 more at ss_cold. The window run is 0.46 and 0.60 of them, and the rest is the slower runs when three share the machine (at ss_cold the band run took 158 s against 143 and the sampler 89 s against 73). The same deck took up to 60% longer from one run to the next on this machine (the sampler at tt took 63 to 102 s over five runs), so these minutes hold to about 20%. ff_hot was not run, and the effect on CI has not been measured.
