@@ -4,8 +4,6 @@ PYTHON        := $(CURDIR)/$(VENV)/bin/python
 SYSTEM_PYTHON ?= python3
 TOOLS         := signoff ngspice iverilog verilator magic
 LOCK_OUT      := build/lock
-LOCK_CONFIG   := $(LOCK_OUT)/skystrobe_long.toml
-LOCK_MINUTES  := 120
 
 # The sign-off benches call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -36,20 +34,15 @@ test: env tools rtl rtl-test model
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# The loop benches need about an hour a corner on one core, over the 30 minutes that sign-off
-# allows them, so these targets run them from a copy of the configuration with a longer bound.
-$(LOCK_CONFIG): $(CONFIG)
-	mkdir -p $(LOCK_OUT)
-	sed 's/^minutes = 30$$/minutes = $(LOCK_MINUTES)/' $(CONFIG) > $@
-
-# The transistor loop at tt, with its progress shown as it runs, and its lock transient plotted.
-lock: env tools rtl $(LOCK_CONFIG)
-	benches/follow.sh $(LOCK_OUT)/loop signoff sim $(LOCK_CONFIG) loop --corner tt --out $(LOCK_OUT)/loop
-	$(PYTHON) benches/plot_lock.py $(LOCK_OUT)/loop/spec/loop/tt/loop.npz doc/plots/lock_tt.png
+# Both loop runs at tt, side by side, with their progress shown as they go and the
+# transistor run's lock transient plotted.
+lock: env tools rtl
+	benches/follow.sh $(LOCK_OUT) 2 signoff sim -j 2 $(CONFIG) loop settle --corner tt --out $(LOCK_OUT)
+	$(PYTHON) benches/plot_lock.py $(LOCK_OUT)/spec/loop/tt/loop.npz doc/plots/lock_tt.png
 
 # The settling run started 5% of a period early, the other side of the window from sign-off's start.
-lock-early: env tools rtl $(LOCK_CONFIG)
-	benches/follow.sh $(LOCK_OUT)/early signoff sim $(LOCK_CONFIG) settle --corner tt -D settle_start=-0.05 --out $(LOCK_OUT)/early
+lock-early: env tools rtl
+	benches/follow.sh $(LOCK_OUT)-early 1 signoff sim $(CONFIG) settle --corner tt -D settle_start=-0.05 --out $(LOCK_OUT)-early
 
 # DTC LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,21 +1,24 @@
 #!/usr/bin/env bash
-# Runs one sign-off simulation and shows the bench's progress.log while it runs.
-# usage: benches/follow.sh OUT signoff sim CONFIG BENCH --corner CORNER --out OUT [...]
+# Runs sign-off simulations and shows each bench's progress.log while they run.
+# usage: benches/follow.sh OUT BENCHES signoff sim CONFIG BENCH... --out OUT [...]
 set -u
 out=$1
-shift
+benches=$2
+shift 2
 mkdir -p "$(dirname "$out")"
 "$@" > "$out.log" 2>&1 &
 run=$!
 
 # PROGRESS
-progress=""
+# Every bench writes its own progress.log once its run folder exists, so the logs are
+# followed once all of them are there, or once the run ends.
+logs=()
 while kill -0 "$run" 2>/dev/null; do
-  progress=$(find "$out" -name progress.log 2>/dev/null | head -n 1)
-  [ -n "$progress" ] && break
+  mapfile -t logs < <(find "$out" -name progress.log 2>/dev/null | sort)
+  [ "${#logs[@]}" -ge "$benches" ] && break
   sleep 5
 done
-[ -n "$progress" ] && tail -n +1 -F --pid="$run" "$progress" 2>/dev/null
+[ "${#logs[@]}" -gt 0 ] && tail -n +1 -F --pid="$run" "${logs[@]}" 2>/dev/null
 
 wait "$run"
 status=$?
