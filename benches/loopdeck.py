@@ -8,6 +8,8 @@ import sys
 import time
 from dataclasses import dataclass
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
 
@@ -31,6 +33,7 @@ T_VCO = 1.0 / F_VCO
 MAX_STEP = 14e-12
 FIRST_EDGE = 2e-9                 # earliest first reference edge; the bias settles at the operating point
 HELD_DELAY = 2e-9                 # from the DTC edge to the settled held difference
+CODE_FRACTION = 12                # dropped bits of the code in the modulator
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2"]
 LOGIC_OUTPUTS = ["b0", "b1", "b2", "b3", "b4", "b5", "m0", "m1", "m2",
@@ -345,12 +348,14 @@ def logic_parameters(band, gain, loop_on=1):
             "BAND": band, "LOOP_ON": loop_on}
 
 
-def launched_codes(parameters, cycles):
-    """(modulus, code) that the logic launches on each of its first falling edges, from the RTL alone."""
+def modulator_history(parameters, cycles):
+    """(modulus, code, remainder, dropped) after each of the logic's first falling edges, from the RTL
+    alone. The modulus is that of the cycle from the sample that takes the code to the next one."""
     inputs = logic_ports()
     outputs = ["b0", "b1", "b2", "b3", "b4", "b5", "m0", "m1", "m2", "c0", "c1", "c2", "c3", "c4", "c5", "c6",
                "sampler_en", "helper_en", "preset", "bias_en", "ldo_en"]
     connections = ", ".join(f".{name}({name})" for name in inputs + outputs)
+    modulator = "dut.logic_core.modulator"
     text = ["`timescale 1ps/1ps", "module codes_tb;", "    reg ref_clk = 1'b0;"]
     text += [f"    wire {name} = 1'b0;" for name in inputs if name != "ref_clk"]
     text += [f"    wire {name};" for name in outputs]
@@ -359,16 +364,59 @@ def launched_codes(parameters, cycles):
     text += ["    integer k;", "    initial begin", "        #1000;",
              f"        for (k = 0; k < {cycles}; k = k + 1) begin",
              "            ref_clk = 1'b1; #10000; ref_clk = 1'b0; #5000;",
-             '            $display("launch %0d %0d", 8 + {m2, m1, m0}, {c6, c5, c4, c3, c2, c1, c0});',
+             '            $display("launch %0d %0d %0d %0d", 8 + {m2, m1, m0}, {c6, c5, c4, c3, c2, c1, c0},',
+             f"                     {modulator}.remainder, {modulator}.dropped);",
              "            #5000;", "        end", "        $finish;", "    end", "endmodule"]
     bench = WORK / "codes_tb.v"
     bench.write_text("\n".join(text) + "\n")
     vvp = build_logic("codes", "codes_tb", [ROOT / "benches" / "cosim" / "loop_logic.v", bench], {})
     done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
-    found = [(int(modulus), int(code)) for modulus, code in re.findall(r"launch (\d+) (\d+)", done.stdout)]
+    found = [tuple(int(value) for value in row) for row in re.findall(r"launch (\d+) (\d+) (\d+) (\d+)", done.stdout)]
     if len(found) != cycles:
         raise SimulationFailed("the RTL code sequence could not be read")
     return found
+
+
+def launched_codes(parameters, cycles):
+    """(modulus, code) that the logic launches on each of its first falling edges, from the RTL alone."""
+    return [(modulus, code) for modulus, code, _, _ in modulator_history(parameters, cycles)]
+
+
+def quantization_steps(dropped):
+    """Cycle-to-cycle steps of the code's quantization error, in codes, from the dropped bits after each
+    launch. With first-order error feedback the error of code k is d[k-1] - d[k]."""
+    fraction = np.asarray(dropped, dtype=float) / 2 ** CODE_FRACTION
+    return np.diff(fraction[:-1] - fraction[1:])
+
+
+def modulator_start(parameters, wrap, samples, history=128):
+    """Reset values of the residue accumulator and its error feedback that start the logic inside its own
+    steady sequence, with the other modulus on the cycle after sample `wrap`. Of the places in that
+    sequence the first is taken whose steps of quantization error stay within one code over the
+    samples and into the first of them. Returns the parameters and the (modulus, code) to expect."""
+    steps = modulator_history(parameters, history)
+    moduli = [modulus for modulus, _, _, _ in steps]
+    rare = min(set(moduli), key=moduli.count)
+    starts = [k - wrap for k, modulus in enumerate(moduli) if modulus == rare and k - wrap >= 2
+              and k - wrap + samples <= history]
+    if len(set(moduli)) != 2 or not starts:
+        raise SimulationFailed(f"the RTL gives no second modulus to place at cycle {wrap}")
+    best = None
+    for first in starts:
+        dropped = [step[3] for step in steps[first - 2:first + samples]]
+        largest = float(np.max(np.abs(quantization_steps(dropped))))
+        if best is None or largest < best[1]:
+            best = (first, largest)
+        if largest <= 1.0:
+            break
+    first, largest = best
+    start = {"REMAINDER": steps[first - 1][2], "DROPPED": steps[first - 1][3]}
+    expected = [(modulus, code) for modulus, code, _, _ in steps[first:first + samples]]
+    if launched_codes({**parameters, **start}, samples) != expected:
+        raise SimulationFailed("the logic started from the chosen state does not continue its own sequence")
+    log(f"modulator starts at step {first} of its sequence (remainder {start['REMAINDER']}, dropped "
+        f"{start['DROPPED']}), largest quantization step {largest:.2f} codes")
+    return start, expected, largest
 
 # SHARED DECK PARTS
 

@@ -1,11 +1,13 @@
 // Loop logic of the PLL with its sequencer and APB3 register block.
 module pll_logic #(
-    parameter int          MOD_AHEAD     = 1,
-    parameter logic [31:0] RESET_CONTROL = 32'h0000_0000,
-    parameter logic [31:0] RESET_CHANNEL = 32'h000D_F000,     // 13.9375
-    parameter logic [31:0] RESET_RECIP   = 32'h0000_92F1,     // round(2^19 / 13.9375)
-    parameter logic [31:0] RESET_GAIN    = 32'h02CA_0000,     // 714
-    parameter logic [31:0] RESET_MANUAL  = 32'h0000_2420      // band 32, preset, gear 2
+    parameter int          MOD_AHEAD       = 1,
+    parameter logic [31:0] RESET_CONTROL   = 32'h0000_0000,
+    parameter logic [31:0] RESET_CHANNEL   = 32'h000D_F000,   // 13.9375
+    parameter logic [31:0] RESET_RECIP     = 32'h0000_92F1,   // round(2^19 / 13.9375)
+    parameter logic [31:0] RESET_GAIN      = 32'h02CA_0000,   // 714
+    parameter logic [31:0] RESET_MANUAL    = 32'h0000_2420,   // band 32, preset, gear 2
+    parameter logic [16:0] RESET_REMAINDER = 17'h10000,       // r = 0
+    parameter logic [11:0] RESET_DROPPED   = 12'd0
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -164,14 +166,23 @@ module pll_logic #(
     );
 
     // RESIDUE AND CODE
-    // The residue waits at 0 while the logic is disabled, so every start begins from the
-    // same state and an integer channel keeps r = 0.
+    // The residue waits in its reset state while the logic is disabled, so every start
+    // begins from the same state and an integer channel keeps r = 0. The edge that leaves
+    // IDLE for MANUAL already launches a modulus of the manual step, which takes carries,
+    // so a start away from r = 0 gets its first carry.
+    logic modulus_fixed;
+
+    assign modulus_fixed = integer_only && !(state == IDLE && enable && manual);
+
     residue_modulator #(
-        .MOD_AHEAD (MOD_AHEAD),
-        .GAIN_WIDTH(GAIN_WIDTH),
-        .FRAC_RESET(RESET_CHANNEL[15:0])
+        .MOD_AHEAD      (MOD_AHEAD),
+        .GAIN_WIDTH     (GAIN_WIDTH),
+        .FRAC_RESET     (RESET_CHANNEL[15:0]),
+        .REMAINDER_RESET(RESET_REMAINDER),
+        .DROPPED_RESET  (RESET_DROPPED)
     ) modulator (
-        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain, .integer_only,
+        .ref_clk, .rst_n, .int_n, .frac, .recip, .gain,
+        .integer_only (modulus_fixed),
         .restart      (state == IDLE && !enable),
         .modulus, .wrap, .code, .clipped, .applied_residue, .applied_valid
     );

@@ -1,8 +1,10 @@
 // First-order residue accumulator that sets the divider modulus and the DTC code.
 module residue_modulator #(
-    parameter int          MOD_AHEAD  = 1,
-    parameter int          GAIN_WIDTH = 27,
-    parameter logic [15:0] FRAC_RESET = 16'd61440     // F held by the channel register in reset
+    parameter int          MOD_AHEAD       = 1,
+    parameter int          GAIN_WIDTH      = 27,
+    parameter logic [15:0] FRAC_RESET      = 16'd61440,   // F held by the channel register in reset
+    parameter logic [16:0] REMAINDER_RESET = 17'h10000,   // 1 - r of the first code, Q1.16
+    parameter logic [11:0] DROPPED_RESET   = 12'd0        // error feedback of the first code
 ) (
     input  logic                  ref_clk,
     input  logic                  rst_n,
@@ -13,7 +15,7 @@ module residue_modulator #(
     input  logic [GAIN_WIDTH-1:0] gain,             // K, Q11.16, used as Q11.6
     // verilator lint_on UNUSEDSIGNAL
     input  logic                  integer_only,     // modulus held at N
-    input  logic                  restart,          // back to r = 0, as after reset
+    input  logic                  restart,          // back to the reset state
     output logic [2:0]            modulus,          // divide by 8 + modulus
     output logic                  wrap,             // the accumulator carries this cycle
     output logic [6:0]            code,
@@ -63,19 +65,22 @@ module residue_modulator #(
     // Both hold the same sequence, and after a change of F the lead differs from the
     // step that it stands for during one cycle only, which is allowed because F changes
     // only with the loop open.
-    localparam logic [17:0] LEAD_RESET = advance(17'h10000, FRAC_RESET);
+    localparam logic [17:0] LEAD_RESET = advance(REMAINDER_RESET, FRAC_RESET);
 
     assign lead_next    = 17'(advance(lead, frac));
-    assign lead_restart = 17'(advance(17'h10000, frac));
+    assign lead_restart = 17'(advance(REMAINDER_RESET, frac));
 
     // SCALED RECIPROCAL
     // (1 - r) / N.F is registered a cycle ahead of the multiply by K to split the two
-    // products. Before the first edge r is 0, so the product is recip itself.
+    // products. Before the first edge the product is taken from the start remainder,
+    // which is recip itself for the default r = 0.
     logic [15:0] scaled_next;
+    logic [15:0] scaled_start;
     logic [15:0] scaled;
 
-    assign scaled_next = 16'(({16'b0, lead} * {17'b0, recip}) >> 16);
-    assign scaled      = started ? scaled_q : recip;
+    assign scaled_next  = 16'(({16'b0, lead} * {17'b0, recip}) >> 16);
+    assign scaled_start = 16'(({16'b0, REMAINDER_RESET} * {17'b0, recip}) >> 16);
+    assign scaled       = started ? scaled_q : scaled_start;
 
     // CODE WITH ERROR FEEDBACK
     // K enters as Q11.6, which moves a code by 0.002 at most. The dropped fraction is an
@@ -93,23 +98,23 @@ module residue_modulator #(
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             started         <= 1'b0;
-            remainder       <= 17'h10000;
+            remainder       <= REMAINDER_RESET;
             lead            <= LEAD_RESET[16:0];
             scaled_q        <= '0;
             modulus_q       <= '0;
             code            <= '0;
             clipped         <= 1'b0;
-            dropped         <= '0;
+            dropped         <= DROPPED_RESET;
             applied_residue <= '0;
         end else if (restart) begin
             started         <= 1'b1;
-            remainder       <= 17'h10000;
+            remainder       <= REMAINDER_RESET;
             lead            <= lead_restart;
-            scaled_q        <= recip;
+            scaled_q        <= scaled_start;
             modulus_q       <= 3'(int_n - 4'd8);
             code            <= '0;
             clipped         <= 1'b0;
-            dropped         <= '0;
+            dropped         <= DROPPED_RESET;
             applied_residue <= '0;
         end else begin
             started         <= 1'b1;

@@ -7,7 +7,9 @@ module loop_progress #(
     parameter int RECIP     = 37617,
     parameter int GAIN_INIT = 46792704,
     parameter int BAND      = 32,
-    parameter int LOOP_ON   = 1
+    parameter int LOOP_ON   = 1,
+    parameter int REMAINDER = 65536,
+    parameter int DROPPED   = 0
 ) (
     input  wire ref_clk,
     input  wire sign,
@@ -46,7 +48,9 @@ module loop_progress #(
         .RECIP    (RECIP),
         .GAIN_INIT(GAIN_INIT),
         .BAND     (BAND),
-        .LOOP_ON  (LOOP_ON)
+        .LOOP_ON  (LOOP_ON),
+        .REMAINDER(REMAINDER),
+        .DROPPED  (DROPPED)
     ) logic_core (.*);
 
     // PROGRESS

@@ -8,7 +8,9 @@ module loop_logic #(
     parameter int GAIN_INIT = 46792704,   // K in Q11.16, 714
     parameter int BAND      = 32,
     parameter int MOD_AHEAD = 1,
-    parameter int LOOP_ON   = 1           // 0 leaves the sampler and helper off
+    parameter int LOOP_ON   = 1,          // 0 leaves the sampler and helper off
+    parameter int REMAINDER = 65536,      // 1 - r of the first code, Q1.16
+    parameter int DROPPED   = 0           // error feedback of the first code, 2^-12 codes
 ) (
     input  wire ref_clk,
     input  wire sign,
@@ -68,12 +70,14 @@ module loop_logic #(
     // The bus and the lock output are left open, because co-simulation makes no access.
     // verilator lint_off PINCONNECTEMPTY
     pll_logic #(
-        .MOD_AHEAD    (MOD_AHEAD),
-        .RESET_CONTROL(CONTROL),
-        .RESET_CHANNEL(CHANNEL),
-        .RESET_RECIP  (32'(RECIP)),
-        .RESET_GAIN   (32'(GAIN_INIT)),
-        .RESET_MANUAL (MANUAL)
+        .MOD_AHEAD      (MOD_AHEAD),
+        .RESET_CONTROL  (CONTROL),
+        .RESET_CHANNEL  (CHANNEL),
+        .RESET_RECIP    (32'(RECIP)),
+        .RESET_GAIN     (32'(GAIN_INIT)),
+        .RESET_MANUAL   (MANUAL),
+        .RESET_REMAINDER(17'(REMAINDER)),
+        .RESET_DROPPED  (12'(DROPPED))
     ) logic_core (
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
