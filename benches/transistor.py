@@ -1,34 +1,76 @@
 import json
-import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
+import cycles
 import pllmeas
-from loopdeck import (BRIDGES, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, FRAC, HELD_DELAY, INT_N, LOGIC_OUTPUTS, ROOT,
-                      T_REF, T_VCO, VDD, WORK, SimulationFailed, band_levels, build_logic, control,
-                      core_ports, deck_head, launched_codes, log, logic_inputs, logic_parameters,
-                      model_module, ngspice, read, reference_source, static_sources, transient)
-from loopdeck import Core  # noqa: E402
+from loopdeck import (BRIDGES, COSTS, CORNER, DYNAMIC_OUTPUTS, F_REF, F_VCO, FIRST_EDGE, FRAC, INT_N, LOGIC_OUTPUTS,
+                      ROOT, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic, control,
+                      core_ports, deck_head, log, logic_inputs, logic_parameters, model_module, modulator_start,
+                      ngspice, read, reference_source, static_sources, transient)
 from presets import dtc_delay, presets
 
 # RUN CHOICES
-LOOP_START = 0.02
-PHASE_STEP = -0.03                # the reference moves early by this share of a VCO period
-BEFORE_STEP = 10
-AFTER_STEP = 25
-CHECK_CYCLES = 32
-LINEAR_RANGE = 0.05                # half of the sampler's narrowest linear span over the corners, about the charge zero
+START_ERROR = 0.05                # first DTC edge late by this share of a VCO period, the phase step
+CYCLES = 10
+WRAP_CYCLE = 4                    # the cycle that takes the other modulus
+PULSE_BEFORE = 0.2e-9             # vctrl read this long before each DTC edge
+PULSE_AFTER = 1.5e-9              # and this long after it, once the pulse has ended
+RUN_AFTER = 2e-9                  # past the last DTC edge
+LOCK_FLOOR = 0.01
+BRIDGE_INPUTS = ["ref_logic", "sign", "div_logic", "hit_logic", "edge_lo", "edge_hi"]
+APPLIED_OUTPUTS = [f"d_m{bit}" for bit in range(3)] + [f"d_c{bit}" for bit in range(7)] + ["d_smp_en", "d_help_en"]
+
+# MODEL FIT
+# The fit does not depend on the transistor deck, so it runs in a process of its own from the start.
+
+
+def start_model_fit():
+    script = ROOT / "model" / "fit.py"
+    if not script.is_file():
+        return None
+    log("model/fit.py started beside the transistor run")
+    output = open(WORK / "model_fit.log", "w")
+    return subprocess.Popen([sys.executable, str(script), "--out", str(WORK / "model.params")], cwd=ROOT,
+                            stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish_model_fit(process):
+    if process is None:
+        raise SimulationFailed("model/fit.py is not in this tree")
+    process.wait()
+    log(f"model/fit.py ended with exit {process.returncode}")
+    if process.returncode != 0 or not (WORK / "model.params").is_file():
+        tail = (WORK / "model_fit.log").read_text().strip()[-300:]
+        raise SimulationFailed(f"model/fit.py failed: {tail}")
+    return WORK / "model.params"
 
 # TRANSISTOR RUN
 
 
 def transistor_run():
+    fit_process = start_model_fit()
+    try:
+        figures, unmade = deck_and_measurements()
+    except BaseException:
+        if fit_process is not None:
+            fit_process.kill()
+            fit_process.wait()
+        raise
+    try:
+        parameters = finish_model_fit(fit_process)
+        figures.update(compare_with_model(parameters))
+    except SimulationFailed as failure:
+        log(f"model comparison not made: {failure}")
+        unmade.append("step_error_pct")
+    return figures, unmade
+
+
+def deck_and_measurements():
     oscillator, fit, gain, lsb = presets()
     core = Core()
-    ring = core.nets("ring")
     sampler = core.nets("sampler")
     divider = core.nets("divider")
     helper = core.find("helper")
@@ -36,35 +78,39 @@ def transistor_run():
     vctrl_net = core.nets("filter")["vctrl"]
     refd = core.nets("dtc")["out"]
 
-    # ALIGNMENT
-    # The whole top starts from the fit run's ring and regulator state, so its ring runs as in that run,
-    # scaled from the fit run's frequency to the channel.
+    # LOGIC START
     parameters = logic_parameters(oscillator.band, gain)
-    launches = launched_codes(parameters, 2)
+    start, launches, quantization = modulator_start(parameters, WRAP_CYCLE, CYCLES + 1)
+    parameters.update(start)
+    (WORK / "logic_parameters.json").write_text(json.dumps(parameters, indent=1))
+
+    # ALIGNMENT
+    # The whole top starts from the fit run's ring, regulator and divider state, so its ring runs as in
+    # that run, scaled from the fit run's frequency to the channel.
     scale = fit.frequency / F_VCO
-    moved = lambda times: np.asarray(times) * scale
-    edges, openings, closings = moved(fit.edges), moved(fit.openings), moved(fit.closings)
+    edges, openings, closings = (np.asarray(times) * scale for times in (fit.edges, fit.openings, fit.closings))
     delay = dtc_delay(fit, launches[0][1])
     for opening, closing in zip(openings, closings[closings > openings[0]]):
         inside = edges[(edges > opening) & (edges < closing)]
         if inside.size != 1:
             raise SimulationFailed(f"{inside.size} sampled edges inside a window of the fit run")
-        first = inside[0] + LOOP_START * T_VCO - delay
+        first = inside[0] + START_ERROR * T_VCO - delay
         if first - T_REF >= FIRST_EDGE:
             break
     else:
         raise SimulationFailed("the fit run shows no window late enough to align to")
-    cycles = BEFORE_STEP + AFTER_STEP
-    rising = [first + (k - 1) * T_REF + (PHASE_STEP * T_VCO if k > BEFORE_STEP else 0.0) for k in range(cycles + 2)]
-    stop = rising[-1] + 3e-9
-    log(f"transistor run: first sampled reference edge at {first * 1e9:.3f} ns, window at {opening * 1e9:.3f} ns")
+    rising = [first + (k - 1) * T_REF for k in range(CYCLES + 2)]
+    stop = rising[-1] + dtc_delay(fit, launches[-1][1]) + RUN_AFTER
+    log(f"transistor run: first sampled reference edge at {first * 1e9:.3f} ns, window at {opening * 1e9:.3f} ns, "
+        f"stop at {stop * 1e9:.1f} ns")
 
+    # DECK
     vvp = build_logic("loop_progress", "loop_progress", [ROOT / "benches" / "cosim" / "loop_logic.v",
                                                          ROOT / "benches" / "behavioural" / "loop_progress.v"], parameters)
     lines = deck_head("transistor run") + [f".include {ROOT / 'spice' / 'pll_core.sp'}"]
     lines += ["xcore " + " ".join(core_ports(core)) + " pll_core"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
-    lines += reference_source(rising[:1] + rising[1:])
+    lines += reference_source(rising)
     lines += static_sources(core, {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}, skip=DYNAMIC_OUTPUTS)
     lines += BRIDGES + [
         f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
@@ -78,132 +124,113 @@ def transistor_run():
     # It starts in the fit run's state, so its windows open where the fit run's did.
     terms = [f"v({name})={value:.5f}" for name, value in fit.divider_state.items()]
     lines += [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
-    probes = [f"v(xcore.{net})" for net in (refd, sampler["tap_p"], sampler["tap_n"], divider["ckp"], divider["ckn"],
-                                            divider["win"], divider["m0"], divider["m1"], divider["m2"],
-                                            sampler["held_p"], sampler["held_n"], vctrl_net)]
-    probes += [f"v(xcore.{helper}.up)", f"v(xcore.{helper}.dn)", f"v(xcore.{filt}.zero)", "i(vdd)"]
-    probes += [f"v(xcore.{core.nets('dtc')[f'c{bit}']})" for bit in range(7)]
-    lines += transient(stop) + [".save " + " ".join(probes)] + control("loop", probes)
+    probes = {"refd": refd, "tap_p": sampler["tap_p"], "tap_n": sampler["tap_n"], "ckp": divider["ckp"],
+              "ckn": divider["ckn"], "win": divider["win"], "m0": divider["m0"], "m1": divider["m1"],
+              "m2": divider["m2"], "vctrl": vctrl_net, "up": f"{helper}.up", "dn": f"{helper}.dn",
+              "zero": f"{filt}.zero"}
+    probes = {key: f"v(xcore.{net})" for key, net in probes.items()}
+    probes.update({"ref": "v(ref)", "supply": "i(vdd)"})
+    # The logic's bridge inputs and applied outputs are saved for its replay in Icarus.
+    vectors = list(probes.values()) + [f"v({name})" for name in BRIDGE_INPUTS + APPLIED_OUTPUTS]
+    lines += transient(stop) + [".save " + " ".join(vectors)] + control("loop", vectors)
     ngspice("loop", lines, progress=True)
-    data = read("loop", probes)
-    figures, run = analyse_transistor(data, probes, oscillator, fit, gain, lsb, first)
-    try:
-        figures.update(compare_with_model(run, fitted_parameters(), oscillator.band, gain))
-    except SimulationFailed as failure:
-        log(f"model comparison not made: {failure}")
-    return figures
-
-
-def analyse_transistor(data, probes, oscillator, fit, gain, lsb, first):
-    t = data["time"]
-    cycles = BEFORE_STEP + AFTER_STEP
-    dtc = pllmeas.crossings(t, data[probes[0]], VDD / 2)
-    dtc = dtc[dtc > first - 1e-9][:cycles + 1]
-    tap = pllmeas.crossings(t, data[probes[1]] - data[probes[2]], 0.0)
-    raw = pllmeas.sampled_errors(dtc, tap, T_VCO)
-    held = np.interp(dtc + HELD_DELAY, t, data[probes[9]] - data[probes[10]])
-    zero, held_slope = pllmeas.detector_zero(raw, held)
-    errors = raw - zero
-    windows = pllmeas.pair_windows(pllmeas.crossings(t, data[probes[5]], VDD / 2),
-                                   pllmeas.crossings(t, data[probes[5]], VDD / 2, rising=False))
-    moduli = pllmeas.modulus_at(data, probes[6:9], windows[:, 0], VDD)
-    ring = pllmeas.crossings(t, data[probes[3]] - data[probes[4]], 0.0)
-    helper = pllmeas.helper_activity(data, probes[12], probes[13], dtc, VDD)
-
-    # The DTC's own quantization, from each code's measured delay against the residue it stands for.
-    codes = sum((np.interp(dtc, t, data[probes[16 + bit]]) > VDD / 2).astype(int) << bit for bit in range(7))
-    residues = (np.arange(dtc.size) * FRAC % 65536) / 65536.0
-    quantization = (np.array([dtc_delay(fit, code) for code in codes]) - dtc_delay(fit, 0)
-                    - (1 - residues) * T_VCO) / T_VCO
-    result = pllmeas.step_lock(dtc, windows, ring, moduli, helper, errors, cycles, BEFORE_STEP, LINEAR_RANGE,
-                               quantization=quantization)
-    for reason in result.reasons:
-        log(f"transistor rule: {reason}")
-    power = pllmeas.average_power(t, data["i(vdd)"], VDD, dtc[0], dtc[-1])
-    run = {"raw": raw, "vctrl": float(np.interp(dtc[0], t, data[probes[11]])),
-           "vc1": float(np.interp(dtc[0], t, data[probes[14]]))}
-    np.savez(WORK / "loop.npz", time=t, vctrl=data[probes[11]], dtc=dtc, errors=errors, raw=raw, held=held)
-    np.savetxt(WORK / "transistor_errors.txt", np.column_stack((dtc, raw, errors, held, codes, quantization)),
-               header="dtc_edge_s raw_error error_from_detector_zero held_v code dtc_quantization")
-    return {
-        "locked": int(result.locked),
-        "power_mw": power * 1e3,
-        "worst_before_step_pct": 100 * result.worst_before_step,
-        "worst_last_32_pct": 100 * float(errors[-CHECK_CYCLES - 1:-1][np.argmax(np.abs(errors[-CHECK_CYCLES - 1:-1]))]),
-        "end_offset_pct": 100 * float(np.mean(errors[-9:-1])),
-        "first_correction_pct": 100 * (errors[BEFORE_STEP + 1] - errors[BEFORE_STEP]),
-        "dtc_quantization_pct": 100 * float(np.max(np.abs(quantization))),
-        "step_seen_pct": 100 * (errors[BEFORE_STEP] - errors[BEFORE_STEP - 1]),
-        "window_misses": result.window_misses,
-        "count_misses": result.count_misses,
-        "helper_cycles": result.helper_cycles,
-        "wrong_corrections": result.wrong_corrections,
-        "start_error_pct": 100 * errors[0],
-        "detector_zero_pct": 100 * zero,
-        "held_slope_mv_per_pct": 10 * held_slope,
+    saved = read("loop", vectors)
+    data = {"time": saved["time"], **{key: saved[name] for key, name in probes.items()},
+            **{name: saved[f"v({name})"] for name in APPLIED_OUTPUTS}}
+    figures, unmade = analyse(data, oscillator, gain, first, launches)
+    seconds = COSTS["loop"].cpu_minutes * 60
+    figures.update({
+        "cosim_reversals": (WORK / "loop.log").read_text().lower().count("time reversal"),
+        "deck_seconds_per_ns": seconds / (stop * 1e9),
+        "quantization_step_codes": quantization,
         "band": oscillator.band,
         "vctrl_preset_v": oscillator.vctrl,
         "load_shift_ppm": 1e6 * oscillator.load_shift,
         "gain_word": gain / 65536,
         "dtc_lsb_ps": lsb * 1e12,
-    }, run
+    })
+    if not (ROOT / "benches" / "replay.py").is_file():
+        log("replay of the logic not made: benches/replay.py is not in this tree")
+        unmade.append("replay_differences")
+    return figures, unmade
+
+# MEASUREMENTS
+
+
+def analyse(data, oscillator, gain, first, launches):
+    t = data["time"]
+    dtc = pllmeas.crossings(t, data["refd"], VDD / 2)
+    dtc = dtc[dtc > first - 1e-9][:CYCLES + 1]
+    if dtc.size != CYCLES + 1:
+        raise SimulationFailed(f"{dtc.size} DTC edges, the run needs {CYCLES + 1}")
+    tap = pllmeas.crossings(t, data["tap_p"] - data["tap_n"], 0.0)
+    errors = pllmeas.sampled_errors(dtc, tap, T_VCO)
+    sampled = tap[cycles.sampled_edges(dtc, tap)]
+    windows = pllmeas.pair_windows(pllmeas.crossings(t, data["win"], VDD / 2),
+                                   pllmeas.crossings(t, data["win"], VDD / 2, rising=False))
+    window_moduli = pllmeas.modulus_at(data, ["m0", "m1", "m2"], windows[:, 0], VDD)
+    moduli = pllmeas.modulus_at(data, ["d_m0", "d_m1", "d_m2"], dtc, VDD)
+    codes = sum((np.interp(dtc, t, data[f"d_c{bit}"]) > VDD / 2).astype(int) << bit for bit in range(7))
+    ring = pllmeas.crossings(t, data["ckp"] - data["ckn"], 0.0)
+    helper = pllmeas.helper_activity(data, "up", "dn", dtc, VDD)
+    charges = cycles.pulse_steps(t, data["vctrl"], dtc, PULSE_BEFORE, PULSE_AFTER)
+    frequencies = cycles.cycle_frequencies(dtc, tap)
+    before = cycles.frequency_between(tap, sampled[0] - T_REF, sampled[0])
+    after = cycles.frequency_between(tap, dtc[0] + PULSE_AFTER, dtc[0] + PULSE_AFTER + T_REF)
+    references = cycles.reference_edges(pllmeas.crossings(t, data["ref"], VDD / 2), dtc, T_REF)
+    expected = [code for _, code in launches]
+    if list(codes) != expected:
+        log(f"codes on the DTC {list(codes)} differ from the RTL's own sequence {expected}")
+
+    # RUN RECORD
+    run = {"corner": CORNER, "int_n": INT_N, "frac": FRAC, "f_ref": F_REF, "band": oscillator.band,
+           "gain_word": int(gain), "vctrl": float(np.interp(dtc[0], t, data["vctrl"])),
+           "vzero": float(np.interp(dtc[0], t, data["zero"])), "frequency_before": before, "samples": []}
+    for k in range(dtc.size):
+        run["samples"].append({"reference_edge": float(references[k]), "dtc_edge": float(dtc[k]),
+                               "error": float(errors[k] * T_VCO), "code": int(codes[k]), "modulus": int(moduli[k]),
+                               "charge": float(charges[k]),
+                               "frequency": float(frequencies[k]) if k < frequencies.size else None})
+    (WORK / "loop_run.json").write_text(json.dumps(run, indent=1))
+    np.savez(WORK / "loop.npz", time=t, vctrl=data["vctrl"], dtc=dtc, errors=errors, charges=charges)
+
+    figures = {
+        "power_mw": 1e3 * pllmeas.average_power(t, data["supply"], VDD, dtc[0], dtc[-1]),
+        "largest_step_pct": 100 * cycles.largest_step(dtc, moduli, T_VCO),
+        "start_error_pct": 100 * errors[0],
+        "worst_error_pct": 100 * float(errors[np.argmax(np.abs(errors))]),
+        "last_error_pct": 100 * errors[-1],
+        "ring_offset_ppm": 1e6 * (before / F_VCO - 1),
+        "first_response_ppm": 1e6 * (after / before - 1),
+        "first_charge_mv": 1e3 * charges[0],
+        "helper_cycles_seen": int(np.count_nonzero(helper)),
+    }
+    unmade = []
+    if not hasattr(pllmeas, "loop_lock"):
+        log("lock rule not applied: pllmeas has no loop_lock")
+        return figures, ["locked"]
+    result = pllmeas.loop_lock(dtc, windows, ring, window_moduli, helper, errors, charges, before, after,
+                               floor=LOCK_FLOOR)
+    for reason in result.reasons:
+        log(f"lock rule: {reason}")
+    figures["locked"] = int(result.locked)
+    for name in ("window_misses", "count_misses", "helper_cycles", "wrong_sign"):
+        figures[name] = int(getattr(result, name))
+    for name in ("detector_zero", "first_error"):
+        figures[f"{name}_pct"] = 100 * float(getattr(result, name))
+    figures["charge_slope_mv_per_pct"] = 1e3 * float(result.charge_slope) / 100
+    figures["lock_first_response_ppm"] = float(result.first_response_ppm)
+    figures["last_three_pct"] = 100 * float(np.mean(result.last_three))
+    return figures, unmade
 
 # MODEL COMPARISON
 
 
-def fitted_parameters():
-    """This corner's model parameter set, from model/fit.py run in this bench."""
-    script = ROOT / "model" / "fit.py"
-    if not script.is_file():
-        raise SimulationFailed("model/fit.py is not in this tree")
-    parameters = WORK / "model.params"
-    log("model/fit.py started")
-    started = time.monotonic()
-    done = subprocess.run([sys.executable, str(script), "--out", str(parameters)], cwd=ROOT,
-                          capture_output=True, text=True)
-    (WORK / "model_fit.log").write_text(done.stdout + done.stderr)
-    log(f"model/fit.py ended after {(time.monotonic() - started) / 60:.2f} min")
-    if done.returncode != 0 or not parameters.is_file():
-        raise SimulationFailed(f"model/fit.py failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return parameters
-
-
-def model_errors(parameters, state, tag):
-    path = WORK / f"step_{tag}.json"
-    path.write_text(json.dumps(state, indent=1))
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "step.py"), str(parameters), str(path)],
-                          cwd=ROOT, capture_output=True, text=True)
-    (WORK / f"step_{tag}.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"(?m)^error_(\d+)\s*=\s*(\S+)", done.stdout))
-    if done.returncode != 0 or len(found) != state["cycles"]:
-        raise SimulationFailed(f"model/step.py: {(done.stdout + done.stderr).strip()[-300:]}")
-    return np.array([float(found[str(k)]) for k in range(state["cycles"])])
-
-
-def compare_with_model(run, parameters, band, gain):
-    """The model from the transistor run's own state at its first sample, with the phase and the
-    frequency offset fitted to the cycles before the step, then step_error_pct on the cycles after."""
+def compare_with_model(parameters):
     agreement = model_module("agreement")
-    measured = run["raw"] * T_VCO
-    cycles = measured.size
-    state = {"band": band, "gain_word": gain, "int_n": INT_N, "frac": FRAC, "vctrl": run["vctrl"],
-             "vc1": run["vc1"], "phase_s": float(measured[0]), "frequency_ppm": 0.0,
-             "step_period": PHASE_STEP, "step_after": BEFORE_STEP, "cycles": cycles}
-    before = slice(0, BEFORE_STEP)
-
-    # The response before the step is close to linear in the start phase and frequency, so two
-    # perturbed runs give the least-squares start, and one more run is taken from it.
-    base = model_errors(parameters, state, "base")
-    columns = []
-    for key, delta in (("phase_s", 0.01 * T_VCO), ("frequency_ppm", 50.0)):
-        moved = dict(state, **{key: state[key] + delta})
-        columns.append((model_errors(parameters, moved, key) - base)[before] / delta)
-    shift, *_ = np.linalg.lstsq(np.column_stack(columns), (measured - base)[before], rcond=None)
-    state["phase_s"] += float(shift[0])
-    state["frequency_ppm"] += float(shift[1])
-    model = model_errors(parameters, state, "fitted")
-    residual = float(np.sqrt(np.mean((model - measured)[before] ** 2)))
-    error = agreement.step_error_pct(measured, model, BEFORE_STEP, AFTER_STEP)
-    np.savetxt(WORK / "model_errors.txt", np.column_stack((measured, model)), header="transistor_s model_s")
-    return {"step_error_pct": error, "model_phase_ps": state["phase_s"] * 1e12,
-            "model_frequency_ppm": state["frequency_ppm"], "model_fit_rms_ps": residual * 1e12}
+    loop_model = model_module("loop")
+    if not hasattr(agreement, "fit_step") or not hasattr(agreement, "read_run"):
+        raise SimulationFailed("model/agreement.py has no fit_step")
+    result = agreement.fit_step(loop_model.read_parameters(parameters), agreement.read_run(WORK / "loop_run.json"))
+    return {name: float(getattr(result, name) if hasattr(result, name) else result[name])
+            for name in ("step_error_pct", "gain_factor", "tau_factor", "fit_residual_ps", "fit_residual_ppm")}
