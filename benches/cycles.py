@@ -41,16 +41,40 @@ def frequency_between(ring_edges, start, stop):
     return pllmeas.mean_frequency(inside)
 
 
-def pulse_steps(time, vctrl, dtc_edges, before, after):
-    """The step of vctrl across each DTC edge's pulse, read `before` ahead of the edge and `after` it."""
+def pulse_steps(time, vctrl, dtc_edges, period, before, after):
+    """The step of vctrl across each DTC edge's pulse, and vctrl at each edge. A line is fitted to vctrl
+    over the span `before` the edge and another over the span `after` it, each a pair of offsets from
+    the edge, so that the drain of C2 through R is followed. The lines are fitted to vctrl averaged
+    over one ring period, which takes out the ring's ripple, and they are read where that average
+    crosses their mean, the middle of the pulse."""
     time = _edges(time, "time", minimum=2)
     vctrl = np.asarray(vctrl, dtype=float)
     dtc = _edges(dtc_edges, "dtc_edges")
     if vctrl.shape != time.shape or not np.all(np.isfinite(vctrl)):
         raise ValueError("vctrl must be finite and on the time grid")
-    if dtc[0] - before < time[0] or dtc[-1] + after > time[-1]:
+    if not (before[0] < before[1] < after[0] < after[1]) or not period > 0:
+        raise ValueError("the spans must follow each other and the period must be positive")
+    if dtc[0] + before[0] - period / 2 < time[0] or dtc[-1] + after[1] + period / 2 > time[-1]:
         raise ValueError("a pulse lies outside the data")
-    return np.interp(dtc + after, time, vctrl) - np.interp(dtc - before, time, vctrl)
+    step = period / 64
+    steps, levels = [], []
+    for edge in dtc:
+        grid = np.arange(edge + before[0] - period, edge + after[1] + period, step)
+        smooth = np.convolve(np.interp(grid, time, vctrl), np.ones(64) / 64, mode="same")
+        inside = (grid >= edge + before[0]) & (grid <= edge + after[1])
+        grid, smooth = grid[inside] - edge, smooth[inside]
+        early = grid <= before[1]
+        late = grid >= after[0]
+        line_before = np.polyfit(grid[early], smooth[early], 1)
+        line_after = np.polyfit(grid[late], smooth[late], 1)
+        gap = np.flatnonzero(~early & ~late)
+        middle = (np.polyval(line_before, grid[gap]) + np.polyval(line_after, grid[gap])) / 2
+        side = np.sign(smooth[gap] - middle)
+        turn = np.flatnonzero(side[1:] != side[:-1])
+        centre = grid[gap[turn[0]]] if turn.size else (before[1] + after[0]) / 2
+        steps.append(np.polyval(line_after, centre) - np.polyval(line_before, centre))
+        levels.append(np.polyval(line_before, 0.0))
+    return np.array(steps), np.array(levels)
 
 
 def reference_edges(reference_rises, dtc_edges, longest):

@@ -392,8 +392,9 @@ def quantization_steps(dropped):
 def modulator_start(parameters, wrap, samples, history=128):
     """Reset values of the residue accumulator and its error feedback that start the logic inside its own
     steady sequence, with the other modulus on the cycle after sample `wrap`. Of the places in that
-    sequence the first is taken whose steps of quantization error stay within one code over the
-    samples and into the first of them. Returns the parameters and the (modulus, code) to expect."""
+    sequence the one is taken whose steps of quantization error are smallest over the samples and into
+    the first of them. Returns the parameters, the (modulus, code) to expect and each code's
+    quantization error in codes."""
     steps = modulator_history(parameters, history)
     moduli = [modulus for modulus, _, _, _ in steps]
     rare = min(set(moduli), key=moduli.count)
@@ -401,22 +402,17 @@ def modulator_start(parameters, wrap, samples, history=128):
               and k - wrap + samples <= history]
     if len(set(moduli)) != 2 or not starts:
         raise SimulationFailed(f"the RTL gives no second modulus to place at cycle {wrap}")
-    best = None
-    for first in starts:
-        dropped = [step[3] for step in steps[first - 2:first + samples]]
-        largest = float(np.max(np.abs(quantization_steps(dropped))))
-        if best is None or largest < best[1]:
-            best = (first, largest)
-        if largest <= 1.0:
-            break
-    first, largest = best
+    largest = {first: np.max(np.abs(quantization_steps([step[3] for step in steps[first - 2:first + samples]])))
+               for first in starts}
+    first = min(starts, key=lambda k: largest[k])
     start = {"REMAINDER": steps[first - 1][2], "DROPPED": steps[first - 1][3]}
     expected = [(modulus, code) for modulus, code, _, _ in steps[first:first + samples]]
     if launched_codes({**parameters, **start}, samples) != expected:
         raise SimulationFailed("the logic started from the chosen state does not continue its own sequence")
+    fraction = np.array([step[3] for step in steps[first - 1:first + samples]]) / 2 ** CODE_FRACTION
     log(f"modulator starts at step {first} of its sequence (remainder {start['REMAINDER']}, dropped "
-        f"{start['DROPPED']}), largest quantization step {largest:.2f} codes")
-    return start, expected, largest
+        f"{start['DROPPED']}), largest quantization step {largest[first]:.2f} codes")
+    return start, expected, fraction[:-1] - fraction[1:]
 
 # SHARED DECK PARTS
 

@@ -9,16 +9,18 @@ import pllmeas
 from loopdeck import (BRIDGES, COSTS, CORNER, DYNAMIC_OUTPUTS, F_REF, F_VCO, FIRST_EDGE, FRAC, INT_N, LOGIC_OUTPUTS,
                       ROOT, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic, control,
                       core_ports, deck_head, log, logic_inputs, logic_parameters, model_module, modulator_start,
-                      ngspice, read, reference_source, static_sources, transient)
+                      ngspice, read, static_sources, transient)
 from presets import dtc_delay, presets
 
 # RUN CHOICES
 START_ERROR = 0.05                # first DTC edge late by this share of a VCO period, the phase step
 CYCLES = 10
 WRAP_CYCLE = 4                    # the cycle that takes the other modulus
-PULSE_BEFORE = 0.2e-9             # vctrl read this long before each DTC edge
-PULSE_AFTER = 1.5e-9              # and this long after it, once the pulse has ended
-RUN_AFTER = 2e-9                  # past the last DTC edge
+PULSE_BEFORE = (-3.5e-9, -0.5e-9)  # vctrl lines fitted over these spans from each DTC edge
+PULSE_AFTER = (4.5e-9, 7.5e-9)    # the pulse runs from about 2.0 to 2.8 ns at tt
+RUN_AFTER = 9e-9                  # past the last DTC edge
+LEAD_IN = 1e-9                    # ring edges before the cycle that precedes the first sample
+LAUNCH_HIGH = 2e-9                # shortest high time of the pulse that launches the first code
 LOCK_FLOOR = 0.01
 BRIDGE_INPUTS = ["ref_logic", "sign", "div_logic", "hit_logic", "edge_lo", "edge_hi"]
 APPLIED_OUTPUTS = [f"d_m{bit}" for bit in range(3)] + [f"d_c{bit}" for bit in range(7)] + ["d_smp_en", "d_help_en"]
@@ -46,6 +48,20 @@ def finish_model_fit(process):
         tail = (WORK / "model_fit.log").read_text().strip()[-300:]
         raise SimulationFailed(f"model/fit.py failed: {tail}")
     return WORK / "model.params"
+
+# REFERENCE
+# The logic leaves reset on the first rising edge and launches the first code on the falling edge
+# half a period before the first sampled edge. That pulse starts no earlier than FIRST_EDGE and may
+# be shorter than half a period, so the first window need not wait a whole reference period.
+
+
+def reference_pulses(rising):
+    launch = max(rising[0] - T_REF, FIRST_EDGE)
+    points = ["0 0", f"{launch - 50e-12:.6e} 0", f"{launch + 50e-12:.6e} {VDD}"]
+    for edge in rising:
+        points += [f"{edge - T_REF / 2 - 50e-12:.6e} {VDD}", f"{edge - T_REF / 2 + 50e-12:.6e} 0",
+                   f"{edge - 50e-12:.6e} 0", f"{edge + 50e-12:.6e} {VDD}"]
+    return [f"vsrc refsrc 0 pwl({' '.join(points)})", "rsrc refsrc ref 50"]
 
 # TRANSISTOR RUN
 
@@ -95,11 +111,11 @@ def deck_and_measurements():
         if inside.size != 1:
             raise SimulationFailed(f"{inside.size} sampled edges inside a window of the fit run")
         first = inside[0] + START_ERROR * T_VCO - delay
-        if first - T_REF >= FIRST_EDGE:
+        if inside[0] - T_REF >= LEAD_IN and first - T_REF / 2 - FIRST_EDGE >= LAUNCH_HIGH:
             break
     else:
         raise SimulationFailed("the fit run shows no window late enough to align to")
-    rising = [first + (k - 1) * T_REF for k in range(CYCLES + 2)]
+    rising = [first + k * T_REF for k in range(CYCLES + 1)]
     stop = rising[-1] + dtc_delay(fit, launches[-1][1]) + RUN_AFTER
     log(f"transistor run: first sampled reference edge at {first * 1e9:.3f} ns, window at {opening * 1e9:.3f} ns, "
         f"stop at {stop * 1e9:.1f} ns")
@@ -110,7 +126,7 @@ def deck_and_measurements():
     lines = deck_head("transistor run") + [f".include {ROOT / 'spice' / 'pll_core.sp'}"]
     lines += ["xcore " + " ".join(core_ports(core)) + " pll_core"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
-    lines += reference_source(rising)
+    lines += reference_pulses(rising)
     lines += static_sources(core, {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}, skip=DYNAMIC_OUTPUTS)
     lines += BRIDGES + [
         f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
@@ -137,12 +153,11 @@ def deck_and_measurements():
     saved = read("loop", vectors)
     data = {"time": saved["time"], **{key: saved[name] for key, name in probes.items()},
             **{name: saved[f"v({name})"] for name in APPLIED_OUTPUTS}}
-    figures, unmade = analyse(data, oscillator, gain, first, launches)
+    figures, unmade = analyse(data, oscillator, gain, lsb, first, launches, quantization)
     seconds = COSTS["loop"].cpu_minutes * 60
     figures.update({
         "cosim_reversals": (WORK / "loop.log").read_text().lower().count("time reversal"),
         "deck_seconds_per_ns": seconds / (stop * 1e9),
-        "quantization_step_codes": quantization,
         "band": oscillator.band,
         "vctrl_preset_v": oscillator.vctrl,
         "load_shift_ppm": 1e6 * oscillator.load_shift,
@@ -157,7 +172,7 @@ def deck_and_measurements():
 # MEASUREMENTS
 
 
-def analyse(data, oscillator, gain, first, launches):
+def analyse(data, oscillator, gain, lsb, first, launches, quantization):
     t = data["time"]
     dtc = pllmeas.crossings(t, data["refd"], VDD / 2)
     dtc = dtc[dtc > first - 1e-9][:CYCLES + 1]
@@ -173,10 +188,10 @@ def analyse(data, oscillator, gain, first, launches):
     codes = sum((np.interp(dtc, t, data[f"d_c{bit}"]) > VDD / 2).astype(int) << bit for bit in range(7))
     ring = pllmeas.crossings(t, data["ckp"] - data["ckn"], 0.0)
     helper = pllmeas.helper_activity(data, "up", "dn", dtc, VDD)
-    charges = cycles.pulse_steps(t, data["vctrl"], dtc, PULSE_BEFORE, PULSE_AFTER)
+    charges, levels = cycles.pulse_steps(t, data["vctrl"], dtc, T_VCO, PULSE_BEFORE, PULSE_AFTER)
     frequencies = cycles.cycle_frequencies(dtc, tap)
     before = cycles.frequency_between(tap, sampled[0] - T_REF, sampled[0])
-    after = cycles.frequency_between(tap, dtc[0] + PULSE_AFTER, dtc[0] + PULSE_AFTER + T_REF)
+    after = cycles.frequency_between(tap, dtc[0] + PULSE_AFTER[0], dtc[0] + PULSE_AFTER[0] + T_REF)
     references = cycles.reference_edges(pllmeas.crossings(t, data["ref"], VDD / 2), dtc, T_REF)
     expected = [code for _, code in launches]
     if list(codes) != expected:
@@ -184,7 +199,7 @@ def analyse(data, oscillator, gain, first, launches):
 
     # RUN RECORD
     run = {"corner": CORNER, "int_n": INT_N, "frac": FRAC, "f_ref": F_REF, "band": oscillator.band,
-           "gain_word": int(gain), "vctrl": float(np.interp(dtc[0], t, data["vctrl"])),
+           "gain_word": int(gain), "vctrl": float(levels[0]),
            "vzero": float(np.interp(dtc[0], t, data["zero"])), "frequency_before": before, "samples": []}
     for k in range(dtc.size):
         run["samples"].append({"reference_edge": float(references[k]), "dtc_edge": float(dtc[k]),
@@ -197,6 +212,8 @@ def analyse(data, oscillator, gain, first, launches):
     figures = {
         "power_mw": 1e3 * pllmeas.average_power(t, data["supply"], VDD, dtc[0], dtc[-1]),
         "largest_step_pct": 100 * cycles.largest_step(dtc, moduli, T_VCO),
+        "quantization_step_pct": 100 * lsb / T_VCO * float(np.max(np.abs(np.diff(quantization)))),
+        "step_beyond_quantization_pct": 100 * cycles.largest_step(dtc - quantization * lsb, moduli, T_VCO),
         "start_error_pct": 100 * errors[0],
         "worst_error_pct": 100 * float(errors[np.argmax(np.abs(errors))]),
         "last_error_pct": 100 * errors[-1],

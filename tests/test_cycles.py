@@ -66,20 +66,39 @@ def test_garbled_edges_fail():
 
 # PULSE STEPS
 
+def filter_node(time, kicks, zero=0.9, tau=24e-9, ripple=0.2e-3):
+    """vctrl with kicks that drain towards the zero node, and a ripple at eight times the ring rate."""
+    vctrl = np.full(time.size, zero)
+    for at, size in kicks:
+        ramp = np.clip((time - at - 2.0e-9) / 0.8e-9, 0, 1)
+        vctrl += size * ramp * np.exp(-np.clip(time - at - 2.4e-9, 0, None) / tau)
+    return vctrl + ripple * np.sin(2 * np.pi * 8 * F_VCO * time)
+
+
 def test_pulse_step_has_the_sign_and_size_of_the_kick():
-    time = np.linspace(0, 40e-9, 4001)
-    kicks = [(10e-9, -2.1e-3), (30e-9, 1.3e-3)]
-    vctrl = 0.9 + sum(size * np.clip((time - at - 0.3e-9) / 0.3e-9, 0, 1) for at, size in kicks)
-    steps = cycles.pulse_steps(time, vctrl, [10e-9, 30e-9], 0.2e-9, 1.5e-9)
-    assert steps == pytest.approx([-2.1e-3, 1.3e-3], abs=1e-9)
+    time = np.arange(0, 60e-9, 5e-12)
+    vctrl = filter_node(time, [(10e-9, -0.7e-3), (30e-9, 0.4e-3)])
+    steps, levels = cycles.pulse_steps(time, vctrl, [10e-9, 30e-9], PERIOD, (-3.5e-9, -0.5e-9), (4.5e-9, 7.5e-9))
+    assert steps == pytest.approx([-0.7e-3, 0.4e-3], abs=0.01e-3)
+    assert levels[0] == pytest.approx(0.9, abs=0.01e-3)
+    assert levels[1] == pytest.approx(0.9 - 0.7e-3 * np.exp(-17.6 / 24), abs=0.02e-3)
 
 
-def test_pulse_outside_the_data_fails():
+def test_pulse_step_follows_the_drain_through_r():
+    time = np.arange(0, 60e-9, 5e-12)
+    vctrl = filter_node(time, [(10e-9, -1.5e-3), (20e-9, 0.0)], ripple=0.0)
+    steps, _ = cycles.pulse_steps(time, vctrl, [10e-9, 20e-9], PERIOD, (-3.5e-9, -0.5e-9), (4.5e-9, 7.5e-9))
+    assert steps == pytest.approx([-1.5e-3, 0.0], abs=0.02e-3)
+
+
+def test_pulse_outside_the_data_or_spans_out_of_order_fail():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(ValueError):
-        cycles.pulse_steps(time, np.zeros(101), [9.5e-9], 0.2e-9, 1.5e-9)
+        cycles.pulse_steps(time, np.zeros(101), [5e-9], PERIOD, (-3.5e-9, -0.5e-9), (4.5e-9, 7.5e-9))
     with pytest.raises(ValueError):
-        cycles.pulse_steps(time, np.zeros(100), [5e-9], 0.2e-9, 1.5e-9)
+        cycles.pulse_steps(time, np.zeros(100), [4e-9], PERIOD, (-3e-9, -0.5e-9), (1e-9, 2e-9))
+    with pytest.raises(ValueError):
+        cycles.pulse_steps(time, np.zeros(101), [4e-9], PERIOD, (-3e-9, -0.5e-9), (-1e-9, 2e-9))
 
 
 # REFERENCE EDGES

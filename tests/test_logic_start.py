@@ -41,10 +41,10 @@ def test_reset_start_steps_by_nearly_two_codes():
 
 
 def test_start_places_the_other_modulus_and_continues_the_sequence():
-    start, expected, largest = loopdeck.modulator_start(parameters(), 4, 11)
+    start, expected, errors = loopdeck.modulator_start(parameters(), 4, 11)
     assert [modulus for modulus, _ in expected] == [14] * 4 + [13] + [14] * 6
     assert start["REMAINDER"] == 49152                       # 1 - r with r = 4/16
-    assert largest < 1.2
+    assert np.max(np.abs(errors)) < 1 and np.max(np.abs(np.diff(errors))) < 1.2
     assert loopdeck.launched_codes({**parameters(), **start}, 11) == expected
     codes = [code for _, code in expected]
     assert codes[4] > 45 and codes[5] < 6                     # the code wraps after the sample of r = 0
