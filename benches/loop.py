@@ -36,11 +36,11 @@ def main():
         parser.error(f"unknown arguments {rest}")
     loopdeck.MAX_STEP = arguments.max_step or loopdeck.MAX_STEP
     log(f"{arguments.mode} at {CORNER}, maximum step {loopdeck.MAX_STEP * 1e12:.0f} ps")
-    unmade = []
+    problems = []
     if arguments.mode == "settle":
         figures = settle_run(arguments.start_error)
     else:
-        figures, unmade = transistor_run()
+        figures, problems = transistor_run()
     figures["run_minutes"] = (time.monotonic() - STARTED) / 60
     figures["ngspice_minutes"] = sum(cost.minutes for cost in COSTS.values())
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -50,8 +50,8 @@ def main():
         print(f"{name} = {value:.6g}")
     (WORK / "figures.json").write_text(json.dumps(figures, indent=1))
     (WORK / "costs.json").write_text(json.dumps({name: vars(cost) for name, cost in COSTS.items()}, indent=1))
-    if unmade:
-        print("loop bench failed: not made: " + ", ".join(unmade), file=sys.stderr)
+    if problems:
+        print("loop bench failed: " + "; ".join(problems), file=sys.stderr)
         return 1
     return 0
 

@@ -6,10 +6,11 @@ import numpy as np
 
 import cycles
 import pllmeas
-from loopdeck import (BRIDGES, COSTS, CORNER, DYNAMIC_OUTPUTS, F_REF, F_VCO, FIRST_EDGE, FRAC, INT_N, LOGIC_OUTPUTS,
-                      ROOT, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic, control,
-                      core_ports, deck_head, log, logic_inputs, logic_parameters, model_module, modulator_start,
-                      ngspice, read, static_sources, transient)
+import replay
+from loopdeck import (BRIDGES, COSTS, CORNER, DYNAMIC_OUTPUTS, F_REF, F_VCO, FIRST_EDGE, FRAC, INT_N, LOGIC_INPUTS,
+                      LOGIC_OUTPUTS, ROOT, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic,
+                      control, core_ports, deck_head, log, logic_inputs, logic_parameters, model_module,
+                      modulator_start, ngspice, read, static_sources, transient)
 from presets import dtc_delay, presets
 
 # RUN CHOICES
@@ -22,8 +23,9 @@ RUN_AFTER = 9e-9                  # past the last DTC edge
 LEAD_IN = 1e-9                    # ring edges before the cycle that precedes the first sample
 LAUNCH_HIGH = 2e-9                # shortest high time of the pulse that launches the first code
 LOCK_FLOOR = 0.01
-BRIDGE_INPUTS = ["ref_logic", "sign", "div_logic", "hit_logic", "edge_lo", "edge_hi"]
-APPLIED_OUTPUTS = [f"d_m{bit}" for bit in range(3)] + [f"d_c{bit}" for bit in range(7)] + ["d_smp_en", "d_help_en"]
+BRIDGE_INPUTS = {"ref_clk": "ref_logic", "sign": "sign", **LOGIC_INPUTS}          # wrapper port: net
+APPLIED = {**{f"m{bit}": f"d_m{bit}" for bit in range(3)}, **{f"c{bit}": f"d_c{bit}" for bit in range(7)},
+           "sampler_en": "d_smp_en", "helper_en": "d_help_en"}
 
 # MODEL FIT
 # The fit does not depend on the transistor deck, so it runs in a process of its own from the start.
@@ -69,7 +71,7 @@ def reference_pulses(rising):
 def transistor_run():
     fit_process = start_model_fit()
     try:
-        figures, unmade = deck_and_measurements()
+        figures, problems = deck_and_measurements()
     except BaseException:
         if fit_process is not None:
             fit_process.kill()
@@ -78,10 +80,10 @@ def transistor_run():
     try:
         parameters = finish_model_fit(fit_process)
         figures.update(compare_with_model(parameters))
-    except SimulationFailed as failure:
+    except (SimulationFailed, ValueError) as failure:
         log(f"model comparison not made: {failure}")
-        unmade.append("step_error_pct")
-    return figures, unmade
+        problems.append("step_error_pct not made")
+    return figures, problems
 
 
 def deck_and_measurements():
@@ -147,27 +149,41 @@ def deck_and_measurements():
     probes = {key: f"v(xcore.{net})" for key, net in probes.items()}
     probes.update({"ref": "v(ref)", "supply": "i(vdd)"})
     # The logic's bridge inputs and applied outputs are saved for its replay in Icarus.
-    vectors = list(probes.values()) + [f"v({name})" for name in BRIDGE_INPUTS + APPLIED_OUTPUTS]
+    vectors = list(probes.values()) + [f"v({net})" for net in list(BRIDGE_INPUTS.values()) + list(APPLIED.values())]
     lines += transient(stop) + [".save " + " ".join(vectors)] + control("loop", vectors)
     ngspice("loop", lines, progress=True)
     saved = read("loop", vectors)
     data = {"time": saved["time"], **{key: saved[name] for key, name in probes.items()},
-            **{name: saved[f"v({name})"] for name in APPLIED_OUTPUTS}}
-    figures, unmade = analyse(data, oscillator, gain, lsb, first, launches, quantization)
-    seconds = COSTS["loop"].cpu_minutes * 60
+            **{net: saved[f"v({net})"] for net in APPLIED.values()}}
+    figures, problems = analyse(data, oscillator, gain, lsb, first, launches, quantization)
     figures.update({
-        "cosim_reversals": (WORK / "loop.log").read_text().lower().count("time reversal"),
-        "deck_seconds_per_ns": seconds / (stop * 1e9),
+        "cosim_reversals": COSTS["loop"].reversals,
+        "deck_seconds_per_ns": COSTS["loop"].cpu_minutes * 60 / (stop * 1e9),
         "band": oscillator.band,
         "vctrl_preset_v": oscillator.vctrl,
         "load_shift_ppm": 1e6 * oscillator.load_shift,
         "gain_word": gain / 65536,
         "dtc_lsb_ps": lsb * 1e12,
     })
-    if not (ROOT / "benches" / "replay.py").is_file():
-        log("replay of the logic not made: benches/replay.py is not in this tree")
-        unmade.append("replay_differences")
-    return figures, unmade
+
+    # REPLAY
+    # The logic alone in Icarus, on the bridge inputs at the run's accepted time points, must give
+    # the codes, moduli and enables that the run applied.
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "loop_logic.v"]
+    try:
+        result = replay.check(WORK, "replay", "loop_logic", sources, parameters, saved["time"],
+                              {port: saved[f"v({net})"] for port, net in BRIDGE_INPUTS.items()},
+                              {port: saved[f"v({net})"] for port, net in APPLIED.items()}, VDD)
+    except replay.ReplayFailed as failure:
+        log(f"replay of the logic not made: {failure}")
+        problems.append("replay_differences not made")
+    else:
+        figures["replay_differences"] = result.differences
+        figures["replay_instants"] = result.compared
+        if result.differences:
+            log(f"replay: {result.differences} differences, the first {result.first}")
+            problems.append(f"the replayed logic differs from the run at {result.differences} stretches")
+    return figures, problems
 
 # MEASUREMENTS
 
@@ -187,7 +203,7 @@ def analyse(data, oscillator, gain, lsb, first, launches, quantization):
     moduli = pllmeas.modulus_at(data, ["d_m0", "d_m1", "d_m2"], dtc, VDD)
     codes = sum((np.interp(dtc, t, data[f"d_c{bit}"]) > VDD / 2).astype(int) << bit for bit in range(7))
     ring = pllmeas.crossings(t, data["ckp"] - data["ckn"], 0.0)
-    helper = pllmeas.helper_activity(data, "up", "dn", dtc, VDD)
+    helper = pllmeas.helper_activity(data, "up", "dn", np.append(dtc, t[-1]), VDD)
     charges, levels = cycles.pulse_steps(t, data["vctrl"], dtc, T_VCO, PULSE_BEFORE, PULSE_AFTER)
     frequencies = cycles.cycle_frequencies(dtc, tap)
     before = cycles.frequency_between(tap, sampled[0] - T_REF, sampled[0])
@@ -218,14 +234,8 @@ def analyse(data, oscillator, gain, lsb, first, launches, quantization):
         "worst_error_pct": 100 * float(errors[np.argmax(np.abs(errors))]),
         "last_error_pct": 100 * errors[-1],
         "ring_offset_ppm": 1e6 * (before / F_VCO - 1),
-        "first_response_ppm": 1e6 * (after / before - 1),
         "first_charge_mv": 1e3 * charges[0],
-        "helper_cycles_seen": int(np.count_nonzero(helper)),
     }
-    unmade = []
-    if not hasattr(pllmeas, "loop_lock"):
-        log("lock rule not applied: pllmeas has no loop_lock")
-        return figures, ["locked"]
     result = pllmeas.loop_lock(dtc, windows, ring, window_moduli, helper, errors, charges, before, after,
                                floor=LOCK_FLOOR)
     for reason in result.reasons:
@@ -233,12 +243,12 @@ def analyse(data, oscillator, gain, lsb, first, launches, quantization):
     figures["locked"] = int(result.locked)
     for name in ("window_misses", "count_misses", "helper_cycles", "wrong_sign"):
         figures[name] = int(getattr(result, name))
-    for name in ("detector_zero", "first_error"):
-        figures[f"{name}_pct"] = 100 * float(getattr(result, name))
-    figures["charge_slope_mv_per_pct"] = 1e3 * float(result.charge_slope) / 100
-    figures["lock_first_response_ppm"] = float(result.first_response_ppm)
-    figures["last_three_pct"] = 100 * float(np.mean(result.last_three))
-    return figures, unmade
+    figures["detector_zero_pct"] = 100 * result.detector_zero
+    figures["charge_slope_mv_per_pct"] = 10 * result.charge_slope
+    figures["first_response_ppm"] = result.first_response_ppm
+    figures["first_error_pct"] = 100 * result.first_error
+    figures["last_three_pct"] = 100 * result.last_three
+    return figures, []
 
 # MODEL COMPARISON
 
@@ -246,8 +256,12 @@ def analyse(data, oscillator, gain, lsb, first, launches, quantization):
 def compare_with_model(parameters):
     agreement = model_module("agreement")
     loop_model = model_module("loop")
-    if not hasattr(agreement, "fit_step") or not hasattr(agreement, "read_run"):
-        raise SimulationFailed("model/agreement.py has no fit_step")
-    result = agreement.fit_step(loop_model.read_parameters(parameters), agreement.read_run(WORK / "loop_run.json"))
-    return {name: float(getattr(result, name) if hasattr(result, name) else result[name])
+    try:
+        p = loop_model.read_parameters(parameters)
+    except loop_model.ParameterError as failure:
+        raise SimulationFailed(f"model parameters: {failure}") from None
+    result = agreement.fit_step(p, agreement.read_run(WORK / "loop_run.json"))
+    (WORK / "model_cycles.json").write_text(json.dumps({"errors": list(map(float, result["errors"])),
+                                                        "frequencies": list(map(float, result["frequencies"]))}))
+    return {name: float(result[name])
             for name in ("step_error_pct", "gain_factor", "tau_factor", "fit_residual_ps", "fit_residual_ppm")}
