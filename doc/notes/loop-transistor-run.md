@@ -1,0 +1,93 @@
+# Loop: the transistor run in ten cycles
+
+The transistor run (bench `loop`) is the whole top of `spice/pll_core.sp` with every block as transistors and the logic in `d_cosim`, run for ten reference cycles on channel 13.9375. It starts in lock from the bench's own presets, with the first DTC edge 0.05 of a VCO period late. That start is the phase step, and no later step is applied. The bench writes `loop_run.json` in its run folder, judges it with `pllmeas.loop_lock`, compares it with the model through `model/agreement.py`, and replays the logic alone in Icarus against what the run applied.
+
+## Start
+
+The ring, the regulator and the divider start from the fit run's state, as before, with vctrl and the filter's zero node at the preset. The logic is released on a first reference pulse and launches the first code and modulus on its falling edge, half a period before the first sampled edge. That pulse starts no earlier than 2 ns and may be shorter than half a period, so the first sampled edge is the earliest window of the fit run that leaves a whole reference cycle of ring edges before it (21.5 ns at tt in place of 40.1 ns).
+
+The residue accumulator and its error feedback start inside their own steady sequence. The bench runs the RTL alone in Icarus for 128 reference cycles from the default reset, and takes the place in that sequence where:
+
+- the cycle after the fifth sample (sample 4) takes the other modulus (13, one cycle in 16), so that cycle and the two beside it lie inside the ten,
+- the steps of the code's quantization error over the eleven samples, and into the first of them, are the smallest of every such place.
+
+The remainder and the dropped bits at that place become the reset values of the modulator, through the new parameters `REMAINDER` and `DROPPED` of `loop_logic` (`RESET_REMAINDER` and `RESET_DROPPED` of `pll_logic`, defaults r = 0 and no dropped bits). The bench then runs the RTL once more from those values and checks that it continues the same codes and moduli. At tt the start is step 28 of the sequence (remainder 49152, so r = 1/4, dropped 2348), and the codes run 38, 40, 44, 47, 50, 3, 6, 9, 13, 15, 19.
+
+## Measurements
+
+| Figure | Meaning |
+| --- | --- |
+| `error` | DTC edge less the nearest tap crossing (p2 - n2), raw |
+| `charge` | step of vctrl across the sample's pulse |
+| `frequency` | the ring's mean frequency from sampled edge k to k + 1 |
+| `frequency_before` | over the reference cycle that ends at the first sampled edge |
+| frequency after the first pulse | over one reference cycle from 4.5 ns after the first DTC edge |
+| `vctrl` | at the first DTC edge, from the line fitted before its pulse |
+| `largest_step_pct` | largest departure of a DTC interval from the modulus issued for it |
+| `step_beyond_quantization_pct` | the same, with each code's quantization error from the RTL taken out |
+| `power_mw` | mean supply power from the first to the last sampled DTC edge |
+
+vctrl carries a ripple of about 0.4 mV peak to peak at harmonics of the ring, larger than a small pulse's step, and the sampler's pulse comes 2.0 to 2.8 ns after the DTC edge at tt. The step is therefore read from two lines fitted to vctrl averaged over one ring period, one from 3.5 to 0.5 ns before the edge and one from 4.5 to 7.5 ns after it, both taken at the middle of the pulse. The lines follow the drain of C2 through R, which moves vctrl by about a quarter of a step over those 8 ns. Read at single points 0.2 ns before and 1.5 ns after the edge, the steps were lost in the ripple and seemed to cross zero near +4% of the period. Read from the lines, every charge has the sign that reduces the error and the detector's zero lies at +0.7%.
+
+The DTC edges do not depend on the ring, so a DTC interval less the modulus issued for it is the step that the sampled error would take with the ring held at the channel frequency. That is the step net of the loop's correction. Its largest value is the DTC's first-order shaped quantization (up to 1.12 codes, 2.25% of the period at tt), and with the RTL's quantization errors taken out it is 0.28% at tt, on the code wrap (50 to 3).
+
+## Runs
+
+Every run below is on the schematic, with the edge flags of the divider design, and took its presets, the model fit and the deck in three processes at most. Run folders are `build/tr2_CORNER/spec/loop/CORNER`.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| band, preset vctrl (V), gain word | 8, 0.8890, 696.2 | 3, 0.9348, 564.3 | 13, 0.8452, 864.1 |
+| locked | 1 | 1 | 1 |
+| window, count, helper misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| wrong-sign charges | 0 | 0 | 0 |
+| detector zero (% of the period) | +0.71 | +0.18 | -0.20 |
+| charge slope (mV per %) | -0.309 | -0.245 | -0.426 |
+| first error from the zero (%) | +4.80 | +5.07 | +5.36 |
+| mean of the last three from the zero (%) | +3.02 | -1.84 | +1.69 |
+| first response (ppm) | -377 | -418 | -494 |
+| ring before the first pulse (ppm from the channel) | +396 | +68 | +153 |
+| first sampled error (%) | +5.51 | +5.24 | +5.16 |
+| largest step (%) | -2.30 | +2.62 | +1.81 |
+| quantization step from the RTL (%) | 2.25 | 2.36 | 1.81 |
+| step beyond quantization (%) | +0.28 | +0.26 | +0.20 |
+| power (mW) | 7.72 | 6.17 | 9.97 |
+| step_error_pct | 11.4 | 79.8 | 48.8 |
+| gain factor, tau factor | 0.886, 0.956 | 1.130, 1.798 | 0.833, 0.512 |
+| fit residual (ps, ppm) | 0.14, 7.7 | 1.20, 51.6 | 0.72, 35.6 |
+| cosim reversals, replay differences | 0, 0 | 0, 0 | 0, 0 |
+| run minutes | 14.4 | 15.2 | 12.3 |
+| processor minutes | 19.2 | 21.0 | 17.5 |
+| deck processor seconds a ns | 2.73 | 2.59 | 2.34 |
+
+The first sampled error lies 0.5% of the period above the 5% aimed at, because the ring runs 396 ppm above the channel, where the placement assumes it runs on the channel. This is the preset offset of a few hundred ppm that an open-loop run leaves. The model starts from the run's own frequency before the first pulse, and the lock rule judges the correction by its charge and the first response, so neither needs the start to be exact.
+
+An earlier run at tt (build/tr_tt, schematic, the 31-unit flag ladder, lead-in of 40 ns and vctrl read at single points) gave the same codes, windows and power (7.72 mW), a deck of 2.69 processor seconds a ns and 14.7 minutes for the bench.
+
+## Model agreement
+
+`step_error_pct` meets its 20% at tt and misses at ss_cold and ff_hot. Two causes were found, and neither lies in the run's measurements, which the model reads as errors and cycle frequencies alone.
+
+The ring drifts when the loop does nothing. With the sampler and helper held off in the same decks (build/tr_open/CORNER, schematic), the ring over each 20 ns went from +68 to -366 ppm of the channel over 200 ns at ss_cold while vreg fell by 0.22 mV, and stayed within +320 to +371 ppm at tt after its first 20 ns. The model takes the ring's offset before the first pulse as constant over the ten cycles, so it reads the drift at ss_cold as a slow kick. The ring, band plates and regulator start from the oscillator-alone run that the presets settle at the tuning curve's first guess (0.951 V at ss_cold, 0.893 V at tt, 0.840 V at ff_hot), while the run itself is at the corrected preset (0.9348, 0.8890 and 0.8452 V). The drift's size and sign follow that gap of 16, 4 and -5 mV.
+
+The model's charge curve is not the detector's charge in the loop. Read at each run's own errors, the sampler curve that `model/fit.py` measures (charge over C2) gives 1.35 times the transistors' vctrl steps at tt, with its zero 0.5% of the period lower. At ss_cold its zero lies at -2.29% against +0.18% in the loop, and its slope is 1.40 times steeper. A sampler run at ss_cold with vctrl at 0.935 V in place of 0.8 V (the fit's own deck, outside the bench) moved its zero only to -2.18% and its slope to 1.21 times. The comparator's signs in the ss_cold run agree with the loop's zero: the samples at -1.81% and -1.37% read early.
+
+## Time
+
+The bench took 14.4 minutes at tt with other runs on the machine (load 4 to 6 on 8 cores). The presets took 3.7 minutes, of which the fit run is 2.0, and the deck 10.7 minutes for 232.5 ns. The model fit ran beside them in 4.9 minutes. The maximum step stays at 14 ps and the tolerances at their defaults.
+
+## Design failures found and fixed
+
+### Error feedback at zero at the start
+
+A transistor run at tt moved by 4.15% of the period from its first sample to the second, on its first code wrap, where later wraps moved it by 0.1 to 0.2%. The logic started from reset, with r = 0 and the dropped bits at zero, so the first code carried a quantization error of -frac(x) (-0.92 codes for K = 695.8) where the steady sequence carries about -0.12, and the next code swung back by 1.8 codes. The modulator now takes its start state from its own steady sequence, as above. Run from reset at K = 695.8 the RTL steps by 1.80 codes, and from the chosen state by 1.12 at most. In the tt run every DTC interval lies within 0.28% of the period of what the RTL's quantization predicts.
+
+### First carry lost on the edge that enters MANUAL
+
+The sequencer holds `integer_only` from reset until the first falling edge, and on that same edge the modulator launches the modulus of the first cycle. From r = 0 that modulus never carries, so nothing showed. From any other start the first carry was dropped, the first cycle divided by 13 in place of 14, and its DTC edge would have landed a period outside the window. The modulator now takes carries on the edge that leaves IDLE for MANUAL (`pll_logic`). Normal starts through BIAS are unchanged, and `make rtl-test`, the logic bench and `tests/test_logic_start.py` pass.
+
+## Not done
+
+- `signoff/pending` still lists the four rows, and no sign-off run has been made with this bench.
+- The note on the two loop runs still describes the 35-cycle run.
+- `doc/logic.md` does not list the new reset parameters.
