@@ -68,19 +68,29 @@ An earlier run at tt (build/tr_tt, schematic, the 31-unit flag ladder, lead-in o
 
 `step_error_pct` meets its 20% at tt and misses at ss_cold and ff_hot. Two causes were found, and neither lies in the run's measurements, which the model reads as errors and cycle frequencies alone.
 
-The ring drifts when the loop does nothing. With the sampler and helper held off in the same decks (build/tr_open/CORNER, schematic), the ring over each 20 ns went from +68 to -366 ppm of the channel over 200 ns at ss_cold while vreg fell by 0.22 mV, and stayed within +320 to +371 ppm at tt after its first 20 ns. The model takes the ring's offset before the first pulse as constant over the ten cycles, so it reads the drift at ss_cold as a slow kick. The ring, band plates and regulator start from the oscillator-alone run that the presets settle at the tuning curve's first guess (0.951 V at ss_cold, 0.893 V at tt, 0.840 V at ff_hot), while the run itself is at the corrected preset (0.9348, 0.8890 and 0.8452 V). The drift's size and sign follow that gap of 16, 4 and -5 mV.
+The ring drifts when the loop does nothing. With the sampler and helper held off in the same decks (build/tr_open/CORNER, schematic), the ring over each 20 ns went from +68 to -366 ppm of the channel over 200 ns at ss_cold while vreg fell by 0.22 mV, and stayed within +320 to +371 ppm at tt after its first 20 ns. The model takes the ring's offset before the first pulse as constant over the ten cycles, so it reads such a drift as part of the loop's response. The ring, band plates and regulator start from the oscillator-alone run that the presets settle at the tuning curve's first guess (0.951 V at ss_cold, 0.893 V at tt, 0.840 V at ff_hot), while the run itself is at the corrected preset (0.9348, 0.8890 and 0.8452 V). The drift's size and sign follow that gap of 16, 4 and -5 mV.
 
-The model's charge curve is not the detector's charge in the loop. Read at each run's own errors, the sampler curve that `model/fit.py` measures (charge over C2) gives 1.35 times the transistors' vctrl steps at tt, with its zero 0.5% of the period lower. At ss_cold its zero lies at -2.29% against +0.18% in the loop, and its slope is 1.40 times steeper. A sampler run at ss_cold with vctrl at 0.935 V in place of 0.8 V (the fit's own deck, outside the bench) moved its zero only to -2.18% and its slope to 1.21 times. The comparator's signs in the ss_cold run agree with the loop's zero: the samples at -1.81% and -1.37% read early.
+We tried the fix outside the bench: the settled run repeated at the corrected preset, and the fit run repeated from its snapshot, before the same transistor deck (build/tr3_ss and build/tr3_ff, schematic). ff_hot then gave 17.3% (gain factor 1.139, tau factor 1.173, residual 0.95 ps and 36.6 ppm) and stayed locked. ss_cold stayed locked but gave 52.2% (0.601 and 0.478), and its ring started 327 ppm below the channel, because the preset vctrl still came from the first fit run.
+
+The model's charge curve is not the detector's charge in the loop. The table compares the charge of each cycle in the loop (C1 times the step of the zero node plus C2 times the step of vctrl, from one DTC edge to the next, with the fitted C1 and C2) with the sampler curve that `model/fit.py` measured in the same bench, both as straight lines over the run's errors.
+
+| Corner | Loop slope (fC per %) | Loop zero (%) | Model slope (fC per %) | Model zero (%) |
+| --- | --- | --- | --- | --- |
+| tt | -0.313 | +0.44 | -0.428 | +0.86 |
+| ss_cold | -0.314 | -0.43 | -0.385 | -2.29 |
+| ff_hot | -0.387 | -0.51 | -0.425 | +0.48 |
+
+The fit can absorb a slope through its gain factor, but not a zero 1.9% of the period away, which is what remains at ss_cold. The sampler curve is measured with vctrl held at 0.8 V, a cycle of six ring periods, the taps replayed in bursts and a kit buffer for the DTC edge. At ss_cold, vctrl at 0.935 V moved its zero to -2.18% and a cycle of 14 ring periods to -1.66% (the fit's own sampler deck, outside the bench, build/tr_sampler_ss). The rest of the gap is not traced.
 
 ## Time
 
-The bench took 14.4 minutes at tt with other runs on the machine (load 4 to 6 on 8 cores). The presets took 3.7 minutes, of which the fit run is 2.0, and the deck 10.7 minutes for 232.5 ns. The model fit ran beside them in 4.9 minutes. The maximum step stays at 14 ps and the tolerances at their defaults.
+The bench took 12.3 to 15.2 minutes a corner with other runs on the machine (load 4 to 6 on 8 cores). At tt the presets took 3.7 minutes, of which the fit run is 2.0, and the deck 10.7 minutes for 232.5 ns. The model fit ran beside them in 4.9 minutes (5.8 at ss_cold). No run was made on a quiet machine. The maximum step stays at 14 ps and the tolerances at their defaults.
 
 ## Design failures found and fixed
 
 ### Error feedback at zero at the start
 
-A transistor run at tt moved by 4.15% of the period from its first sample to the second, on its first code wrap, where later wraps moved it by 0.1 to 0.2%. The logic started from reset, with r = 0 and the dropped bits at zero, so the first code carried a quantization error of -frac(x) (-0.92 codes for K = 695.8) where the steady sequence carries about -0.12, and the next code swung back by 1.8 codes. The modulator now takes its start state from its own steady sequence, as above. Run from reset at K = 695.8 the RTL steps by 1.80 codes, and from the chosen state by 1.12 at most. In the tt run every DTC interval lies within 0.28% of the period of what the RTL's quantization predicts.
+The design review's finding W10 reports a transistor run at tt whose sampled error stepped from +2.89% to +7.04% of the period on its first code wrap, where later wraps moved it by 0.1 to 0.2%. The logic started from reset, with r = 0 and the dropped bits at zero, so the first code carried a quantization error of -frac(x) (-0.92 codes for K = 695.8) where the steady sequence carries about -0.12, and the next code swung back by 1.8 codes. The modulator now takes its start state from its own steady sequence, as above. Run from reset at K = 695.8 the RTL steps by 1.80 codes, and from the chosen state by 1.12 at most. In the tt run every DTC interval lies within 0.28% of the period of what the RTL's quantization predicts.
 
 ### First carry lost on the edge that enters MANUAL
 
