@@ -62,7 +62,30 @@ Every run below is on the schematic, with the edge flags of the divider design, 
 
 The first sampled error lies 0.5% of the period above the 5% aimed at, because the ring runs 396 ppm above the channel, where the placement assumes it runs on the channel. This is the preset offset of a few hundred ppm that an open-loop run leaves. The model starts from the run's own frequency before the first pulse, and the lock rule judges the correction by its charge and the first response, so neither needs the start to be exact.
 
-An earlier run at tt (build/tr_tt, schematic, the 31-unit flag ladder, lead-in of 40 ns and vctrl read at single points) gave the same codes, windows and power (7.72 mW), a deck of 2.69 processor seconds a ns and 14.7 minutes for the bench.
+Three sets of runs were made, every one on the schematic.
+
+| Attempt | Corners | Run folders | What differed |
+| --- | --- | --- | --- |
+| 1 | tt | build/tr_tt/spec/loop/tt | 31-unit flag ladder, 40 ns lead-in, vctrl read at single points, no lock rule or model comparison in the tree |
+| 2 | tt, ss_cold, ff_hot | build/tr2_CORNER/spec/loop/CORNER | the bench as committed (table above) |
+| 3 | ss_cold, ff_hot | build/tr3_ss, build/tr3_ff | the bench run outside signoff, with the settled run and the fit run repeated at the corrected preset (see Model agreement) |
+
+Attempt 1 gave the same codes, windows and power (7.72 mW) as attempt 2 at tt, a deck of 2.69 processor seconds a ns and 14.7 minutes for the bench (20.0 of processor). Read again with the lock rule and the model on its first ten samples, it gave locked 1 and 24.2%.
+
+| Attempt 3 | ss_cold | ff_hot |
+| --- | --- | --- |
+| locked, misses, wrong-sign charges | 1, 0, 0 | 1, 0, 0 |
+| ring before the first pulse (ppm) | -327 | +271 |
+| first sampled error (%) | +4.34 | +5.30 |
+| detector zero (%) | +0.21 | -0.21 |
+| first error, last three from the zero (%) | +4.13, -2.80 | +5.51, +1.73 |
+| first response (ppm) | -463 | -512 |
+| largest step, beyond quantization (%) | +2.54, -0.20 | +1.82, +0.23 |
+| power (mW) | 6.17 | 9.98 |
+| step_error_pct (gain, tau factor) | 52.2 (0.601, 0.478) | 17.3 (1.139, 1.173) |
+| fit residual (ps, ppm) | 1.82, 64.2 | 0.95, 36.6 |
+| reversals, replay differences | 0, 0 | 0, 0 |
+| run, processor minutes | 16.3, 20.8 | 14.5, 20.0 |
 
 ## Model agreement
 
