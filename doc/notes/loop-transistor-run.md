@@ -70,7 +70,7 @@ Three sets of runs were made, every one on the schematic.
 | 2 | tt, ss_cold, ff_hot | build/tr2_CORNER/spec/loop/CORNER | the bench as committed (table above) |
 | 3 | ss_cold, ff_hot | build/tr3_ss, build/tr3_ff | the bench run outside signoff, with the settled run and the fit run repeated at the corrected preset (see Model agreement) |
 
-Attempt 1 gave the same codes, windows and power (7.72 mW) as attempt 2 at tt, a deck of 2.69 processor seconds a ns and 14.7 minutes for the bench (20.0 of processor). Read again with the lock rule and the model on its first ten samples, it gave locked 1 and 24.2%.
+Attempt 1 gave the same codes, windows and power (7.72 mW) as attempt 2 at tt, a deck of 2.69 processor seconds a ns and 14.7 minutes for the bench (20.0 of processor). Read again outside the bench with the lock rule and the model on its first ten samples, it gave locked 1 and 24.2%.
 
 | Attempt 3 | ss_cold | ff_hot |
 | --- | --- | --- |
