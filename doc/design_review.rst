@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The landing that built the logic, the models and the two loop benches was then read as a whole, with fresh runs (W1 to W11), and the amended loop runs were read once more against a cycle-by-cycle phase model (X1 to X5). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,83 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - model agreement blind to gain errors
      - ``step_error_pct`` compares the per-cycle corrections e[k+1] - e[k] over the 25 cycles after the step, as a share of the transistors' first correction.
      - ``tests/test_agreement.py``: a model with 0.8 and with 1.25 times the loop gain reads between 20% and 40%, over the row's 20%.
+   * - W1
+     - The plan's transistor run of 10 + 25 cycles and its 32-cycle settling rule cost 52 to 62 processor minutes of ngspice a corner, so both loop benches stopped at their 30-minute bound and no lock row had a figure.
+     - no lock row signed off
+     - The transistor run is ten cycles, its 0.05 start error being the phase step, with the model fit in a second process beside the deck. The settling run stops once the 16-cycle rule holds, or after 38 cycles, from presets run side by side.
+     - ``run_minutes``, ``processor_minutes`` and ``deck_seconds_per_ns`` of both loop benches at every corner, each under the benches' 30-minute bound in sign-off (see the note on the two loop runs).
+   * - W2
+     - The ring started a few hundred ppm off the channel, which moved the sampled error by up to 0.49% of a period a cycle, so a correct detector showed corrections of the wrong sign when judged on the next error.
+     - a correct loop fails ``lock_corners``
+     - The correction is judged where it is made: the charge of every pulse (the step of vctrl across it) must reduce its error wherever that error lies more than 1% of the period from the detector's zero, and the ring's first response must reduce the step.
+     - ``pllmeas.loop_lock`` in the ``loop`` bench, and ``tests/test_loop_lock.py`` (starts 400 ppm off either way pass, an inverted detector fails).
+   * - W3
+     - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
+     - the model figure says nothing
+     - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%).
+   * - W4
+     - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
+     - ``lock_settling`` could never pass
+     - The behavioural divider and window are XSPICE digital models outside the co-simulation, which now sees only reference-rate events.
+     - ``cosim_reversals`` printed by both loop benches at every corner.
+   * - W5
+     - The quadrature bench aimed each mismatch sample at 700 MHz by its band alone, so a sample whose bands straddle 700 MHz printed no spacing.
+     - quadrature unmeasured for some mismatch draws
+     - Each sample is to be set to 700 MHz by vctrl within its band. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
+     - ``signoff/pending``.
+   * - W6
+     - The sign-LMS ended 0.8 to 1.0% below the DTC's gain at F = 1/4096 and 1/64 at tt, so the fractional spur kept only 3.2 dB of margin.
+     - fractional spur margin
+     - The source of the bias is to be found and removed. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
+     - ``signoff/pending``.
+   * - W7
+     - The drawn DTC's INL is 0.85% of range at tt and 0.47% at ff_hot, and its code-0 delay at ss_cold pushes the last codes past 9 ns.
+     - fractional spur and DTC range on the layout
+     - Every row is to be re-read from the extracted netlist. It belongs with the DTC layout work.
+     - ``dtc:spec:dtc_range`` and ``dtc_extracted_in_benches`` on ``signoff/pending``.
+   * - W8
+     - Lock takes 0.33 ms on most channels but 15.7 ms at 12 + 4095/4096, because each gear waits 64 periods of the residue.
+     - a PHY that changes channel waits 16 ms
+     - None needed by the specification. The datasheet is to state lock time by channel.
+     - Model bench cold starts. The datasheet is on ``signoff/pending``.
+   * - W9
+     - The model bandwidth at tt is 3.14 to 3.22 MHz against the 2 MHz nominal, a spread of 2.7:1 over corners against the plan's 2.4:1.
+     - less filtering of DTC quantization at tt
+     - None needed by the bandwidth row, which is met. The datasheet is to state the bandwidth by corner.
+     - Model bench ``bandwidth``. The datasheet is on ``signoff/pending``.
+   * - W10
+     - A transistor run at tt moved from +2.89% to +7.04% of the period on its first code wrap, because the modulator's error feedback started at zero while the preset code assumed the steady sequence.
+     - a start artifact twice the quantization
+     - The modulator starts from its own steady sequence, at a step chosen so that the cycle with the other modulus and its neighbours lie inside the ten (reset values of the remainder and the dropped bits). The first carry is taken on the edge that enters MANUAL.
+     - ``largest_step_pct`` and ``step_beyond_quantization_pct`` printed by the ``loop`` bench, and ``tests/test_logic_start.py``.
+   * - W11
+     - The StrongARM decides the wrong way on small inputs at every corner tried, and on every input at ff, 1.71 V, 125 C.
+     - the gain trim's sign is wrong near zero
+     - The circuit is to be mended and given a bench of its own. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
+     - ``signoff/pending``.
+   * - X1
+     - Judged on the change of the ring's frequency, a correct loop shows five wrong-sign cycles after a 5% start, because each kick on C2 drains through R.
+     - a correct loop fails the lock rows
+     - The correction is judged on each pulse's charge, and the ring's first response on the sign of the step.
+     - ``pllmeas.loop_lock`` and ``tests/test_loop_lock.py``.
+   * - X2
+     - At ss_cold a -350 ppm ring and code moves of 2% push 43 to 71 of 128 model starts past 6%, with the detector linear to 7.3%.
+     - a correct loop fails ``lock_corners`` at ss_cold
+     - No linear-range bound in the lock rule. The mean of the last three errors must lie closer to the zero than the first.
+     - ``loop`` bench at ss_cold.
+   * - X3
+     - The blocks that must stay transistors in the settling deck carried 2.6 s/ns, so 28 cycles took 24 minutes.
+     - ``lock_settling`` over its bound
+     - The edge flags take two thresholds from a three-resistor divider, logic buffers that drive only behavioural blocks are left out, and the divider leaves the co-simulation.
+     - ``deck_seconds_per_ns`` and ``presets_minutes`` of the ``settle`` bench at every corner.
+   * - X4
+     - The per-cycle frequency metric read 13.8% for R at 18 kOhm and 9 to 10% for a 25% error in R alone.
+     - model agreement passes a wrong loop gain
+     - The ten cycles are fitted with the model's equations, proportional gain and R x C2 free. C1 is compared over the settling run.
+     - ``model_agreement``, ``tests/test_agreement.py``, and ``model_distance_pct`` of the ``settle`` bench.
+   * - X5
+     - With the divider out of the co-simulation a few logic events a cycle remain, so a guard that voids a run on any reversal would fail a correct design.
+     - ``lock_settling`` could never pass
+     - Reversals are printed, and the logic is replayed alone in Icarus on the run's inputs at its accepted time points. The run counts only if the replay gives the same codes, moduli and enables (``benches/replay.py``).
+     - ``cosim_reversals`` and ``replay_differences`` of both loop benches, and ``tests/test_replay.py``.

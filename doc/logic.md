@@ -26,7 +26,7 @@ The logic (`rtl/pll_logic.sv`) runs on the 50 MHz reference. The APB3 register b
 | `bias_en`, `ldo_en` | out | 1 | bias and regulator enables |
 | `locked` | out | 1 | the LOCKED status bit |
 
-`sign` and `hit` are sampled on the falling reference edge, so they must settle within half a reference period of the rising edge that launched the DTC. `edge_lo` and `edge_hi` pass through two-flop synchronizers. The reset values of the registers are parameters of `pll_logic` (`RESET_CONTROL`, `RESET_CHANNEL`, `RESET_RECIP`, `RESET_GAIN`, `RESET_MANUAL`), and the defaults are those in the register table.
+`sign` and `hit` are sampled on the falling reference edge, so they must settle within half a reference period of the rising edge that launched the DTC. `edge_lo` and `edge_hi` pass through two-flop synchronizers. The reset values of the registers are parameters of `pll_logic` (`RESET_CONTROL`, `RESET_CHANNEL`, `RESET_RECIP`, `RESET_GAIN`, `RESET_MANUAL`), and the defaults are those in the register table. Two more parameters set the modulator's reset state, `RESET_REMAINDER` (1 - r of the first code, Q1.16, default 1.0, so r = 0) and `RESET_DROPPED` (the error feedback of the first code, default 0). Silicon keeps the defaults.
 
 ## Registers
 
@@ -149,7 +149,7 @@ The accumulator adds the 16-bit fraction F each cycle. At the falling edge after
 | K | unsigned Q11.16, rails 256 and 2048 |
 | code | 7 bits, saturating at 127 |
 
-While ENABLE is low the residue is held at 0, so each start begins from the same state, and on an integer channel r stays 0 and the replica's x stays exactly 0. The product (1 - r) x RECIP is registered a cycle ahead of the multiply by K. Its multiplier takes 1 - r from a register kept one accumulator step ahead of the remainder, so no subtraction comes before it. That register resets to the step after the reset value of F, which is why the reset value of CHANNEL is a parameter of the modulator as well.
+While ENABLE is low the residue is held at its reset state (r = 0 by default), so each start begins from the same state, and on an integer channel r stays 0 and the replica's x stays exactly 0. The edge that leaves IDLE for MANUAL launches a modulus that takes carries, so a start away from r = 0 keeps its first carry. The product (1 - r) x RECIP is registered a cycle ahead of the multiply by K. Its multiplier takes 1 - r from a register kept one accumulator step ahead of the remainder, so no subtraction comes before it. That register resets to the step after the reset value of F, which is why the reset value of CHANNEL is a parameter of the modulator as well.
 
 ## Gain LMS
 
@@ -183,7 +183,7 @@ GAIN_RANGE is set when one VCO period needs more than 127 codes (K above 127 x N
 | MOD_AHEAD | modulus look-ahead in accumulator steps | 1 |
 | LOOP_ON | 1 turns the sampler and helper on and releases the preset | 1 |
 
-The wrapper makes no bus access. It sets the reset values of the register block instead: CTRL with ENABLE and MANUAL, CHANNEL, RECIP and GAIN_INIT from the parameters, and MANUAL with the band, the sampler and helper enables and the preset from LOOP_ON, and gear 2. The supplies are therefore on from reset, and the first falling reference edge launches the first code and modulus. Reset is asserted in the `#0` slot and released at least 1 ps later once the reference is high, so that the registers are cleared and not clocked (see the note on the wrapper's reset).
+The wrapper makes no bus access. It sets the reset values of the register block instead: CTRL with ENABLE and MANUAL, CHANNEL, RECIP and GAIN_INIT from the parameters, and MANUAL with the band, the sampler and helper enables and the preset from LOOP_ON, and gear 2. `REMAINDER` and `DROPPED` set the modulator's reset state, which the transistor run takes from the RTL's own steady sequence so that its first code carries the error feedback that the sequence gives it. The supplies are therefore on from reset, and the first falling reference edge launches the first code and modulus. Reset is asserted in the `#0` slot and released at least 1 ps later once the reference is high, so that the registers are cleared and not clocked (see the note on the wrapper's reset).
 
 ## Divider count and its clock crossing
 
