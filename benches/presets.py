@@ -1,5 +1,7 @@
 import math
 import re
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -15,11 +17,21 @@ BAND_PROBES = (0, 31, 63)
 VCTRL_PROBES = (0.80, 0.90, 1.00)
 PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
 SETTLED_RUN = 150e-9              # oscillator alone at the channel, long enough for the regulator
-FIT_RUN = 62e-9                   # the oscillator with every load of the top, and three DTC edges
-FIT_EDGES = (8e-9, 28e-9, 48e-9)
+# The fit run ends once the DTC has fired at its third code and a window has opened late enough
+# for the transistor run to align its first reference edge to it (22 ns plus a DTC delay).
+FIT_RUN = 48e-9
+FIT_EDGES = (2e-9, 22e-9, 42e-9)
 FIT_CODES = (0, 127, 64)
 CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
-LOAD_SHIFT_GUESS = 0.00056         # every load of the top against the inv_2 pairs, tt
+LOAD_SHIFT_GUESS = -0.00009       # every load of the top against the inv_2 pairs, tt
+PARALLEL = 3                      # ngspice processes at once
+
+
+def in_parallel(jobs):
+    """Results of independent calls, each its own single-threaded ngspice process."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 # REGULATOR PRESET
 
@@ -221,16 +233,19 @@ def find_oscillator():
     measured = {}
     batch = list(BAND_PROBES)
     for round_index in range(5):
-        results = []
-        for band in batch:
-            saves = [f"v(xring.{open_plate})"] if band == 0 and round_index == 0 else []
-            result, data = ring_alone(f"band{band}", [(band, VMID)], state, plate_fit, saves=saves)
-            results += result
-            if saves:
-                steady = data["time"] > PROBE_RUN - 10e-9
-                ratio, offset = np.polyfit(data["v(p2)"][steady], data[saves[0]][steady], 1)
-                plate_fit = Plates(float(ratio), float(offset))
-                log(f"open band plates follow their node by {ratio:.4f}, offset {offset * 1e3:+.1f} mV")
+        # The open plates are fitted on band 0 while the other probes run beside it on the default
+        # fit. Band 31 can take that, because it lies far from the channel and only steers the search.
+        saves = [f"v(xring.{open_plate})"] if round_index == 0 else []
+        runs = in_parallel([lambda band=band: ring_alone(f"band{band}", [(band, VMID)], state, plate_fit,
+                                                          saves=saves if band == 0 else [])
+                            for band in batch])
+        results = [result[0] for result, _ in runs]
+        if round_index == 0:
+            data = runs[batch.index(0)][1]
+            steady = data["time"] > PROBE_RUN - 10e-9
+            ratio, offset = np.polyfit(data["v(p2)"][steady], data[saves[0]][steady], 1)
+            plate_fit = Plates(float(ratio), float(offset))
+            log(f"open band plates follow their node by {ratio:.4f}, offset {offset * 1e3:+.1f} mV")
         measured.update({band: result for band, result in zip(batch, results)})
         bands = sorted(measured)
         periods = [1 / measured[band][0] for band in bands]
@@ -252,7 +267,9 @@ def find_oscillator():
 
     state = regulator_state([measured[best][1]])[0]
     others = [vctrl for vctrl in VCTRL_PROBES if vctrl != VMID]
-    results = dict(zip(others, ring_alone("tuning", [(best, vctrl) for vctrl in others], state, plate_fit)[0]))
+    runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit)
+                        for index, vctrl in enumerate(others)])
+    results = {vctrl: run[0][0] for vctrl, run in zip(others, runs)}
     results[VMID] = measured[best]
     frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
     currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
@@ -418,6 +435,7 @@ def presets():
     """Band, vctrl and gain word for the channel. The fit run starts where the last load shift puts the
     channel, and runs again, once, when its own shift moves the preset by more than 10 mV, because the
     oscillator-alone tuning curve is only trusted near where it was measured."""
+    started = time.monotonic()
     kit_extra()
     oscillator = find_oscillator()
     alone = oscillator.vctrl
@@ -434,4 +452,5 @@ def presets():
         f"vctrl {alone:.4f} V alone, {oscillator.vctrl:.4f} V with every load")
     gain, lsb = gain_word(fit)
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
+    log(f"presets: {(time.monotonic() - started) / 60:.2f} min")
     return oscillator, fit, gain, lsb

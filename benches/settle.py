@@ -1,14 +1,17 @@
 import math
 import re
+import time
 
 import numpy as np
 
 import pllmeas
+import settlemeas
+from divider_model import FIRST_RUN, first_count, state_table
 from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, HELD_DELAY, LOGIC_OUTPUTS, ROOT,
-                      T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic, control,
-                      core_ports, deck_head, launched_codes, log, logic_inputs, logic_parameters,
-                      model_module, ngspice, phase_offset, probe, read, reference_source, static_sources,
-                      transient)
+                      STARTED, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic,
+                      core_ports, deck_head, launched_codes, log, logic_parameters, model_module, phase_offset,
+                      probe, read, reference_source, static_sources, transient)
+from ngspipe import PipedRun
 from presets import dtc_delay, presets, regulator_ic, regulator_state
 
 # RUN CHOICES
@@ -17,35 +20,37 @@ SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # measured them for the model bench (detector 0.0231, 0.0215 and 0.0313 fC/ps; R is the fit of
 # the 20 kOhm filter scaled by 24/20 for the longer resistor of the 24 kOhm one). The
 # settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor
-# minutes a corner. These figures set the settling run's length (half again the model's settling
-# time) and the split of the static offset; the lock rule reads the simulated errors alone.
+# minutes a corner. These figures set the model that the run is compared with and the split of
+# the static offset; the lock rule reads the simulated errors alone.
 MODEL_LOOP = {"tt": (2.31e-5, 24.02e3, 40.03e-12, 0.995e-12),
               "ss_cold": (2.15e-5, 26.17e3, 44.91e-12, 1.117e-12),
               "ff_hot": (3.13e-5, 22.08e3, 35.40e-12, 0.879e-12)}
-CHECK_CYCLES = 32
+LOCK_CYCLES = 16
+MAX_CYCLES = 38
+JUDGE_AFTER = 9e-9                # after each reference edge, before its falling edge moves the code
+STATE_FILE = "divider_states.in"
+GATE_EDGE = 10e-12                # window gate and divider output bridges
+REPLAY_INPUTS = {"ref_clk": "ref_logic", "sign": "sign", "div_clk": "div_logic", "hit": "hit_logic",
+                 "edge_lo": "edge_lo", "edge_hi": "edge_hi"}
+REPLAY_OUTPUTS = {"m0": "d_m0", "m1": "d_m1", "m2": "d_m2", "c0": "d_c0", "c1": "d_c1", "c2": "d_c2",
+                  "c3": "d_c3", "c4": "d_c4", "c5": "d_c5", "c6": "d_c6", "sampler_en": "d_smp_en",
+                  "helper_en": "d_help_en"}
 
 
-def model_settling(oscillator, start_error):
-    """Settling time from model/loop.py's linear loop with this run's own oscillator gain, under the
-    lock rule of the settling run."""
+def model_loop(oscillator):
+    """model/loop.py's linear loop with this corner's detector and filter and this run's own
+    oscillator gain at the preset vctrl."""
     if CORNER not in MODEL_LOOP:
         raise SimulationFailed(f"no fitted detector and filter for corner {CORNER}")
     loop_model = model_module("loop")
     gain, r, c1, c2 = MODEL_LOOP[CORNER]
-    model = loop_model.Loop(gain, oscillator.slope(oscillator.vctrl), F_VCO, r, c1, c2, T_REF)
-    errors = loop_model.simulate(model, 4000, error=start_error * T_VCO) / T_VCO
-    for end in range(CHECK_CYCLES, errors.size + 1):
-        span = errors[end - CHECK_CYCLES:end]
-        drift = span[-CHECK_CYCLES // 2:].mean() - span[:CHECK_CYCLES // 2].mean()
-        if np.all(np.abs(span) <= 0.05) and abs(drift) <= 0.005:
-            log(f"model/loop.py settles a {start_error:+.3f} start in {end} cycles with "
-                f"{oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V")
-            return end * T_REF, "model"
-    raise SimulationFailed("the linear model does not settle in 4000 cycles")
+    return loop_model, loop_model.Loop(gain, oscillator.slope(oscillator.vctrl), F_VCO, r, c1, c2, T_REF)
 
 
 def settle_run(start_error):
     oscillator, fit, gain, lsb = presets()
+    presets_minutes = (time.monotonic() - STARTED) / 60
+    log(f"presets took {presets_minutes:.2f} min")
     core = Core()
     ring = core.ring_nets()
     sampler = core.nets("sampler")
@@ -67,13 +72,10 @@ def settle_run(start_error):
     opening = (math.floor(F_VCO * target + phase0 - ckp) + ckp - phase0) / F_VCO
     if opening + fit.open_delay > target:
         opening -= T_VCO
-    arming = opening - T_VCO / 2
-    count = int(math.floor(F_VCO * arming + phase0 - ckn + 1e-6)) - int(math.floor(phase0 - ckn)) 
-    duration, source = model_settling(oscillator, start_error)
-    cycles = int(math.ceil(1.5 * duration / T_REF))
-    stop = first + cycles * T_REF + 3e-9
-    log(f"settling run: {cycles} cycles ({source} {duration * 1e9:.0f} ns plus half again), "
-        f"start {start_error:+.3f} of a period, window armed on ckn edge {count}")
+    count = first_count(F_VCO, opening - T_VCO / 2, phase0, ckn)
+    stop = first + MAX_CYCLES * T_REF + JUDGE_AFTER
+    log(f"settling run: at most {MAX_CYCLES} cycles, start {start_error:+.3f} of a period, "
+        f"window armed on ckn edge {count}")
 
     # BEHAVIOURAL BLOCKS
     rise = 0.693 / math.sin(math.pi * fit.rise / T_VCO)
@@ -82,76 +84,141 @@ def settle_run(start_error):
     f0 = oscillator.frequency(x)
     slope = oscillator.slope(x) / f0
     curve = oscillator.fit[2] * (1 + oscillator.load_shift) / f0
-    dac_rise = fit.win_rise / 0.6
-    latency = 2e-12 + dac_rise / 2
-    settle_parameters = {**parameters, "FIRST": count,
-                         "OPEN_DELAY": max(1, round((fit.open_delay - latency) * 1e12)),
-                         "CLOSE_DELAY": max(1, round((fit.close_delay - latency) * 1e12))}
-    vvp = build_logic("settle_logic", "settle_logic", [ROOT / "benches" / "cosim" / "loop_logic.v",
-                                                       ROOT / "benches" / "behavioural" / "settle_logic.v"],
-                      settle_parameters)
+    edge = fit.win_rise / 0.6
+    if fit.open_delay - edge / 2 < 3 * GATE_EDGE + 2e-12 + 14e-12:
+        raise SimulationFailed(f"the window opens {fit.open_delay * 1e12:.0f} ps after ckp, before its gate is up")
+    (WORK / STATE_FILE).write_text(state_table(count))
+    vvp = build_logic("loop_progress", "loop_progress", [ROOT / "benches" / "cosim" / "loop_logic.v",
+                                                         ROOT / "benches" / "behavioural" / "loop_progress.v"],
+                      parameters)
 
+    # DECK
     # The regulator stays, because the edge flags take their thresholds from vreg. A steady sink
     # stands for the ring and the output buffers that it no longer feeds.
-    extra = [vctrl_net] + ring + [divider["win"], divider["out"]]
+    extra = [vctrl_net] + ring + [divider["win"]]
     additions = [f"iring {ldo['vreg']} 0 {oscillator.current:.5e}"]
-    lines = deck_head("settling run, oscillator and divider behavioural")
     meters = [("sampler", "iout", "vmeter_smp"), ("helper", "icp", "vmeter_help"), ("vflags", "vctrl", "vmeter_flags")]
-    lines += core.derived("pll_core_settle", {"ring", "divider", "outbuf"}, extra, additions, meters)
+    subckt = core.derived("pll_core_settle", {"ring", "divider", "outbuf"}, extra, additions, meters)
+    # The buffer from the divider's output to the logic goes too, because the behavioural divider
+    # feeds the logic directly.
+    subckt = [line for line in subckt if not (line[0].lower() == "x" and line.split()[1] == divider["out"])]
+    lines = deck_head("settling run, oscillator and divider behavioural") + subckt
     lines += [f".include {ROOT / 'benches' / 'behavioural' / 'ring_model.sp'}"]
-    # The output buffers are left out with the ring, so their outputs are tied to ground.
     ports = ["0" if re.fullmatch(r"out\d", port) else port for port in core_ports(core, extra)]
     lines += ["xcore " + " ".join(ports) + " pll_core_settle"]
-    lines += [f"xring {vctrl_net} " + " ".join(ring) + f" ring_model fmid={f0:.6e} vmid={x:.5f} slope={slope:.6e} "
-              f"curve={curve:.6e} phase0={phase0:.6f} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f} rise={rise:.4f} fall={fall:.4f}"]
-    edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 2)]
+    lines += [f"xring {vctrl_net} " + " ".join(ring) + f" phase ring_model fmid={f0:.6e} vmid={x:.5f} "
+              f"slope={slope:.6e} curve={curve:.6e} phase0={phase0:.6f} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f} "
+              f"rise={rise:.4f} fall={fall:.4f}",
+              f"xwindow phase window_gate {divider['win']} window_model fmid={f0:.6e} phase0={phase0:.6f} "
+              f"offset={ckp:.4f} open={fit.open_delay:.4e} close={fit.close_delay:.4e} edge={edge:.4e} vhigh={VDD}"]
+    edges = [FIRST_EDGE + k * T_REF for k in range(MAX_CYCLES + 2)]
     lines += reference_source(edges)
     lines += static_sources(core, {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}, skip=DYNAMIC_OUTPUTS)
     middle = (fit.vlow + fit.vhigh) / 2
+    logic_outputs = " ".join(f"g_{name}" for name in LOGIC_OUTPUTS)
     lines += BRIDGES + [
         f".model ring_in adc_bridge(in_low={middle:.4f} in_high={middle:.4f} rise_delay=1p fall_delay=1p)",
-        f".model window_out dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise={dac_rise:.3e} t_fall={dac_rise:.3e})",
+        f".model gate_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={GATE_EDGE:.0e} t_fall={GATE_EDGE:.0e})",
+        f".model level_out dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise={GATE_EDGE:.0e} "
+        f"t_fall={GATE_EDGE:.0e})",
+        f'.model divider_count d_state(clk_delay=1p reset_delay=1p state_file="{STATE_FILE}" '
+        f"reset_state={FIRST_RUN + count})",
+        ".model arming d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        ".model low d_pulldown",
         f'.model logic d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
-        "abin [ref_logic sign " + " ".join(logic_inputs(core)[1:]) + "] [g_ref g_sign g_hit g_lo g_hi] bridge_in",
+        "alow g_low low",
         f"abring [{divider['ckp']} {divider['ckn']}] [g_ckp g_ckn] ring_in",
-        "alogic [g_ref g_sign g_ckp g_ckn g_hit g_lo g_hi] [" + " ".join(f"g_{name}" for name in LOGIC_OUTPUTS)
-        + " g_win g_divout] logic",
-        "about [" + " ".join(f"g_{name}" for name in DYNAMIC_OUTPUTS) + "] [" + " ".join(f"d_{name}" for name in DYNAMIC_OUTPUTS) + "] bridge_out",
-        f"abwin [g_win g_divout] [{divider['win']} {divider['out']}] window_out"]
+        "adivider [g_m0 g_m1 g_m2] g_ckn g_low [g_armed g_divout] divider_count",
+        "aopened g_armed g_ckp g_low g_low g_opened g_opened_n arming",
+        "abgate [g_opened] [window_gate] gate_out",
+        "abdiv [g_divout] [div_logic] level_out",
+        "abin [ref_logic sign hit_logic edge_lo edge_hi] [g_ref g_sign g_hit g_lo g_hi] bridge_in",
+        f"alogic [g_ref g_sign g_divout g_hit g_lo g_hi] [{logic_outputs}] logic",
+        "about [" + " ".join(f"g_{name}" for name in DYNAMIC_OUTPUTS) + "] ["
+        + " ".join(f"d_{name}" for name in DYNAMIC_OUTPUTS) + "] bridge_out"]
     lines += [f".ic v({vctrl_net})={oscillator.vctrl:.5f} v(xcore.{filt}.zero)={oscillator.vctrl:.5f}"]
     lines += regulator_ic(regulator_state([oscillator.current])[0], "xcore.", core.find("ldo"))
     probes = [probe(core, extra, net) for net in (refd, sampler["tap_p"], sampler["tap_n"], divider["win"],
                                                   sampler["held_p"], sampler["held_n"], vctrl_net)]
     probes += [f"v(xcore.{helper}.up)", f"v(xcore.{helper}.dn)", "v(d_m0)", "v(d_m1)", "v(d_m2)", "i(vdd)",
-               "i(v.xcore.vmeter_smp)", "i(v.xcore.vmeter_help)", f"v(xcore.{filt}.zero)", "i(v.xcore.vmeter_flags)"]
-    lines += transient(stop) + [".save " + " ".join(probes)] + control("settle", probes)
-    ngspice("settle", lines, progress=True)
+               "i(v.xcore.vmeter_smp)", "i(v.xcore.vmeter_help)", f"v(xcore.{filt}.zero)", "i(v.xcore.vmeter_flags)",
+               f"v({divider['ckp']})"]
+    replayed = [f"v({net})" for net in list(REPLAY_INPUTS.values()) + list(REPLAY_OUTPUTS.values())]
+    probes += [name for name in replayed if name not in probes]
+    lines += transient(stop) + [".save " + " ".join(probes)]
+
+    # RUN
+    # The transient stops after each reference edge once enough cycles are in for the rule, and
+    # ends at the first span that meets it.
+    run = PipedRun("settle", lines)
+    judged = probes[:12]
+    cycle = LOCK_CYCLES
+    run.command(f"stop when time > {first + cycle * T_REF + JUDGE_AFTER:.6e}", "run",
+                "set wr_singlescale", "set wr_vecnames")
+    while True:
+        run.command(f"wrdata judge.txt {' '.join(judged)}")
+        end = judge(read("judge", judged), judged, first)
+        if end is not None or cycle >= MAX_CYCLES:
+            break
+        cycle += 1
+        run.command("delete all", f"stop when time > {first + cycle * T_REF + JUDGE_AFTER:.6e}", "resume")
+    run.command(f"wrdata settle.txt {' '.join(probes)}")
+    cost, depths = run.finish()
     data = read("settle", probes)
-    return analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first, source, duration)
+    simulated = float(data["time"][-1])
+    log(f"settling run stopped at {simulated * 1e9:.1f} ns, {'at the first span that meets the rule' if end else 'without lock'}")
+
+    figures = analyse_settle(data, probes, oscillator, fit, gain, lsb, first)
+    figures.update({
+        "presets_minutes": presets_minutes,
+        "deck_seconds_per_ns": 60 * cost.cpu_minutes / (simulated * 1e9),
+        "deck_minutes": cost.minutes,
+        "simulated_ns": simulated * 1e9,
+        "cosim_reversals": len(depths),
+        "cosim_reversal_deepest_ps": 1e12 * max(depths, default=0.0),
+    })
+    return figures
 
 
-def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first, source, duration):
+def judge(data, probes, first):
+    """Number of DTC edges up to the end of the first span that meets the settling rule, or None."""
     t = data["time"]
     dtc = pllmeas.crossings(t, data[probes[0]], VDD / 2)
     dtc = dtc[dtc > first - 1e-9]
+    if dtc.size < LOCK_CYCLES + 1:
+        return None
     tap = pllmeas.crossings(t, data[probes[1]] - data[probes[2]], 0.0)
     errors = pllmeas.sampled_errors(dtc, tap, T_VCO)
     windows = pllmeas.pair_windows(pllmeas.crossings(t, data[probes[3]], VDD / 2),
                                    pllmeas.crossings(t, data[probes[3]], VDD / 2, rising=False))
     moduli = pllmeas.modulus_at(data, probes[9:12], dtc, VDD)
     helper = pllmeas.helper_activity(data, probes[7], probes[8], dtc, VDD)
+    end = settlemeas.lock_end(dtc, tap, windows, moduli, helper, errors, F_VCO, LOCK_CYCLES)
+    log(f"settling run: {dtc.size - 1} cycles, the rule " + (f"holds over cycles {end - 1 - LOCK_CYCLES} to {end - 1}"
+                                                              if end else "does not hold yet"))
+    return end
+
+
+def analyse_settle(data, probes, oscillator, fit, gain, lsb, first):
+    t = data["time"]
+    dtc = pllmeas.crossings(t, data[probes[0]], VDD / 2)
+    dtc = dtc[dtc > first - 1e-9]
+    tap = pllmeas.crossings(t, data[probes[1]] - data[probes[2]], 0.0)
+    errors = pllmeas.sampled_errors(dtc, tap, T_VCO)
+    win_rise = pllmeas.crossings(t, data[probes[3]], VDD / 2)
+    win_fall = pllmeas.crossings(t, data[probes[3]], VDD / 2, rising=False)
+    windows = pllmeas.pair_windows(win_rise, win_fall)
+    moduli = pllmeas.modulus_at(data, probes[9:12], dtc, VDD)
+    helper = pllmeas.helper_activity(data, probes[7], probes[8], dtc, VDD)
     held = np.interp(dtc + HELD_DELAY, t, data[probes[4]] - data[probes[5]])
-    result = pllmeas.settled_lock(dtc, tap, windows, moduli, helper, errors, F_VCO, CHECK_CYCLES)
-    settle = None
-    for end in range(CHECK_CYCLES + 1, dtc.size + 1):
-        if pllmeas.settled_lock(dtc[:end], tap, windows, moduli[:end], helper[:end - 1], errors[:end],
-                                F_VCO, CHECK_CYCLES).locked:
-            settle = dtc[end - 1] - dtc[0]
-            break
+    result = pllmeas.settled_lock(dtc, tap, windows, moduli, helper, errors, F_VCO, LOCK_CYCLES)
+    end = settlemeas.lock_end(dtc, tap, windows, moduli, helper, errors, F_VCO, LOCK_CYCLES)
     for reason in result.reasons:
         log(f"lock rule: {reason}")
     zero, held_slope = pllmeas.detector_zero(errors, held)
-    last = slice(-CHECK_CYCLES // 2 - 1, -1)
+    ckp = pllmeas.crossings(t, data[probes[17]], (fit.vlow + fit.vhigh) / 2)
+    ckp_fall = pllmeas.crossings(t, data[probes[17]], (fit.vlow + fit.vhigh) / 2, rising=False)
+    open_delay, close_delay = settlemeas.window_delays(ckp, ckp_fall, win_rise, win_fall)
 
     # CHARGE PER CYCLE
     # Each cycle runs from just before its DTC edge to just before the next. The sampler's whole
@@ -163,7 +230,7 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
     flags_charge = np.array([pllmeas.charge(t, data[probes[16]], start, start + T_REF) for start in starts])
     charge_slope, charge_intercept = np.polyfit(errors[:-1], pulse, 1)
     charge_zero = -charge_intercept / charge_slope
-    settled = slice(-CHECK_CYCLES // 2, None)
+    settled = slice(-LOCK_CYCLES // 2, None)
 
     # STATIC OFFSET
     # In lock every cycle's charge into the filter sums to the change of its stored charge. The
@@ -177,8 +244,18 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
     metered = float(np.mean(pulse[settled] + helper_charge[settled] + flags_charge[settled]))
     unmetered = stored - metered
     leak = float(np.mean(helper_charge[settled] + flags_charge[settled])) + unmetered
+
+    # MODEL
+    # The model starts from the run's first sampled error, with the filter at rest as in the run.
+    loop_model, loop = model_loop(oscillator)
+    model = settlemeas.model_errors(loop_model, loop, errors[0], errors.size)
+    distance, distance_rms = settlemeas.model_distance(errors, model)
+    np.savetxt(WORK / "model_errors.txt", np.column_stack((dtc - dtc[0], errors, model)),
+               header="time_s run_error model_error (share of the period)")
+
     figures = {
         "locked": int(result.locked),
+        "cycles": dtc.size - 1,
         "static_offset_pct": 100 * (result.mean_error - zero),
         "offset_from_charge_zero_pct": 100 * (charge_zero - zero),
         "offset_from_leakage_pct": -100 * leak / charge_slope,
@@ -192,8 +269,10 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
         "window_misses": result.window_misses,
         "count_misses": result.count_misses,
         "helper_cycles": result.helper_cycles,
+        "model_distance_pct": 100 * distance,
+        "model_distance_rms_pct": 100 * distance_rms,
         "detector_zero_pct": 100 * zero,
-        "settled_held_mv": 1e3 * float(np.mean(held[last])),
+        "settled_held_mv": 1e3 * float(np.mean(held[-LOCK_CYCLES // 2 - 1:-1])),
         "charge_zero_pct": 100 * charge_zero,
         "charge_gain_fc_per_pct": 1e15 * charge_slope / 100,
         "settled_sampler_fc": 1e15 * float(np.mean(pulse[settled])),
@@ -201,21 +280,19 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, start_error, first,
         "flags_charge_fc": 1e15 * float(np.mean(flags_charge[settled])),
         "unmetered_charge_fc": 1e15 * unmetered,
         "stored_charge_fc": 1e15 * stored,
-        "zero_drift_uv_per_cycle": 1e6 * float(np.polyfit(np.arange(CHECK_CYCLES // 2),
-                                                           np.interp(starts[settled], t, data[probes[15]]), 1)[0]),
         "held_slope_mv_per_pct": 10 * held_slope,
-        "model_settle_ns": duration * 1e9,
-        "cycles": dtc.size - 1,
         "band": oscillator.band,
         "vctrl_preset_v": oscillator.vctrl,
         "vctrl_end_v": float(data[probes[6]][-1]),
         "load_shift_ppm": 1e6 * oscillator.load_shift,
         "gain_word": gain / 65536,
         "dtc_lsb_ps": lsb * 1e12,
-        "window_open_delay_ps": fit.open_delay * 1e12,
-        "window_close_delay_ps": fit.close_delay * 1e12,
+        "window_open_delay_ps": open_delay * 1e12,
+        "window_close_delay_ps": close_delay * 1e12,
+        "fit_open_delay_ps": fit.open_delay * 1e12,
+        "fit_close_delay_ps": fit.close_delay * 1e12,
     }
-    if settle is not None:
-        figures["settle_ns"] = settle * 1e9
-    np.savez(WORK / "settle.npz", time=t, vctrl=data[probes[6]], dtc=dtc, errors=errors, held=held)
+    if end is not None:
+        figures["settle_ns"] = (dtc[end - 1] - dtc[0]) * 1e9
+    np.savez(WORK / "settle.npz", time=t, vctrl=data[probes[6]], dtc=dtc, errors=errors, held=held, model=model)
     return figures
