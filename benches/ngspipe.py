@@ -21,6 +21,21 @@ def problem(line):
     return text.startswith("error") or any(word in text for word in PROBLEMS)
 
 
+def pause_or_problem(line, pausing):
+    """(pausing, problem) after one output line. A stop breakpoint pauses the run, and ngspice then
+    reports the pause as an interrupted analysis, at times under the wrong reason (too many
+    iterations without convergence), so the lines from the breakpoint to the interruption are
+    not problems. The bench checks that the saved time reached the breakpoint."""
+    text = line.strip().lower()
+    if "condition met: stop" in text:
+        return True, False
+    if pausing and text.startswith("doanalyses:"):
+        return True, False
+    if pausing and "simulation interrupted" in text:
+        return False, False
+    return pausing, problem(line)
+
+
 def reversal_depths(lines):
     """How far back each time reversal of the co-simulation went, in seconds."""
     depths = []
@@ -75,12 +90,8 @@ class PipedRun:
             if found and int(found.group(1)) >= self.reported + self.progress_every:
                 self.reported = int(found.group(1))
                 log(f"{self.name}: {self.reported} reference cycles")
-            # A stop breakpoint pauses the run, and ngspice then reports it as interrupted.
-            if "pause requested" in line:
-                pausing = True
-            elif pausing and "simulation interrupted" in line:
-                pausing = False
-            elif problem(line):
+            pausing, failed = pause_or_problem(line, pausing)
+            if failed:
                 self._fail(line.strip())
 
     def processor_seconds(self):

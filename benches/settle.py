@@ -5,6 +5,7 @@ import time
 import numpy as np
 
 import pllmeas
+import replay
 import settlemeas
 from divider_model import FIRST_RUN, first_count, state_table
 from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, HELD_DELAY, LOGIC_OUTPUTS, ROOT,
@@ -157,7 +158,11 @@ def settle_run(start_error):
                 "set wr_singlescale", "set wr_vecnames")
     while True:
         run.command(f"wrdata judge.txt {' '.join(judged)}")
-        end = judge(read("judge", judged), judged, first)
+        data = read("judge", judged)
+        if data["time"][-1] < min(first + cycle * T_REF + JUDGE_AFTER, stop) - 1e-12:
+            raise SimulationFailed(f"settle: the transient ended at {data['time'][-1] * 1e9:.3f} ns, short of "
+                                   f"cycle {cycle}")
+        end = judge(data, judged, first)
         if end is not None or cycle >= MAX_CYCLES:
             break
         cycle += 1
@@ -168,8 +173,23 @@ def settle_run(start_error):
     simulated = float(data["time"][-1])
     log(f"settling run stopped at {simulated * 1e9:.1f} ns, {'at the first span that meets the rule' if end else 'without lock'}")
 
+    # REPLAY
+    # The logic alone in Icarus, on the inputs at the run's accepted time points, must give the
+    # codes, moduli and enables that the run applied, or the run does not count.
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "loop_logic.v",
+                                                     ROOT / "benches" / "behavioural" / "loop_progress.v"]
+    replayed = replay.check(WORK, "replay", "loop_progress", sources, parameters, data["time"],
+                            {port: data[f"v({net})"] for port, net in REPLAY_INPUTS.items()},
+                            {port: data[f"v({net})"] for port, net in REPLAY_OUTPUTS.items()}, VDD)
+    log(f"replay: {replayed.differences} differences at {replayed.compared} instants, {len(depths)} time reversals")
+    if replayed.differences:
+        print(f"cosim_reversals = {len(depths)}\nreplay_differences = {replayed.differences}", flush=True)
+        raise SimulationFailed(f"the replayed logic differs from the run: {replayed.first}")
+
     figures = analyse_settle(data, probes, oscillator, fit, gain, lsb, first)
     figures.update({
+        "replay_differences": replayed.differences,
+        "replay_instants": replayed.compared,
         "presets_minutes": presets_minutes,
         "deck_seconds_per_ns": 60 * cost.cpu_minutes / (simulated * 1e9),
         "deck_minutes": cost.minutes,

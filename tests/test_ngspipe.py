@@ -58,3 +58,15 @@ def test_error_line_fails(work):
     run = ngspipe.PipedRun("broken", DECK)
     with pytest.raises(loopdeck.SimulationFailed):
         run.command("wrdata none.txt v(nothere)")
+
+
+def test_pause_lines_are_not_problems():
+    pausing = False
+    for line in ["34: condition met: stop  when time > 3.51e-07",
+                 "doAnalyses: Too many iterations without convergence", "", "run simulation interrupted"]:
+        pausing, failed = ngspipe.pause_or_problem(line, pausing)
+        assert not failed
+    assert not pausing
+    assert ngspipe.pause_or_problem("run simulation interrupted", False) == (False, True)
+    assert ngspipe.pause_or_problem("doAnalyses: Too many iterations without convergence", False)[0] is False
+    assert ngspipe.pause_or_problem("Error: no such vector v(x)", True) == (True, True)
