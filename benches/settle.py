@@ -8,7 +8,7 @@ import pllmeas
 import replay
 import settlemeas
 from divider_model import FIRST_RUN, first_count, state_table
-from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, HELD_DELAY, LOGIC_OUTPUTS, ROOT,
+from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, FRAC, HELD_DELAY, LOGIC_OUTPUTS, ROOT,
                       STARTED, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic,
                       core_ports, deck_head, launched_codes, log, logic_parameters, model_module, phase_offset,
                       probe, read, reference_source, static_sources, transient)
@@ -267,11 +267,21 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, first):
 
     # MODEL
     # The model starts from the run's first sampled error, with the filter at rest as in the run.
+    # The DTC's quantization moves the sampled error by up to a step from cycle to cycle, and the
+    # model has none, so the distance is also given net of it. The first sampled edge takes the
+    # first code that the logic launches, whose residue is 0.
     loop_model, loop = model_loop(oscillator)
     model = settlemeas.model_errors(loop_model, loop, errors[0], errors.size)
     distance, distance_rms = settlemeas.model_distance(errors, model)
-    np.savetxt(WORK / "model_errors.txt", np.column_stack((dtc - dtc[0], errors, model)),
-               header="time_s run_error model_error (share of the period)")
+    codes = sum((np.interp(dtc, t, data[f"v(d_c{bit})"]) > VDD / 2).astype(int) << bit for bit in range(7))
+    residues = (np.arange(dtc.size) * FRAC % 65536) / 65536.0
+    quantization = settlemeas.dtc_quantization(codes, residues, [dtc_delay(fit, code) for code in codes],
+                                               dtc_delay(fit, 0), T_VCO)
+    net = errors - quantization
+    net_model = settlemeas.model_errors(loop_model, loop, net[0], net.size)
+    net_distance, net_distance_rms = settlemeas.model_distance(net, net_model)
+    np.savetxt(WORK / "model_errors.txt", np.column_stack((dtc - dtc[0], errors, model, codes, quantization, net_model)),
+               header="time_s run_error model_error code dtc_quantization model_error_net (shares of the period)")
 
     figures = {
         "locked": int(result.locked),
@@ -291,6 +301,9 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, first):
         "helper_cycles": result.helper_cycles,
         "model_distance_pct": 100 * distance,
         "model_distance_rms_pct": 100 * distance_rms,
+        "model_distance_net_pct": 100 * net_distance,
+        "model_distance_net_rms_pct": 100 * net_distance_rms,
+        "dtc_quantization_pct": 100 * float(np.max(np.abs(quantization))),
         "detector_zero_pct": 100 * zero,
         "settled_held_mv": 1e3 * float(np.mean(held[-LOCK_CYCLES // 2 - 1:-1])),
         "charge_zero_pct": 100 * charge_zero,

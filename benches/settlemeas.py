@@ -52,6 +52,21 @@ def model_errors(loop_model, loop, first_error, cycles):
     return loop_model.simulate(loop, cycles, error=first_error * period) / period
 
 
+def dtc_quantization(codes, residues, delays, zero_delay, period):
+    """The DTC's own quantization at each sample, as a share of the period: the delay that its code
+    gave less the delay that its residue stands for, (1 - r) periods over the code 0 delay."""
+    codes = _finite(codes, "codes")
+    residues = _finite(residues, "residues")
+    delays = _finite(delays, "delays")
+    if not codes.size == residues.size == delays.size:
+        raise ValueError("codes, residues and delays differ in length")
+    if np.any((residues < 0) | (residues >= 1)):
+        raise ValueError("a residue lies outside 0 to 1")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    return (delays - zero_delay - (1 - residues) * period) / period
+
+
 # WINDOW CHECK
 
 def window_delays(ckp_rise, ckp_fall, openings, closings):

@@ -108,6 +108,33 @@ def test_model_errors_start_and_scale():
         settlemeas.model_errors(loop_model, moving, np.nan, 6)
 
 
+def test_dtc_quantization_known_answer():
+    lsb = 28.7e-12
+    codes = np.array([50, 3, 6])
+    residues = np.array([0.0, 0.9375, 0.875])
+    delays = 1.44e-9 + lsb * codes
+    q = settlemeas.dtc_quantization(codes, residues, delays, 1.44e-9, PERIOD)
+    assert q == pytest.approx((lsb * codes - (1 - residues) * PERIOD) / PERIOD)
+    assert q[0] == pytest.approx((50 * lsb - PERIOD) / PERIOD)
+    assert -0.02 < q[1] < 0
+
+
+def test_dtc_quantization_late_code_reads_positive():
+    exact = settlemeas.dtc_quantization([10], [0.5], [1e-9 + 0.5 * PERIOD], 1e-9, PERIOD)
+    late = settlemeas.dtc_quantization([11], [0.5], [1e-9 + 0.5 * PERIOD + 20e-12], 1e-9, PERIOD)
+    assert exact[0] == pytest.approx(0.0, abs=1e-12)
+    assert late[0] == pytest.approx(20e-12 / PERIOD)
+
+
+def test_dtc_quantization_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        settlemeas.dtc_quantization([1, 2], [0.1], [1e-9, 1.1e-9], 1e-9, PERIOD)
+    with pytest.raises(ValueError):
+        settlemeas.dtc_quantization([1], [1.2], [1e-9], 1e-9, PERIOD)
+    with pytest.raises(ValueError):
+        settlemeas.dtc_quantization([1], [0.2], [np.nan], 1e-9, PERIOD)
+
+
 # WINDOW CHECK
 
 def test_window_delays_known_answer():
