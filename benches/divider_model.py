@@ -63,10 +63,19 @@ def arming_edges(first, moduli, edges):
     return found
 
 
-def first_count(frequency, arming, phase0, offset):
-    """ckn edges from the start up to the one at or before `arming` on a ring of this frequency,
+def release_time(frequency, phase0, offset, earliest=20e-12):
+    """Middle of the first stretch, no sooner than `earliest`, in which a ring node with this start
+    phase and offset is low. The node's low stretch is centred three quarters of a cycle after its
+    rising edge."""
+    cycles = math.ceil(frequency * earliest + phase0 - offset + 0.25)
+    return (cycles - 0.25 - phase0 + offset) / frequency
+
+
+def first_count(frequency, arming, phase0, offset, since=0.0):
+    """ckn edges after `since` up to the one at or before `arming` on a ring of this frequency,
     start phase and node offset."""
-    count = math.floor(frequency * arming + phase0 - offset + 1e-6) - math.floor(phase0 - offset)
+    count = (math.floor(frequency * arming + phase0 - offset + 1e-6)
+             - math.floor(frequency * since + phase0 - offset))
     if count < 1:
         raise SimulationFailed("the first window would be armed before the first ckn edge")
     return count

@@ -4,10 +4,11 @@ import time
 
 import numpy as np
 
+import loopdeck
 import pllmeas
 import replay
 import settlemeas
-from divider_model import FIRST_RUN, first_count, state_table
+from divider_model import FIRST_RUN, first_count, release_time, state_table
 from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, FRAC, HELD_DELAY, LOGIC_OUTPUTS, ROOT,
                       STARTED, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic,
                       core_ports, deck_head, launched_codes, log, logic_parameters, model_module, phase_offset,
@@ -73,10 +74,11 @@ def settle_run(start_error):
     opening = (math.floor(F_VCO * target + phase0 - ckp) + ckp - phase0) / F_VCO
     if opening + fit.open_delay > target:
         opening -= T_VCO
-    count = first_count(F_VCO, opening - T_VCO / 2, phase0, ckn)
+    release = release_time(F_VCO, phase0, ckn)
+    count = first_count(F_VCO, opening - T_VCO / 2, phase0, ckn, since=release)
     stop = first + MAX_CYCLES * T_REF + JUDGE_AFTER
     log(f"settling run: at most {MAX_CYCLES} cycles, start {start_error:+.3f} of a period, "
-        f"window armed on ckn edge {count}")
+        f"window armed on ckn edge {count} after the divider's reset at {release * 1e12:.0f} ps")
 
     # BEHAVIOURAL BLOCKS
     rise = 0.693 / math.sin(math.pi * fit.rise / T_VCO)
@@ -86,8 +88,12 @@ def settle_run(start_error):
     slope = oscillator.slope(x) / f0
     curve = oscillator.fit[2] * (1 + oscillator.load_shift) / f0
     edge = fit.win_rise / 0.6
-    if fit.open_delay - edge / 2 < 3 * GATE_EDGE + 2e-12 + 14e-12:
-        raise SimulationFailed(f"the window opens {fit.open_delay * 1e12:.0f} ps after ckp, before its gate is up")
+    # The gate follows ckp through a bridge and a flop, and lands up to a step late. It must be up
+    # before the window starts to open.
+    gate_up = 3e-12 + loopdeck.MAX_STEP + GATE_EDGE
+    if fit.open_delay - edge / 2 < gate_up:
+        raise SimulationFailed(f"the window starts to open {(fit.open_delay - edge / 2) * 1e12:.0f} ps after ckp, "
+                               f"before its gate is up")
     (WORK / STATE_FILE).write_text(state_table(count))
     vvp = build_logic("loop_progress", "loop_progress", [ROOT / "benches" / "cosim" / "loop_logic.v",
                                                          ROOT / "benches" / "behavioural" / "loop_progress.v"],
@@ -128,9 +134,13 @@ def settle_run(start_error):
         ".model low d_pulldown",
         f'.model logic d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
         "alow g_low low",
+        # The divider is held in reset until ckn is first low, because the operating point can
+        # pass it an edge when ckn starts high.
+        f"vdivreset divider_reset 0 pwl(0 {VDD} {release:.4e} {VDD} {release + 10e-12:.4e} 0)",
+        "abreset [divider_reset] [g_reset] bridge_in",
         f"abring [{divider['ckp']} {divider['ckn']}] [g_ckp g_ckn] ring_in",
-        "adivider [g_m0 g_m1 g_m2] g_ckn g_low [g_armed g_divout] divider_count",
-        "aopened g_armed g_ckp g_low g_low g_opened g_opened_n arming",
+        "adivider [g_m0 g_m1 g_m2] g_ckn g_reset [g_armed g_divout] divider_count",
+        "aopened g_armed g_ckp g_low g_reset g_opened g_opened_n arming",
         "abgate [g_opened] [window_gate] gate_out",
         "abdiv [g_divout] [div_logic] level_out",
         "abin [ref_logic sign hit_logic edge_lo edge_hi] [g_ref g_sign g_hit g_lo g_hi] bridge_in",

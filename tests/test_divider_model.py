@@ -50,8 +50,23 @@ def test_first_count_known_answer():
     # ckn crossings at 0.375, 1.375, ... ns on a 1 GHz ring with the node three eighths on
     assert divider_model.first_count(1e9, 10.0e-9, 0.0, 0.375) == 10
     assert divider_model.first_count(1e9, 9.3e-9, 0.0, 0.375) == 9
+    assert divider_model.first_count(1e9, 10.0e-9, 0.0, 0.375, since=0.125e-9) == 10
+    assert divider_model.first_count(1e9, 10.0e-9, 0.0, 0.375, since=1.125e-9) == 9
     with pytest.raises(SimulationFailed):
         divider_model.first_count(1e9, 0.2e-9, 0.0, 0.375)
+
+
+def test_release_in_the_first_low_stretch():
+    # node rising at 0.375 ns: low from -0.125 to 0.375 ns, lowest at 0.125 ns
+    assert divider_model.release_time(1e9, 0.0, 0.375) == pytest.approx(0.125e-9)
+    # node rising at 0.1 ns (start phase 0.275): lowest at -0.15 ns, so the next stretch
+    assert divider_model.release_time(1e9, 0.275, 0.375) == pytest.approx(0.85e-9)
+    # node lowest at 10 ps, before the earliest release
+    assert divider_model.release_time(1e9, 0.115, 0.375) == pytest.approx(1.01e-9)
+    for phase0 in np.linspace(0, 1, 17):
+        release = divider_model.release_time(1e9, phase0, 0.875)
+        assert 20e-12 <= release < 1.02e-9
+        assert np.sin(2 * np.pi * (1e9 * release + phase0 - 0.875)) == pytest.approx(-1.0)
 
 
 # STATE FILE
