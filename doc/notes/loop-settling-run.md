@@ -94,7 +94,7 @@ We cut decks to 65 or 105 ns and ran them alone in batch, each from a deck that 
 | Deck | Run | Time points | Iterations | Processor (s) | s/ns | Reversals |
 | --- | --- | --- | --- | --- | --- | --- |
 | as found, 65 ns | base_65 | 5212 | 19467 | 110.6 | 1.70 | 3 |
-| divider and window as XSPICE events, window through a dac_bridge, 65 ns | xdiv_65 | 5167 | 19301 | 106.6 | 1.64 | 0 |
+| divider and window as XSPICE events, window through a dac_bridge, `loop_progress` alone in `d_cosim`, buffer to `div_logic` left out, 65 ns | xdiv_65 | 5167 | 19301 | 106.6 | 1.64 | 0 |
 | the same with `set xtrtol=7`, 65 ns | xtrtol_65 | 4738 | 17911 | 75.6 | 1.16 | 0 |
 | as found, 105 ns | base_105 | 8417 | 31481 | 138.5 | 1.32 | 5 |
 | window from the ring's phase, ladder flags, 105 ns | new_105 | 8351 | 31220 | 124.3 | 1.18 | 0 |
