@@ -224,8 +224,8 @@ class Oscillator:
 def find_oscillator():
     """Band and vctrl from the oscillator alone. The period is interpolated between the bands measured
     so far, which places the channel within a band or two, and the search ends when two adjacent
-    bands bracket it at vmid. The slower of the two is then measured at two more control voltages,
-    and once long enough at the channel to leave the regulator and the band plates settled."""
+    bands bracket it at vmid. The slower of the two is then measured at three control voltages and
+    at the channel, each long enough to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
     plate_fit = Plates()
@@ -265,12 +265,15 @@ def find_oscillator():
     # settles at or above vmid, where the fine tuning has its gain.
     best = high
 
+    # TUNING CURVE
+    # Each point runs as long as the settled run, because the regulator starts from the state of
+    # the band run's load and recovers over some hundred nanoseconds. In 30 ns runs at tt the
+    # points at 0.9 and 1.0 V read 0.15% and 0.39% low, which cut the slope at the channel.
     state = regulator_state([measured[best][1]])[0]
-    others = [vctrl for vctrl in VCTRL_PROBES if vctrl != VMID]
-    runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit)
-                        for index, vctrl in enumerate(others)])
-    results = {vctrl: run[0][0] for vctrl, run in zip(others, runs)}
-    results[VMID] = measured[best]
+    runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit,
+                                                                    run=SETTLED_RUN)
+                        for index, vctrl in enumerate(VCTRL_PROBES)])
+    results = {vctrl: run[0][0] for vctrl, run in zip(VCTRL_PROBES, runs)}
     frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
     currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
     fit = np.polyfit(np.array(VCTRL_PROBES) - VMID, frequencies, 2)[::-1]

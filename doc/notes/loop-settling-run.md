@@ -33,13 +33,18 @@ The DTC's first-order shaped quantization moves each sampled error by up to one 
 
 ## Presets
 
-The presets are those of the note on the two loop runs, with three changes:
+The presets are those of the note on the two loop runs, with four changes:
 
-- The three first band probes run side by side, and so do the later pairs and the two tuning points, each a single-threaded ngspice. Band 31 then starts on the default plate fit, because band 0 measures the plates in the same round. It only steers the search.
+- The three first band probes run side by side, and so do the later pairs, each a single-threaded ngspice. Band 31 then starts on the default plate fit, because band 0 measures the plates in the same round. It only steers the search.
+- The tuning curve is measured at 0.8, 0.9 and 1.0 V in three runs side by side, each 150 ns long like the settled run, instead of two 30 ns runs beside the band probe at 0.8 V.
 - The fit run fires the DTC at 2, 22 and 42 ns (codes 0, 127 and 64) and ends at 48 ns instead of 62 ns. That leaves a window late enough for the transistor run to align its first reference edge (22 ns plus a DTC delay). The DTC delays at tt came out identical to the 62 ns run (1.4420, 5.0903 and 3.2767 ns, build/base_tt and build/st2_tt).
 - The first fit run is placed with a load shift of -90 ppm, the value measured at tt (build/base_tt), in place of +560 ppm. It was not repeated at any corner.
 
-The fit run's ring slows by 2 to 3 ppm a ns over its whole length at tt, and the load shift read over 10 to 48 ns is about 17 ppm above the one read over 10 to 62 ns. The tuning runs at 0.9 and 1.0 V still drift by -429 and -964 ppm between their last two 10 ns at tt, because their regulator starts from the state of the 0.8 V run.
+The tuning points were lengthened after the runs in build/st3 and build/st4. Each oscillator run starts its regulator from the operating point at the load of an earlier run, and vreg then dips by up to 3.3 mV and recovers over some hundred nanoseconds. At tt the 30 ns runs read band 8 at 0.8 V 0.72% high (682.80 against 677.87 MHz over the last 20 ns of a 150 ns run) and at 0.9 and 1.0 V 0.15% and 0.39% low (build/speed/tune150 and build/st5_tt). The curve's slope at the channel was therefore 168.4 MHz/V where the settled points give 211.7 MHz/V, and the behavioural ring ran with a fifth too little gain. With its regulator started at its own load, a 1.0 V run still read 0.05% low over its first 30 ns.
+
+The band probes keep their 30 ns, which leaves the band choice open at tt. Band 7 at 0.8 V reads 697.69 MHz in its probe and 696.72 MHz over the last 20 ns of a 150 ns run, 223 ppm under the channel, so the settled ring would take band 7 at about 0.80 V where the bench takes band 8 at 0.889 V. The fit run then puts every load of the top 230 ppm above the oscillator alone, which brings band 7 to within 10 ppm of the channel. Either band holds the channel, and we kept the search as it was.
+
+The fit run's ring slows by 2 to 3 ppm a ns over its whole length at tt, and the load shift read over 10 to 48 ns is about 17 ppm above the one read over 10 to 62 ns.
 
 ## Runs
 
