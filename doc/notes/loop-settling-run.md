@@ -38,9 +38,9 @@ The presets are those of the note on the two loop runs, with four changes:
 - The three first band probes run side by side, and so do the later pairs, each a single-threaded ngspice. Band 31 then starts on the default plate fit, because band 0 measures the plates in the same round. It only steers the search.
 - The tuning curve is measured at 0.8, 0.9 and 1.0 V in three runs side by side, each 150 ns long like the settled run, instead of two 30 ns runs beside the band probe at 0.8 V.
 - The fit run fires the DTC at 2, 22 and 42 ns (codes 0, 127 and 64) and ends at 48 ns instead of 62 ns. That leaves a window late enough for the transistor run to align its first reference edge (22 ns plus a DTC delay). The DTC delays at tt came out identical to the 62 ns run (1.4420, 5.0903 and 3.2767 ns, build/base_tt and build/st2_tt).
-- The first fit run is placed with a load shift of -90 ppm, the value measured at tt (build/base_tt), in place of +560 ppm. It was not repeated at any corner.
+- The first fit run is placed with a load shift of -90 ppm, the value measured at tt (build/base_tt), in place of +560 ppm. With the settled tuning points the shift reads +230, +327 and +240 ppm at tt, ss_cold and ff_hot (build/st5_*), so the fit runs about 1 mV from the preset it gives. It was not repeated at any corner.
 
-The tuning points were lengthened after the runs in build/st3 and build/st4. Each oscillator run starts its regulator from the operating point at the load of an earlier run, and vreg then dips by up to 3.3 mV and recovers over some hundred nanoseconds. At tt the 30 ns runs read band 8 at 0.8 V 0.72% high (682.80 against 677.87 MHz over the last 20 ns of a 150 ns run) and at 0.9 and 1.0 V 0.15% and 0.39% low (build/speed/tune150 and build/st5_tt). The curve's slope at the channel was therefore 168.4 MHz/V where the settled points give 211.7 MHz/V, and the behavioural ring ran with a fifth too little gain. With its regulator started at its own load, a 1.0 V run still read 0.05% low over its first 30 ns.
+The tuning points were lengthened after the runs in build/st3_* and build/st4_*. Each oscillator run starts its regulator from the operating point at the load of an earlier run, and vreg then dips by up to 3.3 mV and recovers over some hundred nanoseconds. At tt the 30 ns runs read band 8 at 0.8 V 0.72% high (682.80 against 677.87 MHz over the last 20 ns of a 150 ns run) and at 0.9 and 1.0 V 0.15% and 0.39% low (build/speed/tune150 and build/st5_tt). The curve's slope at the channel was therefore 168.4 MHz/V where the settled points give 211.7 MHz/V, and the behavioural ring ran with a fifth too little gain. With its regulator started at its own load, a 1.0 V run still read 0.05% low over its first 30 ns.
 
 The band probes keep their 30 ns, which leaves the band choice open at tt. Band 7 at 0.8 V reads 697.69 MHz in its probe and 696.72 MHz over the last 20 ns of a 150 ns run, 223 ppm under the channel, so the settled ring would take band 7 at about 0.80 V where the bench takes band 8 at 0.889 V. The fit run then puts every load of the top 230 ppm above the oscillator alone, which brings band 7 to within 10 ppm of the channel. Either band holds the channel, and we kept the search as it was.
 
@@ -52,27 +52,28 @@ All figures are from the schematic. The machine was shared with other benches, a
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| run folder | build/st4_tt | build/st4_ss_cold | build/st4_ff_hot |
+| run folder | build/st5_tt | build/st5_ss_cold | build/st5_ff_hot |
 | locked | 1 | 1 | 1 |
-| cycles run | 26 | 28 | 27 |
-| settle_ns | 519.5 | 559.7 | 539.6 |
+| cycles run | 23 | 28 | 23 |
+| settle_ns | 459.2 | 559.7 | 459.2 |
 | first sampled error (% of the period) | +4.93 | +5.12 | +4.90 |
-| worst error of the 16 cycles (%) | +2.60 | -2.10 | -2.45 |
-| drift between the two halves (%) | -0.41 | -0.32 | -0.44 |
-| mean frequency (ppm) | -71 | -50 | -53 |
+| worst error of the 16 cycles (%) | +2.27 | -2.22 | -2.45 |
+| drift between the two halves (%) | -0.39 | -0.08 | -0.47 |
+| mean frequency (ppm) | -87 | -31 | -84 |
 | window, count and helper misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | cosim_reversals | 0 | 0 | 0 |
-| replay_differences (instants compared) | 0 (81) | 0 (87) | 0 (84) |
-| model_distance_pct (rms) | -3.97 (1.43) | -2.61 (0.99) | +2.29 (1.19) |
-| model_distance_net_pct (rms) | -1.04 (0.67) | +0.18 (0.09) | +1.00 (0.65) |
-| presets_minutes | 2.41 | 3.24 | 2.31 |
-| deck_seconds_per_ns | 1.25 | 0.99 | 1.06 |
-| run_minutes | 14.0 | 13.1 | 12.5 |
-| processor_minutes | 14.4 | 13.6 | 12.9 |
+| replay_differences (instants compared) | 0 (72) | 0 (87) | 0 (72) |
+| model_distance_pct (rms) | -3.97 (1.38) | -2.62 (0.99) | -2.10 (1.17) |
+| model_distance_net_pct (rms) | -1.07 (0.69) | +0.19 (0.08) | +1.02 (0.64) |
+| ring gain at the preset (MHz/V) | 211.7 | 202.9 | 219.6 |
+| presets_minutes | 3.07 | 2.96 | 2.52 |
+| deck_seconds_per_ns | 0.96 | 0.90 | 0.92 |
+| run_minutes | 11.0 | 11.9 | 10.1 |
+| processor_minutes | 12.4 | 13.2 | 11.4 |
 
-The presets as they were took 3.6 minutes at tt on the same machine, 2.0 of them in the 62 ns fit run (build/base_tt). The fit run of 48 ns took 1.3 to 1.9 minutes in the runs above. A run that does not lock goes on to 38 cycles, which took 16.1 minutes at ss_cold (build/st3_ss_cold, below).
+The presets as they were took 3.6 minutes at tt on the same machine, 2.0 of them in the 62 ns fit run (build/base_tt). The fit run of 48 ns took 1.2 to 1.9 minutes in the runs here. A run that does not lock goes on to 38 cycles, which took 16.1 minutes at ss_cold (build/st3_ss_cold, below).
 
-The distance to the model is largest in the first cycles and is mostly the DTC's quantization there. Net of it, the model follows the run within 0.18% of the period at ss_cold. The model's errors pass through zero after about 15 cycles and undershoot to between -0.6% and -0.75% of the period at every corner, while the run's net errors end at +0.1% (tt), -0.7% (ss_cold) and -1.7% (ff_hot). That gives the net distance of about 1% at tt and ff_hot. We did not trace it. The detector's zero (-0.42%, -1.10% and -1.25% of the period) and the age of the model's values are candidates.
+The distance to the model is largest in the first cycles and is mostly the DTC's quantization there. Net of it, the model follows the run within 0.19% of the period at ss_cold. The model's errors pass through zero after 10 to 15 cycles and undershoot to between -0.56% and -0.67% of the period at every corner, while the run's net errors end at +0.2% (tt), -0.6% (ss_cold) and -1.6% (ff_hot). That gives the net distance of about 1% at tt and ff_hot. We did not trace it. The detector's zero (-0.41%, -1.10% and -1.24% of the period) and the age of the model's values are candidates.
 
 Every attempt, at the corner it ran:
 
@@ -82,9 +83,14 @@ Every attempt, at the corner it ran:
 | new deck, first piped run | tt | build/st2_tt | 9.5 | | failed at the first stop, where ngspice reported the pause as an analysis without convergence |
 | pause accepted, flags of three resistors merged | tt | build/st3_tt | 13.6 | 1.17 | locked after 26 cycles, settle_ns 519.5, 0 reversals, 0 replay differences |
 | the same | ss_cold | build/st3_ss_cold | 16.1 | 1.00 | not locked after 38 cycles, first window one ring period early |
-| divider held in reset until ckn is first low | ss_cold | build/st4_ss_cold | 13.1 | 0.99 | locked, table above |
-| the same | ff_hot | build/st4_ff_hot | 12.5 | 1.06 | locked, table above |
-| the same | tt | build/st4_tt | 14.0 | 1.25 | locked, table above, the same figures as build/st3_tt |
+| divider held in reset until ckn is first low | ss_cold | build/st4_ss_cold | 13.1 | 0.99 | locked after 28 cycles, settle_ns 559.7 |
+| the same | ff_hot | build/st4_ff_hot | 12.5 | 1.06 | locked after 27 cycles, settle_ns 539.6 |
+| the same | tt | build/st4_tt | 14.0 | 1.25 | locked, the same figures as build/st3_tt |
+| tuning points of 150 ns | tt | build/st5_tt | 11.0 | 0.96 | locked, table above |
+| the same | ss_cold | build/st5_ss_cold | 11.9 | 0.90 | locked, table above |
+| the same | ff_hot | build/st5_ff_hot | 10.1 | 0.92 | locked, table above |
+
+In build/st4 the ring gain at the preset was 168.4, 174.1 and 176.6 MHz/V at tt, ss_cold and ff_hot. With the gain of the settled tuning points the loop locked 3 and 4 cycles sooner at tt and ff_hot and after the same 28 cycles at ss_cold.
 
 ## Divider start at ss_cold
 
@@ -117,3 +123,5 @@ With XSPICE devices in the deck, ngspice lowers trtol from 7 to 1. Setting it ba
 - A behavioural ring that stays quiet between windows, with a longer step there, was not tried.
 - `set xtrtol=7` was tried and not kept (table above).
 - The fit of the model's detector and filter values was not rerun.
+- The transistor run was not run with the 48 ns fit run. Its alignment rule, applied to the fit data of build/st4_*, finds a window at 42.2, 38.9 and 26.8 ns at tt, ss_cold and ff_hot.
+- The bench was not run in CI beside the other benches. The short decks in the note on the two loop runs took up to 1.8 times the processor time a point measured here, which would put the runs above at 18 to 22 minutes and a run that goes to 38 cycles at about 29.
