@@ -36,9 +36,12 @@ test: env tools rtl rtl-test model
 # MAIN JOB
 # Both loop runs at tt, side by side, with their progress shown as they go and the
 # transistor run's lock transient plotted.
+# The transient is plotted whether or not every row is met, and the target keeps the runs' status.
 lock: env tools rtl
-	benches/follow.sh $(LOCK_OUT) 2 signoff sim -j 2 $(CONFIG) loop settle --corner tt --out $(LOCK_OUT)
-	$(PYTHON) benches/plot_lock.py $(LOCK_OUT)/spec/loop/tt/loop.npz doc/plots/lock_tt.png
+	benches/follow.sh $(LOCK_OUT) 2 signoff sim -j 2 $(CONFIG) loop settle --corner tt --out $(LOCK_OUT); \
+	status=$$?; \
+	$(PYTHON) benches/plot_lock.py $(LOCK_OUT)/spec/loop/tt/loop.npz doc/plots/lock_tt.png || status=1; \
+	exit $$status
 
 # The settling run started 5% of a period early, the other side of the window from sign-off's start.
 lock-early: env tools rtl

@@ -18,8 +18,7 @@ def main(source, target):
     upper.grid(alpha=0.3)
 
     lower.plot((data["dtc"] - start) * 1e9, 100 * data["errors"], ".-", markersize=3, linewidth=0.6)
-    lower.axhline(5, color="grey", linestyle=":")
-    lower.axhline(-5, color="grey", linestyle=":")
+    lower.axhline(0, color="grey", linestyle=":")
     lower.set_ylabel("sampled error (% of T)")
     lower.set_xlabel("time from the first reference edge (ns)")
     lower.grid(alpha=0.3)
