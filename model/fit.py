@@ -18,21 +18,21 @@ from fit_deck import (BIAS, KIT_ACTIVE_LOW, KIT_CELLS, KIT_LIBRARY, KIT_OUTPUTS,
                       eighths, input_gates, instance, instance_nodes, log, mean_between, printed, pwl,
                       read_table, ring_taps, running_integral, steps_of, subckt_ports, top_text)
 from fit_detector import (DTC_CHECK_CODES, DTC_FIT_CODES, DTC_WARMUP, SAMPLER_BURST,  # noqa: E402, F401
-                          SAMPLER_COARSE, SAMPLER_DRIVE_DELAY, SAMPLER_FINE, SAMPLER_PERIODS, SAMPLER_WARMUP,
-                          check_sampler, code_sources, dtc_basis, dtc_table, edge_delays, measure_comparator,
-                          measure_dtc, measure_sampler, sampler_cycles, sampler_offsets, staircase_turn,
-                          tap_bursts)
+                          SAMPLER_CODE, SAMPLER_COARSE, SAMPLER_FINE, SAMPLER_PARTS, SAMPLER_STEP, SAMPLER_WARMUP,
+                          check_sampler, code_sources, dtc_basis, dtc_table, edge_delays, loop_vctrl,
+                          measure_comparator, measure_dtc, measure_sampler, merge_sampler, sampler_cycles,
+                          sampler_offsets, sampler_share, staircase_turn, tap_bursts)
 from fit_ring import (BAND_CHECK, BAND_FIT, HELD, RAMP, RING_STEP, START_SETTLE, STEP_ERROR,  # noqa: E402, F401
                       TUNE_TARGETS, TUNE_VOLTAGES, TYPICAL_SUPPLY_GAIN, Segment, band_periods, band_table,
-                      fit_bands, held_stretch, local_quadratic, measure_bands, measure_tuning, measure_window,
+                      fit_bands, held_stretch, local_quadratic, measure_bands, measure_tuning,
                       plan_frequency, refer_to_supply, regulator_dc, ring_cycles, ring_frequency, ring_loads,
                       ring_run, ring_setting, segment_starts, simplify, supply_gain, tap_waveform,
                       tuning_curve, tuning_segments, window_timing)
 
 # PARTS
 
-PARTS = ["ring", "dtc", "sampler", "comparator", "filter", "helper", "bias", "flags"]
-NEEDS = {"sampler": ["ring"], "comparator": ["sampler"], "bias": ["ring"], "flags": ["ring"]}
+PARTS = ["ring", "dtc", "filter", "sampler", "comparator", "helper", "bias", "flags"]
+NEEDS = {"sampler": ["ring", "dtc", "filter"], "comparator": ["sampler"], "bias": ["ring"], "flags": ["ring"]}
 
 
 def parts_to_run(parts):
@@ -61,22 +61,35 @@ class Step:
         self.needs, self.function = needs, function
 
 
-def fit_steps(parts, early_window):
-    """The steps behind PARTS, in the order in which they start when more than one could. With
-    EARLY_WINDOW the sampler takes the window and tap waveform from a run of the tuning deck's held
-    stretch alone, so that it can start before the tuning ramps end."""
+def sampler_step(part):
+    """One deck of the sampler at the vctrl where the model locks on the loop channel."""
+    # The output's level moved the detector's zero by 0.4 to 0.6% of a period between 0.8 V and the
+    # loop's own vctrl, so the decks hold it where the model locks.
+    def function(setup, found):
+        vctrl = loop_vctrl({**found["bands"], **found["tuning"], **found["filter"]})
+        return measure_sampler(setup, found["tuning"], found["dtc"], vctrl, part)
+    return Step(["bands", "tuning", "dtc", "filter"], function)
+
+
+def merge_step():
+    names = [f"sampler_{part}" for part in range(SAMPLER_PARTS)]
+    return Step(["tuning"] + names,
+                lambda setup, found: merge_sampler([found[name] for name in names], found["tuning"]))
+
+
+def fit_steps(parts):
+    """The steps behind PARTS, in the order in which they start when more than one could. The
+    sampler's decks share its offsets and run side by side where there are jobs for them."""
     chosen = parts_to_run(parts)
-    early = early_window and "sampler" in chosen
-    ring = "window" if early else "tuning"
     steps = {
         "bands": Step([], lambda setup, found: measure_bands(setup)),
-        "window": Step(["bands"], lambda setup, found: measure_window(setup, found["bands"])),
         "tuning": Step(["bands"], lambda setup, found: measure_tuning(setup, found["bands"])),
         "dtc": Step([], lambda setup, found: measure_dtc(setup)),
-        "sampler": Step([ring], lambda setup, found: measure_sampler(setup, found[ring])),
+        "filter": Step([], lambda setup, found: measure_filter(setup)),
+        **{f"sampler_{part}": sampler_step(part) for part in range(SAMPLER_PARTS)},
+        "sampler": merge_step(),
         "comparator": Step(["sampler"],
                            lambda setup, found: measure_comparator(setup, found["sampler"]["held_common"])),
-        "filter": Step([], lambda setup, found: measure_filter(setup)),
         "helper": Step([], lambda setup, found: measure_helper(setup)),
         "bias": Step(["bands"], lambda setup, found: measure_bias(setup, found["bands"]["ring_current"])),
         "flags": Step(["bands"], lambda setup, found: measure_flags(setup, found["bands"]["vreg_final"])),
@@ -84,7 +97,9 @@ def fit_steps(parts, early_window):
     wanted = []
     for part in chosen:
         if part == "ring":
-            wanted += ["bands", "window", "tuning"] if early else ["bands", "tuning"]
+            wanted += ["bands", "tuning"]
+        elif part == "sampler":
+            wanted += [f"sampler_{share}" for share in range(SAMPLER_PARTS)] + ["sampler"]
         else:
             wanted.append(part)
     return {name: steps[name] for name in wanted}
@@ -121,29 +136,18 @@ def run_steps(setup, steps, jobs, found=None):
     return found
 
 
-def same_stretch(window, tuning):
-    """True when the window run gave exactly the values that the tuning run gives."""
-    return all(key in tuning and np.array_equal(window[key], tuning[key]) for key in window)
-
-
 # WHOLE FIT
 
 def measure(setup, parts=PARTS, jobs=1):
     """Run the requested parts and those that they need on up to JOBS parallel ngspice runs, and
     return every value found. The values are merged in the order of PARTS, as a run on one job
     gives them."""
-    steps = fit_steps(parts, early_window=jobs > 1)
+    steps = fit_steps(parts)
     found = run_steps(setup, steps, jobs)
-    if "window" in found and not same_stretch(found["window"], found["tuning"]):
-        # The parameter file must never rest on the window run alone, so the sampler and comparator
-        # run again on the tuning run's own window.
-        log("the window run differs from the tuning run's held stretch, so the sampler runs again")
-        again = fit_steps(["comparator"], early_window=False)
-        found.update(run_steps(setup, again, 1, {name: found[name] for name in ("bands", "tuning")}))
 
     values = {"corner": setup.corner, "vdd": setup.vdd, "t_ref": T_REF, "ring_v_mid": V_MID}
     for name in steps:
-        if name != "window":
+        if not name.startswith("sampler_"):
             values.update(found[name])
     if "smp_offset" in values:
         values["smp_points"] = len(values["smp_offset"])

@@ -1,7 +1,7 @@
 import numpy as np
 
 import loop
-from fit_deck import (BIAS, LOOP_FREQUENCY, T_REF, V_MID, SimulationFailed, bias_loads, clock_source,
+from fit_deck import (BIAS, LOOP_FREQUENCY, T_REF, SimulationFailed, bias_loads, clock_source,
                       control, input_gates, instance, log, pllmeas, pwl, read_table, running_integral,
                       steps_of, subckt_ports)
 
@@ -10,6 +10,9 @@ from fit_deck import (BIAS, LOOP_FREQUENCY, T_REF, V_MID, SimulationFailed, bias
 DTC_FIT_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42, 85]
 DTC_CHECK_CODES = [21, 106]
 DTC_WARMUP = 1
+REFERENCE_PATH = ["xbref ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_4",
+                  "xblog refb 0 0 vdd vdd ref_logic sky130_fd_sc_hd__buf_2", "cwref refb 0 15f",
+                  "xdtc vdd 0 refb c0 c1 c2 c3 c4 c5 c6 ib_dtc refd dtc", "cwrefd refd 0 20f"]
 
 
 def code_sources(setup, codes, falls):
@@ -67,9 +70,7 @@ def measure_dtc(setup):
     lines = setup.head("dtc codes on the detector's loads") + [BIAS] + bias_loads(["ib_ldo", "ib_smp", "ib_cp"])
     lines += clock_source("ref", "ref", rises, T_REF / 2, setup.vdd)
     lines += code_sources(setup, codes, [rise + T_REF / 2 for rise in rises[:-1]])
-    lines += ["xbref ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_4", "xblog refb 0 0 vdd vdd ref_logic sky130_fd_sc_hd__buf_2",
-              "cwref refb 0 15f", "xdtc vdd 0 refb c0 c1 c2 c3 c4 c5 c6 ib_dtc refd dtc", "cwrefd refd 0 20f",
-              "vwin win 0 0"]
+    lines += REFERENCE_PATH + ["vwin win 0 0"]
     for block, pins, prefix in (("sampler", {"smp": "refd", "win": "win"}, "ls"), ("strongarm", {"clk": "refd"}, "lc"),
                                 ("helper", {"refd": "refd", "win": "win"}, "lh")):
         lines += input_gates(setup.all_cells, block, pins, prefix)
@@ -94,10 +95,11 @@ def measure_dtc(setup):
 # SAMPLER AND COMPARATOR
 
 SAMPLER_WARMUP = 2
-SAMPLER_PERIODS = 6
+SAMPLER_PARTS = 3                  # decks that share the offsets, each with its own warm-up
+SAMPLER_CODE = 32                  # DTC code of every cycle
+SAMPLER_STEP = 14e-12              # maximum step of the transistor loop
 SAMPLER_BURST = (2, 1)             # ring periods of tap edges before and after each sampled edge
-SAMPLER_DRIVE_DELAY = 150e-12      # source edge to refd through the buf_4 and its load, tt
-SAMPLER_FINE = (-30e-12, 30e-12, 6e-12)
+SAMPLER_FINE = (-48e-12, 48e-12, 6e-12)
 SAMPLER_COARSE = 50e-12
 
 
@@ -132,6 +134,23 @@ def sampler_offsets(window_open, window_close, period):
     return np.sort(np.concatenate([fine, coarse]))
 
 
+def sampler_share(offsets, part):
+    """The run of ascending offsets that deck PART places, so that neighbouring cycles differ little."""
+    if not 0 <= part < SAMPLER_PARTS:
+        raise ValueError(f"sampler part {part} is outside 0 to {SAMPLER_PARTS - 1}")
+    return np.array_split(np.sort(offsets), SAMPLER_PARTS)[part]
+
+
+def loop_vctrl(values):
+    """vctrl at which the model locks on the loop channel, by its own band rule, from the band
+    table, the tuning curves and the preset level."""
+    names = ("ring_f_band", "ring_tune_band", "ring_tune_v", "ring_tune_ratio", "filter_vmid")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationFailed("the sampler's vctrl needs " + ", ".join(missing))
+    return loop.ring_setting({name: values[name] for name in names}, LOOP_FREQUENCY)[1]
+
+
 def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
     """Per cycle after the warm-up: offset of the DTC edge from the sampled tap crossing, charge
     into vctrl over the cycle, held difference at the comparator's decision, the sign it gave and
@@ -147,7 +166,7 @@ def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
     for k in range(warmup, len(sampled)):
         edge = refd[k]
         sampled_edge = taps[np.argmin(np.abs(taps - sampled[k]))]
-        if abs(sampled_edge - sampled[k]) > 0.02 * cycle:
+        if abs(sampled_edge - sampled[k]) > 1 / (8 * LOOP_FREQUENCY):
             raise SimulationFailed("sampler: the tap crossing is not where the source put it")
         decision = decide[decide > edge][0]
         delivered = float(np.diff(np.interp([edge - 0.5e-9, edge + cycle - 0.5e-9], time_axis, charge))[0])
@@ -175,22 +194,30 @@ def check_sampler(rows, window_open, window_close):
     return zero
 
 
-def measure_sampler(setup, ring, vctrl=V_MID):
+def measure_sampler(setup, ring, dtc, vctrl, part):
     """Charge into vctrl, held difference and sign against the DTC edge's offset from the sampled
-    ring edge. The taps replay the loaded ring's own waveform at the loop channel in bursts about
-    each sampled edge, and the window sits where the divider put it in the same ring run. A kit
-    buf_4 gives the DTC edge, so that a cycle lasts six ring periods in place of a reference period."""
+    ring edge, for the offsets of one PART. The taps replay the loaded ring's own waveform at the
+    loop channel in bursts about each sampled edge, and the window sits where the divider put it
+    in the same ring run. Returns the rows of sampler_cycles and the vctrl they were taken at."""
     period = 1 / LOOP_FREQUENCY
     window_open, window_close = ring["window_rise"], ring["window_fall"]
-    offsets = np.concatenate([np.zeros(SAMPLER_WARMUP), sampler_offsets(window_open, window_close, period)])
-    cycle = SAMPLER_PERIODS * period
-    sampled = (np.arange(offsets.size) + 1) * cycle
+    offsets = np.concatenate([np.zeros(SAMPLER_WARMUP),
+                              sampler_share(sampler_offsets(window_open, window_close, period), part)])
+    sampled = (np.arange(offsets.size) + 1) * T_REF
+    launch = dtc["dtc_input_delay"] + dtc["dtc_delay"][SAMPLER_CODE]
+    name = f"sampler_{part}"
 
-    lines = setup.head("sampler and comparator against the DTC edge offset") + [f".param vctrl={vctrl}", BIAS]
-    lines += bias_loads(["ib_ldo", "ib_dtc", "ib_cp"])
-    lines += clock_source("refd", "drefd", sampled + offsets - SAMPLER_DRIVE_DELAY, cycle / 2, setup.vdd)
-    lines += ["xdrive drefd 0 0 vdd vdd refd sky130_fd_sc_hd__buf_4", "cwrefd refd 0 20f", "cwwin win 0 10f",
-              f"vsen sen 0 {setup.vdd}", "xbse sen 0 0 vdd vdd smp_en sky130_fd_sc_hd__buf_2", "vout iout 0 {vctrl}"]
+    # The DTC itself drives smp, from a reference of the loop's own period. A kit buf_4 gave refd a
+    # 20-80% rise of 110 to 160 ps against the DTC's 55 to 75 ps, and the smp inverters switch at
+    # their own threshold rather than at half supply, which moved the zero by 0.3 to 1.4% of a
+    # period. Cycles of six ring periods left the transconductor's tail bias and the follower off
+    # their settled levels by up to 0.8 mV and moved the zero by another 0.1 to 0.2%.
+    lines = setup.head(f"sampler and comparator against the DTC edge offset, part {part}")
+    lines += [f".param vctrl={vctrl:.5f}", BIAS] + bias_loads(["ib_ldo", "ib_cp"])
+    lines += clock_source("ref", "ref", sampled + offsets - launch, T_REF / 2, setup.vdd)
+    lines += code_sources(setup, [SAMPLER_CODE], []) + REFERENCE_PATH
+    lines += ["cwwin win 0 10f", f"vsen sen 0 {setup.vdd}", "xbse sen 0 0 vdd vdd smp_en sky130_fd_sc_hd__buf_2",
+              "vout iout 0 {vctrl}"]
     sampler = {"vdd": "vdd", "vss": "0", "tap_p": "tap_p", "tap_n": "tap_n", "smp": "refd", "win": "win",
                "en": "smp_en", "ibias": "ib_smp", "iout": "iout", "held_p": "held_p", "held_n": "held_n"}
     strongarm = {"vdd": "vdd", "vss": "0", "clk": "refd", "inp": "held_p", "inn": "held_n", "out": "sign"}
@@ -206,14 +233,28 @@ def measure_sampler(setup, ring, vctrl=V_MID):
         for at, level in ((centre + window_open, setup.vdd), (centre + window_close, 0.0)):
             points += [(at - edge / 2, points[-1][1]), (at + edge / 2, level)]
     lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
+
+    # At a 50 ps maximum step the DTC edge came 14 ps late and the charge jumped by up to 0.5 fC
+    # between neighbouring offsets, so the deck takes the loop's own step.
     saves = ["v(tap_p)", "v(tap_n)", "v(refd)", "v(win)", "v(held_p)", "v(held_n)", "v(sign)", "v(xcmp.cke)",
              "i(vout)"]
-    lines += [f".tran 20p {sampled[-1] + cycle:.5e} 0 50p"] + control("run", saves, "sampler")
-    setup.run("sampler", lines, ["sampler.txt"])
-    rows = sampler_cycles(read_table(setup, "sampler", saves), sampled, cycle, setup.vdd)
-    zero = check_sampler(rows, window_open, window_close)
-    log(f"sampler: {rows.shape[0]} offsets from {rows[0, 0] * 1e12:.0f} to {rows[-1, 0] * 1e12:.0f} ps, "
-        f"zero at {zero * 1e12:.1f} ps")
+    lines += [f".tran 10p {sampled[-1] + T_REF:.5e} 0 {SAMPLER_STEP:.3e}"] + control("run", saves, name)
+    setup.run(name, lines, [f"{name}.txt"])
+    return {"rows": sampler_cycles(read_table(setup, name, saves), sampled, T_REF, setup.vdd), "vctrl": vctrl}
+
+
+def merge_sampler(parts, ring):
+    """The sampler curves from the rows of every part, checked for polarity inside the window."""
+    vctrl = parts[0]["vctrl"]
+    if any(part["vctrl"] != vctrl for part in parts):
+        raise SimulationFailed("sampler: the parts ran at different vctrl")
+    rows = np.concatenate([part["rows"] for part in parts])
+    rows = rows[np.argsort(rows[:, 0])]
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise SimulationFailed("sampler: two cycles landed on the same offset")
+    zero = check_sampler(rows, ring["window_rise"], ring["window_fall"])
+    log(f"sampler: {rows.shape[0]} offsets from {rows[0, 0] * 1e12:.0f} to {rows[-1, 0] * 1e12:.0f} ps at "
+        f"{vctrl:.4f} V and code {SAMPLER_CODE}, zero at {zero * 1e12:.1f} ps")
     return {"smp_offset": rows[:, 0], "smp_charge": rows[:, 1], "smp_held": rows[:, 2],
             "smp_sign": rows[:, 3].astype(int), "held_common": float(np.median(rows[:, 4]))}
 

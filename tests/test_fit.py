@@ -13,7 +13,7 @@ import fit_deck  # noqa: E402
 # PARTS
 
 def test_parts_bring_their_needs():
-    assert fit.parts_to_run(["comparator"]) == ["ring", "sampler", "comparator"]
+    assert fit.parts_to_run(["comparator"]) == ["ring", "dtc", "filter", "sampler", "comparator"]
     assert fit.parts_to_run(["filter", "dtc"]) == ["dtc", "filter"]
     assert fit.parts_to_run(["flags"]) == ["ring", "flags"]
     with pytest.raises(ValueError):
@@ -28,13 +28,13 @@ def test_entry_keeps_the_names_that_other_code_takes():
 
 
 def test_steps_of_the_whole_fit():
-    early = fit.fit_steps(fit.PARTS, early_window=True)
-    assert list(early) == ["bands", "window", "tuning", "dtc", "sampler", "comparator", "filter", "helper", "bias",
-                           "flags"]
-    assert early["sampler"].needs == ["window"] and early["window"].needs == ["bands"]
-    plain = fit.fit_steps(fit.PARTS, early_window=False)
-    assert "window" not in plain and plain["sampler"].needs == ["tuning"]
-    assert list(fit.fit_steps(["flags"], early_window=True)) == ["bands", "tuning", "flags"]
+    steps = fit.fit_steps(fit.PARTS)
+    assert list(steps) == ["bands", "tuning", "dtc", "filter", "sampler_0", "sampler_1", "sampler_2", "sampler",
+                           "comparator", "helper", "bias", "flags"]
+    for part in range(fit.SAMPLER_PARTS):
+        assert steps[f"sampler_{part}"].needs == ["bands", "tuning", "dtc", "filter"]
+    assert steps["sampler"].needs == ["tuning", "sampler_0", "sampler_1", "sampler_2"]
+    assert list(fit.fit_steps(["flags"])) == ["bands", "tuning", "flags"]
 
 
 # STEPS
@@ -113,39 +113,34 @@ def test_a_step_that_nothing_feeds_fails():
         fit.run_steps(FakeSetup(), {"b": recorder.step("b", ["a"])}, 2)
 
 
-def test_same_stretch():
-    tuning = {"window_rise": -0.4e-9, "tap_values": np.array([[0.1, 1.4], [1.4, 0.1]]), "ring_tune_v": 1}
-    window = {"window_rise": -0.4e-9, "tap_values": tuning["tap_values"].copy()}
-    assert fit.same_stretch(window, tuning)
-    window["tap_values"][1, 0] = np.nextafter(1.4, 2)
-    assert not fit.same_stretch(window, tuning)
-    assert not fit.same_stretch({"window_fall": 0.4e-9}, tuning)
-
-
 # WHOLE FIT
 
-def fake_parts(monkeypatch, window_rise=-0.4e-9):
-    """Measurements that return small known sets, with the sampler noting the window it was given."""
+def fake_parts(monkeypatch):
+    """Measurements that return small known sets, with each sampler deck noting the vctrl and part it
+    was given and giving rows of its own offsets."""
     taken = []
-    stretch = {"window_rise": -0.4e-9, "tap_values": np.array([0.1, 1.4])}
+    stretch = {"window_rise": -0.4e-9, "window_fall": 0.4e-9, "tap_values": np.array([0.1, 1.4])}
 
     def slow(result, seconds=0.02):
         time.sleep(seconds)
         return result
 
-    def sampler(setup, ring):
-        taken.append(ring["window_rise"])
-        return slow({"smp_offset": np.array([-1e-11, 1e-11]), "held_common": 1.5 + ring["window_rise"]})
+    def sampler(setup, ring, dtc, vctrl, part):
+        taken.append((part, vctrl))
+        offsets = np.array([-30e-12, 10e-12, 50e-12]) + part * 1e-12
+        rows = np.column_stack([offsets, -1e-16 * (offsets - 5e-12) / 1e-12, offsets * 1e9, offsets > 5e-12,
+                                np.full(3, 1.5 + ring["window_rise"])])
+        return slow({"rows": rows, "vctrl": vctrl}, 0.02 * (3 - part))
 
     parts = {
-        "measure_bands": lambda setup: slow({"ring_current": 1.4e-3, "vreg_final": 1.5}, 0.05),
-        "measure_window": lambda setup, bands: slow(dict(stretch, window_rise=window_rise)),
+        "measure_bands": lambda setup: slow({"ring_current": 1.4e-3, "vreg_final": 1.5, "ring_f_band": 0.7}, 0.05),
         "measure_tuning": lambda setup, bands: slow({"ring_tune_band": np.array([26, 14, 6]),
                                                      "ring_tune_v": np.array([0.45, 0.8]), **stretch}, 0.1),
         "measure_dtc": lambda setup: slow({"dtc_lsb": 2.9e-11}),
         "measure_sampler": sampler,
+        "loop_vctrl": lambda values: values["ring_f_band"] + values["filter_vmid"] + values["ring_tune_v"][0],
         "measure_comparator": lambda setup, common: slow({"cmp_offset_v": common - 1.5}),
-        "measure_filter": lambda setup: slow({"filter_c1": 4e-11}),
+        "measure_filter": lambda setup: slow({"filter_c1": 4e-11, "filter_vmid": 0.1}),
         "measure_helper": lambda setup: slow({"cp_up_a": 1e-5}),
         "measure_bias": lambda setup, current: slow({"bias_settle": current * 1e-2}),
         "measure_flags": lambda setup, vreg: slow({"flag_low_v": vreg * 0.3}),
@@ -164,15 +159,8 @@ def test_measure_gives_the_same_values_on_any_number_of_jobs(monkeypatch):
     one = fit.measure(FakeSetup(), jobs=1)
     three = fit.measure(FakeSetup(), jobs=3)
     assert same_values(one, three)
-    assert one["smp_points"] == 2 and one["ring_tune_count"] == 3 and one["ring_tune_points"] == 2
+    assert one["smp_points"] == 9 and one["ring_tune_count"] == 3 and one["ring_tune_points"] == 2
+    assert np.all(np.diff(one["smp_offset"]) > 0) and one["smp_offset"][0] == pytest.approx(-30e-12)
     assert one["cmp_offset_v"] == pytest.approx(-0.4e-9)
-    assert taken == [-0.4e-9, -0.4e-9]
-
-
-def test_a_window_run_that_differs_is_not_used(monkeypatch):
-    taken = fake_parts(monkeypatch, window_rise=-0.3e-9)
-    values = fit.measure(FakeSetup(), jobs=3)
-    assert taken == [-0.3e-9, -0.4e-9]
-    assert values["held_common"] == pytest.approx(1.5 - 0.4e-9)
-    assert values["cmp_offset_v"] == pytest.approx(-0.4e-9)
-    assert values["window_rise"] == -0.4e-9
+    assert sorted(taken) == [(part, pytest.approx(1.25)) for part in (0, 0, 1, 1, 2, 2)]
+    assert not any(name.startswith("sampler_") or name == "rows" for name in one)
