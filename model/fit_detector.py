@@ -101,6 +101,7 @@ SAMPLER_STEP = 14e-12              # maximum step of the transistor loop
 SAMPLER_BURST = (2, 1)             # ring periods of tap edges before and after each sampled edge
 SAMPLER_FINE = (-48e-12, 48e-12, 6e-12)
 SAMPLER_COARSE = 50e-12
+SAMPLER_REACH = 150e-12            # window edge to a DTC edge that lies near or beyond it
 
 
 def tap_bursts(times, values, sampled, period):
@@ -132,6 +133,19 @@ def sampler_offsets(window_open, window_close, period):
     coarse = np.arange(window_open - 0.08 * period, window_close + 0.08 * period + SAMPLER_COARSE, SAMPLER_COARSE)
     coarse = coarse[(coarse < fine[0] - SAMPLER_FINE[2]) | (coarse > fine[-1] + SAMPLER_FINE[2])]
     return np.sort(np.concatenate([fine, coarse]))
+
+
+def window_points(sampled, offsets, window_open, window_close, edge, vdd):
+    """PWL points of the window about each SAMPLED edge, where the divider put it, except that it
+    opens or closes SAMPLER_REACH beyond a DTC edge (the sampled edge plus its offset) that lies near
+    or beyond one of its edges."""
+    points = [(0.0, 0.0)]
+    for centre, offset in zip(sampled, offsets):
+        opening = min(window_open, offset - SAMPLER_REACH)
+        closing = max(window_close, offset + SAMPLER_REACH)
+        for at, level in ((centre + opening, vdd), (centre + closing, 0.0)):
+            points += [(at - edge / 2, points[-1][1]), (at + edge / 2, level)]
+    return points
 
 
 def sampler_share(offsets, part):
@@ -227,15 +241,18 @@ def measure_sampler(setup, ring, dtc, vctrl, part):
     bursts = tap_bursts(ring["tap_times"], ring["tap_values"], sampled, period)
     for column, node in enumerate(("tap_p", "tap_n")):
         lines += [f"vs{node} s{node} 0 {pwl(bursts[column])}", f"rs{node} s{node} {node} 100"]
-    edge = ring["window_edge"]
-    points = [(0.0, 0.0)]
-    for centre in sampled:
-        for at, level in ((centre + window_open, setup.vdd), (centre + window_close, 0.0)):
-            points += [(at - edge / 2, points[-1][1]), (at + edge / 2, level)]
+
+    # The model applies its own window, which is wider in time at the lower channels, so the curve
+    # beyond the window of the loop channel must hold the detector's charge and not the window's
+    # cut. A DTC edge near or beyond a window edge therefore gets a window that takes it in.
+    points = window_points(sampled, offsets, window_open, window_close, ring["window_edge"], setup.vdd)
     lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
 
     # At a 50 ps maximum step the DTC edge came 14 ps late and the charge jumped by up to 0.5 fC
-    # between neighbouring offsets, so the deck takes the loop's own step.
+    # between neighbouring offsets, so the deck takes the loop's own step. At the default reltol a
+    # deck at ff_hot stopped with a time step too small just after a falling reference edge. Ten
+    # times tighter it ran through, within 0.031 fC of the same deck with those edges 3 ps later.
+    lines += [".options reltol=1e-4"]
     saves = ["v(tap_p)", "v(tap_n)", "v(refd)", "v(win)", "v(held_p)", "v(held_n)", "v(sign)", "v(xcmp.cke)",
              "i(vout)"]
     lines += [f".tran 10p {sampled[-1] + T_REF:.5e} 0 {SAMPLER_STEP:.3e}"] + control("run", saves, name)

@@ -59,6 +59,21 @@ def test_sampler_offsets_cover_the_window():
     assert np.all(np.diff(offsets) > 0)
 
 
+def test_window_takes_in_edges_near_or_beyond_it():
+    sampled = np.array([20e-9, 40e-9, 60e-9, 80e-9])
+    offsets = np.array([0.0, -600e-12, 500e-12, 300e-12])
+    points = fit_detector.window_points(sampled, offsets, -400e-12, 350e-12, 100e-12, 1.8)
+    times, levels = np.array(points).T
+    assert np.all(np.diff(times) > 0)
+    rises = fit_detector.pllmeas.crossings(times, levels, 0.9)
+    falls = fit_detector.pllmeas.crossings(times, levels, 0.9, rising=False)
+    reach = fit_detector.SAMPLER_REACH
+    assert rises - sampled == pytest.approx([-400e-12, -600e-12 - reach, -400e-12, -400e-12], abs=1e-15)
+    assert falls - sampled == pytest.approx([350e-12, 350e-12, 500e-12 + reach, 300e-12 + reach], abs=1e-15)
+    # every DTC edge finds the window high
+    assert np.all(np.interp(sampled + offsets, times, levels) == 1.8)
+
+
 def test_sampler_shares_place_every_offset_once():
     offsets = np.linspace(-500e-12, 500e-12, 37)[::-1]
     shares = [fit_detector.sampler_share(offsets, part) for part in range(fit_detector.SAMPLER_PARTS)]
