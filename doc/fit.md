@@ -10,14 +10,14 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 | --- | --- | --- | --- |
 | ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | two transients at 25 ps: 11 bands at 0.8 V, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*` and the tap waveform |
 | dtc | bias, the top's reference buffer, DTC, and the input gates of sampler, comparator and helper on its output | 17 reference cycles at 50 MHz, trtol 0.2 | `dtc_delay_*` |
-| sampler | bias, sampler and comparator as themselves, a kit buf_4 for the DTC edge, taps replaying the ring, window as the divider places it | 32 to 34 cycles of six ring periods | `smp_*` |
-| comparator | StrongARM with 2 kOhm and 50 fF on each input | a staircase of 61 decisions, then 41 finer ones | `cmp_offset_v` |
 | filter | filter and bias | AC from 1 kHz to 100 MHz at 0.8 V, and the operating point | `filter_r`, `filter_c1`, `filter_c2`, `filter_vmid` |
+| sampler | bias, the top's reference buffer and DTC at code 32, sampler and comparator as themselves, the helper's input gates, taps replaying the ring, window as the divider places it | three decks of 14 or 15 reference cycles at a 14 ps maximum step and reltol 1e-4 | `smp_*` |
+| comparator | StrongARM with 2 kOhm and 50 fF on each input | a staircase of 61 decisions, then 41 finer ones | `cmp_offset_v` |
 | helper | helper and bias | four edges at 50 MHz: inside the window to clear the flops, 6 ns early, 6 ns late and inside again | `cp_up_a`, `cp_dn_a` |
 | bias | bias, regulator with the ring's current as a resistor, and the preset filter | 40 us from the enables | `bias_settle` |
 | flags | flag block on vreg at the regulator's operating point | DC sweeps of vctrl from 0.3 to 0.6 V and from 1.0 to 1.3 V | `flag_low_v`, `flag_high_v` |
 
-`python3 model/fit.py --parts ring,dtc` runs some parts and those that they need (the sampler needs the ring, the comparator the sampler). Only a whole fit writes a parameter file. The ring part also offers two functions to other benches:
+`python3 model/fit.py --parts ring,dtc` runs some parts and those that they need (the sampler needs the ring, the DTC and the filter, the comparator the sampler). Only a whole fit writes a parameter file. The ring part also offers two functions to other benches:
 
 - `ring_frequency(setup, band, vctrl)` gives the frequency of the loaded ring with the regulator settled, from one short run. With `seen_at` it gives what a run at that maximum step reads instead.
 - `ring_setting(setup, values, target)` starts from the band and vctrl that a parameter set predicts and searches vctrl with `ring_frequency` until the ring is within 30 ppm of the target.
@@ -33,15 +33,15 @@ On one job, the default, the runs go one after another in the order of the table
 | Run | Takes |
 | --- | --- |
 | bands, then the regulator's operating point | |
-| window | band table and ring loads from the band run |
 | tuning | band table and ring loads from the band run |
-| dtc, filter, helper | |
-| sampler | window timing and tap waveform from the window run |
+| dtc, filter | |
+| sampler, three decks | window timing, tap waveform and tuning curves from the tuning run, band table, the DTC's delay at code 32, preset level |
 | comparator | held common mode from the sampler |
+| helper | |
 | bias | ring current from the band run |
 | flags | vreg at the regulator's operating point |
 
-The window run is the tuning deck stopped 1 ns after its held stretch, so that the sampler can start while the tuning ramps still run. ngspice takes the same time points in both decks up to that stop, and the two give the same window timing and tap waveform. Once both have ended, the fit compares every value of the window run with the tuning run's. If one differs, the window run is dropped and the sampler and comparator run again on the tuning run's values. A fit on one job makes no window run.
+The sampler runs at the vctrl where the model locks on the loop channel, so it waits for the tuning run. Its offsets are shared between three decks, each with its own warm-up, which go side by side on three jobs, and the curves are put together once all three have ended.
 
 Each run returns its own values, and they are merged in the order of a one-job run, so the parameter file does not depend on the number of jobs. The first run that fails ends those still running, and the fit fails.
 
@@ -79,7 +79,11 @@ Sixteen codes are measured: 0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42 and 8
 
 ## Sampler and comparator
 
-The DTC edge is placed at offsets from the sampled tap crossing: 6 ps steps within 30 ps of zero for the gain, and 50 ps steps from 8% of a period before the window opens to 8% after it closes. Each cycle lasts six ring periods. The taps replay the ring's waveform for two periods before and one after each sampled edge and hold at tap_p's low plateau in between, because the sampler's tap path keeps no state beyond the last two edges. The window edges sit where the ring run found them, with the rise time measured there. The charge is read from the sampler's own output source at 0.8 V over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
+The DTC edge is placed at offsets from the sampled tap crossing: 6 ps steps within 48 ps of zero for the gain, and 50 ps steps from 8% of a period before the window opens to 8% after it closes. The edge comes from the DTC itself at code 32, launched through the top's reference buffer by a 50 MHz reference, so each cycle lasts a reference period and smp carries the DTC's own edge as in the loop. Each reference edge is placed from the DTC run's delay at that code, and the offset is read from the edges that the deck gives. The taps replay the ring's waveform for two periods before and one after each sampled edge and hold at tap_p's low plateau in between, because the sampler's tap path keeps no state beyond the last two edges. The window edges sit where the ring run found them, with the rise time measured there, except for a DTC edge that lies within 150 ps of a window edge or beyond it. Its window opens or closes 150 ps beyond the DTC edge, because the model applies its own window, which is wider in time at the lower channels, and the curve there must hold the detector's charge rather than the cut of the loop channel's window.
+
+The output is held at the vctrl where the model locks on 696.875 MHz by its own band rule (`loop.ring_setting` on the band table, the tuning curves and `filter_vmid`), and the decks run at the transistor loop's maximum step of 14 ps, with reltol at 1e-4, because one deck at ff_hot stopped with a time step too small at the default. The offsets are shared in ascending runs between three decks, each with two warm-up cycles at zero offset. The charge is read from the sampler's own output source over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
+
+The sampler was measured before with a kit buf_4 for the DTC edge, cycles of six ring periods, the output at 0.8 V and a 50 ps maximum step. That curve put the detector's zero 1.7% of a period from the loop's at ss_cold and gave 0.25 to 0.76 fC rms of error against the loop's charges. The note on the model's detector curve gives the runs.
 
 The comparator's offset comes from a staircase of input differences at the held nodes' common mode, one decision a step. Where the decisions go both ways over more than one step, the middle of that span is written and its width is printed as `fit_cmp_span_mv`.
 
@@ -99,7 +103,7 @@ Each run prints its own errors in the bench log. The figures below are from the 
 | band frequency | 11 bands | 53 bands from the bit-weight fit | fit bands 110 to 490 ppm, held-out bands 590 to 1540 ppm |
 | tuning ratio | every cycle of each ramp | 7 points from a local quadratic | cycles within 90 to 110 ppm of the curve |
 | DTC delay | 16 codes | 112 codes from the bit-weight and bow fit | fit codes 0.5 to 2.2 ps, held-out codes 1.4 to 2.4 ps (under 0.09 LSB) |
-| sampler curve | 30 to 32 offsets | linear between them in the models | |
+| sampler curve | 36 or 37 offsets | linear between them in the models | |
 | filter | 51 AC points | R, C1, C2 | within 0.002% (0.012% with the C1 fault) |
 
 The held-out bands miss by more than the fit bands, and we put most of that down to the regulator rather than to the fit's form. vreg moves by up to 4 mV over the band run, and a supply gain fitted across bands (1.0 to 1.5 /V at the three corners) refers each band to the settled regulator. The tuning ratios are taken on one band each, so that error largely cancels in them.
@@ -175,7 +179,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
-- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out. On three jobs the fit took 4.0 minutes of wall time at tt and the whole bench 4.5, against 5.6 and 7.8 on one job on the same machine, and 4.8 and 5.5 against 6.1 and 7.6 at ss_cold (run folders `build/par2_tt`, `build/orig/build/base_tt`, `build/par_ss_cold` and `build/orig/build/base_ss_cold`, schematic).
-- The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler is whole in its own run, and the DTC edge there comes from a kit buf_4.
+- The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out. On three jobs the fit took 4.0 minutes of wall time at tt and the whole bench 4.5, against 5.6 and 7.8 on one job on the same machine, and 4.8 and 5.5 against 6.1 and 7.6 at ss_cold (run folders `build/par2_tt`, `build/orig/build/base_tt`, `build/par_ss_cold` and `build/orig/build/base_ss_cold`, schematic). With the sampler driven by the DTC in three decks at 14 ps, the fit on three jobs took 5.1, 7.3 and 5.4 minutes of wall time at tt, ss_cold and ff_hot (the whole bench 5.7, 8.0 and 6.1), where main's code took 4.1, 3.2 and 2.6 (5.0, 3.8 and 3.1) on the same machine. The run folders are named in the note on the model's detector curve (schematic).
+- The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler and the DTC are whole in the sampler's run.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.
 - No mismatch is simulated, so the comparator's offset is systematic only.
