@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R10
      - With the code a cycle behind the modulus, the sampled error looks clean while every non-carry DTC edge lands a period outside the window.
      - a lock-breaking slip passes the lock rows
-     - Lock also requires each DTC edge inside the divider window (VCO edges between DTC edges equal the modulus issued) and a silent helper, over 32 cycles.
-     - ``loop`` bench lock check, and ``tests/test_pllmeas.py`` (a count one off on a single cycle fails).
+     - Lock also requires each DTC edge inside the divider window (VCO edges between window openings equal the modulus issued) and a silent helper, on every cycle of the transistor run.
+     - ``pllmeas.loop_lock`` in the ``loop`` bench, and ``tests/test_loop_lock.py`` (a count one off, the modulus a division late, two edges in one window and a window displaced on the cycle with the other modulus each fail).
    * - R11
      - The divider clock and the tap buffer loaded only p0 and n0, which moved the quarter spacing by 5 to 6 ps before mismatch.
      - quadrature
@@ -125,23 +125,23 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - V1
      - A settling run that kept every block but the oscillator and divider as transistors still cost about 26 ms a step, so two starts and the transistor run in sequence would take 110 to 120 minutes a corner.
      - CI over its limit
-     - The runs are separate benches that run side by side, each from its own presets, and the early start moved to the model bench and ``make lock-early``.
-     - Minutes printed by each bench, and CI's own minutes printed last by ``.ci/run``. See F4 for what is not met.
+     - The runs are separate benches that run side by side, each from its own presets, and the early start moved to the model bench and ``make lock-early``. W1 and X3 then cut each run to within its 30-minute bound.
+     - ``run_minutes`` printed by each bench, and CI's own minutes printed last by ``.ci/run``.
    * - V2
      - The behavioural oscillator was fitted to a vco run with stand-in loads, which left the whole top 790 ppm fast, so a transistor run started from the settling state drifted by 5 to 6% of the period in ten cycles.
      - model agreement
-     - The settling run's ring is fitted to a run of ``pll_core`` with every real load, started from the oscillator's settled state (see the note on the two loop runs). The model's start phase and frequency offset are fitted by least squares to the transistor run's ten cycles before the step (``model/step.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_model_step.py``.
+     - The settling run's ring is fitted to a run of ``pll_core`` with every real load, started from the oscillator's settled state at the final preset vctrl (see the note on the loop's transistor run). The model starts from the transistor run's measured state (vctrl, the zero node, the first sampled error and the ring's frequency before the first pulse), as W3 asks.
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py``.
    * - V3
      - Ten cycles started in lock never tested the transistor divider, so a divider that applies the modulus one division late would pass.
      - a broken divider passes both lock rows
-     - Window, count and helper are checked on all 35 transistor cycles, which cover two residue periods with every carry cycle.
-     - ``pllmeas.step_lock`` in the ``loop`` bench, and ``tests/test_pllmeas.py`` (one displaced window at each cycle, the modulus a division late, a count one off, the helper once, a window that closes before the DTC edge).
+     - Window, count and helper are checked on all ten transistor cycles. The modulator starts so that the cycle with the other modulus and the cycles on either side of it lie inside the ten (W10).
+     - ``pllmeas.loop_lock`` in the ``loop`` bench, and ``tests/test_loop_lock.py`` (a window displaced on the cycle with the other modulus, the modulus a division late, a count one off, the helper once and a window that closes at the DTC edge each fail).
    * - V4
      - The largest per-cycle phase difference after a step read only 16.5% for a model with 1.45 times the loop gain.
      - model agreement blind to gain errors
-     - ``step_error_pct`` compares the per-cycle corrections e[k+1] - e[k] over the 25 cycles after the step, as a share of the transistors' first correction.
-     - ``tests/test_agreement.py``: a model with 0.8 and with 1.25 times the loop gain reads between 20% and 40%, over the row's 20%.
+     - The per-cycle comparison was replaced by the fit of W3 and X4, with the loop's proportional gain and the kick's time constant free.
+     - ``tests/test_agreement.py``: 0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone each read over 20%.
    * - W1
      - The plan's transistor run of 10 + 25 cycles and its 32-cycle settling rule cost 52 to 62 processor minutes of ngspice a corner, so both loop benches stopped at their 30-minute bound and no lock row had a figure.
      - no lock row signed off

@@ -93,7 +93,7 @@ The project's own tests (the measurement code, the models and their driver, and 
 
     make test
 
-The main job runs the transistor loop at tt, shows its progress as it goes, and draws its lock transient into `doc/plots/lock_tt.png`. The loop benches need about an hour a corner on one core, more than the 30 minutes that sign-off allows them, so this target and `lock-early` run them from a copy of the configuration with a 120-minute bound:
+The main job runs both loop benches at tt side by side (the transistor run and the settling run, up to six processes), shows their progress as they go, and draws the transistor run's lock transient into `doc/plots/lock_tt.png`. Each bench keeps the 30-minute bound that sign-off gives it:
 
     make lock
 
@@ -121,7 +121,7 @@ Other entry points:
 | `rtl/` | sequencer, band counter, residue modulator, gain trim, register block and the logic top `pll_logic.sv` |
 | `model/` | real-number block models, their fit, the loop's harnesses, `loop.py`, the spur analysis and the model cases |
 | `sw/` | the C bring-up driver |
-| `benches/` | ngspice decks for each block, the loop benches `loop.py`, the measurement module `pllmeas.py`, the behavioural ring and divider, and the `d_cosim` wrapper |
+| `benches/` | ngspice decks for each block; the loop benches' entry `loop.py` with their presets (`presets.py`), transistor run (`transistor.py`), settling run (`settle.py`) and shared deck code (`loopdeck.py`); the measurement module `pllmeas.py`, the behavioural ring and divider, the `d_cosim` wrapper and the logic's replay guard (`replay.py`) |
 | `signoff/` | the loop and DTC sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the models, the logic bench and reset test, RTL testbenches, planted faults and test cases |
 | `doc/` | interfaces, logic, models, fit, design review, design notes and plots |

@@ -1,5 +1,7 @@
 # Loop: the two runs at the three corners
 
+This note records the runs of the earlier loop benches, a transistor run of 35 cycles and a settling run with the divider inside the co-simulation. Both were replaced by the runs in the notes on the loop's transistor run and on the settling run, and the figures below no longer describe the design.
+
 We ran both loop benches at tt, ss_cold and ff_hot on the schematic, six runs side by side, with the benches' 30-minute bound raised to 90 minutes in a copy of the configuration (run folders build/main/settle-CORNER and build/main/loop-CORNER). Neither bench passed at any corner, for three separate reasons.
 
 ## Run time
