@@ -74,8 +74,8 @@ def check_run(data, source="run"):
         raise ValueError(f"{source}: a modulus is not a positive whole number")
     if np.any(run["code"] != np.round(run["code"])) or np.any((run["code"] < 0) | (run["code"] >= loop.DTC_CODES)):
         raise ValueError(f"{source}: a code is outside 0 to {loop.DTC_CODES - 1}")
-    if np.any(np.diff(run["dtc_edge"]) <= loop.PULSE_DELAY):
-        raise ValueError(f"{source}: the DTC edges are not a pulse delay or more apart")
+    if np.any(np.diff(run["dtc_edge"]) <= 0.5 / run["f_ref"]):
+        raise ValueError(f"{source}: the DTC edges are not half a reference period or more apart")
     if np.any(run["frequency"] <= 0):
         raise ValueError(f"{source}: a frequency is not positive")
     return run
@@ -100,15 +100,16 @@ def channel_frequency(run):
 
 def model_cycles(p, run, gain_factor=1.0, tau_factor=1.0):
     """Sampled errors (s) and the frequency of each cycle (Hz) of the model started from the run's
-    state, on the run's own DTC edges and moduli. The factors set R to gain_factor x R and C2 to
-    tau_factor x C2 / gain_factor."""
+    state, on the run's own DTC edges and moduli. The factors set R to gain_factor x R and the
+    capacitance on vctrl to tau_factor x C2 / gain_factor, where C2 takes in the blocks' load."""
     if not gain_factor > 0 or not tau_factor > 0:
         raise ValueError("the factors must be positive")
     f_channel = channel_frequency(run)
     kvco = float(loop.ring_curve(p, run["band"]).derivative()(run["vctrl"]))
     charge = loop.charge_curve(p)
     c1 = p["filter_c1"]
-    c2 = tau_factor * p["filter_c2"] / gain_factor
+    c2 = tau_factor * loop.vctrl_capacitance(p) / gain_factor
+    delay = p["pulse_delay"]
     tau = gain_factor * p["filter_r"] * c1 * c2 / (c1 + c2)
     offset = run["frequency_before"] / f_channel - 1.0
 
@@ -127,7 +128,7 @@ def model_cycles(p, run, gain_factor=1.0, tau_factor=1.0):
 
         # Filter over the cycle, the kick landing a pulse delay after the sample
         area = 0.0
-        for length, injected in ((loop.PULSE_DELAY, 0.0), (span - loop.PULSE_DELAY, charge(error))):
+        for length, injected in ((delay, 0.0), (span - delay, charge(error))):
             v2 += injected / c2
             final = (c1 * v1 + c2 * v2) / (c1 + c2)
             fade = math.exp(-length / tau)

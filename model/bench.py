@@ -25,6 +25,8 @@ def fit_figures(values):
         "fit_dtc_check_ps": values["dtc_check_error"] * 1e12,
         "fit_detector_fc_per_ps": loop.detector_gain(values) * 1e3,
         "fit_detector_zero_ps": loop.detector_zero(values) * 1e12,
+        "fit_pulse_delay_ns": values["pulse_delay"] * 1e9,
+        "fit_vctrl_load_ff": values["vctrl_load_capacitance"] * 1e15,
         "fit_cmp_offset_mv": values["cmp_offset_v"] * 1e3,
         "fit_cmp_span_mv": values["cmp_span_v"] * 1e3,
         "fit_filter_c1_pf": values["filter_c1"] * 1e12,

@@ -20,7 +20,7 @@ module filter (
     // PARAMETERS
     real r;
     real c1;
-    real c2;
+    real c2;                             // C2 and the blocks' load on vctrl
     real tau;                            // R C1 C2 / (C1 + C2)
 
     // STATE
@@ -71,10 +71,11 @@ module filter (
     initial begin
         r   = model_pkg::value("filter_r");
         c1  = model_pkg::value("filter_c1");
-        c2  = model_pkg::value("filter_c2");
+        c2  = model_pkg::value("filter_c2") + model_pkg::value("vctrl_load_capacitance");
         tau = r * c1 * c2 / (c1 + c2);
-        if (r <= 0.0 || c1 <= 0.0 || c2 <= 0.0)
-            $fatal(1, "filter: R, C1 and C2 must be positive");
+        if (r <= 0.0 || c1 <= 0.0 || model_pkg::value("filter_c2") <= 0.0
+            || model_pkg::value("vctrl_load_capacitance") < 0.0)
+            $fatal(1, "filter: R, C1 and C2 must be positive and the load on vctrl not negative");
 
         seg_time     = 0.0;
         seg_count    = 0;

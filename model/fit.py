@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
 import pllmeas  # noqa: E402, F401
 from fit_blocks import (filter_admittance, fit_filter, flag_inputs, measure_bias, measure_filter,  # noqa: E402, F401
-                        measure_flags, measure_helper, settle_time, trip_point)
+                        measure_flags, measure_helper, measure_vctrl_load, settle_time, trip_point,
+                        vctrl_neighbours)
 from fit_deck import (BIAS, KIT_ACTIVE_LOW, KIT_CELLS, KIT_LIBRARY, KIT_OUTPUTS, LOOP_FREQUENCY,  # noqa: E402, F401
                       PHASES, T_REF, V_MID, Setup, SimulationFailed, bias_loads, clock_source, control,
                       eighths, input_gates, instance, instance_nodes, log, mean_between, printed, pwl,
@@ -25,14 +26,16 @@ from fit_detector import (DTC_CHECK_CODES, DTC_FIT_CODES, DTC_WARMUP, SAMPLER_BU
 from fit_ring import (BAND_CHECK, BAND_FIT, HELD, RAMP, RING_STEP, START_SETTLE, STEP_ERROR,  # noqa: E402, F401
                       TUNE_TARGETS, TUNE_VOLTAGES, TYPICAL_SUPPLY_GAIN, Segment, band_periods, band_table,
                       fit_bands, held_stretch, local_quadratic, measure_bands, measure_tuning,
-                      plan_frequency, refer_to_supply, regulator_dc, ring_cycles, ring_frequency, ring_loads,
+                      plan_frequency, ramp_capacitance, refer_to_supply, regulator_dc, ring_cycles,
+                      ring_frequency, ring_loads,
                       ring_run, ring_setting, segment_starts, simplify, supply_gain, tap_waveform,
                       tuning_curve, tuning_segments, window_timing)
 
 # PARTS
 
-PARTS = ["ring", "dtc", "filter", "sampler", "comparator", "helper", "bias", "flags"]
-NEEDS = {"sampler": ["ring", "dtc", "filter"], "comparator": ["sampler"], "bias": ["ring"], "flags": ["ring"]}
+PARTS = ["ring", "dtc", "filter", "sampler", "comparator", "load", "helper", "bias", "flags"]
+NEEDS = {"load": ["ring", "filter"], "sampler": ["ring", "dtc", "filter"], "comparator": ["sampler"],
+         "bias": ["ring"], "flags": ["ring"]}
 
 
 def parts_to_run(parts):
@@ -71,6 +74,14 @@ def sampler_step(part):
     return Step(["bands", "tuning", "dtc", "filter"], function)
 
 
+def load_step():
+    """The load on vctrl beside the filter, at the vctrl where the model locks on the loop channel."""
+    def function(setup, found):
+        vctrl = loop_vctrl({**found["bands"], **found["tuning"], **found["filter"]})
+        return measure_vctrl_load(setup, found["tuning"], vctrl)
+    return Step(["bands", "tuning", "filter"], function)
+
+
 def merge_step():
     names = [f"sampler_{part}" for part in range(SAMPLER_PARTS)]
     return Step(["tuning"] + names,
@@ -86,6 +97,7 @@ def fit_steps(parts):
         "tuning": Step(["bands"], lambda setup, found: measure_tuning(setup, found["bands"])),
         "dtc": Step([], lambda setup, found: measure_dtc(setup)),
         "filter": Step([], lambda setup, found: measure_filter(setup)),
+        "load": load_step(),
         **{f"sampler_{part}": sampler_step(part) for part in range(SAMPLER_PARTS)},
         "sampler": merge_step(),
         "comparator": Step(["sampler"],

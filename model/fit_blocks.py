@@ -3,8 +3,9 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
-from fit_deck import (BIAS, V_MID, SimulationFailed, bias_loads, clock_source, control, log, mean_between,
-                      pllmeas, printed, read_table, running_integral)
+from fit_deck import (BIAS, V_MID, SimulationFailed, bias_loads, clock_source, control, instance, instance_nodes,
+                      log, mean_between, pllmeas, printed, read_table, running_integral, subckt_ports, top_text)
+from fit_ring import local_quadratic
 
 # FILTER
 
@@ -57,6 +58,58 @@ def measure_filter(setup, vctrl=V_MID):
         raise SimulationFailed(f"filter: R, C1 and C2 miss the AC run by {worst * 100:.1f}%")
     return {"filter_r": float(r), "filter_c1": float(c1), "filter_c2": float(c2), "filter_vmid": vmid,
             "filter_fit_error": worst}
+
+
+# LOAD ON VCTRL
+
+RING_RUN_BLOCKS = {"ring", "sampler", "vflags"}   # on vctrl in the fit's ring run
+LOAD_FREQUENCY = 20e6
+
+
+def vctrl_neighbours(top, cells):
+    """The blocks other than the filter, and the capacitors, on the filter's vctrl net in the top."""
+    net = instance_nodes(top, cells, "filter")["vctrl"]
+    blocks, capacitors = [], []
+    for line in top.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")) or net not in words[1:]:
+            continue
+        if words[0].lower().startswith("x"):
+            if words[-1] != "filter":
+                blocks.append(words[-1])
+        elif words[0].lower().startswith("c") and len(words) == 4:
+            capacitors.append(words[3])
+        else:
+            raise SimulationFailed(f"vctrl load: {words[0]} on {net} is neither a block nor a capacitor")
+    unknown = sorted(set(blocks) - RING_RUN_BLOCKS - {"helper"})
+    if unknown:
+        raise SimulationFailed("vctrl load: the fit measures no load of " + ", ".join(unknown))
+    return net, blocks, capacitors
+
+
+def measure_vctrl_load(setup, tuning, vctrl):
+    """Capacitance on vctrl beside the filter at VCTRL: the ring run's load from the tuning ramp
+    (ring, sampler and flags) and an AC run of the rest that the top hangs on vctrl (the helper,
+    enabled and idle, and the wiring capacitors)."""
+    top, cells = top_text(), setup.all_cells
+    net, blocks, capacitors = vctrl_neighbours(top, cells)
+    lines = setup.head("load on vctrl beside the ring run") + [BIAS] + bias_loads(["ib_ldo", "ib_dtc", "ib_smp"])
+    if "helper" in blocks:
+        port = next(port for port, node in instance_nodes(top, cells, "helper").items() if node == net)
+        nodes = {"vdd": "vdd", "vss": "0", "refd": "0", "win": "0", "en": "help_en", "ibias": "ib_cp", port: "vctrl"}
+        lines += [f"vhen hen 0 {setup.vdd}", "xbhe hen 0 0 vdd vdd help_en sky130_fd_sc_hd__buf_2",
+                  instance("xhelp", subckt_ports(cells, "helper"), nodes, "helper")]
+    lines += [f"cw{index} vctrl 0 {value}" for index, value in enumerate(capacitors)]
+    lines += [f"vac vctrl 0 dc {vctrl:.5f} ac 1", ".control", "set num_threads=1", "op",
+              f"ac lin 1 {LOAD_FREQUENCY:.3e} {LOAD_FREQUENCY:.3e}",
+              f"let static_load = -imag(i(vac)) / {2 * np.pi * LOAD_FREQUENCY:.6e}", "print static_load", ".endc"]
+    static = printed(setup.run("vctrl_load", lines), "static_load")
+    ring = local_quadratic(tuning["ring_load_v"], tuning["ring_load"], vctrl)
+    if not static > 0 or not ring > 0:
+        raise SimulationFailed("vctrl load: a load that is not positive")
+    log(f"vctrl load: {(ring + static) * 1e15:.1f} fF at {vctrl:.4f} V, {ring * 1e15:.1f} fF from the ring run "
+        f"and {static * 1e15:.1f} fF from {', '.join(sorted(set(blocks) - RING_RUN_BLOCKS) + ['wiring'])}")
+    return {"vctrl_load_capacitance": ring + static}
 
 
 # HELPER PUMP

@@ -167,8 +167,9 @@ def loop_vctrl(values):
 
 def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
     """Per cycle after the warm-up: offset of the DTC edge from the sampled tap crossing, charge
-    into vctrl over the cycle, held difference at the comparator's decision, the sign it gave and
-    the held common mode. SAMPLED holds the tap crossings as placed, one a cycle."""
+    into vctrl over the cycle, held difference at the comparator's decision, the sign it gave, the
+    held common mode and the first moment of the charge in time from the DTC edge. SAMPLED holds
+    the tap crossings as placed, one a cycle."""
     time_axis, half = data["time"], vdd / 2
     refd = pllmeas.crossings(time_axis, data["v(refd)"], half)
     taps = pllmeas.crossings(time_axis, data["v(tap_p)"] - data["v(tap_n)"], 0.0)
@@ -176,6 +177,7 @@ def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
     if refd.size != len(sampled) or decide.size < len(sampled):
         raise SimulationFailed(f"sampler: {refd.size} DTC edges and {decide.size} decisions for {len(sampled)} cycles")
     charge = running_integral(time_axis, data["i(vout)"])
+    moment = running_integral(time_axis, time_axis * data["i(vout)"])
     rows = []
     for k in range(warmup, len(sampled)):
         edge = refd[k]
@@ -183,11 +185,13 @@ def sampler_cycles(data, sampled, cycle, vdd, warmup=SAMPLER_WARMUP):
         if abs(sampled_edge - sampled[k]) > 1 / (8 * LOOP_FREQUENCY):
             raise SimulationFailed("sampler: the tap crossing is not where the source put it")
         decision = decide[decide > edge][0]
-        delivered = float(np.diff(np.interp([edge - 0.5e-9, edge + cycle - 0.5e-9], time_axis, charge))[0])
+        span = [edge - 0.5e-9, edge + cycle - 0.5e-9]
+        delivered = float(np.diff(np.interp(span, time_axis, charge))[0])
+        first_moment = float(np.diff(np.interp(span, time_axis, moment))[0]) - edge * delivered
         held = np.interp(decision, time_axis, data["v(held_p)"] - data["v(held_n)"])
         common = np.interp(decision, time_axis, 0.5 * (data["v(held_p)"] + data["v(held_n)"]))
         sign = int(np.interp(edge + cycle - 1e-9, time_axis, data["v(sign)"]) > half)
-        rows.append((edge - sampled_edge, delivered, held, sign, common))
+        rows.append((edge - sampled_edge, delivered, held, sign, common, first_moment))
     rows = np.array(sorted(rows))
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise SimulationFailed("sampler: two cycles landed on the same offset")
@@ -260,6 +264,21 @@ def measure_sampler(setup, ring, dtc, vctrl, part):
     return {"rows": sampler_cycles(read_table(setup, name, saves), sampled, T_REF, setup.vdd), "vctrl": vctrl}
 
 
+def pulse_delay(charges, moments):
+    """Time from the DTC edge to the middle of the charge that follows the error: the slope of each
+    cycle's first moment against its charge. A charge that is the same in every cycle, such as the
+    injection at the clock edges or a leakage, moves the intercept and not the slope."""
+    charges, moments = np.asarray(charges, dtype=float), np.asarray(moments, dtype=float)
+    if charges.size < 4 or charges.shape != moments.shape or not np.all(np.isfinite(charges * moments)):
+        raise SimulationFailed("pulse delay: fewer than four cycles, or cycles that are not finite")
+    if np.ptp(charges) <= 0:
+        raise SimulationFailed("pulse delay: every cycle gave the same charge")
+    delay = float(np.polyfit(charges, moments, 1)[0])
+    if not 0 < delay < T_REF / 2:
+        raise SimulationFailed(f"pulse delay: the charge lands {delay * 1e9:.2f} ns after the DTC edge")
+    return delay
+
+
 def merge_sampler(parts, ring):
     """The sampler curves from the rows of every part, checked for polarity inside the window."""
     vctrl = parts[0]["vctrl"]
@@ -270,10 +289,15 @@ def merge_sampler(parts, ring):
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise SimulationFailed("sampler: two cycles landed on the same offset")
     zero = check_sampler(rows, ring["window_rise"], ring["window_fall"])
+
+    # The fine offsets lie in the detector's linear range, where the pulse keeps its shape.
+    fine = np.abs(rows[:, 0]) <= SAMPLER_FINE[1] + SAMPLER_FINE[2] / 2
+    delay = pulse_delay(rows[fine, 1], rows[fine, 5])
     log(f"sampler: {rows.shape[0]} offsets from {rows[0, 0] * 1e12:.0f} to {rows[-1, 0] * 1e12:.0f} ps at "
-        f"{vctrl:.4f} V and code {SAMPLER_CODE}, zero at {zero * 1e12:.1f} ps")
+        f"{vctrl:.4f} V and code {SAMPLER_CODE}, zero at {zero * 1e12:.1f} ps, pulse {delay * 1e9:.3f} ns "
+        "after the DTC edge")
     return {"smp_offset": rows[:, 0], "smp_charge": rows[:, 1], "smp_held": rows[:, 2],
-            "smp_sign": rows[:, 3].astype(int), "held_common": float(np.median(rows[:, 4]))}
+            "smp_sign": rows[:, 3].astype(int), "held_common": float(np.median(rows[:, 4])), "pulse_delay": delay}
 
 
 def staircase_turn(decisions, differences):

@@ -116,7 +116,7 @@ def ring_run(setup, segments, tag, step=RING_STEP, currents=None, until=None):
     loads, taps = ring_loads(setup)
     lines += loads + [".ic " + " ".join(f"v({node})={level}" for node, level in HELD.items())]
     pair = [f"v({taps[name]})" for name in ("tap_p", "tap_n", "ckp", "ckn")]
-    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)"]))
+    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)", "i(vc)"]))
     lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", "rsink vreg sink_r 1e9", "vsink sink_r sink_d 0",
               "xsink sink_d sg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.03 as=2.9 pd=16.32 ps=22.32"]
     if currents:
@@ -312,6 +312,26 @@ def held_stretch(data, taps, starts, segments, vdd):
     return {"tap_times": tap_times, "tap_values": tap_values, **window}
 
 
+def ramp_capacitance(time_axis, current, volts, edges):
+    """Capacitance that a source charges as it ramps vctrl, between each pair of neighbouring ring
+    cycles from EDGES: the step of the source's charge over the step of vctrl, each averaged over a
+    cycle, which takes out the ring's ripple. CURRENT flows into the source's positive terminal.
+    Returns the voltage between the two cycles and the capacitance there."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4 or np.any(np.diff(edges) <= 0) or edges[0] < time_axis[0] or edges[-1] > time_axis[-1]:
+        raise SimulationFailed("vctrl load: fewer than three ring cycles on the ramp")
+    charge = -running_integral(time_axis, current)
+    first, last = edges[:-1], edges[1:]
+    mean_charge = mean_between(time_axis, running_integral(time_axis, charge), first, last)
+    mean_volts = mean_between(time_axis, running_integral(time_axis, volts), first, last)
+    if np.any(np.diff(mean_volts) <= 0):
+        raise SimulationFailed("vctrl load: vctrl does not rise over the ramp")
+    capacitance = np.diff(mean_charge) / np.diff(mean_volts)
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise SimulationFailed("vctrl load: the ramp's source does not charge vctrl")
+    return 0.5 * (mean_volts[1:] + mean_volts[:-1]), capacitance
+
+
 def measure_tuning(setup, bands_result):
     """Tuning curves of the bands nearest 450, 575 and 700 MHz, each from a ramp of vctrl over the
     control window. The 700 MHz band first holds ring_v_mid for a division cycle, which gives the
@@ -330,9 +350,18 @@ def measure_tuning(setup, bands_result):
         + ", ".join(f"{r[0]:.4f}/{r[-1]:.4f}" for r in ratios) + f"; cycles within {max(scatter) * 1e6:.0f} ppm "
         "of the smoothed curves")
 
+    # The 700 MHz band's ramp also gives the load on vctrl of the ring's tuning devices and of the
+    # sampler and flags that hang on it in this run.
+    ramp, begin = segments[1], starts[1]
+    edges = pllmeas.crossings(data["time"], data["tap"], 0.0, rising=True)
+    edges = edges[(edges >= begin + ramp.settle) & (edges <= begin + ramp.settle + ramp.duration)]
+    load_volts, load = ramp_capacitance(data["time"], data["i(vc)"], ramp.vctrl(data["time"] - begin), edges)
+    log(f"tuning: the ring run's load on vctrl is {local_quadratic(load_volts, load, V_MID) * 1e15:.1f} fF "
+        f"at {V_MID:.2f} V, {load.min() * 1e15:.1f} to {load.max() * 1e15:.1f} fF over the ramp")
+
     return {"ring_tune_band": np.array(bands), "ring_tune_v": np.array(TUNE_VOLTAGES),
             "ring_tune_ratio": np.array(ratios), "ring_tune_scatter": max(scatter),
-            **held_stretch(data, taps, starts, segments, setup.vdd)}
+            "ring_load_v": load_volts, "ring_load": load, **held_stretch(data, taps, starts, segments, setup.vdd)}
 
 
 def measure_window(setup, bands_result):

@@ -10,11 +10,11 @@ CHANNEL_TARGETS = (450e6, 575e6, 700e6)
 BANDS = 64
 DTC_CODES = 128
 V_LOW, V_HIGH = 0.45, 1.15
-PULSE_DELAY = 1.5e-9              # DTC edge to the middle of the sampler's charge pulse
+PULSE_DELAY = 1.5e-9              # s, for a loop built without a parameter set
 
 SCALARS = ["vdd", "t_ref", "ring_v_mid", "win_open_eighths", "win_close_eighths", "win_open_delay",
-           "win_close_delay", "cmp_offset_v", "cp_up_a", "cp_dn_a", "filter_r", "filter_c1", "filter_c2",
-           "filter_vmid", "bias_settle", "flag_low_v", "flag_high_v"]
+           "win_close_delay", "cmp_offset_v", "pulse_delay", "cp_up_a", "cp_dn_a", "filter_r", "filter_c1",
+           "filter_c2", "vctrl_load_capacitance", "filter_vmid", "bias_settle", "flag_low_v", "flag_high_v"]
 COUNTS = ["ring_tune_count", "ring_tune_points", "smp_points"]
 CORNERS = ("tt", "ss_cold", "ff_hot", "nominal")
 
@@ -128,6 +128,10 @@ def check_parameters(p, source="parameters"):
         fail("smp_offset must ascend")
     if p["smp_points"] < 5:
         fail("the sampler curve needs at least 5 points")
+    if not 0 < p["pulse_delay"] < p["t_ref"] / 2:
+        fail("pulse_delay must lie between zero and half a reference period")
+    if p["vctrl_load_capacitance"] < 0:
+        fail("vctrl_load_capacitance must not be negative")
     if not p["flag_low_v"] < p["flag_high_v"]:
         fail("flag_low_v must lie below flag_high_v")
     if p["win_close_eighths"] <= p["win_open_eighths"]:
@@ -154,6 +158,12 @@ def format_parameters(p):
         value = p[name]
         lines.append(f"{name} {int(value)}" if name.endswith("eighths") else f"{name} {value:.10g}")
     return "\n".join(lines) + "\n"
+
+
+def vctrl_capacitance(p):
+    """Capacitance from vctrl to ground beside the R-C1 branch: the filter's C2 and the blocks that
+    hang on vctrl in the top."""
+    return p["filter_c2"] + p["vctrl_load_capacitance"]
 
 
 # RING
@@ -239,8 +249,8 @@ def detector_gain(p, span=None):
 
 class Loop:
     """Linear phase-domain loop on the timing error e (DTC edge minus VCO edge, seconds), sampled
-    once a reference cycle. The charge -gain x e lands on the filter PULSE_DELAY after the sample,
-    and the oscillator integrates vctrl into e at (kvco / frequency) seconds per volt-second."""
+    once a reference cycle. The charge -gain x e lands on the filter DELAY after the sample, and
+    the oscillator integrates vctrl into e at (kvco / frequency) seconds per volt-second."""
 
     def __init__(self, gain, kvco, frequency, r, c1, c2, t_ref, delay=PULSE_DELAY):
         self.gain, self.kvco, self.frequency = gain, kvco, frequency
@@ -252,7 +262,7 @@ class Loop:
     def at(cls, p, target, gain=None):
         band, vctrl, kvco = ring_setting(p, target)
         loop = cls(gain if gain is not None else detector_gain(p), kvco, target,
-                   p["filter_r"], p["filter_c1"], p["filter_c2"], p["t_ref"])
+                   p["filter_r"], p["filter_c1"], vctrl_capacitance(p), p["t_ref"], p["pulse_delay"])
         loop.band, loop.vctrl = band, vctrl
         return loop
 

@@ -65,6 +65,7 @@ SAMPLER = [
     (215.3, -7.49486, 290.133), (272.56, -9.2684, 368.815), (315.79, -10.5548, 425.412)]
 # The comparator gave 0 at a held difference of 0.80 mV and 1 at 1.34 mV in the same run.
 CMP_OFFSET_V = 1.07e-3
+PULSE_DELAY = 1.5e-9         # hold and comparator before the pulse, as the model took it before the fit measured it
 
 # WINDOW, divider bench at tt (schematic), divider clocked from n3 and p3: the n3 rising edge
 # opens the window and the next p3 rising edge closes it, around the sampled p2 edge.
@@ -78,6 +79,7 @@ CP_A = 10e-6
 FILTER_R = 20e3
 FILTER_C1 = 40e-12
 FILTER_C2 = 1e-12
+VCTRL_LOAD_CAPACITANCE = 0.0  # the blocks' load is taken into FILTER_C2 here
 FILTER_VMID = 0.8
 BIAS_SETTLE = 12.7e-6        # pump bench: vctrl within 1 mV of vmid after the preset
 FLAG_LOW_V = 0.45
@@ -121,8 +123,9 @@ def lines():
                  f"smp_held_{i} {held * 1e-3:.6e}"]
     text += [f"win_open_eighths {WIN_OPEN_EIGHTHS}", f"win_close_eighths {WIN_CLOSE_EIGHTHS}",
              f"win_open_delay {WIN_OPEN_DELAY:.4e}", f"win_close_delay {WIN_CLOSE_DELAY:.4e}",
-             f"cmp_offset_v {CMP_OFFSET_V:.4e}", f"cp_up_a {CP_A:.4e}", f"cp_dn_a {CP_A:.4e}",
-             f"filter_r {FILTER_R:.6e}", f"filter_c1 {FILTER_C1:.6e}", f"filter_c2 {FILTER_C2:.6e}",
+             f"cmp_offset_v {CMP_OFFSET_V:.4e}", f"pulse_delay {PULSE_DELAY:.4e}", f"cp_up_a {CP_A:.4e}",
+             f"cp_dn_a {CP_A:.4e}", f"filter_r {FILTER_R:.6e}", f"filter_c1 {FILTER_C1:.6e}",
+             f"filter_c2 {FILTER_C2:.6e}", f"vctrl_load_capacitance {VCTRL_LOAD_CAPACITANCE:.4e}",
              f"filter_vmid {FILTER_VMID}", f"bias_settle {BIAS_SETTLE:.4e}",
              f"flag_low_v {FLAG_LOW_V}", f"flag_high_v {FLAG_HIGH_V}"]
     return text

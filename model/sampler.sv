@@ -21,10 +21,10 @@ module sampler (
 
     localparam int  MAX_POINTS  = 256;
     localparam real HIT_DELAY   = 0.2e-9;   // s, capture flop and its buffer
-    localparam real PULSE_DELAY = 1.5e-9;   // s, DTC edge to the middle of the charge pulse
 
     // PARAMETERS
     int  points;
+    real pulse_delay;                    // s, DTC edge to the middle of the charge pulse
     real offset [MAX_POINTS];            // s, ascending over the whole window
     real charge [MAX_POINTS];            // C
     real voltage [MAX_POINTS];           // V
@@ -55,8 +55,8 @@ module sampler (
     endfunction
 
     // The pulse waits for the hold, the comparator and the transconductor to settle, so
-    // its charge reaches the filter a fixed time after the DTC edge. The pulse is far
-    // shorter than R C2, and lands there as one packet.
+    // its charge reaches the filter a fixed time after the DTC edge, measured per corner.
+    // The pulse is far shorter than R C2, and lands there as one packet.
     task automatic complete();
         real now;
         real charge_now;
@@ -65,14 +65,17 @@ module sampler (
         error      = dtc_time - tap_time;
         held       = curve(error, 1'b0);
         charge_now = curve(error, 1'b1);
-        packet_charge <= #(model_pkg::delay_ps(dtc_time + PULSE_DELAY - now)) charge_now;
-        packet_count  <= #(model_pkg::delay_ps(dtc_time + PULSE_DELAY - now)) packet_count + 1;
+        packet_charge <= #(model_pkg::delay_ps(dtc_time + pulse_delay - now)) charge_now;
+        packet_count  <= #(model_pkg::delay_ps(dtc_time + pulse_delay - now)) packet_count + 1;
         held_count  = held_count + 1;
         error_count = error_count + 1;
         pending     = 1'b0;
     endtask
 
     initial begin
+        pulse_delay = model_pkg::value("pulse_delay");
+        if (pulse_delay <= 0.0 || pulse_delay >= 0.5 * model_pkg::value("t_ref"))
+            $fatal(1, "sampler: pulse_delay = %g s is outside half a reference period", pulse_delay);
         points = model_pkg::whole("smp_points");
         if (points < 2 || points > MAX_POINTS)
             $fatal(1, "sampler: smp_points = %0d is out of range", points);

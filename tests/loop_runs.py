@@ -49,7 +49,7 @@ def loop_run(p=None, start=0.05, ppm=0.0, cycles=10, detector=1.0, ring=1.0, r=1
     p = nominal() if p is None else p
     band, vctrl, kvco = loop.ring_setting(p, F_CHANNEL)
     kvco *= ring
-    capacitance = p["filter_c2"] * c2
+    capacitance = loop.vctrl_capacitance(p) * c2
     c1 = p["filter_c1"]
     tau = p["filter_r"] * r * c1 * capacitance / (c1 + capacitance)
     curve = loop.charge_curve(p)
@@ -85,7 +85,7 @@ def loop_run(p=None, start=0.05, ppm=0.0, cycles=10, detector=1.0, ring=1.0, r=1
     errors, charges, sampled = [], [], []
     index = first_index
     for k in range(cycles):
-        kick = dtc[k] + loop.PULSE_DELAY
+        kick = dtc[k] + p["pulse_delay"]
         segment = segments[-1]
         edge = brentq(lambda t: phase_in(segment, t) - index, dtc[k] - T_VCO / 2, kick, xtol=1e-18)
         sampled.append(edge)

@@ -30,10 +30,11 @@ def test_entry_keeps_the_names_that_other_code_takes():
 def test_steps_of_the_whole_fit():
     steps = fit.fit_steps(fit.PARTS)
     assert list(steps) == ["bands", "tuning", "dtc", "filter", "sampler_0", "sampler_1", "sampler_2", "sampler",
-                           "comparator", "helper", "bias", "flags"]
+                           "comparator", "load", "helper", "bias", "flags"]
     for part in range(fit.SAMPLER_PARTS):
         assert steps[f"sampler_{part}"].needs == ["bands", "tuning", "dtc", "filter"]
     assert steps["sampler"].needs == ["tuning", "sampler_0", "sampler_1", "sampler_2"]
+    assert steps["load"].needs == ["bands", "tuning", "filter"]
     assert list(fit.fit_steps(["flags"])) == ["bands", "tuning", "flags"]
 
 
@@ -128,8 +129,9 @@ def fake_parts(monkeypatch):
     def sampler(setup, ring, dtc, vctrl, part):
         taken.append((part, vctrl))
         offsets = np.array([-30e-12, 10e-12, 50e-12]) + part * 1e-12
-        rows = np.column_stack([offsets, -1e-16 * (offsets - 5e-12) / 1e-12, offsets * 1e9, offsets > 5e-12,
-                                np.full(3, 1.5 + ring["window_rise"])])
+        charges = -1e-16 * (offsets - 5e-12) / 1e-12
+        rows = np.column_stack([offsets, charges, offsets * 1e9, offsets > 5e-12,
+                                np.full(3, 1.5 + ring["window_rise"]), 2e-9 * charges])
         return slow({"rows": rows, "vctrl": vctrl}, 0.02 * (3 - part))
 
     parts = {
@@ -144,6 +146,7 @@ def fake_parts(monkeypatch):
         "measure_helper": lambda setup: slow({"cp_up_a": 1e-5}),
         "measure_bias": lambda setup, current: slow({"bias_settle": current * 1e-2}),
         "measure_flags": lambda setup, vreg: slow({"flag_low_v": vreg * 0.3}),
+        "measure_vctrl_load": lambda setup, tuning, vctrl: slow({"vctrl_load_capacitance": vctrl * 1e-13}),
     }
     for name, function in parts.items():
         monkeypatch.setattr(fit, name, function)
@@ -163,4 +166,5 @@ def test_measure_gives_the_same_values_on_any_number_of_jobs(monkeypatch):
     assert np.all(np.diff(one["smp_offset"]) > 0) and one["smp_offset"][0] == pytest.approx(-30e-12)
     assert one["cmp_offset_v"] == pytest.approx(-0.4e-9)
     assert sorted(taken) == [(part, pytest.approx(1.25)) for part in (0, 0, 1, 1, 2, 2)]
+    assert one["vctrl_load_capacitance"] == pytest.approx(1.25e-13) and one["pulse_delay"] == pytest.approx(2e-9)
     assert not any(name.startswith("sampler_") or name == "rows" for name in one)

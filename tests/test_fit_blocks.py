@@ -58,3 +58,38 @@ def test_trip_point():
         fit_blocks.trip_point(volts, np.cos(20 * volts), 0.0, rising=True)
 
 
+
+
+# LOAD ON VCTRL
+
+CELLS = """.subckt filter vdd vss vctrl preset vmid
+.ends filter
+.subckt helper vdd vss refd win en ibias icp
+.ends helper
+"""
+TOP = """.subckt pll_core vdd vss vctrl
+xring vreg vss vctrl b0 p0 ring
+xhelp vdd vss refd win help_en ib_cp vctrl helper
+xfilt vdd vss vctrl preset vmid filter
+cwvctrl vctrl vss 10f
+cwwin win vss 10f
+.ends pll_core
+"""
+
+
+def test_vctrl_neighbours_of_a_top():
+    net, blocks, capacitors = fit_blocks.vctrl_neighbours(TOP, CELLS)
+    assert net == "vctrl" and blocks == ["ring", "helper"] and capacitors == ["10f"]
+    with pytest.raises(fit_blocks.SimulationFailed, match="mystery"):
+        fit_blocks.vctrl_neighbours(TOP.replace(".ends pll_core", "xm vctrl m mystery\n.ends pll_core"), CELLS)
+    with pytest.raises(fit_blocks.SimulationFailed, match="rleak"):
+        fit_blocks.vctrl_neighbours(TOP.replace(".ends pll_core", "rleak vctrl vss 1g\n.ends pll_core"), CELLS)
+    with pytest.raises(fit_blocks.SimulationFailed, match="filter"):
+        fit_blocks.vctrl_neighbours(TOP.replace("xfilt", "* xfilt"), CELLS)
+
+
+def test_vctrl_neighbours_of_the_design():
+    cells = "\n".join(path.read_text() for path in sorted((pathlib.Path(__file__).resolve().parent.parent
+                                                           / "spice").glob("*.sp")))
+    net, blocks, capacitors = fit_blocks.vctrl_neighbours(fit_blocks.top_text(), cells)
+    assert sorted(blocks) == ["helper", "ring", "sampler", "vflags"] and len(capacitors) == 1

@@ -134,6 +134,8 @@ def test_sampler_cycles_read_offset_charge_and_held():
     assert rows[:, 2] == pytest.approx([-60e-3, 6e-3, 40e-3], abs=1e-6)
     assert list(rows[:, 3]) == [0, 1, 1]
     assert rows[:, 4] == pytest.approx(1.4)
+    # the pulse sits from 2.0 to 2.4 ns after each DTC edge
+    assert rows[:, 5] == pytest.approx(2.2e-9 * rows[:, 1], rel=1e-3, abs=1e-28)
 
     # the taps swapped put the rising crossing half a period away from the sampled edge
     swapped = dict(data, **{"v(tap_p)": data["v(tap_n)"], "v(tap_n)": data["v(tap_p)"]})
@@ -145,22 +147,48 @@ def test_sampler_cycles_read_offset_charge_and_held():
 
 def sampler_part(offsets, vctrl=0.86):
     offsets = np.asarray(offsets)
-    rows = np.column_stack([offsets, -4e-5 * (offsets - 10e-12), 1e9 * offsets, offsets > 10e-12,
-                            np.full(offsets.size, 1.4)])
+    charges = -4e-5 * (offsets - 10e-12)
+    rows = np.column_stack([offsets, charges, 1e9 * offsets, offsets > 10e-12, np.full(offsets.size, 1.4),
+                            2.4e-9 * (charges - 0.1e-15) + 0.1e-15 * 8e-9])
     return {"rows": rows, "vctrl": vctrl}
 
 
 def test_merge_sampler_joins_the_parts_in_order():
     ring = {"window_rise": -400e-12, "window_fall": 400e-12}
-    parts = [sampler_part([100e-12, 300e-12]), sampler_part([-300e-12, -100e-12]), sampler_part([0.0, 20e-12])]
+    parts = [sampler_part([100e-12, 300e-12, -42e-12]), sampler_part([-300e-12, -100e-12, -24e-12]),
+             sampler_part([0.0, 20e-12, 48e-12])]
     merged = fit_detector.merge_sampler(parts, ring)
-    assert merged["smp_offset"] == pytest.approx([-300e-12, -100e-12, 0.0, 20e-12, 100e-12, 300e-12], abs=0)
+    assert merged["smp_offset"] == pytest.approx([-300e-12, -100e-12, -42e-12, -24e-12, 0.0, 20e-12, 48e-12,
+                                                  100e-12, 300e-12], abs=0)
+    assert merged["pulse_delay"] == pytest.approx(2.4e-9, rel=1e-9)
     assert merged["smp_charge"] == pytest.approx(-4e-5 * (merged["smp_offset"] - 10e-12), abs=1e-21)
-    assert list(merged["smp_sign"]) == [0, 0, 0, 1, 1, 1] and merged["held_common"] == pytest.approx(1.4)
+    assert list(merged["smp_sign"]) == [0, 0, 0, 0, 0, 1, 1, 1, 1] and merged["held_common"] == pytest.approx(1.4)
     with pytest.raises(fit_detector.SimulationFailed, match="same offset"):
         fit_detector.merge_sampler(parts + [sampler_part([20e-12])], ring)
     with pytest.raises(fit_detector.SimulationFailed, match="vctrl"):
         fit_detector.merge_sampler(parts + [sampler_part([40e-12], 0.9)], ring)
+
+
+@pytest.mark.parametrize("delay", [1.4e-9, 4.2e-9])
+def test_pulse_delay_is_the_slope_of_moment_on_charge(delay):
+    # a charge of 0.05 fC injected 0.1 ns after every edge, whatever the error
+    pulse = np.array([-1.5, -0.9, -0.2, 0.4, 1.1]) * 1e-15
+    charges, moments = pulse + 0.05e-15, delay * pulse + 0.1e-9 * 0.05e-15
+    assert fit_detector.pulse_delay(charges, moments) == pytest.approx(delay, rel=1e-9)
+    assert fit_detector.pulse_delay(charges[::-1], moments[::-1]) == pytest.approx(delay, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, moments, message", [
+    ([1e-15, 2e-15, 3e-15], [2e-24, 4e-24, 6e-24], "four"),
+    ([1e-15, 2e-15, 3e-15, np.nan], [2e-24, 4e-24, 6e-24, 8e-24], "finite"),
+    ([1e-15, 2e-15, 3e-15, 4e-15], [2e-24, 4e-24, 6e-24], "four"),
+    ([1e-15] * 4, [2e-24] * 4, "same charge"),
+    ([1e-15, 2e-15, 3e-15, 4e-15], [-2e-24, -4e-24, -6e-24, -8e-24], "lands"),
+    ([1e-15, 2e-15, 3e-15, 4e-15], [2e-23, 4e-23, 6e-23, 8e-23], "lands"),
+])
+def test_pulse_delay_rejects_bad_cycles(charges, moments, message):
+    with pytest.raises(fit_detector.SimulationFailed, match=message):
+        fit_detector.pulse_delay(charges, moments)
 
 
 def test_staircase_turn():

@@ -113,3 +113,38 @@ def test_simplify_keeps_shape():
         assert np.abs(np.interp(times, times[chosen], values[chosen, column]) - values[:, column]).max() <= 0.005
 
 
+
+
+# LOAD ON VCTRL
+
+def ramp(capacitance=lambda volts: 100e-15 + 20e-15 * (volts - 0.8), ripple=20e-6, slope=30e6):
+    """A source ramping vctrl from 0.4 V at SLOPE (V/s) into CAPACITANCE, with a ring's ripple of
+    RIPPLE amperes at 700 MHz on its current, and the ring's edges."""
+    period = 1 / 700e6
+    time_axis = np.arange(0, 30e-9, 1e-12)
+    volts = 0.4 + slope * time_axis
+    current = -capacitance(volts) * slope + ripple * np.sin(2 * np.pi * time_axis / period)
+    edges = np.arange(0.2e-9, 29e-9, period)
+    return time_axis, current, volts, edges
+
+
+def test_ramp_capacitance_reads_the_load_through_the_ripple():
+    time_axis, current, volts, edges = ramp()
+    middle, capacitance = fit_ring.ramp_capacitance(time_axis, current, volts, edges)
+    assert middle[0] == pytest.approx(0.4 + 30e6 * (edges[1]), abs=1e-3)
+    assert capacitance == pytest.approx(100e-15 + 20e-15 * (middle - 0.8), rel=2e-3)
+
+    doubled = fit_ring.ramp_capacitance(time_axis, 2 * current, volts, edges)[1]
+    assert doubled == pytest.approx(2 * capacitance, rel=1e-9)
+
+
+def test_ramp_capacitance_rejects_bad_runs():
+    time_axis, current, volts, edges = ramp()
+    with pytest.raises(fit_ring.SimulationFailed, match="charge"):
+        fit_ring.ramp_capacitance(time_axis, -current, volts, edges)
+    with pytest.raises(fit_ring.SimulationFailed, match="rise"):
+        fit_ring.ramp_capacitance(time_axis, current, volts[::-1], edges)
+    with pytest.raises(fit_ring.SimulationFailed, match="cycles"):
+        fit_ring.ramp_capacitance(time_axis, current, volts, edges[:3])
+    with pytest.raises(fit_ring.SimulationFailed, match="cycles"):
+        fit_ring.ramp_capacitance(time_axis, current, volts, edges + 5e-9)

@@ -25,8 +25,8 @@ def parameters(r=20e3, c1=40e-12, c2=1e-12, gain=42e-6):
         "dtc_delay": 0.5e-9 + 28e-12 * np.arange(128), "smp_points": 61, "smp_offset": offsets,
         "smp_charge": -gain * offsets, "smp_held": -3e9 * offsets,
         "win_open_eighths": -2, "win_close_eighths": 2, "win_open_delay": 313e-12, "win_close_delay": 308e-12,
-        "cmp_offset_v": 0.0, "cp_up_a": 10e-6, "cp_dn_a": 10e-6, "filter_r": r, "filter_c1": c1,
-        "filter_c2": c2, "filter_vmid": 0.8, "bias_settle": 12e-6, "flag_low_v": 0.45, "flag_high_v": 1.15,
+        "cmp_offset_v": 0.0, "pulse_delay": 1.5e-9, "cp_up_a": 10e-6, "cp_dn_a": 10e-6, "filter_r": r, "filter_c1": c1,
+        "filter_c2": c2, "vctrl_load_capacitance": 0.0, "filter_vmid": 0.8, "bias_settle": 12e-6, "flag_low_v": 0.45, "flag_high_v": 1.15,
     }
 
 
@@ -134,6 +134,21 @@ def test_detector_gain_and_zero():
     assert loop.detector_gain(p) == pytest.approx(42e-6, rel=1e-6)
 
 
+def test_loop_takes_the_load_on_vctrl_and_the_pulse_delay():
+    # The same capacitance split between C2 and the load gives the same loop.
+    split = parameters(c2=0.9e-12)
+    split["vctrl_load_capacitance"] = 0.2e-12
+    whole = parameters(c2=1.1e-12)
+    assert loop.vctrl_capacitance(split) == pytest.approx(1.1e-12)
+    assert loop.Loop.at(split, 700e6).figures() == pytest.approx(loop.Loop.at(whole, 700e6).figures())
+    assert loop.Loop.at(split, 700e6).figures() != pytest.approx(loop.Loop.at(parameters(c2=0.9e-12), 700e6).figures())
+
+    late = parameters()
+    late["pulse_delay"] = 4.2e-9
+    assert loop.Loop.at(late, 700e6).delay == 4.2e-9
+    assert loop.Loop.at(late, 700e6).figures()["phase_margin"] < loop.Loop.at(parameters(), 700e6).figures()["phase_margin"]
+
+
 def test_settling_time_grows_with_start_error():
     p = parameters()
     assert loop.settling_time(p, start=0.05) > loop.settling_time(p, start=0.01) > 0
@@ -158,6 +173,11 @@ def test_file_round_trip():
     lambda text: text.replace("corner tt", "corner nokit"),
     lambda text: text.replace("smp_points 61", "smp_points 60"),
     lambda text: "",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pulse_delay ")),
+    lambda text: text.replace("pulse_delay 1.5e-09", "pulse_delay 1.5e-08"),
+    lambda text: text.replace("pulse_delay 1.5e-09", "pulse_delay -1.5e-09"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vctrl_load_capacitance ")),
+    lambda text: text.replace("vctrl_load_capacitance 0", "vctrl_load_capacitance -1e-13"),
 ])
 def test_garbled_file_fails(change):
     with pytest.raises(loop.ParameterError):

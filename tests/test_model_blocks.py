@@ -70,6 +70,54 @@ def test_filter_follows_its_network(bench):
         assert float(figures[name]) == pytest.approx(expected[0], abs=1e-9), name
 
 
+def test_filter_takes_the_load_on_vctrl(bench, tmp_path):
+    # 0.8 pF of C2 and 0.2 pF of load act as the 1 pF of C2 alone
+    split = tmp_path / "split.txt"
+    split.write_text(NOMINAL.read_text().replace("filter_c2 1.000000e-12", "filter_c2 8.000000e-13")
+                     .replace("vctrl_load_capacitance 0.0000e+00", "vctrl_load_capacitance 2.0e-13"))
+    _, whole = run(bench, "filter", NOMINAL)
+    _, figures = run(bench, "filter", split)
+    assert figures and all(float(figures[name]) == pytest.approx(float(whole[name]), abs=1e-12) for name in whole)
+    alone = tmp_path / "alone.txt"
+    alone.write_text(split.read_text().replace("vctrl_load_capacitance 2.0e-13", "vctrl_load_capacitance 0"))
+    _, figures = run(bench, "filter", alone)
+    assert float(figures["vctrl_15ns"]) != pytest.approx(float(whole["vctrl_15ns"]), abs=1e-6)
+
+
+# SAMPLER
+
+@pytest.mark.parametrize("delay", ["1.5000e-09", "4.2e-09"])
+def test_sampler_delivers_its_charge_a_pulse_delay_after_the_dtc_edge(bench, tmp_path, delay):
+    params = tmp_path / "delay.txt"
+    params.write_text(NOMINAL.read_text().replace("pulse_delay 1.5000e-09", f"pulse_delay {delay}"))
+    done, figures = run(bench, "sampler", params)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert float(figures["packet_time"]) == pytest.approx(10e-9 + float(delay), abs=1e-15)
+    # the nominal curve gives -0.195808 fC at 3.3 ps and -0.670994 fC at 21.4 ps
+    expected = -0.195808e-15 + (20 - 3.3) / (21.4 - 3.3) * (-0.670994e-15 + 0.195808e-15)
+    assert float(figures["packet_charge"]) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("pulse_delay 1.5000e-09\n", ""), "has no pulse_delay"),
+    (lambda text: text.replace("pulse_delay 1.5000e-09", "pulse_delay 1.2e-08"), "outside half a reference period"),
+    (lambda text: text.replace("pulse_delay 1.5000e-09", "pulse_delay -1e-09"), "outside half a reference period"),
+])
+def test_sampler_fails_on_a_missing_or_bad_pulse_delay(bench, tmp_path, edit, message):
+    params = tmp_path / "bad.txt"
+    params.write_text(edit(NOMINAL.read_text()))
+    done, _ = run(bench, "sampler", params)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+
+
+def test_filter_fails_without_the_load_on_vctrl(bench, tmp_path):
+    params = tmp_path / "bad.txt"
+    params.write_text(NOMINAL.read_text().replace("vctrl_load_capacitance 0.0000e+00\n", ""))
+    done, _ = run(bench, "filter", params)
+    assert done.returncode != 0 and "has no vctrl_load_capacitance" in done.stdout + done.stderr
+
+
 # RING
 # With linear tuning curves the phase is f_band times the integral of 1 + SLOPE (vctrl - 0.8).
 def test_ring_crossings_are_exact(bench, tmp_path):

@@ -52,6 +52,35 @@ module block_bench;
         .edge_count  (edge_count)
     );
 
+    // SAMPLER
+    logic smp = 1'b0;
+    real  smp_time = 0.0;
+    logic win = 1'b0;
+    real  tap_time = 0.0;
+    int   tap_cycle = 0;
+    int   cycle = 0;
+    real  held, smp_packet, smp_error;
+    int   held_count, smp_packets, error_count;
+    logic hit;
+
+    sampler xsmp (
+        .smp          (smp),
+        .smp_time     (smp_time),
+        .win          (win),
+        .en           (1'b1),
+        .ready        (1'b1),
+        .tap_time     (tap_time),
+        .tap_cycle    (tap_cycle),
+        .cycle        (cycle),
+        .held         (held),
+        .held_count   (held_count),
+        .packet_charge(smp_packet),
+        .packet_count (smp_packets),
+        .error        (smp_error),
+        .error_count  (error_count),
+        .hit          (hit)
+    );
+
     function automatic real vctrl_now();
         return model_pkg::trajectory(seg_a, seg_b, seg_c, seg_tau, $realtime * 1e-12 - seg_time);
     endfunction
@@ -76,6 +105,7 @@ module block_bench;
         // CASES
         // filter: load at 1 ps, 10 uA from 2 ns to 7 ns, 20 fC at 12 ns.
         // ring: load at 1 ps, the ring runs from 2 ps, 50 fC at 40 ns.
+        // sampler: ring edge at 9.98 ns and DTC edge at 10 ns, both inside the window.
         if (test == "filter") begin
             #1;
             xfilt.load(0.8, 0.7);
@@ -98,6 +128,17 @@ module block_bench;
             packets++;
             reach(60.0);
             reach(60.125);
+        end else if (test == "sampler") begin
+            win       = 1'b1;
+            cycle     = 1;
+            tap_time  = 9.98e-9;
+            tap_cycle = 1;
+            #10000;
+            smp_time = 10e-9;
+            smp      = 1'b1;
+            wait (smp_packets == 1);
+            $display("packet_time = %.9e", $realtime * 1e-12);
+            $display("packet_charge = %.9e", smp_packet);
         end else if (test == "params") begin
             $display("filter_r = %.6e", model_pkg::value("filter_r"));
             $display("win_open_eighths = %0d", model_pkg::whole("win_open_eighths"));
