@@ -8,16 +8,17 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 
 | Part | Circuit | Run | Gives |
 | --- | --- | --- | --- |
-| ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | two transients at 25 ps: 11 bands at 0.8 V, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*` and the tap waveform |
+| ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | two transients at 25 ps: 11 bands at 0.8 V, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*`, the tap waveform and the ring run's load on vctrl |
 | dtc | bias, the top's reference buffer, DTC, and the input gates of sampler, comparator and helper on its output | 17 reference cycles at 50 MHz, trtol 0.2 | `dtc_delay_*` |
 | filter | filter and bias | AC from 1 kHz to 100 MHz at 0.8 V, and the operating point | `filter_r`, `filter_c1`, `filter_c2`, `filter_vmid` |
-| sampler | bias, the top's reference buffer and DTC at code 32, sampler and comparator as themselves, the helper's input gates, taps replaying the ring, window as the divider places it | three decks of 14 or 15 reference cycles at a 14 ps maximum step and reltol 1e-4 | `smp_*` |
+| load | bias and the helper, enabled and idle, with the top's wiring capacitors on vctrl | AC at 20 MHz at the model's lock vctrl, added to the ring run's load there | `vctrl_load_capacitance` |
+| sampler | bias, the top's reference buffer and DTC at code 32, sampler and comparator as themselves, the helper's input gates, taps replaying the ring, window as the divider places it | three decks of 14 or 15 reference cycles at a 14 ps maximum step and reltol 1e-4 | `smp_*`, `pulse_delay` |
 | comparator | StrongARM with 2 kOhm and 50 fF on each input | a staircase of 61 decisions, then 41 finer ones | `cmp_offset_v` |
 | helper | helper and bias | four edges at 50 MHz: inside the window to clear the flops, 6 ns early, 6 ns late and inside again | `cp_up_a`, `cp_dn_a` |
 | bias | bias, regulator with the ring's current as a resistor, and the preset filter | 40 us from the enables | `bias_settle` |
 | flags | flag block on vreg at the regulator's operating point | DC sweeps of vctrl from 0.3 to 0.6 V and from 1.0 to 1.3 V | `flag_low_v`, `flag_high_v` |
 
-`python3 model/fit.py --parts ring,dtc` runs some parts and those that they need (the sampler needs the ring, the DTC and the filter, the comparator the sampler). Only a whole fit writes a parameter file. The ring part also offers two functions to other benches:
+`python3 model/fit.py --parts ring,dtc` runs some parts and those that they need (the sampler needs the ring, the DTC and the filter, the load the ring and the filter, the comparator the sampler). Only a whole fit writes a parameter file. The ring part also offers two functions to other benches:
 
 - `ring_frequency(setup, band, vctrl)` gives the frequency of the loaded ring with the regulator settled, from one short run. With `seen_at` it gives what a run at that maximum step reads instead.
 - `ring_setting(setup, values, target)` starts from the band and vctrl that a parameter set predicts and searches vctrl with `ring_frequency` until the ring is within 30 ppm of the target.
@@ -85,11 +86,14 @@ The output is held at the vctrl where the model locks on 696.875 MHz by its own 
 
 The sampler was measured before with a kit buf_4 for the DTC edge, cycles of six ring periods, the output at 0.8 V and a 50 ps maximum step. That curve put the detector's zero 1.7% of a period from the loop's at ss_cold and gave 0.25 to 0.76 fC rms of error against the loop's charges. The note on the model's detector curve gives the runs.
 
+The pulse delay is the time from the DTC edge to the middle of the charge that follows the error. Each cycle gives its charge and the first moment of the output current in time from its DTC edge, over the same span, and the delay is the slope of a straight line of moment against charge over the fine offsets (within 48 ps of the sampled edge). A charge that is the same in every cycle, such as the injection at the clock edges, moves only the line's intercept. The models deliver each cycle's charge as one packet at that delay.
+
 The comparator's offset comes from a staircase of input differences at the held nodes' common mode, one decision a step. Where the decisions go both ways over more than one step, the middle of that span is written and its width is printed as `fit_cmp_span_mv`.
 
 ## Other parts
 
 - **Filter.** R, C1 and C2 are a least-squares fit of the series R-C1 with C2 across to the admittance from 1 kHz to 100 MHz. The kit's devices fit it within 0.02%. C1 therefore follows the netlist, and the planted fault below moves it.
+- **Load on vctrl.** The kick of each pulse lands on C2 and on every gate and junction that the top hangs on vctrl, which add 10 to 14% to C2 in the fit. The ring run drives vctrl from a source, which also carries the ring's tuning devices, the sampler's output and the flag block's inputs. Over the 700 MHz band's ramp the source's charge and vctrl are each averaged over a ring cycle, which takes out the ring's ripple, and the load is the step of the one over the step of the other between neighbouring cycles, read at the model's lock vctrl from a local quadratic. The helper's output and the top's wiring capacitor on vctrl are not in that run, so an AC run at the same vctrl adds them. A block or element on vctrl that neither run holds fails the fit. The models add `vctrl_load_capacitance` to `filter_c2` wherever C2 appears.
 - **Helper.** Each pump current is the mean over the middle 3 ns of a 6 ns pulse, so the switching charge is left out. The edge inside the window must leave the pump within 5% of a pulse's charge.
 - **Start.** `bias_settle` is the later of the times at which vreg and the preset vctrl stay within 1 mV of their final values. The preset vctrl is the slower one because of the vmid source.
 - **Flags.** The thresholds are the vctrl at which the nodes that the flag flops sample cross half supply in a DC sweep. A DC sweep leaves out the preamplifiers' 200 ns lag, which the vflags bench reports apart.
@@ -110,7 +114,7 @@ The held-out bands miss by more than the fit bands, and we put most of that down
 
 ## Loop model
 
-`model/loop.py` models the timing error e (DTC edge minus VCO edge) once a reference cycle. The sampler delivers -K e as an impulse of charge 1.5 ns after the sample (the pulse follows the hold by about 1.2 ns and lasts a few hundred ps, and its exact place moves the loop little), where K is the slope of the measured charge within 2% of a 700 MHz period of its zero. The filter spreads that charge over C2 and, through R, over C1, and the oscillator turns vctrl into e at kvco/f seconds per volt-second. The open loop is then exact in z for charge impulses:
+`model/loop.py` models the timing error e (DTC edge minus VCO edge) once a reference cycle. The sampler delivers -K e as an impulse of charge `pulse_delay` after the sample, where K is the slope of the measured charge within 2% of a 700 MHz period of its zero. The filter spreads that charge over C2 and the load on vctrl and, through R, over C1, and the oscillator turns vctrl into e at kvco/f seconds per volt-second. The open loop is then exact in z for charge impulses:
 
 - L(z) = (kvco/f) K G(z) / (z - 1), with G(z) the integral of the filter's impulse response over each reference cycle after the pulse.
 - The closed loop is L/(1 + L), evaluated on the unit circle up to 25 MHz.

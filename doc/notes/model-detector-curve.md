@@ -101,7 +101,7 @@ Every row is met at every corner with the new deck. The bandwidth at 450 MHz at 
 
 ## Outside the fit
 
-These need changes in files that the fit does not own:
+These need changes in files that the fit does not own. The pulse lines, the pulse delay and the capacitance on vctrl have since been taken up, and the band choice traced, as the note on the kick's timing and the load on vctrl describes.
 
 - **The bench's pulse lines.** `benches/transistor.py` fits the later vctrl line from 4.5 to 7.5 ns, which starts inside the pulse at ss_cold, so the charges, the detector's zero and the charge slope that the lock rule takes there are misread near the zero. Lines from 6.0 to 8.2 ns clear the pulse at every corner and stay inside the 9 ns that the run goes past the last DTC edge.
 - **Pulse delay.** `model/loop.py` and `model/sampler.sv` deliver the charge 1.5 ns after the DTC edge at every corner, where the pulse's middle is 2.4, 4.2 and 1.4 ns. The sampler deck can give it per corner.
