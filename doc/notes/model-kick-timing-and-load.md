@@ -56,6 +56,26 @@ tr2 and tr3 are the runs of the note on the loop's transistor run (`build/tr2_CO
 
 Taken one at a time on ps5, the load moved the tau factor by -0.14 at tt, -0.10 at ss_cold and -0.14 at ff_hot, and the pulse delay by -0.04, -0.10 and +0.01. The gain factor hardly moves with either. Where the tau factor was near 1 or below (ps5_ss_cold, tr3_ff) the changes take it further below, and the gain factor, which they do not touch, decides the row at ss_cold (0.80). The gain factor is the detector, R and the ring together. The model reads the detector's curve at its own lock vctrl, 75 mV below the run's at ss_cold, where the curve's slope was 12% above the loop's (see the note on the model's detector curve), and the ring's gain from its own tuning curves.
 
+## Transistor bench at ss_cold
+
+`signoff sim signoff/skystrobe.toml loop --corner ss_cold`, run folder `build/a_ss_cold` (schematic, with the bench's own model fit beside the deck). The bench is otherwise main's, with its presets.
+
+| Figure | a_ss_cold |
+| --- | --- |
+| locked, window and count misses, helper cycles, wrong-sign charges | 1, 0, 0, 0, 0 |
+| band, preset vctrl (V), ring before the first pulse (ppm) | 3, 0.9359, +53 |
+| detector zero (% of the period), charge slope (mV per %) | -0.15, -0.276 |
+| first error, mean of the last three (%) | +5.22, +0.52 |
+| first response (ppm) | -412 |
+| power (mW) | 6.17 |
+| step_error_pct (gain, tau factor) | 14.3 (1.052, 1.143) |
+| fit residual (ps, ppm) | 0.98, 36.7 |
+| cosim reversals, replay differences | 0, 0 |
+| run minutes, processor minutes | 13.2, 26.0 |
+| model fit beside the deck, minutes on one job | 10.85 (vctrl load 1 s) |
+
+The rows lock_typical, lock_corners, power and model_agreement are met. On the same run and the same fit, the model with the pulse at 1.5 ns and no load reads 39.3% (1.067, 1.393), which is the figure of the sign-off run on main at ss_cold. The load alone gives 26.1% and the pulse delay alone 26.3%.
+
 ## Band choice
 
 The model's band rule and the loop bench's presets chose band 7 against 8 at tt and band 2 against 3 at ss_cold. The logic's band search (`rtl/pll_sequencer.sv`, the logic document's Band search section) keeps the fastest band whose count at the preset level does not exceed the target, with the filter preset at the bias block's vmid. The model's rule is the same, at `filter_vmid` (0.794, 0.754 and 0.834 V). The presets use the same rule, but at a fixed 0.8 V.
@@ -64,6 +84,7 @@ The choice differs mainly because the two band tables differ. At the same band a
 
 ## Not done
 
-- The transistor bench with the new pulse lines was run once, at ss_cold only (see below). The tt and ff_hot benches and a sign-off run were not made.
+- The transistor bench with the new pulse lines was run once, at ss_cold only. The tt and ff_hot benches and a sign-off run were not made.
+- During its presets the bench ran three oscillator runs beside the model fit, four processes for about a minute.
 - The model takes one curve, one pulse delay and one load for every channel.
 - The band tables of the fit and of the presets were not reconciled.
