@@ -42,7 +42,7 @@ With a constant current I into vctrl, the total charge q = C1 vc1 + C2 vctrl gro
     vctrl(t) = a + b (t - t0) + c exp(-(t - t0) / tau)
     a = (q0 + C1 d_inf) / (C1 + C2),  b = I / (C1 + C2),  c = C1 (d0 - d_inf) / (C1 + C2)
 
-A sampler packet Q lands on C2 alone (vctrl += Q / C2), because the 300 ps pulse is far shorter than R C2. While preset is high both plates sit at vmid and the pumps are ignored.
+In the top, vctrl also carries the ring's tuning devices, the sampler's and helper's outputs, the flags' inputs and the wiring, so the model's C2 is `filter_c2` plus `vctrl_load_capacitance`. A sampler packet Q lands on that capacitance alone (vctrl += Q / C2), because the pulse is far shorter than R C2. While preset is high both plates sit at vmid and the pumps are ignored.
 
 ### DTC
 
@@ -54,7 +54,7 @@ Division cycle j has its sampled ring edge at phase S_j (a whole number). The wi
 
 ### Sampler and comparator
 
-For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter 1.5 ns after the DTC edge, the middle of the transistor pulse, which waits about 1.2 ns after the hold. `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler's tap ramp still runs from a ring edge inside the window, so the held difference keeps the side of the error (late when the last window closed with no DTC edge inside it) and sits at the curve's end on that side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
+For a DTC edge at t_d inside the window, the sampled error is e = t_d - t_s, where t_s is the sampled ring edge of the same division cycle (positive late). An early DTC edge waits for its ring edge. The held difference and the charge are the measured curves at e, linear between points and flat beyond the ends. The charge reaches the filter `pulse_delay` after the DTC edge, the middle of the transistor pulse as the fit measures it (2.3 ns at tt, 4.2 ns at ss_cold and 1.3 ns at ff_hot in the model benches of the note on the kick's timing and the load on vctrl). `hit` rises 0.2 ns after a DTC edge inside the window and falls at the next DTC edge. Outside the window no packet is delivered. The transistor sampler's tap ramp still runs from a ring edge inside the window, so the held difference keeps the side of the error (late when the last window closed with no DTC edge inside it) and sits at the curve's end on that side. The comparator gives 1 when held - cmp_offset_v is positive, 0.5 ns after the held value is known.
 
 ### Helper
 
@@ -86,8 +86,10 @@ One file per corner, one `name value` pair a line, SI units, `#` starts a commen
 | `win_open_eighths`, `win_close_eighths` | | ring edge that opens or closes the window, eighths of a period from the sampled edge |
 | `win_open_delay`, `win_close_delay` | s | from that ring edge to the window edge |
 | `cmp_offset_v` | V | input-referred comparator offset |
+| `pulse_delay` | s | DTC edge to the middle of the sampler's charge pulse |
 | `cp_up_a`, `cp_dn_a` | A | helper pump magnitudes |
 | `filter_r`, `filter_c1`, `filter_c2` | Ohm, F | loop filter |
+| `vctrl_load_capacitance` | F | the other blocks' capacitance on vctrl at the model's lock, added to C2 |
 | `filter_vmid` | V | preset level |
 | `bias_settle` | s | enable to bias and regulator settled |
 | `flag_low_v`, `flag_high_v` | V | vctrl edge-flag thresholds |
