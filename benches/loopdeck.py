@@ -2,7 +2,6 @@ import importlib.util
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -258,7 +257,6 @@ def ngspice(name, lines, progress=False):
     path.write_text("\n".join(lines) + "\n.end\n")
     log(f"{name}: ngspice started")
     started = time.monotonic()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=WORK, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT)
     output = bytearray()
@@ -274,7 +272,11 @@ def ngspice(name, lines, progress=False):
         if values and int(values[-1]) >= reported + 5:
             reported = int(values[-1])
             log(f"{name}: {reported} reference cycles")
-    process.wait()
+    # The child is reaped here for its own usage, because RUSAGE_CHILDREN also takes in every
+    # run that ended meanwhile in another thread.
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = output.decode(errors="replace")
     (WORK / f"{name}.log").write_text(text)
     # A reversal leaves the logic ahead of ngspice, so the run counts only once replay.check has
@@ -287,8 +289,7 @@ def ngspice(name, lines, progress=False):
                 if not found and (line.startswith("error") or "timestep too small" in line
                                   or "simulation interrupted" in line or "fatal" in line or "can not be reused" in line)]
     minutes = (time.monotonic() - started) / 60
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cost = Cost(minutes, (used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60,
+    cost = Cost(minutes, (usage.ru_utime + usage.ru_stime) / 60,
                 reversals=len(depths), reversal_ps=1e12 * max(depths, default=0.0))
     for key, pattern in (("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
                          ("iterations", r"Transient iterations\s*=\s*(\d+)"),

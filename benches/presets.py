@@ -23,13 +23,14 @@ FIT_RUN = 48e-9
 FIT_EDGES = (2e-9, 22e-9, 42e-9)
 FIT_CODES = (0, 127, 64)
 CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
-LOAD_SHIFT_GUESS = -0.00009       # every load of the top against the inv_2 pairs, tt
-PARALLEL = 3                      # ngspice processes at once
+LOAD_SHIFT_GUESS = 0.00025        # every load of the top against the inv_2 pairs
+PRESET_TOLERANCE = 0.5e-3         # snapshot and fit run this close to the preset vctrl
 
 
-def in_parallel(jobs):
-    """Results of independent calls, each its own single-threaded ngspice process."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+def in_parallel(jobs, processes):
+    """Results of independent calls, each its own single-threaded ngspice process, at most
+    `processes` at once."""
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
@@ -121,9 +122,11 @@ def ring_start_ic(core, band, vreg, plate_fit, ring_path, ring_instance):
 
 @dataclass
 class Snapshot:
-    """Every ring and regulator node at the end of a settled oscillator run, and when that was."""
+    """Every ring and regulator node at the end of a settled oscillator run, when that was and at
+    which vctrl."""
     time: float
     values: dict
+    vctrl: float
 
     def ic(self, core, path):
         ring = core.nets("ring")
@@ -204,28 +207,34 @@ class Oscillator:
     plates: Plates = field(default_factory=Plates)
     snapshot: Snapshot = None
 
-    def frequency(self, vctrl):
+    def alone(self, vctrl):
         x = vctrl - VMID
-        return (self.fit[0] + self.fit[1] * x + self.fit[2] * x * x) * (1 + self.load_shift)
+        return self.fit[0] + self.fit[1] * x + self.fit[2] * x * x
+
+    def frequency(self, vctrl):
+        return self.alone(vctrl) * (1 + self.load_shift)
 
     def slope(self, vctrl):
         return (self.fit[1] + 2 * self.fit[2] * (vctrl - VMID)) * (1 + self.load_shift)
 
-    def solve(self):
-        """vctrl at which the fitted oscillator runs on the channel."""
+    def solve(self, load_shift=None):
+        """vctrl at which the fitted oscillator runs on the channel, with its own load shift or the
+        one given."""
+        shift = self.load_shift if load_shift is None else load_shift
         vctrl = self.vctrl
         for _ in range(20):
-            vctrl -= (self.frequency(vctrl) - F_VCO) / self.slope(vctrl)
+            x = vctrl - VMID
+            vctrl -= (self.alone(vctrl) - F_VCO / (1 + shift)) / (self.fit[1] + 2 * self.fit[2] * x)
         if not 0.45 <= vctrl <= 1.15:
             raise SimulationFailed(f"the channel needs vctrl {vctrl:.3f} V, outside 0.45 to 1.15 V")
         return vctrl
 
 
-def find_oscillator():
-    """Band and vctrl from the oscillator alone. The period is interpolated between the bands measured
-    so far, which places the channel within a band or two, and the search ends when two adjacent
-    bands bracket it at vmid. The slower of the two is then measured at three control voltages and
-    at the channel, each long enough to leave the regulator and the band plates settled."""
+def find_oscillator(processes):
+    """Band and tuning curve from the oscillator alone. The period is interpolated between the bands
+    measured so far, which places the channel within a band or two, and the search ends when two
+    adjacent bands bracket it at vmid. The slower of the two is then measured at three control
+    voltages, each long enough to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
     plate_fit = Plates()
@@ -238,7 +247,7 @@ def find_oscillator():
         saves = [f"v(xring.{open_plate})"] if round_index == 0 else []
         runs = in_parallel([lambda band=band: ring_alone(f"band{band}", [(band, VMID)], state, plate_fit,
                                                           saves=saves if band == 0 else [])
-                            for band in batch])
+                            for band in batch], processes)
         results = [result[0] for result, _ in runs]
         if round_index == 0:
             data = runs[batch.index(0)][1]
@@ -272,7 +281,7 @@ def find_oscillator():
     state = regulator_state([measured[best][1]])[0]
     runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit,
                                                                     run=SETTLED_RUN)
-                        for index, vctrl in enumerate(VCTRL_PROBES)])
+                        for index, vctrl in enumerate(VCTRL_PROBES)], processes)
     results = {vctrl: run[0][0] for vctrl, run in zip(VCTRL_PROBES, runs)}
     frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
     currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
@@ -281,14 +290,18 @@ def find_oscillator():
     oscillator.vctrl = oscillator.solve()
     oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, currents))
     oscillator.bands = {band: measured[band][0] for band in sorted(measured)}
+    return oscillator
 
-    # SETTLED RUN
-    # The short runs read high or low by up to 0.1% while the regulator recovers from the ring's
-    # start, so one longer run at the channel corrects the fit and leaves the state to start from.
+
+def settled_run(oscillator, vctrl, name):
+    """One long oscillator run at vctrl. It corrects the tuning curve there, where the quadratic
+    through the three points can be off by 0.1%, and leaves the snapshot that the fit run and the
+    loop decks start from."""
+    core = Core()
     state = regulator_state([oscillator.current])[0]
-    [(frequency, current)], data = ring_alone("settled", [(best, oscillator.vctrl)], state, plate_fit,
-                                            run=SETTLED_RUN, snapshot=True)
-    oscillator.fit[0] += frequency - oscillator.frequency(oscillator.vctrl)
+    [(frequency, current)], data = ring_alone(name, [(oscillator.band, vctrl)], state, oscillator.plates,
+                                              run=SETTLED_RUN, snapshot=True)
+    oscillator.fit[0] += frequency - oscillator.alone(vctrl)
     oscillator.current = current
     values = {}
     for node in RING_NODES:
@@ -298,11 +311,7 @@ def find_oscillator():
     for node in core.inner_nets("ldo"):
         values[("ldo", node)] = float(data[f"v(xldo.{node})"][-1])
     values[("vreg", "vreg")] = float(data["v(vreg)"][-1])
-    oscillator.snapshot = Snapshot(float(data["time"][-1]), values)
-    oscillator.vctrl = oscillator.solve()
-    log(f"band {best}, vctrl {oscillator.vctrl:.4f} V on the oscillator alone, "
-        f"slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, {oscillator.current * 1e3:.3f} mA")
-    return oscillator
+    oscillator.snapshot = Snapshot(float(data["time"][-1]), values, vctrl)
 
 # OSCILLATOR WITH EVERY LOAD
 
@@ -345,7 +354,7 @@ def dtc_lines(edges, codes, stop):
     return lines
 
 
-def fit_run(oscillator, vctrl):
+def fit_run(oscillator, vctrl, name="fit"):
     """pll_core with the filter left out and vctrl held by a source: the ring with every load of the
     top, the transistor divider counting on N, and the DTC with its real loads at three codes."""
     core = Core()
@@ -371,10 +380,10 @@ def fit_run(oscillator, vctrl):
               f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
     state = [f"v({net})" for net in core.divider_state("xcore.")]
     lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
-    lines += control("fit", probes, ["wrdata fit_divider.txt " + " ".join(state)])
-    ngspice("fit", lines)
-    data = read("fit", probes)
-    start = read("fit_divider", state)
+    lines += control(name, probes, [f"wrdata {name}_divider.txt " + " ".join(state)])
+    ngspice(name, lines)
+    data = read(name, probes)
+    start = read(f"{name}_divider", state)
     divider_state = {name[2:-1]: float(start[name][0]) for name in state}
     t = data["time"]
     tap_p, tap_n = data[probes[0]], data[probes[1]]
@@ -409,7 +418,7 @@ def fit_run(oscillator, vctrl):
     delays = {}
     for edge, code in zip(ref_rise, FIT_CODES):
         delays[code] = float(smp_rise[smp_rise > edge][0] - edge)
-    log(f"fit run: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
+    log(f"{name}: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
         f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
         f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
     return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
@@ -434,25 +443,41 @@ def gain_word(fit):
     return round(T_REF / lsb * 65536), lsb
 
 
-def presets():
-    """Band, vctrl and gain word for the channel. The fit run starts where the last load shift puts the
-    channel, and runs again, once, when its own shift moves the preset by more than 10 mV, because the
-    oscillator-alone tuning curve is only trusted near where it was measured."""
+def settle_at_preset(oscillator, runs):
+    """Settled runs at the preset of the present load shift until that preset, solved again on the
+    corrected curve, lies within PRESET_TOLERANCE of the last run."""
+    for _ in range(2):
+        vctrl = oscillator.solve()
+        if oscillator.snapshot is not None and abs(vctrl - oscillator.snapshot.vctrl) <= PRESET_TOLERANCE:
+            break
+        runs.append(f"settled{len(runs) + 1}")
+        settled_run(oscillator, vctrl, runs[-1])
+    oscillator.vctrl = oscillator.solve()
+
+
+def presets(processes):
+    """Band, vctrl and gain word for the channel, with at most `processes` ngspice runs at once.
+    The snapshot and the fit run are taken at the preset, and both are taken again, once, when the
+    preset solved from the fit run lies more than PRESET_TOLERANCE away. A whole top started from
+    a snapshot taken 16 mV off its own vctrl drifted by over 400 ppm in its ten cycles, while its
+    regulator and band plates moved towards their own levels."""
     started = time.monotonic()
     kit_extra()
-    oscillator = find_oscillator()
-    alone = oscillator.vctrl
+    oscillator = find_oscillator(processes)
+    oscillator.load_shift = LOAD_SHIFT_GUESS
+    runs = []
     for attempt in range(2):
-        oscillator.load_shift = LOAD_SHIFT_GUESS if attempt == 0 else oscillator.load_shift
-        vctrl = oscillator.solve()
-        fit = fit_run(oscillator, vctrl)
-        oscillator.load_shift = 0.0
-        oscillator.load_shift = fit.frequency / oscillator.frequency(fit.vctrl) - 1
+        settle_at_preset(oscillator, runs)
+        fit = fit_run(oscillator, oscillator.snapshot.vctrl, "fit" if attempt == 0 else f"fit{attempt + 1}")
+        oscillator.load_shift = fit.frequency / oscillator.alone(fit.vctrl) - 1
         oscillator.vctrl = oscillator.solve()
-        if abs(oscillator.vctrl - vctrl) < 10e-3:
+        if abs(oscillator.vctrl - fit.vctrl) <= PRESET_TOLERANCE:
             break
     log(f"every load moves the oscillator {oscillator.load_shift * 1e6:+.0f} ppm against the inv_2 pairs; "
-        f"vctrl {alone:.4f} V alone, {oscillator.vctrl:.4f} V with every load")
+        f"vctrl {oscillator.solve(0.0):.4f} V alone, {oscillator.vctrl:.4f} V with every load, "
+        f"{(oscillator.vctrl - fit.vctrl) * 1e3:+.2f} mV from the snapshot and the fit run")
+    log(f"band {oscillator.band}, slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, "
+        f"{oscillator.current * 1e3:.3f} mA, {len(runs)} settled runs")
     gain, lsb = gain_word(fit)
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
     log(f"presets: {(time.monotonic() - started) / 60:.2f} min")

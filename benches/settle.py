@@ -50,7 +50,7 @@ def model_loop(oscillator):
 
 
 def settle_run(start_error):
-    oscillator, fit, gain, lsb = presets()
+    oscillator, fit, gain, lsb = presets(processes=3)
     presets_minutes = (time.monotonic() - STARTED) / 60
     log(f"presets took {presets_minutes:.2f} min")
     core = Core()

@@ -87,7 +87,8 @@ def transistor_run():
 
 
 def deck_and_measurements():
-    oscillator, fit, gain, lsb = presets()
+    # The model fit takes a third process beside the presets' two.
+    oscillator, fit, gain, lsb = presets(processes=2)
     core = Core()
     sampler = core.nets("sampler")
     divider = core.nets("divider")
