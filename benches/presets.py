@@ -332,7 +332,6 @@ class FitRun:
     dtc: dict                                 # code -> delay from ref to refd
     vctrl: float
     divider_state: dict                       # node path -> volts at the start
-    regulator: dict                           # snapshot key -> volts at the end
 
 
 def dtc_lines(edges, codes, stop):
@@ -380,18 +379,12 @@ def fit_run(oscillator, vctrl, name="fit"):
     probes = [f"v(xcore.{sampler['tap_p']})", f"v(xcore.{sampler['tap_n']})", f"v(xcore.{divider['ckp']})",
               f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
     state = [f"v({net})" for net in core.divider_state("xcore.")]
-    ldo = core.find("ldo")
-    regulator = {("ldo", node): f"v(xcore.{ldo}.{node})" for node in core.inner_nets("ldo")}
-    regulator[("vreg", "vreg")] = f"v(xcore.{core.nets('ldo')['vreg']})"
-    lines += transient(FIT_RUN) + [".save " + " ".join(probes + state + list(regulator.values()))]
-    lines += control(name, probes, [f"wrdata {name}_divider.txt " + " ".join(state),
-                                    f"wrdata {name}_regulator.txt " + " ".join(regulator.values())])
+    lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
+    lines += control(name, probes, [f"wrdata {name}_divider.txt " + " ".join(state)])
     ngspice(name, lines)
     data = read(name, probes)
     start = read(f"{name}_divider", state)
     divider_state = {name[2:-1]: float(start[name][0]) for name in state}
-    end = read(f"{name}_regulator", list(regulator.values()))
-    regulator = {key: float(end[vector][-1]) for key, vector in regulator.items()}
     t = data["time"]
     tap_p, tap_n = data[probes[0]], data[probes[1]]
     ckp, ckn = data[probes[2]], data[probes[3]]
@@ -429,7 +422,7 @@ def fit_run(oscillator, vctrl, name="fit"):
         f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
         f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
     return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
-                  win_rise, delays, vctrl, divider_state, regulator)
+                  win_rise, delays, vctrl, divider_state)
 
 
 def paired(later, earlier, after):
@@ -480,17 +473,11 @@ def presets(processes):
         oscillator.vctrl = oscillator.solve()
         if abs(oscillator.vctrl - fit.vctrl) <= PRESET_TOLERANCE:
             break
-
-    # The whole top loads the regulator otherwise than the oscillator alone does, and its vreg
-    # settles 0.13 mV lower over the first 25 ns at tt, which moves the ring by about 200 ppm.
-    # The loop decks therefore take the regulator from the end of the fit run.
-    sag = fit.regulator[("vreg", "vreg")] - oscillator.snapshot.values[("vreg", "vreg")]
-    oscillator.snapshot.values.update(fit.regulator)
     log(f"every load moves the oscillator {oscillator.load_shift * 1e6:+.0f} ppm against the inv_2 pairs; "
         f"vctrl {oscillator.solve(0.0):.4f} V alone, {oscillator.vctrl:.4f} V with every load, "
         f"{(oscillator.vctrl - fit.vctrl) * 1e3:+.2f} mV from the snapshot and the fit run")
     log(f"band {oscillator.band}, slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, "
-        f"{oscillator.current * 1e3:.3f} mA, {len(runs)} settled runs, vreg {sag * 1e3:+.3f} mV at the end of the fit run")
+        f"{oscillator.current * 1e3:.3f} mA, {len(runs)} settled runs")
     gain, lsb = gain_word(fit)
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
     log(f"presets: {(time.monotonic() - started) / 60:.2f} min")

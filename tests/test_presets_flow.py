@@ -49,16 +49,14 @@ class Bench:
     def settled_run(self, oscillator, vctrl, name):
         self.settled.append(vctrl)
         oscillator.fit[0] += true_alone(vctrl) - oscillator.alone(vctrl)
-        oscillator.snapshot = presets.Snapshot(150e-9, {("ring", "p0_1"): 0.1, ("ldo", "gate"): 0.80,
-                                                        ("vreg", "vreg"): 1.5}, vctrl)
+        oscillator.snapshot = presets.Snapshot(150e-9, {}, vctrl)
 
     def fit_run(self, oscillator, vctrl, name):
         assert vctrl == oscillator.snapshot.vctrl
         self.fits.append(vctrl)
         empty = np.array([])
         return presets.FitRun(true_alone(vctrl) * (1 + self.shift), empty, empty, empty, 0, 0, 0, 1.5, 0, 0, 0,
-                              {0: 1.4e-9, 127: 1.4e-9 + 127 * 28.7e-12, 64: 1.4e-9 + 64 * 28.7e-12}, vctrl, {},
-                              {("ldo", "gate"): 0.81, ("vreg", "vreg"): 1.4998})
+                              {0: 1.4e-9, 127: 1.4e-9 + 127 * 28.7e-12, 64: 1.4e-9 + 64 * 28.7e-12}, vctrl, {})
 
 
 def test_guessed_shift_needs_one_fit_run(monkeypatch, tmp_path):
@@ -69,7 +67,6 @@ def test_guessed_shift_needs_one_fit_run(monkeypatch, tmp_path):
     assert oscillator.load_shift == pytest.approx(presets.LOAD_SHIFT_GUESS, abs=1e-9)
     assert abs(oscillator.vctrl - fit.vctrl) <= presets.PRESET_TOLERANCE
     assert lsb == pytest.approx(28.7e-12)
-    assert oscillator.snapshot.values == {("ring", "p0_1"): 0.1, ("ldo", "gate"): 0.81, ("vreg", "vreg"): 1.4998}
 
 
 @pytest.mark.parametrize("shift", [presets.LOAD_SHIFT_GUESS + 600e-6, presets.LOAD_SHIFT_GUESS - 600e-6])
