@@ -42,7 +42,6 @@ def regulator_state(currents):
     one for each current. The transistor runs start their regulator from these, so it needs no
     microseconds of settling."""
     core = Core()
-    bias = core.nets("bias")
     ldo = core.nets("ldo")
     lines = deck_head("regulator state")
     lines += [f"xbias vdd 0 vdd ib_ldo ib_dtc ib_smp ib_cp vref vmid bias",
@@ -120,10 +119,24 @@ def ring_start_ic(core, band, vreg, plate_fit, ring_path, ring_instance):
     return [".ic " + " ".join(terms[index:index + 8]) for index in range(0, len(terms), 8)]
 
 
+def output_buffers(core):
+    """{ring node: (outbuf instance, output net)} of the top."""
+    ring = {net: node for node, net in core.nets("ring").items()}
+    ports = core.cell_ports["outbuf"]
+    found = {}
+    for name, (nodes, cell) in core.instances.items():
+        if cell == "outbuf":
+            pins = dict(zip(ports, nodes))
+            if pins["in"] not in ring:
+                raise SimulationFailed(f"{name} does not buffer a ring node")
+            found[ring[pins["in"]]] = (name, pins["out"])
+    return found
+
+
 @dataclass
 class Snapshot:
-    """Every ring and regulator node at the end of a settled oscillator run, when that was and at
-    which vctrl."""
+    """Every ring, output buffer and regulator node at the end of a settled oscillator run, when
+    that was and at which vctrl."""
     time: float
     values: dict
     vctrl: float
@@ -132,6 +145,7 @@ class Snapshot:
         ring = core.nets("ring")
         ldo = core.nets("ldo")
         ring_instance, ldo_instance = core.find("ring"), core.find("ldo")
+        buffers = output_buffers(core)
         terms = []
         for (kind, node), value in self.values.items():
             if kind == "ring_port":
@@ -140,6 +154,12 @@ class Snapshot:
                 name = f"{path}{ring_instance}.{node}"
             elif kind == "ldo":
                 name = f"{path}{ldo_instance}.{node}"
+            elif kind in ("outbuf", "outbuf_out"):
+                ring_node, _, inner = node.partition(".")
+                if ring_node not in buffers:
+                    raise SimulationFailed(f"the top has no output buffer on {ring_node}")
+                instance_name, output = buffers[ring_node]
+                name = f"{path}{instance_name}.{inner}" if kind == "outbuf" else f"{path}{output}"
             else:
                 name = f"{path}{ldo['vreg']}"
             terms.append(f"v({name})={value:.6f}")
@@ -173,6 +193,8 @@ def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=F
         vectors += [f"v({node})" for node in RING_NODES]
         vectors += [f"v(xring.{node})" for node in core.inner_nets("ring")]
         vectors += [f"v(xldo.{node})" for node in core.inner_nets("ldo")]
+        vectors += [f"v(xo{node}.{inner})" for node in RING_NODES for inner in core.inner_nets("outbuf")]
+        vectors += [f"v(o{node})" for node in RING_NODES]
     lines += [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vb{bit} = {VDD if (band >> bit) & 1 else 0}" for bit in range(6)]
@@ -310,6 +332,13 @@ def settled_run(oscillator, vctrl, name):
         values[("ring", node)] = float(data[f"v(xring.{node})"][-1])
     for node in core.inner_nets("ldo"):
         values[("ldo", node)] = float(data[f"v(xldo.{node})"][-1])
+    # The first stage of each output buffer runs from vreg. Left to the operating point, the eight
+    # of them put about 30 fC on vreg at the start, which raised it by 85 uV within 0.5 ns and set
+    # the regulator ringing for some hundred nanoseconds.
+    for node in RING_NODES:
+        for inner in core.inner_nets("outbuf"):
+            values[("outbuf", f"{node}.{inner}")] = float(data[f"v(xo{node}.{inner})"][-1])
+        values[("outbuf_out", node)] = float(data[f"v(o{node})"][-1])
     values[("vreg", "vreg")] = float(data["v(vreg)"][-1])
     oscillator.snapshot = Snapshot(float(data["time"][-1]), values, vctrl)
 
@@ -358,12 +387,9 @@ def fit_run(oscillator, vctrl, name="fit"):
     """pll_core with the filter left out and vctrl held by a source: the ring with every load of the
     top, the transistor divider counting on N, and the DTC with its real loads at three codes."""
     core = Core()
-    ring = core.nets("ring")
     sampler = core.nets("sampler")
     divider = core.nets("divider")
-    filt = core.find("filter")
     subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]])
-    vctrl_net = core.nets("filter")["vctrl"]
     lines = deck_head("oscillator with every load") + subckt
     lines += ["xcore " + " ".join(core_ports(core, ["vctrl"])) + " pll_core_fit"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]

@@ -93,3 +93,47 @@ def test_solve_with_a_given_shift():
     assert oscillator.solve(0.0) == pytest.approx(channel_vctrl(0.0), abs=1e-9)
     assert oscillator.solve() == pytest.approx(channel_vctrl(0.002), abs=1e-9)
     assert oscillator.frequency(oscillator.solve()) == pytest.approx(presets.F_VCO, rel=1e-12)
+
+
+class Top:
+    """The parts of loopdeck.Core that a snapshot reads, with the output buffers on swapped nodes."""
+
+    def __init__(self, buffered):
+        ring_ports = ["vreg", "vss", "vctrl"] + presets.RING_NODES
+        self.cell_ports = {"outbuf": ["vdd", "vreg", "vss", "in", "out"], "ring": ring_ports,
+                           "ldo": ["vdd", "vss", "vref", "en", "ibias", "vreg"]}
+        self.instances = {"xring": (["vreg", "vss", "vctrl"] + [f"r_{node}" for node in presets.RING_NODES], "ring"),
+                          "xldo": (["vdd", "vss", "vref", "ldo_en", "ib_ldo", "vreg"], "ldo")}
+        for index, node in enumerate(buffered):
+            self.instances[f"xob{index}"] = (["vdd", "vreg", "vss", f"r_{node}", f"out{index}"], "outbuf")
+
+    def find(self, cell):
+        return next(name for name, (_, kind) in self.instances.items() if kind == cell)
+
+    def nets(self, cell):
+        nodes, _ = self.instances[self.find(cell)]
+        return dict(zip(self.cell_ports[cell], nodes))
+
+
+def test_snapshot_places_each_buffer_on_its_own_ring_node():
+    values = {("ring_port", "p2"): 0.1, ("outbuf", "p2.mid"): 1.4, ("outbuf_out", "p2"): 0.02,
+              ("outbuf", "n3.mid"): 0.05, ("outbuf_out", "n3"): 1.78, ("ldo", "gate"): 0.8, ("vreg", "vreg"): 1.5}
+    lines = presets.Snapshot(150e-9, values, 0.9).ic(Top(["n3", "p2"]), "xcore.")
+    terms = " ".join(line[4:] for line in lines).split()
+    assert all(line.startswith(".ic ") for line in lines)
+    assert terms == ["v(xcore.r_p2)=0.100000", "v(xcore.xob1.mid)=1.400000", "v(xcore.out1)=0.020000",
+                     "v(xcore.xob0.mid)=0.050000", "v(xcore.out0)=1.780000", "v(xcore.xldo.gate)=0.800000",
+                     "v(xcore.vreg)=1.500000"]
+
+
+def test_snapshot_of_a_buffer_the_top_lacks_fails():
+    values = {("outbuf", "p2.mid"): 1.4, ("outbuf", "n1.mid"): 0.05}
+    with pytest.raises(presets.SimulationFailed):
+        presets.Snapshot(150e-9, values, 0.9).ic(Top(["p2"]), "xcore.")
+
+
+def test_buffer_off_the_ring_fails():
+    top = Top(["p2"])
+    top.instances["xob9"] = (["vdd", "vreg", "vss", "clk", "out9"], "outbuf")
+    with pytest.raises(presets.SimulationFailed):
+        presets.output_buffers(top)
