@@ -61,12 +61,8 @@ def regulator_state(currents):
                 values[found.group(1)] = float(found.group(2))
         if "vreg" not in values:
             raise SimulationFailed("regulator operating point has no vreg")
-        state = {}
-        for node, value in values.items():
-            if node.startswith("xldo."):
-                state[("ldo", node[5:])] = value
-        for port, net in (("vreg", ldo["vreg"]), ("vref", ldo["vref"])):
-            state[("net", net)] = values[{"vreg": "vreg", "vref": "vref"}[port]]
+        state = {("ldo", node[5:]): value for node, value in values.items() if node.startswith("xldo.")}
+        state[("net", ldo["vreg"])], state[("net", ldo["vref"])] = values["vreg"], values["vref"]
         states.append(state)
     log("regulator state: vreg " + ", ".join(f"{s[('net', ldo['vreg'])]:.5f} V" for s in states)
         + " at " + ", ".join(f"{c * 1e3:.2f} mA" for c in currents))
@@ -169,8 +165,8 @@ class Snapshot:
 
 
 def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=False):
-    """Regulator and ring with an inv_2 pair and an output buffer on every node, one run for each
-    (band, vctrl) case in one ngspice session. Returns the frequency and regulator current of each,
+    """Regulator and ring with an inv_2 pair and an output buffer on every node and the edge flags on
+    vreg, one run for each (band, vctrl) case in one ngspice session. Returns the frequency and regulator current of each,
     and the last data read."""
     core = Core()
     lines = deck_head(f"oscillator alone {tag}")
@@ -180,6 +176,12 @@ def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=F
     lines += [f"vb{bit} sb{bit} 0 0" for bit in range(6)]
     lines += [f"xbb{bit} sb{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2" for bit in range(6)]
     lines += ["vc vctrl 0 0.8", "xring vreg 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+
+    # The edge flags' dividers draw about 1 uA from vreg in the top. Without them here, vreg in
+    # every loop deck sagged by 0.09 mV over its first 20 ns, which is 150 ppm of the ring.
+    flags = {"vdd": "vdd", "vss": "0", "clk": "0", "vctrl": "vctrl", "vreg": "vreg"}
+    lines.append("xflags " + " ".join(flags.get(port, f"flags_{port}") for port in core.cell_ports["vflags"])
+                 + " vflags")
     for node in RING_NODES:
         lines += [f"xl{node} {node} 0 0 vdd vdd l{node} sky130_fd_sc_hd__inv_2",
                   f"xm{node} l{node} 0 0 vdd vdd m{node} sky130_fd_sc_hd__inv_2",
@@ -325,13 +327,9 @@ def settled_run(oscillator, vctrl, name):
                                               run=SETTLED_RUN, snapshot=True)
     oscillator.fit[0] += frequency - oscillator.alone(vctrl)
     oscillator.current = current
-    values = {}
-    for node in RING_NODES:
-        values[("ring_port", node)] = float(data[f"v({node})"][-1])
-    for node in core.inner_nets("ring"):
-        values[("ring", node)] = float(data[f"v(xring.{node})"][-1])
-    for node in core.inner_nets("ldo"):
-        values[("ldo", node)] = float(data[f"v(xldo.{node})"][-1])
+    values = {("ring_port", node): float(data[f"v({node})"][-1]) for node in RING_NODES}
+    values.update({("ring", node): float(data[f"v(xring.{node})"][-1]) for node in core.inner_nets("ring")})
+    values.update({("ldo", node): float(data[f"v(xldo.{node})"][-1]) for node in core.inner_nets("ldo")})
     # The first stage of each output buffer runs from vreg. Left to the operating point, the eight
     # of them put about 30 fC on vreg at the start, which raised it by 85 uV within 0.5 ns and set
     # the regulator ringing for some hundred nanoseconds.
