@@ -9,7 +9,8 @@ import numpy as np
 import loopdeck
 import pllmeas
 from loopdeck import (F_VCO, INT_N, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, control,
-                      core_ports, deck_head, instance, kit_extra, log, ngspice, read, static_sources, transient)
+                      core_ports, deck_head, kit_extra, log, ngspice, read, static_sources, transient)
+from ringstart import RING_NODES, Plates, Snapshot, plates, ring_start_ic
 
 # RUN CHOICES
 VMID = 0.8
@@ -76,90 +77,6 @@ def regulator_ic(state, prefix, ldo_instance):
         path = f"{prefix}{ldo_instance}.{node}" if kind == "ldo" else f"{prefix}{node}"
         terms.append(f"v({path})={value:.6f}")
     return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
-
-# RING START STATE
-
-RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
-
-
-def plates(core):
-    """{plate net: (ring node, band bit)} for the band capacitors inside the ring."""
-    ports, body = core.cells["ring"]
-    caps, switches = {}, {}
-    for line in body:
-        name, nodes, cell = instance(line)
-        if "cap_mim" in cell:
-            caps[nodes[1]] = nodes[0]
-        elif "nfet" in cell and nodes[1] in ports and re.fullmatch(r"b\d", nodes[1]):
-            switches[nodes[0]] = int(nodes[1][1:])
-    return {plate: (node, switches[plate]) for plate, node in caps.items() if plate in switches and node in RING_NODES}
-
-
-@dataclass
-class Plates:
-    ratio: float = 0.93                       # plate swing over ring-node swing
-    offset: float = 0.0                       # plate less ratio x node, settled
-
-
-def ring_start_ic(core, band, vreg, plate_fit, ring_path, ring_instance):
-    """The ring held just before n0 rises, with every open band plate where the running ring leaves
-    it. A plate starts where ratio x node + offset puts it, because an open plate that starts away
-    from that level creeps back through its switch junction over microseconds."""
-    ring = core.nets("ring") if ring_path else {node: node for node in RING_NODES}
-    values = {f"v({ring_path}{ring[node]})": (0.0 if node.startswith("p") else vreg) for node in RING_NODES}
-    for plate, (node, bit) in plates(core).items():
-        if not (band >> bit) & 1:
-            level = 0.0 if node.startswith("p") else vreg
-            values[f"v({ring_path}{ring_instance}.{plate})"] = plate_fit.ratio * level + plate_fit.offset
-    terms = [f"{name}={value:.5f}" for name, value in values.items()]
-    return [".ic " + " ".join(terms[index:index + 8]) for index in range(0, len(terms), 8)]
-
-
-def output_buffers(core):
-    """{ring node: (outbuf instance, output net)} of the top."""
-    ring = {net: node for node, net in core.nets("ring").items()}
-    ports = core.cell_ports["outbuf"]
-    found = {}
-    for name, (nodes, cell) in core.instances.items():
-        if cell == "outbuf":
-            pins = dict(zip(ports, nodes))
-            if pins["in"] not in ring:
-                raise SimulationFailed(f"{name} does not buffer a ring node")
-            found[ring[pins["in"]]] = (name, pins["out"])
-    return found
-
-
-@dataclass
-class Snapshot:
-    """Every ring, output buffer and regulator node at the end of a settled oscillator run, when
-    that was and at which vctrl."""
-    time: float
-    values: dict
-    vctrl: float
-
-    def ic(self, core, path):
-        ring = core.nets("ring")
-        ldo = core.nets("ldo")
-        ring_instance, ldo_instance = core.find("ring"), core.find("ldo")
-        buffers = output_buffers(core)
-        terms = []
-        for (kind, node), value in self.values.items():
-            if kind == "ring_port":
-                name = f"{path}{ring[node]}"
-            elif kind == "ring":
-                name = f"{path}{ring_instance}.{node}"
-            elif kind == "ldo":
-                name = f"{path}{ldo_instance}.{node}"
-            elif kind in ("outbuf", "outbuf_out"):
-                ring_node, _, inner = node.partition(".")
-                if ring_node not in buffers:
-                    raise SimulationFailed(f"the top has no output buffer on {ring_node}")
-                instance_name, output = buffers[ring_node]
-                name = f"{path}{instance_name}.{inner}" if kind == "outbuf" else f"{path}{output}"
-            else:
-                name = f"{path}{ldo['vreg']}"
-            terms.append(f"v({name})={value:.6f}")
-        return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
 
 # OSCILLATOR ALONE
 
@@ -359,6 +276,7 @@ class FitRun:
     dtc: dict                                 # code -> delay from ref to refd
     vctrl: float
     divider_state: dict                       # node path -> volts at the start
+    load: float                               # regulator output current after 10 ns
 
 
 def dtc_lines(edges, codes, stop):
@@ -387,7 +305,8 @@ def fit_run(oscillator, vctrl, name="fit"):
     core = Core()
     sampler = core.nets("sampler")
     divider = core.nets("divider")
-    subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]])
+    subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]],
+                          meters=[("ldo", "vreg", "vmeter_ldo")])
     lines = deck_head("oscillator with every load") + subckt
     lines += ["xcore " + " ".join(core_ports(core, ["vctrl"])) + " pll_core_fit"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
@@ -401,7 +320,8 @@ def fit_run(oscillator, vctrl, name="fit"):
     lines += dtc_lines(FIT_EDGES, FIT_CODES, FIT_RUN)
     lines += oscillator.snapshot.ic(core, "xcore.")
     probes = [f"v(xcore.{sampler['tap_p']})", f"v(xcore.{sampler['tap_n']})", f"v(xcore.{divider['ckp']})",
-              f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
+              f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})",
+              "i(v.xcore.vmeter_ldo)"]
     state = [f"v({net})" for net in core.divider_state("xcore.")]
     lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
     lines += control(name, probes, [f"wrdata {name}_divider.txt " + " ".join(state)])
@@ -415,6 +335,7 @@ def fit_run(oscillator, vctrl, name="fit"):
     edges = pllmeas.crossings(t, tap_p - tap_n, 0.0)
     late = edges[edges > 10e-9]
     frequency = pllmeas.mean_frequency(late)
+    load = float(np.mean(data[probes[7]][t > 10e-9]))
 
     # tap waveform after the start
     steady = t > 10e-9
@@ -444,9 +365,10 @@ def fit_run(oscillator, vctrl, name="fit"):
         delays[code] = float(smp_rise[smp_rise > edge][0] - edge)
     log(f"{name}: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
         f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
-        f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
+        f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items())
+        + f", regulator load {load * 1e3:.4f} mA")
     return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
-                  win_rise, delays, vctrl, divider_state)
+                  win_rise, delays, vctrl, divider_state, load)
 
 
 def paired(later, earlier, after):
@@ -481,10 +403,9 @@ def settle_at_preset(oscillator, runs):
 
 def presets(processes):
     """Band, vctrl and gain word for the channel, with at most `processes` ngspice runs at once.
-    The snapshot and the fit run are taken at the preset, and both are taken again, once, when the
-    preset solved from the fit run lies more than PRESET_TOLERANCE away. A whole top started from
-    a snapshot taken 16 mV off its own vctrl drifted by over 400 ppm in its ten cycles, while its
-    regulator and band plates moved towards their own levels."""
+    The snapshot that the loop decks start from and the fit run are taken at the preset, and both
+    are taken again, once, when the preset solved from the fit run lies more than PRESET_TOLERANCE
+    away."""
     started = time.monotonic()
     kit_extra()
     oscillator = find_oscillator(processes)
@@ -497,11 +418,20 @@ def presets(processes):
         oscillator.vctrl = oscillator.solve()
         if abs(oscillator.vctrl - fit.vctrl) <= PRESET_TOLERANCE:
             break
+
+    # The top's loads draw another current from vreg than the oscillator alone does, and a regulator
+    # started at the wrong load rings for some hundred nanoseconds. The snapshot's regulator is
+    # therefore moved by the step between the operating points at the two loads.
+    alone, top = regulator_state([oscillator.current, fit.load])
+    vreg = ("net", Core().nets("ldo")["vreg"])
+    step = {key: top[key] - alone[key] for key in alone if key[0] == "ldo"}
+    step[("vreg", "vreg")] = top[vreg] - alone[vreg]
+    oscillator.snapshot.shift(step)
     log(f"every load moves the oscillator {oscillator.load_shift * 1e6:+.0f} ppm against the inv_2 pairs; "
         f"vctrl {oscillator.solve(0.0):.4f} V alone, {oscillator.vctrl:.4f} V with every load, "
         f"{(oscillator.vctrl - fit.vctrl) * 1e3:+.2f} mV from the snapshot and the fit run")
     log(f"band {oscillator.band}, slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, "
-        f"{oscillator.current * 1e3:.3f} mA, {len(runs)} settled runs")
+        f"{oscillator.current * 1e3:.4f} mA alone and {fit.load * 1e3:.4f} mA in the top, {len(runs)} settled runs")
     gain, lsb = gain_word(fit)
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
     log(f"presets: {(time.monotonic() - started) / 60:.2f} min")

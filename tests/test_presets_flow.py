@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loopdeck  # noqa: E402
 import presets  # noqa: E402
+import ringstart  # noqa: E402
 
 # A ring alone that runs 0.1% slower than its tuning curve says, and a top with every load.
 TRUE_CURVE = np.array([677.9e6, 211.7e6, -20e6])
@@ -39,24 +40,34 @@ class Bench:
         monkeypatch.setattr(presets, "find_oscillator", self.find_oscillator)
         monkeypatch.setattr(presets, "settled_run", self.settled_run)
         monkeypatch.setattr(presets, "fit_run", self.fit_run)
+        monkeypatch.setattr(presets, "regulator_state", self.regulator_state)
+        monkeypatch.setattr(presets, "Core", lambda: Top([]))
+
+    def regulator_state(self, currents):
+        """The gate falls 20 mV and vreg 0.1 mV per mA of load."""
+        assert currents == [1.618e-3, 1.6185e-3]
+        return [{("ldo", "gate"): 0.8 - 20 * current, ("ldo", "xrz.x0.rb"): 0.67, ("net", "vreg"): 1.5 - 0.1 * current,
+                 ("net", "vref"): 0.75} for current in currents]
 
     def find_oscillator(self, processes):
         assert processes == 2
-        oscillator = presets.Oscillator(8, presets.VMID, TRUE_CURVE * (1 + CURVE_ERROR))
+        oscillator = presets.Oscillator(8, presets.VMID, TRUE_CURVE * (1 + CURVE_ERROR), current=1.618e-3)
         oscillator.vctrl = oscillator.solve()
         return oscillator
 
     def settled_run(self, oscillator, vctrl, name):
         self.settled.append(vctrl)
         oscillator.fit[0] += true_alone(vctrl) - oscillator.alone(vctrl)
-        oscillator.snapshot = presets.Snapshot(150e-9, {}, vctrl)
+        oscillator.snapshot = presets.Snapshot(150e-9, {("ring", "p0_1"): 0.1, ("ldo", "gate"): 0.78,
+                                                        ("vreg", "vreg"): 1.4998}, vctrl)
 
     def fit_run(self, oscillator, vctrl, name):
         assert vctrl == oscillator.snapshot.vctrl
         self.fits.append(vctrl)
         empty = np.array([])
         return presets.FitRun(true_alone(vctrl) * (1 + self.shift), empty, empty, empty, 0, 0, 0, 1.5, 0, 0, 0,
-                              {0: 1.4e-9, 127: 1.4e-9 + 127 * 28.7e-12, 64: 1.4e-9 + 64 * 28.7e-12}, vctrl, {})
+                              {0: 1.4e-9, 127: 1.4e-9 + 127 * 28.7e-12, 64: 1.4e-9 + 64 * 28.7e-12}, vctrl, {},
+                              1.6185e-3)
 
 
 def test_guessed_shift_needs_one_fit_run(monkeypatch, tmp_path):
@@ -67,6 +78,11 @@ def test_guessed_shift_needs_one_fit_run(monkeypatch, tmp_path):
     assert oscillator.load_shift == pytest.approx(presets.LOAD_SHIFT_GUESS, abs=1e-9)
     assert abs(oscillator.vctrl - fit.vctrl) <= presets.PRESET_TOLERANCE
     assert lsb == pytest.approx(28.7e-12)
+    # half a microamp more in the top: the gate 10 uV lower, vreg 50 nV lower, the ring untouched
+    values = oscillator.snapshot.values
+    assert values[("ring", "p0_1")] == 0.1 and set(values) == {("ring", "p0_1"), ("ldo", "gate"), ("vreg", "vreg")}
+    assert values[("ldo", "gate")] == pytest.approx(0.78 - 10e-6, abs=1e-12)
+    assert values[("vreg", "vreg")] == pytest.approx(1.4998 - 50e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("shift", [presets.LOAD_SHIFT_GUESS + 600e-6, presets.LOAD_SHIFT_GUESS - 600e-6])
@@ -118,7 +134,7 @@ class Top:
 def test_snapshot_places_each_buffer_on_its_own_ring_node():
     values = {("ring_port", "p2"): 0.1, ("outbuf", "p2.mid"): 1.4, ("outbuf_out", "p2"): 0.02,
               ("outbuf", "n3.mid"): 0.05, ("outbuf_out", "n3"): 1.78, ("ldo", "gate"): 0.8, ("vreg", "vreg"): 1.5}
-    lines = presets.Snapshot(150e-9, values, 0.9).ic(Top(["n3", "p2"]), "xcore.")
+    lines = ringstart.Snapshot(150e-9, values, 0.9).ic(Top(["n3", "p2"]), "xcore.")
     terms = " ".join(line[4:] for line in lines).split()
     assert all(line.startswith(".ic ") for line in lines)
     assert terms == ["v(xcore.r_p2)=0.100000", "v(xcore.xob1.mid)=1.400000", "v(xcore.out1)=0.020000",
@@ -128,12 +144,12 @@ def test_snapshot_places_each_buffer_on_its_own_ring_node():
 
 def test_snapshot_of_a_buffer_the_top_lacks_fails():
     values = {("outbuf", "p2.mid"): 1.4, ("outbuf", "n1.mid"): 0.05}
-    with pytest.raises(presets.SimulationFailed):
-        presets.Snapshot(150e-9, values, 0.9).ic(Top(["p2"]), "xcore.")
+    with pytest.raises(ringstart.SimulationFailed):
+        ringstart.Snapshot(150e-9, values, 0.9).ic(Top(["p2"]), "xcore.")
 
 
 def test_buffer_off_the_ring_fails():
     top = Top(["p2"])
     top.instances["xob9"] = (["vdd", "vreg", "vss", "clk", "out9"], "outbuf")
-    with pytest.raises(presets.SimulationFailed):
-        presets.output_buffers(top)
+    with pytest.raises(ringstart.SimulationFailed):
+        ringstart.output_buffers(top)
