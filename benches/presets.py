@@ -15,7 +15,7 @@ from ringstart import RING_NODES, Plates, Snapshot, plates, ring_start_ic
 # RUN CHOICES
 VMID = 0.8
 BAND_PROBES = (0, 31, 63)
-VCTRL_PROBES = (0.80, 0.90, 1.00)
+VCTRL_PROBES = (0.80, 1.00)
 PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
 SETTLED_RUN = 150e-9              # oscillator alone at the channel, long enough for the regulator
 # The fit run ends once the DTC has fired at its third code and a window has opened late enough
@@ -147,6 +147,7 @@ class Oscillator:
     bands: dict = field(default_factory=dict)
     plates: Plates = field(default_factory=Plates)
     snapshot: Snapshot = None
+    points: dict = field(default_factory=dict)  # vctrl -> settled frequency alone
 
     def alone(self, vctrl):
         x = vctrl - VMID
@@ -154,6 +155,15 @@ class Oscillator:
 
     def frequency(self, vctrl):
         return self.alone(vctrl) * (1 + self.load_shift)
+
+    def add_point(self, vctrl, frequency):
+        """The curve through every settled point, a line through two and a least-squares quadratic
+        through more, moved to pass through the newest."""
+        self.points[vctrl] = frequency
+        volts = np.array(sorted(self.points))
+        shape = np.polyfit(volts - VMID, [self.points[v] for v in volts], min(2, volts.size - 1))[::-1]
+        self.fit = np.pad(shape, (0, 3 - shape.size))
+        self.fit[0] += frequency - self.alone(vctrl)
 
     def slope(self, vctrl):
         return (self.fit[1] + 2 * self.fit[2] * (vctrl - VMID)) * (1 + self.load_shift)
@@ -174,8 +184,8 @@ class Oscillator:
 def find_oscillator(processes):
     """Band and tuning curve from the oscillator alone. The period is interpolated between the bands
     measured so far, which places the channel within a band or two, and the search ends when two
-    adjacent bands bracket it at vmid. The slower of the two is then measured at three control
-    voltages, each long enough to leave the regulator and the band plates settled."""
+    adjacent bands bracket it at vmid. The slower of the two is then measured at the ends of the
+    tuning range, each run long enough to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
     plate_fit = Plates()
@@ -218,31 +228,29 @@ def find_oscillator(processes):
     # TUNING CURVE
     # Each point runs as long as the settled run, because the regulator starts from the state of
     # the band run's load and recovers over some hundred nanoseconds. In 30 ns runs at tt the
-    # points at 0.9 and 1.0 V read 0.15% and 0.39% low, which cut the slope at the channel.
+    # points at 0.9 and 1.0 V read 0.15% and 0.39% low, which cut the slope at the channel. The
+    # settled runs at the preset add the points that bend the line.
     state = regulator_state([measured[best][1]])[0]
     runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit,
                                                                     run=SETTLED_RUN)
                         for index, vctrl in enumerate(VCTRL_PROBES)], processes)
-    results = {vctrl: run[0][0] for vctrl, run in zip(VCTRL_PROBES, runs)}
-    frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
-    currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
-    fit = np.polyfit(np.array(VCTRL_PROBES) - VMID, frequencies, 2)[::-1]
-    oscillator = Oscillator(best, VMID, fit, plates=plate_fit)
+    oscillator = Oscillator(best, VMID, plates=plate_fit)
+    for vctrl, run in zip(VCTRL_PROBES, runs):
+        oscillator.add_point(vctrl, run[0][0][0])
     oscillator.vctrl = oscillator.solve()
-    oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, currents))
+    oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, [run[0][0][1] for run in runs]))
     oscillator.bands = {band: measured[band][0] for band in sorted(measured)}
     return oscillator
 
 
 def settled_run(oscillator, vctrl, name):
-    """One long oscillator run at vctrl. It corrects the tuning curve there, where the quadratic
-    through the three points can be off by 0.1%, and leaves the snapshot that the fit run and the
-    loop decks start from."""
+    """One long oscillator run at vctrl, which adds its point to the tuning curve and leaves the
+    snapshot that the fit run and the loop decks start from."""
     core = Core()
     state = regulator_state([oscillator.current])[0]
     [(frequency, current)], data = ring_alone(name, [(oscillator.band, vctrl)], state, oscillator.plates,
                                               run=SETTLED_RUN, snapshot=True)
-    oscillator.fit[0] += frequency - oscillator.alone(vctrl)
+    oscillator.add_point(vctrl, frequency)
     oscillator.current = current
     values = {("ring_port", node): float(data[f"v({node})"][-1]) for node in RING_NODES}
     values.update({("ring", node): float(data[f"v(xring.{node})"][-1]) for node in core.inner_nets("ring")})

@@ -153,3 +153,23 @@ def test_buffer_off_the_ring_fails():
     top.instances["xob9"] = (["vdd", "vreg", "vss", "clk", "out9"], "outbuf")
     with pytest.raises(ringstart.SimulationFailed):
         ringstart.output_buffers(top)
+
+
+@pytest.mark.parametrize("order", [(0.8, 1.0, 0.9), (1.0, 0.9, 0.8)])
+def test_tuning_curve_through_its_points(order):
+    oscillator = presets.Oscillator(8, presets.VMID)
+    for vctrl in order[:2]:
+        oscillator.add_point(vctrl, true_alone(vctrl))
+    chord = TRUE_CURVE[1] + TRUE_CURVE[2] * (order[0] + order[1] - 2 * presets.VMID)
+    assert oscillator.fit[2] == 0 and oscillator.fit[1] == pytest.approx(chord)
+    oscillator.add_point(order[2], true_alone(order[2]))
+    assert oscillator.fit == pytest.approx(TRUE_CURVE, rel=1e-9)
+
+
+def test_newest_point_moves_the_curve_onto_itself():
+    oscillator = presets.Oscillator(8, presets.VMID)
+    for vctrl in (0.8, 0.9, 1.0):
+        oscillator.add_point(vctrl, true_alone(vctrl))
+    oscillator.add_point(0.889, true_alone(0.889) + 100e3)
+    assert oscillator.alone(0.889) == pytest.approx(true_alone(0.889) + 100e3, abs=1.0)
+    assert oscillator.slope(0.889) == pytest.approx(TRUE_CURVE[1] + 2 * TRUE_CURVE[2] * 0.089, rel=0.01)
