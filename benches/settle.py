@@ -19,15 +19,14 @@ from presets import dtc_delay, presets, regulator_ic, regulator_state
 # RUN CHOICES
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # Detector gain (C per second of lateness, detector_gain of model/loop.py) and filter R, C1, C2 of
-# each corner, from main's model/fit.py at fc56bf5 as the transistor bench ran it (model.params in
-# build/ps5_CORNER/spec/loop/CORNER). The detector gain is 0.0349, 0.0266 and 0.0308 fC/ps. The
-# sampler curve that sets it may still change, and these values with it. The settling bench does
-# not run the fit itself, because the fit alone takes 4.2 to 4.8 minutes a corner. These figures
-# set the model that the run is compared with and the split of the static offset; the lock rule
-# reads the simulated errors alone.
-MODEL_LOOP = {"tt": (3.495e-5, 24.12e3, 40.03e-12, 0.995e-12),
-              "ss_cold": (2.658e-5, 26.27e3, 44.91e-12, 1.118e-12),
-              "ff_hot": (3.083e-5, 22.16e3, 35.40e-12, 0.879e-12)}
+# each corner, from the fitted parameter sets of the model bench on main at 6e4e3a1, whose sampler
+# deck drives the detector with the DTC's own edge at the model's lock vctrl. The detector gain is
+# 0.0281, 0.0224 and 0.0305 fC/ps. The settling bench does not run the fit itself, because the fit
+# alone takes 5 to 7 minutes a corner. These figures set the model that the run is compared with
+# and the split of the static offset; the lock rule reads the simulated errors alone.
+MODEL_LOOP = {"tt": (2.807e-5, 24.12e3, 40.03e-12, 0.995e-12),
+              "ss_cold": (2.240e-5, 26.27e3, 44.91e-12, 1.118e-12),
+              "ff_hot": (3.051e-5, 22.16e3, 35.40e-12, 0.879e-12)}
 LOCK_CYCLES = 16
 MAX_CYCLES = 38
 JUDGE_AFTER = 9e-9                # after each reference edge, before its falling edge moves the code
