@@ -22,8 +22,8 @@ SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # each corner, from the fitted parameter sets of the model bench on main at 6e4e3a1, whose sampler
 # deck drives the detector with the DTC's own edge at the model's lock vctrl. The detector gain is
 # 0.0281, 0.0224 and 0.0305 fC/ps. The settling bench does not run the fit itself, because the fit
-# alone takes 5 to 7 minutes a corner. These figures set the model that the run is compared with
-# and the split of the static offset; the lock rule reads the simulated errors alone.
+# alone takes 8 to 10 minutes a corner on one process. These figures set the model that the run is
+# compared with and the split of the static offset; the lock rule reads the simulated errors alone.
 MODEL_LOOP = {"tt": (2.807e-5, 24.12e3, 40.03e-12, 0.995e-12),
               "ss_cold": (2.240e-5, 26.27e3, 44.91e-12, 1.118e-12),
               "ff_hot": (3.051e-5, 22.16e3, 35.40e-12, 0.879e-12)}

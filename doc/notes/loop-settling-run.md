@@ -27,7 +27,7 @@ The time reversals that `d_cosim` prints are counted (`cosim_reversals`), and th
 
 ## Model comparison
 
-`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are the results of `model/fit.py` at each corner that were entered with commit e256905 (2026-12-20). Since then the bias block has changed (17a2ea0, 2026-12-21), and with it possibly the sampler's and helper's currents, while the sampler, helper, comparator and filter netlists have not. The fit was not run again for this note.
+`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are taken from the parameter sets that the model bench fitted on main at 6e4e3a1, whose sampler deck drives the detector with the DTC's own edge (note on the model's detector curve). The detector gain is 0.0281, 0.0224 and 0.0305 fC/ps at tt, ss_cold and ff_hot. The runs in build/st5_* used the values entered with commit e256905 (0.0231, 0.0215 and 0.0313 fC/ps). The settling bench does not run the fit itself.
 
 The DTC's first-order shaped quantization moves each sampled error by up to one DTC step (about 2% of the period) from cycle to cycle, and the model has none. The bench therefore also prints the distance net of it (`model_distance_net_pct` and `_rms_pct`). The quantization of each sample is the delay of its code, from the fit run's three codes, less the delay that its residue stands for, with the residue 0 at the first sampled edge.
 
@@ -45,6 +45,8 @@ The tuning points were lengthened after the runs in build/st3_* and build/st4_*.
 The band probes keep their 30 ns, which leaves the band choice open at tt. Band 7 at 0.8 V reads 697.69 MHz in its probe and 696.72 MHz over the last 20 ns of a 150 ns run, 223 ppm under the channel, so the settled ring would take band 7 at about 0.80 V where the bench takes band 8 at 0.889 V. The fit run then puts every load of the top 230 ppm above the oscillator alone, which brings band 7 to within 10 ppm of the channel. Either band holds the channel, and we kept the search as it was.
 
 The fit run's ring slows by 2 to 3 ppm a ns over its whole length at tt, and the load shift read over 10 to 48 ns is about 17 ppm above the one read over 10 to 62 ns.
+
+These are the presets of the runs in build/st5_*. The section on the runs with the presets at the final vctrl gives the changes since.
 
 ## Runs
 
@@ -92,6 +94,57 @@ Every attempt, at the corner it ran:
 
 In build/st4 the ring gain at the preset was 168.4, 174.1 and 176.6 MHz/V at tt, ss_cold and ff_hot. With the gain of the settled tuning points the loop locked 3 and 4 cycles sooner at tt and ff_hot and after the same 28 cycles at ss_cold.
 
+## Runs with the presets at the final vctrl
+
+The settling bench shares its presets with the transistor bench (`benches/presets.py`). Since build/st5_* they have changed in these ways, together with the transistor runs (note on the loop's transistor run):
+
+- The settled oscillator run is repeated at the preset until the preset solved on the corrected tuning curve lies within 0.5 mV of it, and the fit run starts from its snapshot. The fit run and a settled run are taken again, once, when the load shift that the fit measures moves the preset by more than 0.5 mV. The window delays, the tap levels and edges and the DTC delays that the behavioural blocks take are therefore read at the preset.
+- The first fit run is placed with a load shift of +250 ppm, near the +299 to +324 ppm that the fit runs now read.
+- The tuning curve is a line through 150 ns points at 0.8 and 1.0 V, bent into a quadratic by the point of each settled run. The ring model's gain is the slope of that curve at the preset.
+- The oscillator-alone deck carries the edge flags on vreg, as the top does, and its snapshot holds the output buffers' nodes, so the fit run starts with the regulator settled.
+- The settling bench runs its presets on three processes.
+- The detector gain of the model comparison comes from the present fit (section on the model comparison).
+
+Every figure below is from the schematic, run with `signoff sim signoff/skystrobe.toml settle --corner CORNER`, one corner at a time on a shared machine.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| run folder | build/ps7s_tt | build/ps7s2_ss_cold | build/ps7s2_ff_hot |
+| band, preset vctrl (V) | 8, 0.8886 | 3, 0.9361 | 13, 0.8446 |
+| ring gain at the preset (MHz/V) | 211.5 | 197.4 | 216.8 |
+| locked | 1 | 1 | 1 |
+| cycles run | 23 | 28 | 23 |
+| settle_ns | 459.2 | 559.7 | 459.2 |
+| first sampled error (% of the period) | +4.93 | +5.12 | +4.90 |
+| worst error of the 16 cycles (%) | +2.29 | -2.21 | -2.45 |
+| drift between the two halves (%) | -0.39 | -0.11 | -0.49 |
+| mean frequency (ppm) | -88 | -34 | -85 |
+| window, count and helper misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| cosim_reversals | 0 | 0 | 0 |
+| replay_differences (instants compared) | 0 (72) | 0 (87) | 0 (72) |
+| model_distance_pct (rms) | -4.07 (1.54) | -2.63 (0.99) | -2.08 (1.16) |
+| model_distance_net_pct (rms) | -1.15 (0.95) | -0.17 (0.09) | +1.00 (0.64) |
+| presets_minutes | 4.05 | 4.54 | 2.92 |
+| deck_seconds_per_ns | 1.18 | 0.63 | 0.56 |
+| run_minutes | 13.7 | 10.8 | 7.6 |
+| processor_minutes | 14.7 | 11.9 | 8.5 |
+
+Every row is met and the lock takes as many cycles as in build/st5_*. The distance to the model moved by less than 0.4% of the period at every corner with the new detector gain. The deck cost 0.56 to 1.18 processor seconds a ns, against 0.90 to 0.96 in build/st5_*. The run at tt fell in the same busy stretch as the first runs below, and its fit run took 1.7 times the processor time of the same deck in build/ps7_tt.
+
+### Presets over 5 minutes on a busy machine
+
+The first runs at ss_cold and ff_hot (build/ps7s_ss_cold and build/ps7s_ff_hot) locked with the same cycles, but their presets took 6.51 and 6.01 minutes, over the 5 allowed. Every oscillator run and the fit run took the same time points and iterations as in the transistor runs of the same corner (build/ps7_CORNER), while the settled runs took 1.6 to 2.7 times their processor time, the fit runs 1.3 and 1.5 times and the tuning runs at ss_cold 2.8 times. The settled run of build/ps7s_ff_hot, run again alone from its own deck after the bench, took 0.59 minutes against 1.64 in the bench. The machine's other work had slowed each ngspice process, and the bench itself was unchanged. We reran both corners, one at a time, into build/ps7s2_CORNER (table above).
+
+| Figure | ps7s_ss_cold | ps7s_ff_hot |
+| --- | --- | --- |
+| locked, cycles, settle_ns | 1, 28, 559.7 | 1, 23, 459.2 |
+| model_distance_pct (rms) | -2.63 (0.99) | -2.08 (1.16) |
+| model_distance_net_pct (rms) | -0.17 (0.09) | +1.00 (0.64) |
+| cosim_reversals, replay_differences | 0, 0 | 0, 0 |
+| presets_minutes | 6.51 | 6.01 |
+| deck_seconds_per_ns | 1.11 | 1.03 |
+| run_minutes, processor_minutes | 17.5, 19.4 | 14.5, 15.6 |
+
 ## Divider start at ss_cold
 
 The first run at ss_cold (build/st3_ss_cold) never locked. Its first window opened one ring period early, the DTC edge fell after it, and the helper pulled vctrl down by 8.5 mV over the first 60 ns. The ring then ran about 1800 ppm fast, and the sampled error walked through a whole period. At tt (build/st3_tt) the windows were placed right.
@@ -122,6 +175,5 @@ With XSPICE devices in the deck, ngspice lowers trtol from 7 to 1. Setting it ba
 
 - A behavioural ring that stays quiet between windows, with a longer step there, was not tried.
 - `set xtrtol=7` was tried and not kept (table above).
-- The fit of the model's detector and filter values was not rerun.
-- The transistor run was not run with the 48 ns fit run. Its alignment rule, applied to the fit data of build/st4_*, finds a window at 42.2, 38.9 and 26.8 ns at tt, ss_cold and ff_hot.
+- The bench takes the model's detector and filter values from a fit made outside it, and does not rerun the fit at each run.
 - The bench was not run in CI beside the other benches. The short decks in the note on the two loop runs took up to 1.8 times the processor time a point measured here, which would put the runs above at 18 to 22 minutes and a run that goes to 38 cycles at about 29.

@@ -105,6 +105,60 @@ The model's charge curve is not the detector's charge in the loop. The table com
 
 The fit can absorb a slope through its gain factor, but not a zero 1.9% of the period away, which is what remains at ss_cold. The sampler curve is measured with vctrl held at 0.8 V, a cycle of six ring periods, the taps replayed in bursts and a kit buffer for the DTC edge. At ss_cold, vctrl at 0.935 V moved its zero to -2.18% and a cycle of 14 ring periods to -1.66% (the fit's own sampler deck, outside the bench, build/tr_sampler_ss). The rest of the gap is not traced.
 
+## Runs with the ring started at the preset
+
+The presets now leave the ring, its output buffers and the regulator where they run at the final preset vctrl, and the model fit beside the deck uses the detector curve that the sampler deck takes with the DTC's own edge (note on the model's detector curve). The presets changed in these ways (`benches/presets.py`, `benches/ringstart.py`):
+
+- The settled oscillator run is repeated at the preset solved on the corrected tuning curve until that preset lies within 0.5 mV of the last run, two runs at most. The fit run starts from that snapshot. When the load shift that it measures moves the preset by more than 0.5 mV, the settled run and the fit run are taken again, once.
+- The snapshot holds the output buffers' nodes. Their first stage runs from vreg, and left to the operating point the eight of them put about 30 fC on vreg at the start, which raised it by 85 uV within 0.5 ns and set the regulator ringing for some hundred nanoseconds.
+- The oscillator-alone deck carries the edge flags on vreg, as the top does. Their dividers draw about 1 uA, and without them vreg in every loop deck sagged by 0.09 mV over its first 20 ns, which is 150 ppm of the ring.
+- The snapshot's regulator nodes are moved by the step between the regulator's operating points at the oscillator-alone load and at the top's load, which the fit run measures.
+- The tuning curve is a line through 150 ns points at 0.8 and 1.0 V, bent into a quadratic by the point of each settled run, so that two processes measure it in one round.
+- The transistor bench runs its presets on two processes beside the model fit. ngspice's processor time is read for each run from its own child, because the usage of all children also takes in the model fit.
+
+Every figure below is from the schematic, run with `signoff sim signoff/skystrobe.toml loop --corner CORNER`, one corner at a time on a shared machine. Run folders are `build/ps7_CORNER/spec/loop/CORNER`.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| band, preset vctrl (V), gain word | 8, 0.8886, 696.2 | 3, 0.9361, 564.3 | 13, 0.8446, 864.1 |
+| settled runs, fit run from the final preset (mV) | 1, -0.49 | 2, -0.47 | 2, -0.14 |
+| locked | 1 | 1 | 1 |
+| window, count, helper misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| wrong-sign charges | 0 | 0 | 0 |
+| detector zero (% of the period) | +0.78 | +0.42 | -0.17 |
+| charge slope (mV per %) | -0.316 | -0.264 | -0.425 |
+| first error from the zero (%) | +4.45 | +4.63 | +5.26 |
+| mean of the last three from the zero (%) | +2.12 | +0.31 | +0.65 |
+| first response (ppm) | -291 | -332 | -433 |
+| ring before the first pulse (ppm from the channel) | +207 | -12 | +115 |
+| first sampled error (%) | +5.23 | +5.05 | +5.09 |
+| largest step, beyond quantization (%) | -2.26, +0.25 | +2.68, +0.32 | +1.79, +0.31 |
+| power (mW) | 7.72 | 6.17 | 9.97 |
+| step_error_pct | 23.0 | 19.9 | 17.3 |
+| gain factor, tau factor | 1.013, 1.230 | 0.801, 1.012 | 0.873, 1.173 |
+| fit residual (ps, ppm) | 0.33, 13.1 | 0.14, 9.0 | 0.17, 8.3 |
+| cosim reversals, replay differences | 0, 0 | 0, 0 | 0, 0 |
+| presets minutes | 3.05 | 3.71 | 3.80 |
+| run minutes | 10.3 | 14.1 | 12.7 |
+| processor minutes | 19.1 | 24.4 | 24.0 |
+| deck processor seconds a ns | 1.86 | 2.71 | 2.29 |
+
+`model_agreement` is met at ss_cold and ff_hot and missed at tt, where the tau factor of 1.23 sets the figure. At tt a single settled run was enough, and the fit run came 0.49 mV from the final preset, just inside the 0.5 mV that calls for a second round. The ring then ran 207 ppm above the channel before the first pulse. The model fit took 7.9, 9.4 and 10.3 minutes beside the deck and ended before it at every corner.
+
+The runs made on the way were all on the schematic. Up to ps5 the model fit beside the deck measured the detector with the old sampler deck (kit buffer for the DTC edge, vctrl at 0.8 V).
+
+| Runs | Change | step_error_pct (tt, ss_cold, ff_hot) |
+| --- | --- | --- |
+| build/ps1_tt, ps1_ss_cold | snapshot and fit run at the preset | 54.0, 65.9, not run |
+| build/ps2_tt | the loop decks took the regulator from the end of the fit run (reverted) | 35.6 |
+| build/ps3_tt | that change reverted, the output buffers' nodes in the snapshot | 52.5 |
+| build/ps4_tt | edge flags on vreg in the oscillator-alone deck | 32.1 |
+| build/ps5_CORNER | the snapshot's regulator moved to the top's load | 30.1, 59.5, 84.9 |
+| build/ps6_ss_cold | tuning line from the ends of the range | stopped during the deck, no figures |
+| build/ps7_CORNER | main merged, with the model's new detector curve (table above) | 23.0, 19.9, 17.3 |
+
+Every run that finished locked, with no reversals and no replay differences. The presets took 4.6 to 5.4 minutes in ps5 with three tuning points on two processes, over the 5 minutes allowed at ss_cold, and 3.1 to 3.8 minutes in ps7.
+
 ## Time
 
 The bench took 12.3 to 15.2 minutes a corner with other runs on the machine (load 4 to 6 on 8 cores). At tt the presets took 3.7 minutes, of which the fit run is 2.0, and the deck 10.7 minutes for 232.5 ns. The model fit ran beside them in 4.9 minutes (5.8 at ss_cold). No run was made on a quiet machine. The maximum step stays at 14 ps and the tolerances at their defaults.
@@ -119,8 +173,14 @@ The design review's finding W10 reports a transistor run at tt whose sampled err
 
 The sequencer holds `integer_only` from reset until the first falling edge, and on that same edge the modulator launches the modulus of the first cycle. From r = 0 that modulus never carries, so nothing showed. From any other start the first carry was dropped, the first cycle divided by 13 in place of 14, and its DTC edge would have landed a period outside the window. The modulator now takes carries on the edge that leaves IDLE for MANUAL (`pll_logic`). Normal starts through BIAS are unchanged, and `make rtl-test`, the logic bench and `tests/test_logic_start.py` pass.
 
+### Ring started at the first guess of vctrl
+
+With the sampler and helper held off in the transistor decks of the tr2 runs (build/tr_open/CORNER, schematic), the ring over each 20 ns went from +68 to -366 ppm of the channel over 200 ns at ss_cold, while vreg fell by 0.22 mV. The model reads such a drift as part of the loop's response, and `step_error_pct` missed at ss_cold and ff_hot. The cause was the start state. The ring, band plates and regulator started from the settled oscillator run at the tuning curve's first guess (0.951 V at ss_cold), while the run was at the corrected preset (0.9348 V), and the plates and regulator then crept towards their state at the preset over hundreds of nanoseconds. The presets now take the snapshot and the fit run at the final preset, with the output buffers, the edge flags and the top's regulator load (section above). The same open-loop check on the ps7 deck at ss_cold (build/open_ps7_ss_cold, schematic, sampler and helper enables held low) kept the ring within -37 to +45 ppm over each 20 ns for 220 ns and vreg within 0.05 mV.
+
 ## Not done
 
 - `signoff/pending` still lists the four rows, and no sign-off run has been made with this bench.
 - The note on the two loop runs still describes the 35-cycle run.
+- `model_agreement` misses its 20% at tt in build/ps7_tt (23.0%, tau factor 1.23). We did not trace it.
+- The open-loop check after the fix was made at ss_cold only.
 - `doc/logic.md` does not list the new reset parameters.
