@@ -9,12 +9,13 @@ import numpy as np
 import loopdeck
 import pllmeas
 from loopdeck import (F_VCO, INT_N, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, control,
-                      core_ports, deck_head, instance, kit_extra, log, ngspice, read, static_sources, transient)
+                      core_ports, deck_head, kit_extra, log, ngspice, read, static_sources, transient)
+from ringstart import RING_NODES, Plates, Snapshot, plates, ring_start_ic
 
 # RUN CHOICES
 VMID = 0.8
 BAND_PROBES = (0, 31, 63)
-VCTRL_PROBES = (0.80, 0.90, 1.00)
+VCTRL_PROBES = (0.80, 1.00)
 PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
 SETTLED_RUN = 150e-9              # oscillator alone at the channel, long enough for the regulator
 # The fit run ends once the DTC has fired at its third code and a window has opened late enough
@@ -23,13 +24,14 @@ FIT_RUN = 48e-9
 FIT_EDGES = (2e-9, 22e-9, 42e-9)
 FIT_CODES = (0, 127, 64)
 CURRENT_GUESS = 2.5e-3            # regulator load before the first oscillator run
-LOAD_SHIFT_GUESS = -0.00009       # every load of the top against the inv_2 pairs, tt
-PARALLEL = 3                      # ngspice processes at once
+LOAD_SHIFT_GUESS = 0.00025        # every load of the top against the inv_2 pairs
+PRESET_TOLERANCE = 0.5e-3         # snapshot and fit run this close to the preset vctrl
 
 
-def in_parallel(jobs):
-    """Results of independent calls, each its own single-threaded ngspice process."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+def in_parallel(jobs, processes):
+    """Results of independent calls, each its own single-threaded ngspice process, at most
+    `processes` at once."""
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
@@ -41,7 +43,6 @@ def regulator_state(currents):
     one for each current. The transistor runs start their regulator from these, so it needs no
     microseconds of settling."""
     core = Core()
-    bias = core.nets("bias")
     ldo = core.nets("ldo")
     lines = deck_head("regulator state")
     lines += [f"xbias vdd 0 vdd ib_ldo ib_dtc ib_smp ib_cp vref vmid bias",
@@ -61,12 +62,8 @@ def regulator_state(currents):
                 values[found.group(1)] = float(found.group(2))
         if "vreg" not in values:
             raise SimulationFailed("regulator operating point has no vreg")
-        state = {}
-        for node, value in values.items():
-            if node.startswith("xldo."):
-                state[("ldo", node[5:])] = value
-        for port, net in (("vreg", ldo["vreg"]), ("vref", ldo["vref"])):
-            state[("net", net)] = values[{"vreg": "vreg", "vref": "vref"}[port]]
+        state = {("ldo", node[5:]): value for node, value in values.items() if node.startswith("xldo.")}
+        state[("net", ldo["vreg"])], state[("net", ldo["vref"])] = values["vreg"], values["vref"]
         states.append(state)
     log("regulator state: vreg " + ", ".join(f"{s[('net', ldo['vreg'])]:.5f} V" for s in states)
         + " at " + ", ".join(f"{c * 1e3:.2f} mA" for c in currents))
@@ -81,73 +78,12 @@ def regulator_ic(state, prefix, ldo_instance):
         terms.append(f"v({path})={value:.6f}")
     return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
 
-# RING START STATE
-
-RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
-
-
-def plates(core):
-    """{plate net: (ring node, band bit)} for the band capacitors inside the ring."""
-    ports, body = core.cells["ring"]
-    caps, switches = {}, {}
-    for line in body:
-        name, nodes, cell = instance(line)
-        if "cap_mim" in cell:
-            caps[nodes[1]] = nodes[0]
-        elif "nfet" in cell and nodes[1] in ports and re.fullmatch(r"b\d", nodes[1]):
-            switches[nodes[0]] = int(nodes[1][1:])
-    return {plate: (node, switches[plate]) for plate, node in caps.items() if plate in switches and node in RING_NODES}
-
-
-@dataclass
-class Plates:
-    ratio: float = 0.93                       # plate swing over ring-node swing
-    offset: float = 0.0                       # plate less ratio x node, settled
-
-
-def ring_start_ic(core, band, vreg, plate_fit, ring_path, ring_instance):
-    """The ring held just before n0 rises, with every open band plate where the running ring leaves
-    it. A plate starts where ratio x node + offset puts it, because an open plate that starts away
-    from that level creeps back through its switch junction over microseconds."""
-    ring = core.nets("ring") if ring_path else {node: node for node in RING_NODES}
-    values = {f"v({ring_path}{ring[node]})": (0.0 if node.startswith("p") else vreg) for node in RING_NODES}
-    for plate, (node, bit) in plates(core).items():
-        if not (band >> bit) & 1:
-            level = 0.0 if node.startswith("p") else vreg
-            values[f"v({ring_path}{ring_instance}.{plate})"] = plate_fit.ratio * level + plate_fit.offset
-    terms = [f"{name}={value:.5f}" for name, value in values.items()]
-    return [".ic " + " ".join(terms[index:index + 8]) for index in range(0, len(terms), 8)]
-
-
-@dataclass
-class Snapshot:
-    """Every ring and regulator node at the end of a settled oscillator run, and when that was."""
-    time: float
-    values: dict
-
-    def ic(self, core, path):
-        ring = core.nets("ring")
-        ldo = core.nets("ldo")
-        ring_instance, ldo_instance = core.find("ring"), core.find("ldo")
-        terms = []
-        for (kind, node), value in self.values.items():
-            if kind == "ring_port":
-                name = f"{path}{ring[node]}"
-            elif kind == "ring":
-                name = f"{path}{ring_instance}.{node}"
-            elif kind == "ldo":
-                name = f"{path}{ldo_instance}.{node}"
-            else:
-                name = f"{path}{ldo['vreg']}"
-            terms.append(f"v({name})={value:.6f}")
-        return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
-
 # OSCILLATOR ALONE
 
 
 def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=False):
-    """Regulator and ring with an inv_2 pair and an output buffer on every node, one run for each
-    (band, vctrl) case in one ngspice session. Returns the frequency and regulator current of each,
+    """Regulator and ring with an inv_2 pair and an output buffer on every node and the edge flags on
+    vreg, one run for each (band, vctrl) case in one ngspice session. Returns the frequency and regulator current of each,
     and the last data read."""
     core = Core()
     lines = deck_head(f"oscillator alone {tag}")
@@ -157,6 +93,12 @@ def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=F
     lines += [f"vb{bit} sb{bit} 0 0" for bit in range(6)]
     lines += [f"xbb{bit} sb{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2" for bit in range(6)]
     lines += ["vc vctrl 0 0.8", "xring vreg 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+
+    # The edge flags' dividers draw about 1 uA from vreg in the top. Without them here, vreg in
+    # every loop deck sagged by 0.09 mV over its first 20 ns, which is 150 ppm of the ring.
+    flags = {"vdd": "vdd", "vss": "0", "clk": "0", "vctrl": "vctrl", "vreg": "vreg"}
+    lines.append("xflags " + " ".join(flags.get(port, f"flags_{port}") for port in core.cell_ports["vflags"])
+                 + " vflags")
     for node in RING_NODES:
         lines += [f"xl{node} {node} 0 0 vdd vdd l{node} sky130_fd_sc_hd__inv_2",
                   f"xm{node} l{node} 0 0 vdd vdd m{node} sky130_fd_sc_hd__inv_2",
@@ -170,6 +112,8 @@ def ring_alone(tag, cases, state, plate_fit, run=PROBE_RUN, saves=(), snapshot=F
         vectors += [f"v({node})" for node in RING_NODES]
         vectors += [f"v(xring.{node})" for node in core.inner_nets("ring")]
         vectors += [f"v(xldo.{node})" for node in core.inner_nets("ldo")]
+        vectors += [f"v(xo{node}.{inner})" for node in RING_NODES for inner in core.inner_nets("outbuf")]
+        vectors += [f"v(o{node})" for node in RING_NODES]
     lines += [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(cases):
         lines += [f"alter vb{bit} = {VDD if (band >> bit) & 1 else 0}" for bit in range(6)]
@@ -203,29 +147,45 @@ class Oscillator:
     bands: dict = field(default_factory=dict)
     plates: Plates = field(default_factory=Plates)
     snapshot: Snapshot = None
+    points: dict = field(default_factory=dict)  # vctrl -> settled frequency alone
+
+    def alone(self, vctrl):
+        x = vctrl - VMID
+        return self.fit[0] + self.fit[1] * x + self.fit[2] * x * x
 
     def frequency(self, vctrl):
-        x = vctrl - VMID
-        return (self.fit[0] + self.fit[1] * x + self.fit[2] * x * x) * (1 + self.load_shift)
+        return self.alone(vctrl) * (1 + self.load_shift)
+
+    def add_point(self, vctrl, frequency):
+        """The curve through every settled point, a line through two and a least-squares quadratic
+        through more, moved to pass through the newest."""
+        self.points[vctrl] = frequency
+        volts = np.array(sorted(self.points))
+        shape = np.polyfit(volts - VMID, [self.points[v] for v in volts], min(2, volts.size - 1))[::-1]
+        self.fit = np.pad(shape, (0, 3 - shape.size))
+        self.fit[0] += frequency - self.alone(vctrl)
 
     def slope(self, vctrl):
         return (self.fit[1] + 2 * self.fit[2] * (vctrl - VMID)) * (1 + self.load_shift)
 
-    def solve(self):
-        """vctrl at which the fitted oscillator runs on the channel."""
+    def solve(self, load_shift=None):
+        """vctrl at which the fitted oscillator runs on the channel, with its own load shift or the
+        one given."""
+        shift = self.load_shift if load_shift is None else load_shift
         vctrl = self.vctrl
         for _ in range(20):
-            vctrl -= (self.frequency(vctrl) - F_VCO) / self.slope(vctrl)
+            x = vctrl - VMID
+            vctrl -= (self.alone(vctrl) - F_VCO / (1 + shift)) / (self.fit[1] + 2 * self.fit[2] * x)
         if not 0.45 <= vctrl <= 1.15:
             raise SimulationFailed(f"the channel needs vctrl {vctrl:.3f} V, outside 0.45 to 1.15 V")
         return vctrl
 
 
-def find_oscillator():
-    """Band and vctrl from the oscillator alone. The period is interpolated between the bands measured
-    so far, which places the channel within a band or two, and the search ends when two adjacent
-    bands bracket it at vmid. The slower of the two is then measured at three control voltages and
-    at the channel, each long enough to leave the regulator and the band plates settled."""
+def find_oscillator(processes):
+    """Band and tuning curve from the oscillator alone. The period is interpolated between the bands
+    measured so far, which places the channel within a band or two, and the search ends when two
+    adjacent bands bracket it at vmid. The slower of the two is then measured at the ends of the
+    tuning range, each run long enough to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
     plate_fit = Plates()
@@ -238,7 +198,7 @@ def find_oscillator():
         saves = [f"v(xring.{open_plate})"] if round_index == 0 else []
         runs = in_parallel([lambda band=band: ring_alone(f"band{band}", [(band, VMID)], state, plate_fit,
                                                           saves=saves if band == 0 else [])
-                            for band in batch])
+                            for band in batch], processes)
         results = [result[0] for result, _ in runs]
         if round_index == 0:
             data = runs[batch.index(0)][1]
@@ -268,41 +228,42 @@ def find_oscillator():
     # TUNING CURVE
     # Each point runs as long as the settled run, because the regulator starts from the state of
     # the band run's load and recovers over some hundred nanoseconds. In 30 ns runs at tt the
-    # points at 0.9 and 1.0 V read 0.15% and 0.39% low, which cut the slope at the channel.
+    # points at 0.9 and 1.0 V read 0.15% and 0.39% low, which cut the slope at the channel. The
+    # settled runs at the preset add the points that bend the line.
     state = regulator_state([measured[best][1]])[0]
     runs = in_parallel([lambda index=index, vctrl=vctrl: ring_alone(f"tuning{index}", [(best, vctrl)], state, plate_fit,
                                                                     run=SETTLED_RUN)
-                        for index, vctrl in enumerate(VCTRL_PROBES)])
-    results = {vctrl: run[0][0] for vctrl, run in zip(VCTRL_PROBES, runs)}
-    frequencies = [results[vctrl][0] for vctrl in VCTRL_PROBES]
-    currents = [results[vctrl][1] for vctrl in VCTRL_PROBES]
-    fit = np.polyfit(np.array(VCTRL_PROBES) - VMID, frequencies, 2)[::-1]
-    oscillator = Oscillator(best, VMID, fit, plates=plate_fit)
+                        for index, vctrl in enumerate(VCTRL_PROBES)], processes)
+    oscillator = Oscillator(best, VMID, plates=plate_fit)
+    for vctrl, run in zip(VCTRL_PROBES, runs):
+        oscillator.add_point(vctrl, run[0][0][0])
     oscillator.vctrl = oscillator.solve()
-    oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, currents))
+    oscillator.current = float(np.interp(oscillator.vctrl, VCTRL_PROBES, [run[0][0][1] for run in runs]))
     oscillator.bands = {band: measured[band][0] for band in sorted(measured)}
-
-    # SETTLED RUN
-    # The short runs read high or low by up to 0.1% while the regulator recovers from the ring's
-    # start, so one longer run at the channel corrects the fit and leaves the state to start from.
-    state = regulator_state([oscillator.current])[0]
-    [(frequency, current)], data = ring_alone("settled", [(best, oscillator.vctrl)], state, plate_fit,
-                                            run=SETTLED_RUN, snapshot=True)
-    oscillator.fit[0] += frequency - oscillator.frequency(oscillator.vctrl)
-    oscillator.current = current
-    values = {}
-    for node in RING_NODES:
-        values[("ring_port", node)] = float(data[f"v({node})"][-1])
-    for node in core.inner_nets("ring"):
-        values[("ring", node)] = float(data[f"v(xring.{node})"][-1])
-    for node in core.inner_nets("ldo"):
-        values[("ldo", node)] = float(data[f"v(xldo.{node})"][-1])
-    values[("vreg", "vreg")] = float(data["v(vreg)"][-1])
-    oscillator.snapshot = Snapshot(float(data["time"][-1]), values)
-    oscillator.vctrl = oscillator.solve()
-    log(f"band {best}, vctrl {oscillator.vctrl:.4f} V on the oscillator alone, "
-        f"slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, {oscillator.current * 1e3:.3f} mA")
     return oscillator
+
+
+def settled_run(oscillator, vctrl, name):
+    """One long oscillator run at vctrl, which adds its point to the tuning curve and leaves the
+    snapshot that the fit run and the loop decks start from."""
+    core = Core()
+    state = regulator_state([oscillator.current])[0]
+    [(frequency, current)], data = ring_alone(name, [(oscillator.band, vctrl)], state, oscillator.plates,
+                                              run=SETTLED_RUN, snapshot=True)
+    oscillator.add_point(vctrl, frequency)
+    oscillator.current = current
+    values = {("ring_port", node): float(data[f"v({node})"][-1]) for node in RING_NODES}
+    values.update({("ring", node): float(data[f"v(xring.{node})"][-1]) for node in core.inner_nets("ring")})
+    values.update({("ldo", node): float(data[f"v(xldo.{node})"][-1]) for node in core.inner_nets("ldo")})
+    # The first stage of each output buffer runs from vreg. Left to the operating point, the eight
+    # of them put about 30 fC on vreg at the start, which raised it by 85 uV within 0.5 ns and set
+    # the regulator ringing for some hundred nanoseconds.
+    for node in RING_NODES:
+        for inner in core.inner_nets("outbuf"):
+            values[("outbuf", f"{node}.{inner}")] = float(data[f"v(xo{node}.{inner})"][-1])
+        values[("outbuf_out", node)] = float(data[f"v(o{node})"][-1])
+    values[("vreg", "vreg")] = float(data["v(vreg)"][-1])
+    oscillator.snapshot = Snapshot(float(data["time"][-1]), values, vctrl)
 
 # OSCILLATOR WITH EVERY LOAD
 
@@ -323,6 +284,7 @@ class FitRun:
     dtc: dict                                 # code -> delay from ref to refd
     vctrl: float
     divider_state: dict                       # node path -> volts at the start
+    load: float                               # regulator output current after 10 ns
 
 
 def dtc_lines(edges, codes, stop):
@@ -345,16 +307,14 @@ def dtc_lines(edges, codes, stop):
     return lines
 
 
-def fit_run(oscillator, vctrl):
+def fit_run(oscillator, vctrl, name="fit"):
     """pll_core with the filter left out and vctrl held by a source: the ring with every load of the
     top, the transistor divider counting on N, and the DTC with its real loads at three codes."""
     core = Core()
-    ring = core.nets("ring")
     sampler = core.nets("sampler")
     divider = core.nets("divider")
-    filt = core.find("filter")
-    subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]])
-    vctrl_net = core.nets("filter")["vctrl"]
+    subckt = core.derived("pll_core_fit", {"filter"}, [core.nets("filter")["vctrl"]],
+                          meters=[("ldo", "vreg", "vmeter_ldo")])
     lines = deck_head("oscillator with every load") + subckt
     lines += ["xcore " + " ".join(core_ports(core, ["vctrl"])) + " pll_core_fit"]
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
@@ -368,13 +328,14 @@ def fit_run(oscillator, vctrl):
     lines += dtc_lines(FIT_EDGES, FIT_CODES, FIT_RUN)
     lines += oscillator.snapshot.ic(core, "xcore.")
     probes = [f"v(xcore.{sampler['tap_p']})", f"v(xcore.{sampler['tap_n']})", f"v(xcore.{divider['ckp']})",
-              f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})"]
+              f"v(xcore.{divider['ckn']})", f"v(xcore.{divider['win']})", "v(ref)", f"v(xcore.{sampler['smp']})",
+              "i(v.xcore.vmeter_ldo)"]
     state = [f"v({net})" for net in core.divider_state("xcore.")]
     lines += transient(FIT_RUN) + [".save " + " ".join(probes + state)]
-    lines += control("fit", probes, ["wrdata fit_divider.txt " + " ".join(state)])
-    ngspice("fit", lines)
-    data = read("fit", probes)
-    start = read("fit_divider", state)
+    lines += control(name, probes, [f"wrdata {name}_divider.txt " + " ".join(state)])
+    ngspice(name, lines)
+    data = read(name, probes)
+    start = read(f"{name}_divider", state)
     divider_state = {name[2:-1]: float(start[name][0]) for name in state}
     t = data["time"]
     tap_p, tap_n = data[probes[0]], data[probes[1]]
@@ -382,6 +343,7 @@ def fit_run(oscillator, vctrl):
     edges = pllmeas.crossings(t, tap_p - tap_n, 0.0)
     late = edges[edges > 10e-9]
     frequency = pllmeas.mean_frequency(late)
+    load = float(np.mean(data[probes[7]][t > 10e-9]))
 
     # tap waveform after the start
     steady = t > 10e-9
@@ -409,11 +371,12 @@ def fit_run(oscillator, vctrl):
     delays = {}
     for edge, code in zip(ref_rise, FIT_CODES):
         delays[code] = float(smp_rise[smp_rise > edge][0] - edge)
-    log(f"fit run: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
+    log(f"{name}: {frequency / 1e6:.4f} MHz at {vctrl:.4f} V, tap {vlow:.3f} to {vhigh:.3f} V, "
         f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, window delays {open_delay * 1e12:.1f} and "
-        f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items()))
+        f"{close_delay * 1e12:.1f} ps, DTC " + ", ".join(f"{code}: {delay * 1e9:.4f} ns" for code, delay in delays.items())
+        + f", regulator load {load * 1e3:.4f} mA")
     return FitRun(frequency, edges, openings, closings, open_delay, close_delay, vlow, vhigh, rise, fall,
-                  win_rise, delays, vctrl, divider_state)
+                  win_rise, delays, vctrl, divider_state, load)
 
 
 def paired(later, earlier, after):
@@ -434,25 +397,49 @@ def gain_word(fit):
     return round(T_REF / lsb * 65536), lsb
 
 
-def presets():
-    """Band, vctrl and gain word for the channel. The fit run starts where the last load shift puts the
-    channel, and runs again, once, when its own shift moves the preset by more than 10 mV, because the
-    oscillator-alone tuning curve is only trusted near where it was measured."""
+def settle_at_preset(oscillator, runs):
+    """Settled runs at the preset of the present load shift until that preset, solved again on the
+    corrected curve, lies within PRESET_TOLERANCE of the last run."""
+    for _ in range(2):
+        vctrl = oscillator.solve()
+        if oscillator.snapshot is not None and abs(vctrl - oscillator.snapshot.vctrl) <= PRESET_TOLERANCE:
+            break
+        runs.append(f"settled{len(runs) + 1}")
+        settled_run(oscillator, vctrl, runs[-1])
+    oscillator.vctrl = oscillator.solve()
+
+
+def presets(processes):
+    """Band, vctrl and gain word for the channel, with at most `processes` ngspice runs at once.
+    The snapshot that the loop decks start from and the fit run are taken at the preset, and both
+    are taken again, once, when the preset solved from the fit run lies more than PRESET_TOLERANCE
+    away."""
     started = time.monotonic()
     kit_extra()
-    oscillator = find_oscillator()
-    alone = oscillator.vctrl
+    oscillator = find_oscillator(processes)
+    oscillator.load_shift = LOAD_SHIFT_GUESS
+    runs = []
     for attempt in range(2):
-        oscillator.load_shift = LOAD_SHIFT_GUESS if attempt == 0 else oscillator.load_shift
-        vctrl = oscillator.solve()
-        fit = fit_run(oscillator, vctrl)
-        oscillator.load_shift = 0.0
-        oscillator.load_shift = fit.frequency / oscillator.frequency(fit.vctrl) - 1
+        settle_at_preset(oscillator, runs)
+        fit = fit_run(oscillator, oscillator.snapshot.vctrl, "fit" if attempt == 0 else f"fit{attempt + 1}")
+        oscillator.load_shift = fit.frequency / oscillator.alone(fit.vctrl) - 1
         oscillator.vctrl = oscillator.solve()
-        if abs(oscillator.vctrl - vctrl) < 10e-3:
+        if abs(oscillator.vctrl - fit.vctrl) <= PRESET_TOLERANCE:
             break
+
+    # The top's loads draw another current from vreg than the oscillator alone does, and a regulator
+    # started at the wrong load rings for some hundred nanoseconds. The snapshot's regulator is
+    # therefore moved by the step between the operating points at the two loads.
+    alone, top = regulator_state([oscillator.current, fit.load])
+    vreg = ("net", Core().nets("ldo")["vreg"])
+    step = {key: top[key] - alone[key] for key in alone if key[0] == "ldo"}
+    step[("vreg", "vreg")] = top[vreg] - alone[vreg]
+    oscillator.snapshot.shift(step)
     log(f"every load moves the oscillator {oscillator.load_shift * 1e6:+.0f} ppm against the inv_2 pairs; "
-        f"vctrl {alone:.4f} V alone, {oscillator.vctrl:.4f} V with every load")
+        f"vctrl {oscillator.solve(0.0):.4f} V alone, {oscillator.vctrl:.4f} V with every load, "
+        f"{(oscillator.vctrl - fit.vctrl) * 1e3:+.2f} mV from the snapshot and the fit run")
+    log(f"band {oscillator.band}, slope {oscillator.slope(oscillator.vctrl) / 1e6:.1f} MHz/V, "
+        f"{oscillator.current * 1e3:.4f} mA alone and {fit.load * 1e3:.4f} mA in the top, {len(runs)} settled runs")
     gain, lsb = gain_word(fit)
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
     log(f"presets: {(time.monotonic() - started) / 60:.2f} min")
