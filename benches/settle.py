@@ -18,15 +18,15 @@ from presets import dtc_delay, presets, regulator_ic, regulator_state
 
 # RUN CHOICES
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
-# Detector gain (C per second of lateness, detector_gain of model/loop.py) and filter R, C1, C2 of
-# each corner, from the fitted parameter sets of the model bench on main at 6e4e3a1, whose sampler
-# deck drives the detector with the DTC's own edge at the model's lock vctrl. The detector gain is
-# 0.0281, 0.0224 and 0.0305 fC/ps. The settling bench does not run the fit itself, because the fit
-# alone takes 8 to 10 minutes a corner on one process. These figures set the model that the run is
-# compared with and the split of the static offset; the lock rule reads the simulated errors alone.
-MODEL_LOOP = {"tt": (2.807e-5, 24.12e3, 40.03e-12, 0.995e-12),
-              "ss_cold": (2.240e-5, 26.27e3, 44.91e-12, 1.118e-12),
-              "ff_hot": (3.051e-5, 22.16e3, 35.40e-12, 0.879e-12)}
+# Detector gain (C per second of lateness, detector_gain of model/loop.py), filter R and C1, the
+# capacitance on vctrl (C2 and the other blocks' load) and the pulse delay of each corner, from the
+# fitted parameter sets of the model bench on main at a1aea71. The detector gain is 0.0281, 0.0224
+# and 0.0305 fC/ps. The settling bench does not run the fit itself, because the fit alone takes 8
+# to 10 minutes a corner on one process. These figures set the model that the run is compared with
+# and the split of the static offset; the lock rule reads the simulated errors alone.
+MODEL_LOOP = {"tt": (2.807e-5, 24.12e3, 40.03e-12, 1.114e-12, 2.290e-9),
+              "ss_cold": (2.240e-5, 26.27e3, 44.91e-12, 1.235e-12, 4.161e-9),
+              "ff_hot": (3.051e-5, 22.16e3, 35.40e-12, 0.997e-12, 1.330e-9)}
 LOCK_CYCLES = 16
 MAX_CYCLES = 38
 JUDGE_AFTER = 9e-9                # after each reference edge, before its falling edge moves the code
@@ -45,8 +45,9 @@ def model_loop(oscillator):
     if CORNER not in MODEL_LOOP:
         raise SimulationFailed(f"no fitted detector and filter for corner {CORNER}")
     loop_model = model_module("loop")
-    gain, r, c1, c2 = MODEL_LOOP[CORNER]
-    return loop_model, loop_model.Loop(gain, oscillator.slope(oscillator.vctrl), F_VCO, r, c1, c2, T_REF)
+    gain, r, c1, c2, delay = MODEL_LOOP[CORNER]
+    return loop_model, loop_model.Loop(gain, oscillator.slope(oscillator.vctrl), F_VCO, r, c1, c2, T_REF,
+                                       delay)
 
 
 def settle_run(start_error):
@@ -267,7 +268,7 @@ def analyse_settle(data, probes, oscillator, fit, gain, lsb, first):
     # sampler's share is its slope times the error from its charge zero, so the offset from the
     # detector's zero splits into the charge zero, the other currents and the loop's own drift.
     # The unmetered rest is the preset switches and every other leak onto the two filter nodes.
-    _, _, c1, c2 = MODEL_LOOP[CORNER]
+    _, _, c1, c2, _ = MODEL_LOOP[CORNER]
     span = starts[settled]
     stored = (c1 * np.diff(np.interp(span[[0, -1]], t, data[probes[15]]))[0]
               + c2 * np.diff(np.interp(span[[0, -1]], t, data[probes[6]]))[0]) / (span.size - 1)

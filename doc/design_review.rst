@@ -110,18 +110,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - F3
      - In the tt lock the sampled error drifted from -2% to +3.5% of the period over the last microsecond, and the error was read from a fitted detector zero.
      - lock passes while still settling
-     - The settling run measures every cycle's charge into the filter and splits the offset from the detector's zero into the charge zero, the metered leakage of the helper and edge flags, and the unmetered rest. The charge zero lies within 26 ps of the tap crossing and the comparator zero 7 to 42 ps before it (see the note on the detector zero). In the settling runs of build/main/settle-CORNER the mean sampled error of the last 16 cycles was +0.25, -1.27 and -1.33% of the period from the tap crossing, with a drift of at most 0.30% (read from the run's data with the bench's lock rule, because the bench itself stopped on the co-simulation's messages, see the note on the loop runs at the three corners).
-     - The settling run prints the static offset from the detector's zero at each corner, split into the charge zero, the metered leakage (helper and edge flags) and the unmetered rest, and its lock rule holds the mean of the last 16 cycles within 0.5% of the period of the 16 before (``tests/test_pllmeas.py``, drift bound, both signs).
+     - The settling run measures every cycle's charge into the filter and splits the offset from the detector's zero into the charge zero, the metered leakage of the helper and edge flags, and the unmetered rest. Its lock rule holds the mean of the last 16 cycles within 0.5% of the period of the 16 before. In the settling runs build/ps7s_tt, build/ps7s2_ss_cold and build/ps7s2_ff_hot (schematic) the drift between the two halves was -0.39, -0.11 and -0.49% of the period, and the worst error of the last 16 cycles +2.29, -2.21 and -2.45%.
+     - ``lock_settling`` in the ``settle`` bench at every corner, which prints the static offset and its parts, and ``tests/test_pllmeas.py`` (drift bound, both signs).
    * - F4
      - The loop bench took 93 minutes a corner, and a rerun on a shared machine hit its 116-minute bound before ``lock_typical`` was measured.
      - nothing more fits in CI
-     - Two benches that run side by side, each from its own presets, with presets from oscillator-alone and fit runs instead of whole-top trials, KLU, the ring and regulator started from a settled snapshot, and a 14 ps step after a trial at 28 ps. Not met: a run needs about 60 minutes of ngspice a corner (52 processor minutes for the transistor run, 52 to 62 for the settling run), because every one of the top's 1100 devices is evaluated on every iteration at a step held to 14 ps. Step, tolerance, bypass and co-simulation trials saved no more than 2% at equal accuracy (see the note on the two loop runs).
-     - Each bench prints ``run_minutes`` and ``processor_minutes``. Sign-off stops each at 30 minutes, so both stay on ``signoff/pending`` under their rows.
+     - Two benches that run side by side, each from its own presets, cut as W1 and X3 give. The transistor run took 14.0 to 17.5 minutes a corner and the settling run 7.6 to 13.7 (build/v_CORNER and build/ps7s*, schematic, one bench or two at a time on a shared machine).
+     - ``run_minutes`` and ``processor_minutes`` of both benches, under their 30-minute bound in sign-off.
    * - F5
      - ff_hot missed at 6.1% of the period and ss_cold gave no figure.
      - ``lock_corners``
-     - F1 to F4, then lock at every corner, in three recorded attempts. Not met. On the transistor run (build/main/loop-CORNER, schematic) the divider, window and helper were clean on all 36 samples at tt and ss_cold, but one sample before the step read 5.75% and 5.05% of the period against 5%, with 1 and 6 corrections of the wrong sign. At ff_hot the start was first placed half a period off, because the divider's flops settled in a different state than in the fit run. With the divider started in the fit run's state (see the note on the divider's start state), every sample before the step lay within 3.66%, the window, count and helper were clean, and one correction of +0.01% of the period counted as the wrong sign (build/main/loop2-ff_hot, schematic). A fit run with the sampler and helper enabled, tried against the start's frequency offset, left the samples at 6.69% (tt) and 5.63% (ss_cold) and was not kept (build/main/loop3-CORNER, schematic).
-     - ``lock_corners`` in the ``loop`` bench and ``lock_settling`` in the ``settle`` bench at every corner, both on ``signoff/pending`` with these figures.
+     - F1 to F4, W1 to W4 and X1 to X5. The transistor run locks at tt, ss_cold and ff_hot with every part of the lock rule met, and the settling run locks at every corner in 23 to 28 cycles (build/v_CORNER and build/ps7s*, schematic).
+     - ``lock_typical`` and ``lock_corners`` in the ``loop`` bench and ``lock_settling`` in the ``settle`` bench at every corner.
    * - V1
      - A settling run that kept every block but the oscillator and divider as transistors still cost about 26 ms a step, so two starts and the transistor run in sequence would take 110 to 120 minutes a corner.
      - CI over its limit
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
      - the model figure says nothing
      - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%).
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (6.2%) and ff_hot (12.7%) and missed at ss_cold (20.6%, build/v_CORNER, schematic), where it stays on ``signoff/pending``.
    * - W4
      - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
      - ``lock_settling`` could never pass
@@ -166,12 +166,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The quadrature bench aimed each mismatch sample at 700 MHz by its band alone, so a sample whose bands straddle 700 MHz printed no spacing.
      - quadrature unmeasured for some mismatch draws
      - Each sample is to be set to 700 MHz by vctrl within its band. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
-     - ``signoff/pending``.
+     - ``quadrature_band_straddle`` on ``signoff/pending``.
    * - W6
      - The sign-LMS ended 0.8 to 1.0% below the DTC's gain at F = 1/4096 and 1/64 at tt, so the fractional spur kept only 3.2 dB of margin.
      - fractional spur margin
      - The source of the bias is to be found and removed. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
-     - ``signoff/pending``.
+     - ``gain_calibration_bias`` on ``signoff/pending``.
    * - W7
      - The drawn DTC's INL is 0.85% of range at tt and 0.47% at ff_hot, and its code-0 delay at ss_cold pushes the last codes past 9 ns.
      - fractional spur and DTC range on the layout
@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The StrongARM decides the wrong way on small inputs at every corner tried, and on every input at ff, 1.71 V, 125 C.
      - the gain trim's sign is wrong near zero
      - The circuit is to be mended and given a bench of its own. Not built yet. It belongs with the gain calibration, comparator and quadrature work.
-     - ``signoff/pending``.
+     - ``comparator_wrong_sign`` on ``signoff/pending``.
    * - X1
      - Judged on the change of the ring's frequency, a correct loop shows five wrong-sign cycles after a 5% start, because each kick on C2 drains through R.
      - a correct loop fails the lock rows

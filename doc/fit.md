@@ -136,36 +136,23 @@ The bench prints, at each of the three frequencies:
 
 ## Model agreement
 
-`model/agreement.py` gives `step_error_pct`: the largest difference between model and transistors in the per-cycle correction e[k+1] - e[k] over the 25 corrections from the first sample that carries the step, as a percentage of the transistors' first correction. On the plan's linear loop, a model with 0.8 times the loop gain reads 24.9% and one with 1.25 times reads 30.0%. A model with the wrong sign reads several thousand percent, and short, non-finite or two-dimensional input fails.
+`model/agreement.py` compares the model with the loop bench's transistor run. The model starts from the run's measured state (vctrl, the zero node, the first sampled error and the ring's frequency before the first pulse) with the run's codes and the DTC's delay at each code. Its own cycle equations are then fitted to the run's ten sampled errors and ring frequencies, with the proportional gain (detector, R and ring together) and the kick's time constant (R times C2) free. `step_error_pct` is the larger departure of the two fitted factors from 1, and the fit's residual is printed beside it. `tests/test_agreement.py` holds the known answers: 0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone each read over 20%, and a factor of 1.15 put into cycles that the model made is recovered within 2%.
 
 ## Results
 
-Model bench, schematic netlists, one run a corner:
+Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/m_CORNER`, on main at a1aea71):
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bandwidth_mhz at 450, 575, 700 MHz | 1.76, 1.80, 1.52 | 1.57, 2.40, **0.21** | 1.31, 1.30, 1.23 |
-| peaking_db at 450, 575, 700 MHz | 0.97, 0.95, 1.07 | 0.90, 0.68, **4.96** | 1.41, 1.42, 1.49 |
-| phase margin (degrees) | 71.2, 71.1, 71.1 | 71.3, 69.3, 39.0 | 69.4, 69.3, 68.9 |
-| lock at 700 MHz: band, vctrl, kvco | 8, 0.742 V, 145 MHz/V | 3, 0.636 V, 10.5 MHz/V | 16, 0.809 V, 209 MHz/V |
-| band 0 and band 63 at 0.8 V (MHz) | 914.8, 277.3 | 808.1, 202.8 | 1002.2, 367.4 |
-| f/f(0.8 V) at 0.45 and 1.15 V, 700 MHz band | 0.972, 1.099 | 0.987, 1.095 | 0.954, 1.090 |
-| window about the sampled edge (ps) | -412 to 366 | -355 to 402 | -437 to 342 |
-| DTC step (ps), code-0 delay (ns) | 28.97, 1.384 | 35.69, 1.922 | 23.37, 1.047 |
-| detector gain (fC/ps), zero (ps) | 0.0342, -18.9 | 0.0349, -50.0 | 0.0204, -17.7 |
-| comparator span where it decides both ways (mV) | 13 | 0 | 21 |
-| R (kOhm), C1 (pF), C2 (pF) | 20.02, 40.03, 0.995 | 21.81, 44.91, 1.117 | 18.40, 35.40, 0.879 |
-| helper up and down (uA) | 9.91, 10.04 | 6.39, 6.53 | 16.11, 16.19 |
-| bias_settle (us) | 19.7 | 23.6 | 16.4 |
-| flag thresholds (V) | 0.451, 1.151 | 0.451, 1.151 | 0.449, 1.147 |
-| settling time of a 5% start at 700 MHz (ns) | 840 | 2560 | 900 |
-| fit minutes, wall and CPU | 12.7, 11.6 | 12.7, 10.7 | 13.3, 12.1 |
-| model cases: cold starts locked | 6 of 6 | 3 of 6 | 6 of 6 |
-| model cases: worst frac_spur_dbc | -46.7 | 0 (13 + 63/64 lost lock), else -41.7 | -48.0 |
+| bandwidth at 450, 575 and 700 MHz (MHz) | 2.49 to 2.55 | 1.036 to 2.02 | 2.34 to 2.49 |
+| peaking (dB) | 0.69 to 0.70 | 0.71 to 1.10 | 0.80 to 0.83 |
+| worst fractional spur (dBc) | -38.6 | -45.4 | -50.9 |
+| cold starts locked | 6 of 6 | 6 of 6 | 6 of 6 |
+| pulse delay (ns) | 2.29 | 4.16 | 1.33 |
+| load on vctrl (fF) | 119.6 | 117.4 | 117.8 |
+| fit minutes, wall and processor | 4.0, 8.2 | 3.7, 7.5 | 5.5, 10.8 |
 
-Run folders: `build/fit/model_tt2`, `build/fit/model_ss_cold` and `build/fit/model_ff_hot` (`signoff sim signoff/skystrobe.toml model --corner CORNER`). Every figure above comes from the model on the schematic fit.
-
-At ss_cold the 700 MHz channel misses both rows. The band whose preset frequency lies nearest 700 MHz (band 3, 709 MHz) must be pulled down by 1.3%, and at ss_cold the ring gains only 0.4% from 0.45 to 0.7 V, because the vctrl footer is below its threshold there. vctrl settles at 0.64 V, where the oscillator gain is 10.5 MHz/V against 145 MHz/V at tt, and the loop gain falls by a factor of 14. The model cases show the same thing: at ss_cold the cold starts on 13.9375 and on 13 + 63/64 end in ACQUIRE or BAND with VCTRL_EDGE set. Choosing the band whose preset frequency lies just below the target would keep vctrl above the preset level, where the gain is healthy, but that is a change to the band search and was not made here.
+The note on the kick's timing and the load on vctrl gives the other figures of these runs, and the README gives those of the sign-off run. The bandwidth at 450 MHz at ss_cold lies 3.6% above its lower limit.
 
 ## Planted fault
 

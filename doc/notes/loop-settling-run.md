@@ -27,7 +27,7 @@ The time reversals that `d_cosim` prints are counted (`cosim_reversals`), and th
 
 ## Model comparison
 
-`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are taken from the parameter sets that the model bench fitted on main at 6e4e3a1, whose sampler deck drives the detector with the DTC's own edge (note on the model's detector curve). The detector gain is 0.0281, 0.0224 and 0.0305 fC/ps at tt, ss_cold and ff_hot. The runs in build/st5_* used the values entered with commit e256905 (0.0231, 0.0215 and 0.0313 fC/ps). The settling bench does not run the fit itself.
+`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are taken from the parameter sets that the model bench fitted on main at a1aea71, whose sampler deck drives the detector with the DTC's own edge (note on the model's detector curve). The detector gain is 0.0281, 0.0224 and 0.0305 fC/ps at tt, ss_cold and ff_hot. The capacitance on vctrl is C2 with the other blocks' load (1.114, 1.235 and 0.997 pF), and each pulse lands at its own delay (2.29, 4.16 and 1.33 ns), as in the model (note on the kick's timing and the load on vctrl). The same capacitance splits the stored charge in the static offset. The runs in build/ps7s* used C2 alone (0.995, 1.118 and 0.879 pF) and a delay of 1.5 ns. The runs in build/st5_* used the values entered with commit e256905 (0.0231, 0.0215 and 0.0313 fC/ps). The settling bench does not run the fit itself.
 
 The DTC's first-order shaped quantization moves each sampled error by up to one DTC step (about 2% of the period) from cycle to cycle, and the model has none. The bench therefore also prints the distance net of it (`model_distance_net_pct` and `_rms_pct`). The quantization of each sample is the delay of its code, from the fit run's three codes, less the delay that its residue stands for, with the residue 0 at the first sampled edge.
 

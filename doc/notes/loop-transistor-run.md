@@ -159,6 +159,38 @@ The runs made on the way were all on the schematic. Up to ps5 the model fit besi
 
 Every run that finished locked, with no reversals and no replay differences. The presets took 4.6 to 5.4 minutes in ps5 with three tuning points on two processes, over the 5 minutes allowed at ss_cold, and 3.1 to 3.8 minutes in ps7.
 
+## Runs with the model's kick timing and load
+
+The model now delivers each pulse at its own measured delay and adds the other blocks' capacitance on vctrl to C2, and the bench reads the step after each pulse from 6.0 to 8.2 ns, clear of the pulse at every corner (note on the kick's timing and the load on vctrl). With the presets above, the bench gave the figures below (schematic, run folders `build/v_CORNER/spec/loop/CORNER`, one bench at tt and ff_hot side by side and then ss_cold, on a shared machine). Every figure that the table leaves out is the same as in ps7, apart from the charges that the new pulse lines read.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| locked, misses, wrong-sign charges | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| detector zero (%), charge slope (mV per %) | +0.79, -0.312 | -0.11, -0.280 | -0.15, -0.422 |
+| first error, mean of the last three from the zero (%) | +4.44, +2.11 | +5.16, +0.84 | +5.24, +0.63 |
+| first response (ppm) | -289 | -353 | -437 |
+| power (mW) | 7.72 | 6.17 | 9.97 |
+| step_error_pct | 6.2 | 20.6 | 12.7 |
+| gain factor, tau factor | 1.010, 1.062 | 0.794, 0.825 | 0.873, 1.042 |
+| fit residual (ps, ppm) | 0.35, 13.4 | 0.11, 6.5 | 0.16, 8.0 |
+| cosim reversals, replay differences | 0, 0 | 0, 0 | 0, 0 |
+| run minutes, processor minutes | 15.0, 29.7 | 17.5, 33.4 | 14.0, 28.9 |
+| deck processor seconds a ns | 2.89 | 2.89 | 2.52 |
+
+`model_agreement` is met at tt and ff_hot and missed at ss_cold by 0.6%. There the fit of the model's equations is close (0.11 ps), and both factors lie below 1. The gain factor of 0.79 says that the model's proportional gain is about a fifth above the transistors'. The model's band table, from the fit's ring run, reads 2.0% slower than the top's ring at the same band and vctrl at ss_cold, so the model locks on band 2 where the transistors run on band 3, 75 mV lower in vctrl. The model reads its one detector curve and the ring's gain there, and the curve's slope at that vctrl is 12% above the loop's (note on the model's detector curve). The cause of the slow band table is not traced, and the row stays on `signoff/pending` with this figure.
+
+The attempts on `model_agreement`, every one on the schematic:
+
+| Attempt | Runs | step_error_pct (tt, ss_cold, ff_hot) |
+| --- | --- | --- |
+| the ten-cycle fit of the model's equations | build/tr2_CORNER | 11.4, 79.8, 48.8 |
+| the settled run and fit run repeated at the corrected preset, by hand | build/tr3_ss, build/tr3_ff | not run, 52.2, 17.3 |
+| the detector curve driven by the DTC at the loop's vctrl and step | the sign-off run of `.ci/run` on 6e4e3a1 | 22.4 to 39.3 (39.3 at ss_cold) |
+| presets at the final vctrl, with that curve | build/ps7_CORNER | 23.0, 19.9, 17.3 |
+| the pulse delay and the load on vctrl in the model, the new pulse lines | build/v_CORNER | 6.2, 20.6, 12.7 |
+
+The same model changes on the earlier presets gave 14.3% at ss_cold (build/a_ss_cold in the note on the kick's timing). The figure at ss_cold has moved by several percent with each change of the start, while the gain factor stayed between 0.79 and 0.80 on every run with the presets at the final vctrl, which points at the model's gain rather than the start.
+
 ## Time
 
 The bench took 12.3 to 15.2 minutes a corner with other runs on the machine (load 4 to 6 on 8 cores). At tt the presets took 3.7 minutes, of which the fit run is 2.0, and the deck 10.7 minutes for 232.5 ns. The model fit ran beside them in 4.9 minutes (5.8 at ss_cold). No run was made on a quiet machine. The maximum step stays at 14 ps and the tolerances at their defaults.
@@ -179,8 +211,6 @@ With the sampler and helper held off in the transistor decks of the tr2 runs (bu
 
 ## Not done
 
-- `signoff/pending` still lists the four rows, and no sign-off run has been made with this bench.
-- The note on the two loop runs still describes the 35-cycle run.
-- `model_agreement` misses its 20% at tt in build/ps7_tt (23.0%, tau factor 1.23). We did not trace it.
+- `model_agreement` misses its 20% at ss_cold (20.6%). The slow band table of the fit's ring run is not traced.
 - The open-loop check after the fix was made at ss_cold only.
-- `doc/logic.md` does not list the new reset parameters.
+- The model takes one detector curve, one pulse delay and one load for every channel.

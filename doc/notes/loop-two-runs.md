@@ -1,51 +1,48 @@
 # Loop benches: the settling run and the transistor run
 
-We judge the loop in two command benches that share `benches/loop.py`. Each one takes its own presets from short block runs at its corner, so the two run side by side on separate cores and neither waits for the other.
+We judge the closed loop in two command benches that share their presets, and the model bench compares the model with the transistors' step. Each loop bench takes its own presets from short block runs at its corner, so the two run side by side and neither waits for the other. `benches/loop.py` is the entry of all three.
 
-| Bench | Circuit | Rows |
+| Bench | Circuit | Rows | Code |
+| --- | --- | --- | --- |
+| `loop` | the whole transistor top for ten reference cycles | `lock_typical`, `lock_corners`, `power`, `model_agreement` | `benches/transistor.py`, `benches/cycles.py` |
+| `settle` | the top with a behavioural ring and divider, until the 16-cycle lock rule holds or 38 cycles | `lock_settling` | `benches/settle.py`, `benches/settlemeas.py` |
+| `model` | the model fitted at the corner | the model rows | `model/bench.py` |
+
+Presets (`benches/presets.py`, `benches/ringstart.py`), the deck parts and the ngspice runner (`benches/loopdeck.py`) and the lock rules (`pllmeas.loop_lock` and `pllmeas.settled_lock`) are shared. The note on the loop's transistor run and the note on the settling run describe each bench, its measurements and its runs. The logic in both decks runs in `d_cosim`, and both benches print its time reversals and replay it alone in Icarus (the note on the co-simulation replay).
+
+## Results
+
+Both benches lock at tt, ss_cold and ff_hot on the schematic, with no window, count or helper miss, no co-simulation reversal and no replay difference. The transistor runs are `build/v_CORNER/spec/loop/CORNER` and the settling runs `build/ps7s_tt`, `build/ps7s2_ss_cold` and `build/ps7s2_ff_hot`, each run alone with `signoff sim` on a shared machine.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| transistor run: locked, power (mW) | 1, 7.72 | 1, 6.17 | 1, 9.97 |
+| transistor run: step_error_pct (gain, tau factor) | 6.2 (1.010, 1.062) | 20.6 (0.794, 0.825) | 12.7 (0.873, 1.042) |
+| transistor run: run and processor minutes | 15.0, 29.7 | 17.5, 33.4 | 14.0, 28.9 |
+| transistor run: deck processor seconds a ns | 2.89 | 2.89 | 2.52 |
+| settling run: locked, cycles | 1, 23 | 1, 28 | 1, 23 |
+| settling run: worst error of the last 16 cycles (% of the period) | +2.29 | -2.21 | -2.45 |
+| settling run: run minutes, presets minutes | 13.7, 4.05 | 10.8, 4.54 | 7.6, 2.92 |
+| settling run: deck processor seconds a ns | 1.18 | 0.63 | 0.56 |
+
+`model_agreement` misses at ss_cold by 0.6%, and the note on the loop's transistor run gives why. Every other row of the two benches is met. The figures of the sign-off run are in the README.
+
+## Attempts
+
+| Step | Transistor run | Settling run |
 | --- | --- | --- |
-| `settle` | detector, DTC, comparator, helper, filter, edge flags, bias, regulator and logic as transistors and RTL; ring and divider behavioural | `lock_settling` |
-| `loop` | the whole transistor top | `lock_typical`, `lock_corners`, `power`, `model_agreement` |
-| `model` | `model/bench.py` | the model rows |
+| the plan's first runs (35 cycles, divider in the co-simulation), 90-minute bound | 82 to 85 minutes a corner, not locked at tt and ss_cold (build/main/loop-CORNER) | 61 to 70 minutes of ngspice a corner, void from time reversals (build/main/settle-CORNER) |
+| ten cycles, model fit in its own process, modulator started from its own sequence | 12.3 to 15.2 minutes, locked at every corner (build/tr2_CORNER) | |
+| edge flags from three resistors, divider and window outside the co-simulation, stop at lock | | 10.1 to 16.1 minutes, locked at every corner (build/st3 to st5) |
+| sign-off run of `.ci/run` on 6e4e3a1 (47 minutes in all) | locked at every corner within the 30-minute bound, `model_agreement` 22.4 to 39.3% | locked at every corner within the bound |
+| presets at the final vctrl | 10.3 to 14.1 minutes (build/ps7_CORNER) | 7.6 to 13.7 minutes (build/ps7s*) |
+| the model's pulse delay and load on vctrl | 14.0 to 17.5 minutes (build/v_CORNER) | |
 
-## Presets
+The transistor and settling notes list every run in between. The profile below explains the first row and set the cuts of the rows after it.
 
-Both benches start with the same presets.
+## Where the time went before the cuts
 
-- The band is searched on the oscillator alone (regulator, ring, an inv_2 pair and an output buffer on every node). The period is interpolated between the bands measured so far, and the search ends when two adjacent bands bracket the channel at 0.8 V. The slower of the two is kept, which is the fastest band that is not faster than the channel at vmid, as the sequencer chooses it. vctrl therefore lies at or above vmid. The kept band is then measured at 0.9 and 1.0 V, and a quadratic gives the tuning curve.
-- One 150 ns run of the oscillator alone at the channel corrects the curve's offset and leaves a snapshot of every ring and regulator node. The short runs read high or low by up to 0.1% while the regulator recovers from the ring's start, and the settled run does not.
-- The fit run is `pll_core` with only the filter left out and vctrl held by a source. It starts from the snapshot, so its ring runs on from where the settled run stopped. It gives the ring's frequency with every real load, the tap waveform, the window's delays from its ckp edges, and the DTC delay at codes 0, 64 and 127 with the DTC's real loads. The gain word is the reference period over the DTC step.
-- The preset vctrl comes from the tuning curve moved by the fit run's frequency. The fit run is repeated once if that moves vctrl by more than 10 mV from where it ran.
-- The regulator starts from its own operating point with a steady sink equal to the ring's measured current, so it needs no microseconds of settling.
-
-## Settling run
-
-The ring becomes `benches/behavioural/ring_model.sp`: a phase integrator whose frequency is the fitted tuning curve at this corner, and eight nodes that are limited sines with the fitted swing and 20 to 80% edge times, so the sampler's tap inverters see ring-like edges. The divider becomes part of `benches/behavioural/settle_logic.v`. Like the transistor divider, the ckn edge that ends a count arms the window and takes the modulus present then, and the window is ckp high while armed. Its opening and closing delays are the fit run's, less the bridges' own delay. The regulator stays, because the edge flags take their thresholds from vreg, and a steady sink stands for the ring.
-
-The run starts on channel 13.9375 with the reference late by the chosen share of a VCO period (`--start-error`, 0.05 by default, the `settle_start` entry of `[vars]`). The ring's start phase is placed from the DTC delay that the fit run measured at the first code. The run lasts 1.5 times the settling time that `model/loop.py` gives for the same start under the same lock rule. The model's loop takes this run's own oscillator gain at the preset vctrl, and the detector gain and filter values that `model/fit.py` measured at the corner for the model bench (tt: 23.1 uC/s, 24.0 kOhm, 40.0 pF, 0.995 pF; ss_cold: 21.5 uC/s, 26.2 kOhm, 44.9 pF, 1.117 pF; ff_hot: 31.3 uC/s, 22.1 kOhm, 35.4 pF, 0.879 pF). The resistances are the fitted ones of the 20 kOhm filter scaled to the 24 kOhm one, whose resistor is the same device at a longer length. The settling bench does not run the fit itself, because the fit alone takes 11 to 12 processor minutes a corner, so these values must be updated when the fit's results move.
-
-The lock rule (`pllmeas.settled_lock`) holds over the last 32 reference cycles:
-
-- each DTC edge lies inside the divider's window, and the sampled ring edges between consecutive DTC edges equal the modulus issued,
-- every sampled error lies within 5% of the VCO period,
-- the mean error of the last 16 cycles lies within 0.5% of the period of the 16 before,
-- the helper stays silent, and the mean frequency lies within 200 ppm.
-
-`settle_ns` is the time from the first sampled edge to the end of the first 32-cycle span that meets the rule.
-
-## Transistor run
-
-The whole top starts from the snapshot (ring, plates and regulator) with vctrl and the filter's zero node at the preset. Its ring therefore runs as in the fit run, scaled from the fit run's frequency to the channel, and the first sampled reference edge is placed 0.02 of a period late on the fit run's window and ring edge, through the DTC delay measured at the first code. The run takes ten cycles, then the reference moves 0.03 of a period early, and the run goes on for 25 cycles. The step goes the other way from the start error, so the run shows corrections of both signs.
-
-On all 35 cycles (36 samples) the window must hold the DTC edge, the divider clock's rising edges from each opening to the next must equal the modulus present at the opening, and the helper must stay silent (`pllmeas.step_lock`). The first ten samples must lie within 6% of the period of the detector's zero, which is where a straight line through held difference against sampled error crosses zero. Each of them beyond 0.5% must be followed by a correction of the opposite sign. The DTC step is 2% of the period, and its first-order shaped quantization moves the sampled error by up to that much from one cycle to the next, which hides the loop's own correction of about a sixth of the error. The correction is therefore the change of the error less the DTC's quantization, which is known for each code from the fit run's delays.
-
-`power_mw` is the mean supply power over the 35 cycles. The model comparison runs `model/fit.py` at the corner and `model/step.py` from the run's own vctrl and zero-node voltages, with the start phase and frequency offset fitted by least squares to the ten cycles before the step. `step_error_pct` is `model/agreement.py` on the 25 corrections after it.
-
-## Run time
-
-Each ngspice run logs its wall and processor minutes, time points and Newton iterations, and the benches print `run_minutes` and `processor_minutes`. The logic prints each reference edge, and the bench writes every fifth one to `progress.log` in its run folder.
-
-### Where the time goes
+The profile below was taken on the earlier decks (a transistor run of 35 cycles, the divider inside the co-simulation and a ladder of 31 poly resistors in the edge flags). It set the cuts that the two runs now make: ten transistor cycles with the model fit in its own process, a settling run that stops at lock, the edge flags from three resistors, the divider and window as XSPICE events outside the co-simulation, and presets run side by side.
 
 We took the decks of one tt run (build/speed/base, schematic) and cut them short: the fit deck to 33 ns, the transistor deck to 50 ns and the settling deck to 45 ns, with the vectors under comparison added to the saved ones. The run folders are under build/speed/exp and every figure below is from the schematic.
 
