@@ -1,168 +1,22 @@
-import re
-
 import numpy as np
 from scipy.optimize import least_squares
 
 import loop
-from fit_deck import (BIAS, LOOP_FREQUENCY, PHASES, V_MID, SimulationFailed, bias_loads, eighths,
-                      input_gates, instance, instance_nodes, log, mean_between, pllmeas, printed, pwl,
-                      read_table, ring_taps, running_integral, steps_of, subckt_ports, top_text)
+from fit_deck import (BIAS, LOOP_FREQUENCY, PHASES, V_MID, SimulationFailed, bias_loads,  # noqa: F401
+                      eighths, log, mean_between, pllmeas, printed, running_integral)
+from fit_ring_run import (HELD, PLATE_RATIO, RING_STEP, STEP_ERROR, Segment, band_chains, band_estimate,  # noqa: F401
+                          plan_frequency, plate_groups, plate_share, plate_start, ring_cycles, ring_deck,
+                          ring_loads, ring_plates, ring_run, segment_starts)
 
 # RING
 
-# The ring runs at the largest step that keeps its waveform, and trap then reads its frequency low
-# by STEP_ERROR (step x f)^2: 1700 ppm at 28 ps and 577 MHz, 3400 ppm at 40 ps (tt, against a
-# 14 ps run). Each measured frequency is raised by that amount.
-STEP_ERROR = 6.4
-RING_STEP = 25e-12
 TYPICAL_SUPPLY_GAIN = 1.4         # 1/V, tt
 BAND_FIT = [0, 1, 2, 4, 8, 16, 32, 63, 42]
 BAND_CHECK = [21, 50]
 RAMP = (0.38, 1.22)
 TUNE_TARGETS = (450e6, 575e6, 700e6)
 TUNE_VOLTAGES = (0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.15)
-START_SETTLE = 12e-9
-
-
-class Segment:
-    """Band and vctrl for one stretch of a ring run: vctrl steps to START, holds for SETTLE, then
-    runs linearly to STOP over DURATION, during which every cycle is measured."""
-
-    def __init__(self, band, start, settle, duration, stop=None):
-        self.band, self.start, self.settle, self.duration = band, start, settle, duration
-        self.stop = start if stop is None else stop
-
-    def vctrl(self, time):
-        share = np.clip((time - self.settle) / self.duration, 0.0, 1.0)
-        return self.start + share * (self.stop - self.start)
-
-
-def plan_frequency(band, vctrl=V_MID):
-    """The plan's band span at tt, 1020 down to 300 MHz, for sizing runs before anything is measured."""
-    return 1020e6 * (300 / 1020) ** (band / 63) * (1 + 0.2 * (vctrl - V_MID))
-
-
-def ring_loads(setup):
-    """The real next stages of every ring node, as the top places them: the divider and the sampler
-    themselves, the kit dummies and the output buffers with 100 fF each. The helper only loads
-    the window, so its input gates stand in for it."""
-    top, cells = top_text(), setup.all_cells
-    taps = ring_taps(top, cells)
-    lines = [BIAS, "xldo vdd 0 vref vdd ib_ldo vreg_ldo ldo", "vldo vreg_ldo vreg 0", "vring vreg vreg_ring 0",
-             "xring vreg_ring 0 vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"] + bias_loads(["ib_dtc", "ib_cp"])
-
-    # divider at modulus 13, and the sampler idle
-    divider = {"vdd": "vdd", "vss": "0", "ckp": taps["ckp"], "ckn": taps["ckn"], "m0": "vdd", "m1": "0",
-               "m2": "vdd", "out": "divout", "win": "win"}
-    sampler = {"vdd": "vdd", "vss": "0", "tap_p": taps["tap_p"], "tap_n": taps["tap_n"], "smp": "0", "win": "win",
-               "en": "0", "ibias": "ib_smp", "iout": "vctrl"}
-    lines += [instance("xdiv", subckt_ports(cells, "divider"), divider, "divider"),
-              instance("xsmp", subckt_ports(cells, "sampler"), sampler, "sampler"),
-              "cwwin win 0 10f", "cdivout divout 0 10f"]
-    lines += input_gates(cells, "helper", {"win": "win"}, "lh")
-
-    # kit dummies on the other phases, and the cells that they drive
-    driven = set(PHASES)
-    for depth in range(2):
-        found = set()
-        for line in top.splitlines():
-            words = line.split()
-            if words and words[0].lower().startswith("x") and words[-1].startswith("sky130_fd_sc_hd__") \
-                    and words[1] in driven:
-                nodes = ["0" if word == "vss" else word for word in words[1:-1]]
-                lines.append(" ".join([f"{words[0]}_{depth}"] + nodes + [words[-1]]))
-                found.add(nodes[-1])
-        driven = found
-
-    # the edge flags load vreg and vctrl; their clock stays low
-    if re.search(r"(?m)^x\S+ .* vflags$", top):
-        instance_nodes(top, cells, "vflags")
-        nodes = {"vdd": "vdd", "vss": "0", "clk": "0", "vctrl": "vctrl", "vreg": "vreg"}
-        lines.append(instance("xflags", subckt_ports(cells, "vflags"), nodes, "vflags"))
-
-    for line in top.splitlines():
-        words = line.split()
-        if words and words[-1] == "outbuf" and words[4] in PHASES:
-            lines += [f"{words[0]} vdd vreg 0 {words[4]} {words[5]} outbuf", f"c{words[5]} {words[5]} 0 100f"]
-    return lines, taps
-
-
-def segment_starts(segments):
-    """Start of each segment and the end of the last."""
-    return np.cumsum([0.0] + [segment.settle + segment.duration for segment in segments])
-
-
-HELD = {"p0": 1.4, "p1": 1.4, "p2": 1.4, "p3": 1.4, "n0": 0.1, "n1": 0.1, "n2": 0.1, "n3": 1.0}
-
-
-def ring_run(setup, segments, tag, step=RING_STEP, currents=None, until=None):
-    """One transient of the loaded ring through SEGMENTS in turn. The ring starts from a held phase
-    that draws less from vreg than the running ring, and a sink that is switched off within 20 ps
-    makes up the difference at the operating point, so the regulator starts near its running state.
-    CURRENTS gives the held and running loads when they are known; otherwise a short first run
-    reads them. With UNTIL the same deck stops early, and only the segments that end by then are
-    measured."""
-    starts = segment_starts(segments)
-    stop = starts[-1] if until is None else until
-    lines = setup.head(f"ring through {len(segments)} settings")
-    for bit in range(6):
-        levels = [setup.vdd if (segment.band >> bit) & 1 else 0.0 for segment in segments]
-        lines.append(f"vb{bit} b{bit} 0 {pwl(steps_of(levels, starts[:-1]))}")
-    points = [(0.0, segments[0].start)]
-    for segment, start in zip(segments, starts[:-1]):
-        points += [(start, points[-1][1]), (start + 0.5e-9, segment.start), (start + segment.settle, segment.start),
-                   (start + segment.settle + segment.duration, segment.stop)]
-    lines.append(f"vc vctrl 0 {pwl(points)}")
-    loads, taps = ring_loads(setup)
-    lines += loads + [".ic " + " ".join(f"v({node})={level}" for node, level in HELD.items())]
-    pair = [f"v({taps[name]})" for name in ("tap_p", "tap_n", "ckp", "ckn")]
-    saves = list(dict.fromkeys(pair + ["v(win)", "v(vreg)", "i(vring)", "i(vldo)", "i(vc)"]))
-    lines += [f"vsg sg 0 pwl(0 {setup.vdd} 20p 0)", "rsink vreg sink_r 1e9", "vsink sink_r sink_d 0",
-              "xsink sink_d sg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.03 as=2.9 pd=16.32 ps=22.32"]
-    if currents:
-        trim = [f"let held_load = {currents[0]:.6e}", f"let running_load = {currents[1]:.6e}"]
-    else:
-        # a first short run reads the held load at the operating point and the running load
-        trim = ["save i(vldo)", f"tran {step:.4e} 4n 0 {step:.4e}", "let held_load = i(vldo)[0]",
-                "meas tran running_load avg i(vldo) from=2n to=4n"]
-    trim += ["let sink = running_load - held_load", "if sink > 20e-6", "  alter rsink = 1.5 / sink", "end",
-             "print held_load running_load"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *trim,
-              "save " + " ".join(saves), f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
-              f"wrdata {tag}.txt " + " ".join(saves), ".endc"]
-    out = setup.run(tag, lines, [f"{tag}.txt"])
-    data = read_table(setup, tag, saves)
-    data["tap"] = data[pair[0]] - data[pair[1]]
-    data["held_current"] = printed(out, "held_load")
-    measured = [segment for segment, end in zip(segments, starts[1:]) if end <= stop]
-    return ring_cycles(data, measured, starts, step), data, starts, taps
-
-
-def ring_cycles(data, segments, starts, step):
-    """One row per ring cycle measured in each segment: segment, band, frequency (raised by the
-    step error), mean vreg, vctrl at the middle of the cycle, and the regulator's mean load."""
-    time_axis = data["time"]
-    edges = pllmeas.crossings(time_axis, data["tap"], 0.0, rising=True)
-    vreg = running_integral(time_axis, data["v(vreg)"])
-    current = running_integral(time_axis, data["i(vldo)"])
-    rows = []
-    for index, (segment, start) in enumerate(zip(segments, starts[:-1])):
-        begin = start + segment.settle
-        inside = edges[(edges >= begin) & (edges <= begin + segment.duration)]
-        if inside.size < 4:
-            raise SimulationFailed(f"band {segment.band} gave {inside.size} ring edges in its "
-                                   f"{segment.duration * 1e9:.1f} ns")
-        first, last = inside[:-1], inside[1:]
-        frequency = 1 / (last - first)
-        frequency *= 1 + STEP_ERROR * (step * frequency) ** 2
-        supply = mean_between(time_axis, vreg, first, last)
-        load = mean_between(time_axis, current, first, last)
-        volts = segment.vctrl(0.5 * (first + last) - start)
-        rows += [(index, segment.band, *values) for values in zip(frequency, supply, volts, load)]
-    rows = np.array(rows)
-    if np.any(rows[:, 5] <= 0):
-        raise SimulationFailed("the regulator delivers no current to the ring")
-    return rows
+START_SETTLE = 2e-9
 
 
 def supply_gain(rows):
@@ -239,14 +93,20 @@ def band_table(measured):
 
 
 def measure_bands(setup):
-    """Frequency at ring_v_mid of the fit and check bands in one run, referred to the settled
-    regulator by the supply gain that the start of the run shows."""
+    """Frequency at ring_v_mid of the fit and check bands in one run a chain, referred to the
+    settled regulator by the supply gain that the runs show."""
+    # a short run of band 0 reads the share of the node that an open plate follows, the ring's
+    # loads and the fastest band
+    rows, places, _, ratio = ring_run(setup, [Segment(0, V_MID, 3e-9, 6e-9)], "plates")
+    probe = places[0][0]
+    fastest = float(np.mean(rows[1:, 2]))
     segments = []
-    # from band 63 down, so that no plate floats while the regulator recovers from the start
-    for band in sorted(BAND_FIT + BAND_CHECK, reverse=True):
-        slow = 0.75 * plan_frequency(band)
-        segments.append(Segment(band, V_MID, 3e-9, (START_SETTLE if not segments else 0.0) + 5 / slow))
-    rows, data, _, _ = ring_run(setup, segments, "bands")
+    for chain in band_chains(BAND_FIT + BAND_CHECK):
+        for band in chain:
+            slow = 0.75 * band_estimate(band, fastest)
+            segments.append(Segment(band, V_MID, 3e-9, (START_SETTLE if band == chain[0] else 0.0) + 5 / slow))
+    rows, places, _, ratio = ring_run(setup, segments, "bands", ratio=ratio,
+                                      currents=(probe["held_current"], probe["running_current"]))
     currents = {segment.band: float(np.mean(rows[rows[:, 0] == index, 5])) for index, segment in enumerate(segments)}
     current = float(np.mean(list(currents.values())))
     vreg_final = regulator_dc(setup, current)
@@ -254,16 +114,17 @@ def measure_bands(setup):
     corrected = refer_to_supply(rows, vreg_final, gain)
     measured = {}
     for index, segment in enumerate(segments):
-        # the first cycle of a band still carries its plates' charge from the last band
+        # the first cycle of a band still carries the charge of the plates that it closed
         cycles = np.flatnonzero(rows[:, 0] == index)[1:]
         measured[segment.band] = float(np.mean(corrected[cycles[-5:]]))
     table, fit_error, check_error = band_table(measured)
     log("ring at {:.2f} V: ".format(V_MID) + ", ".join(f"{b}:{measured[b] / 1e6:.2f}" for b in sorted(measured))
-        + f" MHz; supply gain {gain:.3f}/V; fit within {fit_error * 1e6:.0f} ppm, held-out bands "
-        f"{check_error * 1e6:.0f} ppm")
+        + f" MHz at vreg {vreg_final:.5f} V; supply gain {gain:.3f}/V; fit within {fit_error * 1e6:.0f} ppm, "
+        f"held-out bands {check_error * 1e6:.0f} ppm")
     return {"ring_f_band": table, "ring_measured": measured, "ring_fit_error": fit_error,
             "ring_check_error": check_error, "ring_supply_gain": gain, "ring_current": current,
-            "ring_band_current": currents, "ring_held_current": data["held_current"], "vreg_final": vreg_final}
+            "ring_band_current": currents, "ring_held_current": places[0][0]["held_current"],
+            "vreg_final": vreg_final, "ring_plate_ratio": ratio}
 
 
 def local_quadratic(x, y, at, width=0.1):
@@ -301,10 +162,11 @@ def tuning_segments(bands_result):
     return bands, segments, (bands_result["ring_held_current"], measured[nearest])
 
 
-def held_stretch(data, taps, starts, segments, vdd):
+def held_stretch(places, taps, segments, vdd):
     """Window timing and tap waveform from the first segment of the tuning run, where the 700 MHz
     band holds ring_v_mid."""
-    begin, end = starts[0] + segments[0].settle, starts[1]
+    data, start = places[0]
+    begin, end = start + segments[0].settle, start + segments[0].settle + segments[0].duration
     window = window_timing(data, taps, begin, end, vdd)
     edges = pllmeas.crossings(data["time"], data["tap"], 0.0)
     edges = edges[(edges > begin) & (edges < end)]
@@ -337,7 +199,8 @@ def measure_tuning(setup, bands_result):
     control window. The 700 MHz band first holds ring_v_mid for a division cycle, which gives the
     window's delays and the tap waveform for the sampler."""
     bands, segments, currents = tuning_segments(bands_result)
-    rows, data, starts, taps = ring_run(setup, segments, "tuning", currents=currents)
+    rows, places, taps, _ = ring_run(setup, segments, "tuning", currents=currents,
+                                     ratio=bands_result["ring_plate_ratio"])
     corrected = refer_to_supply(rows, bands_result["vreg_final"], bands_result["ring_supply_gain"])
 
     ratios, scatter = [], []
@@ -352,7 +215,7 @@ def measure_tuning(setup, bands_result):
 
     # The 700 MHz band's ramp also gives the load on vctrl of the ring's tuning devices and of the
     # sampler and flags that hang on it in this run.
-    ramp, begin = segments[1], starts[1]
+    ramp, (data, begin) = segments[1], places[1]
     edges = pllmeas.crossings(data["time"], data["tap"], 0.0, rising=True)
     edges = edges[(edges >= begin + ramp.settle) & (edges <= begin + ramp.settle + ramp.duration)]
     load_volts, load = ramp_capacitance(data["time"], data["i(vc)"], ramp.vctrl(data["time"] - begin), edges)
@@ -361,7 +224,7 @@ def measure_tuning(setup, bands_result):
 
     return {"ring_tune_band": np.array(bands), "ring_tune_v": np.array(TUNE_VOLTAGES),
             "ring_tune_ratio": np.array(ratios), "ring_tune_scatter": max(scatter),
-            "ring_load_v": load_volts, "ring_load": load, **held_stretch(data, taps, starts, segments, setup.vdd)}
+            "ring_load_v": load_volts, "ring_load": load, **held_stretch(places, taps, segments, setup.vdd)}
 
 
 def measure_window(setup, bands_result):
@@ -369,9 +232,9 @@ def measure_window(setup, bands_result):
     for the ramps. It gives the window and the tap waveform as held_stretch reads them, and the
     fit checks them against the whole tuning run."""
     _, segments, currents = tuning_segments(bands_result)
-    _, data, starts, taps = ring_run(setup, segments, "window", currents=currents,
-                                     until=segment_starts(segments)[1] + 1e-9)
-    return held_stretch(data, taps, starts, segments, setup.vdd)
+    _, places, taps, _ = ring_run(setup, segments, "window", currents=currents,
+                                  until=segment_starts(segments)[1] + 1e-9, ratio=bands_result["ring_plate_ratio"])
+    return held_stretch(places, taps, segments, setup.vdd)
 
 
 def window_timing(data, taps, begin, end, vdd):

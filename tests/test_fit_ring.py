@@ -115,6 +115,70 @@ def test_simplify_keeps_shape():
 
 
 
+# BAND PLATES
+
+def ring_cells(drop=None):
+    lines = [".subckt ring vreg vss vctrl b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3"]
+    for node in fit_ring.PHASES:
+        for bit in range(6):
+            if (node, bit) == drop:
+                continue
+            lines += [f"xc{node}_{bit} {node} {node}_{bit} sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.45 m={2 ** bit}",
+                      f"xs{node}_{bit} {node}_{bit} b{bit} vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"]
+    return "\n".join(lines + [".ends"])
+
+
+def test_ring_plates_and_their_start():
+    plates = fit_ring.ring_plates(ring_cells())
+    assert plates["n3_5"] == ("n3", 5) and plates["p0_0"] == ("p0", 0) and len(plates) == 48
+    terms = fit_ring.plate_start(plates, 0b111110, 0.9)
+    # band 62 leaves bit 0 open: one plate on every node, at 0.9 of the held node
+    assert len(terms) == 8
+    assert "v(xring.p0_0)=1.26000" in terms and "v(xring.n0_0)=0.09000" in terms
+    assert fit_ring.plate_start(plates, 63, 0.9) == []
+    with pytest.raises(fit_ring.SimulationFailed):
+        fit_ring.ring_plates(ring_cells(drop=("p2", 3)))
+    with pytest.raises(fit_ring.SimulationFailed):
+        fit_ring.ring_plates(ring_cells().replace(".subckt ring", ".subckt other"))
+
+
+def test_plate_groups_split_where_a_plate_opens():
+    segment = lambda band: fit_ring.Segment(band, 0.8, 1e-9, 5e-9)
+    groups = fit_ring.plate_groups([segment(band) for band in (0, 1, 21, 63, 2, 42, 40)])
+    assert [[s.band for s in group] for group in groups] == [[0, 1, 21, 63], [2, 42], [40]]
+    assert len(fit_ring.plate_groups([segment(7), segment(7), segment(15)])) == 1
+    assert len(fit_ring.plate_groups([segment(15), segment(7)])) == 2
+
+
+def test_band_chains_only_close_plates():
+    bands = fit_ring.BAND_FIT + fit_ring.BAND_CHECK
+    chains = fit_ring.band_chains(bands)
+    assert sorted(band for chain in chains for band in chain) == sorted(bands)
+    assert len(chains) == 6
+    for chain in chains:
+        assert all(before & ~after == 0 for before, after in zip(chain[:-1], chain[1:]))
+    segments = [fit_ring.Segment(band, 0.8, 1e-9, 5e-9) for chain in chains for band in chain]
+    assert len(fit_ring.plate_groups(segments)) == len(chains)
+    assert fit_ring.band_estimate(63, 1e9) == pytest.approx(1e9 / 3.4)
+    assert fit_ring.band_estimate(0, 1e9) == 1e9
+
+
+def test_plate_share_reads_the_ratio():
+    time_axis = np.arange(0, 20e-9, 2e-12)
+    node = 0.75 + 0.75 * np.sin(2 * np.pi * 700e6 * time_axis)
+    data = {"time": time_axis, "v(p2)": node, "v(xring.p2_3)": 0.92 * node - 0.002}
+    taps = {"tap_p": "p2"}
+    assert fit_ring.plate_share(data, taps, "v(xring.p2_3)", 20e-9) == pytest.approx(0.92, abs=1e-6)
+    data["v(xring.p2_3)"] = 0.46 * node
+    with pytest.raises(fit_ring.SimulationFailed):
+        fit_ring.plate_share(data, taps, "v(xring.p2_3)", 20e-9)
+    with pytest.raises(KeyError):
+        fit_ring.plate_share(data, taps, "v(xring.p2_9)", 20e-9)
+    data["v(p2)"] = np.full(time_axis.size, 0.75)
+    with pytest.raises(fit_ring.SimulationFailed):
+        fit_ring.plate_share(data, taps, "v(xring.p2_3)", 20e-9)
+
+
 # LOAD ON VCTRL
 
 def ramp(capacitance=lambda volts: 100e-15 + 20e-15 * (volts - 0.8), ripple=20e-6, slope=30e6):

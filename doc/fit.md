@@ -8,7 +8,7 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 
 | Part | Circuit | Run | Gives |
 | --- | --- | --- | --- |
-| ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | two transients at 25 ps: 11 bands at 0.8 V, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*`, the tap waveform and the ring run's load on vctrl |
+| ring | bias, regulator, ring, divider and sampler as themselves, the top's kit dummies, the output buffers with 100 fF, the flag block, and the helper's input gates on the window | transients at 25 ps: a short band 0 run for the plates, 11 bands at 0.8 V in six runs, then three vctrl ramps and a held division cycle | `ring_f_band_*`, `ring_tune_*`, `win_*`, the tap waveform and the ring run's load on vctrl |
 | dtc | bias, the top's reference buffer, DTC, and the input gates of sampler, comparator and helper on its output | 17 reference cycles at 50 MHz, trtol 0.2 | `dtc_delay_*` |
 | filter | filter and bias | AC from 1 kHz to 100 MHz at 0.8 V, and the operating point | `filter_r`, `filter_c1`, `filter_c2`, `filter_vmid` |
 | load | bias and the helper, enabled and idle, with the top's wiring capacitors on vctrl | AC at 20 MHz at the model's lock vctrl, added to the ring run's load there | `vctrl_load_capacitance` |
@@ -54,7 +54,8 @@ The code is split by block, and `model/fit.py` keeps every name that other code 
 | --- | --- |
 | `model/fit.py` | command line, order of the runs, parameter file |
 | `model/fit_deck.py` | corner, deck runner, top wiring, sources |
-| `model/fit_ring.py` | ring and regulator runs, `ring_frequency`, `ring_setting` |
+| `model/fit_ring_run.py` | ring decks: loads, plate start, runs split where a plate would open, cycles |
+| `model/fit_ring.py` | band table, tuning curves, window, regulator, `ring_frequency`, `ring_setting` |
 | `model/fit_detector.py` | DTC, sampler and comparator |
 | `model/fit_blocks.py` | filter, helper, bias and flags |
 
@@ -62,15 +63,16 @@ The code is split by block, and `model/fit.py` keeps every name that other code 
 
 The ring is measured with every load of the top, read from `spice/pll_core.sp`: the divider's clock phases, the sampler's tap phases, the kit cells on the other phases and the buffers. The divider runs at a fixed modulus of 13 and the sampler is idle, so their input inv_2 carry their own loads as in the loop.
 
-We met three effects that each moved the frequency by more than 0.1%:
+We met four effects that each moved the frequency by more than 0.1%:
 
+- **Open band plates.** A plate whose switch is off floats on its MIM capacitor and follows its node by a share of 0.90 to 0.93, with its low peak near ground. A plate that opens while its node is high (or that the operating point leaves at ground under a high node) swings 1.4 V below the node, clamps on its switch, and creeps back over microseconds. Its junction then slows the ring by up to 2% at ss_cold. Every run therefore starts each open plate at that share of its held node, and no run opens a plate once the ring runs. A new run starts wherever a band would open a plate. The share is read on band 0 in a 9 ns run before the bands.
 - **Start of the regulator.** The ring starts from a held phase, and the held top draws a different load from vreg than the running one (1.13 against 1.43 mA at tt, most of the difference in the output buffers' input stages). A first 4 ns run reads both, and a sink switched off within 20 ps makes up the difference at the operating point. The tuning run takes both loads from the band run.
-- **Regulator recovery.** vreg still moves by a few mV over the band run as the load follows the frequency. Every cycle is referred to the regulator's operating point at the ring's load, along one supply gain fitted to all held cycles of the run (log f against vreg, one intercept a segment). The gain came out at 1.2 to 1.7 /V over repeated runs at tt, which is what limits the band table.
+- **Regulator recovery.** vreg still moves by a few mV over the band run as the load follows the frequency. Every cycle is referred to the regulator's operating point at the ring's load, along one supply gain fitted to all held cycles of the run (log f against vreg, one intercept a segment). The gain came out at 1.2 to 1.7 /V over repeated runs at tt before the plates were started right, and at 2.0 /V at ss_cold after.
 - **Time step.** At a fixed 25 ps step trap reads the ring slow by 6.4 (step x f)^2, which is 1700 ppm at 28 ps and 577 MHz against a 14 ps run. Each frequency is raised by that amount.
 
-The band table comes from nine bands (0, 1, 2, 4, 8, 16, 32, 42 and 63) fitted as a period T0 + D + k D^2, where D is the sum of the weights of the bits that are set. Bands 21 and 50 are measured but held out of the fit. The first cycle after each band change is dropped, because its plates still carry the last band's charge, and the band run goes from band 63 down, so that no plate floats during the first segment.
+The band table comes from nine bands (0, 1, 2, 4, 8, 16, 32, 42 and 63) fitted as a period T0 + D + k D^2, where D is the sum of the weights of the bits that are set. Bands 21 and 50 are measured but held out of the fit. The bands run in six chains, each band setting every bit of the one before (0, 1, 21 and 63, then 2 and 42, 4, 8, 16 and 50, and 32), so that a run only closes plates. The first cycle after each band change is dropped, because the plates that it closes still carry their charge.
 
-The tuning curves are taken on the bands nearest 450, 575 and 700 MHz in the table. vctrl ramps from 0.38 to 1.22 V over 18 cycles, and f/f(0.8 V) at 0.45, 0.6, 0.7, 0.8, 0.9, 1.0 and 1.15 V comes from a local quadratic over 0.1 V either side. The model interpolates between the curves in log frequency.
+The tuning curves are taken on the bands nearest 450, 575 and 700 MHz in the table, in one run where each band sets the bits of the one before and in more runs where it does not. vctrl ramps from 0.38 to 1.22 V over 18 cycles, and f/f(0.8 V) at 0.45, 0.6, 0.7, 0.8, 0.9, 1.0 and 1.15 V comes from a local quadratic over 0.1 V either side. The model interpolates between the curves in log frequency.
 
 The 700 MHz band first holds 0.8 V for 17 cycles. From that stretch come the window's timing (the ring edges that open and close it are named by the phases in the top, and the delays are measured from their differential crossings to the window's half-supply crossings) and one period of the tap pair, cut to a PWL within 5 mV and stretched to 696.875 MHz.
 
