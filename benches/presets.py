@@ -13,7 +13,7 @@ from loopdeck import (F_VCO, INT_N, T_REF, T_VCO, VDD, WORK, Core, SimulationFai
 from ringstart import RING_NODES, Plates, Snapshot, plates, ring_start_ic
 
 # RUN CHOICES
-VMID = 0.8
+VMID = 0.8                        # centre of the tuning curve's polynomial
 BAND_PROBES = (0, 31, 63)
 VCTRL_PROBES = (0.80, 1.00)
 PROBE_RUN = 30e-9                 # each oscillator-alone run; frequency from its last 20 ns
@@ -64,6 +64,9 @@ def regulator_state(currents):
             raise SimulationFailed("regulator operating point has no vreg")
         state = {("ldo", node[5:]): value for node, value in values.items() if node.startswith("xldo.")}
         state[("net", ldo["vreg"])], state[("net", ldo["vref"])] = values["vreg"], values["vref"]
+        if "vmid" not in values:
+            raise SimulationFailed("regulator operating point has no vmid")
+        state[("bias", "vmid")] = values["vmid"]
         states.append(state)
     log("regulator state: vreg " + ", ".join(f"{s[('net', ldo['vreg'])]:.5f} V" for s in states)
         + " at " + ", ".join(f"{c * 1e3:.2f} mA" for c in currents))
@@ -74,6 +77,8 @@ def regulator_ic(state, prefix, ldo_instance):
     """.ic values for the regulator's nets, prefix being the path of the nets that hold the ldo."""
     terms = []
     for (kind, node), value in state.items():
+        if kind == "bias":
+            continue
         path = f"{prefix}{ldo_instance}.{node}" if kind == "ldo" else f"{prefix}{node}"
         terms.append(f"v({path})={value:.6f}")
     return [".ic " + " ".join(terms[index:index + 6]) for index in range(0, len(terms), 6)]
@@ -188,6 +193,8 @@ def find_oscillator(processes):
     tuning range, each run long enough to leave the regulator and the band plates settled."""
     core = Core()
     state = regulator_state([CURRENT_GUESS])[0]
+    vmid = state[("bias", "vmid")]
+    log(f"band search at the bias block's vmid, {vmid:.4f} V")
     plate_fit = Plates()
     open_plate = next(plate for plate, (node, bit) in plates(core).items() if node == "p2")
     measured = {}
@@ -196,7 +203,7 @@ def find_oscillator(processes):
         # The open plates are fitted on band 0 while the other probes run beside it on the default
         # fit. Band 31 can take that, because it lies far from the channel and only steers the search.
         saves = [f"v(xring.{open_plate})"] if round_index == 0 else []
-        runs = in_parallel([lambda band=band: ring_alone(f"band{band}", [(band, VMID)], state, plate_fit,
+        runs = in_parallel([lambda band=band: ring_alone(f"band{band}", [(band, vmid)], state, plate_fit,
                                                           saves=saves if band == 0 else [])
                             for band in batch], processes)
         results = [result[0] for result, _ in runs]
@@ -210,7 +217,7 @@ def find_oscillator(processes):
         bands = sorted(measured)
         periods = [1 / measured[band][0] for band in bands]
         if not periods[0] <= T_VCO <= periods[-1]:
-            raise SimulationFailed("no band reaches the channel at vmid")
+            raise SimulationFailed(f"no band reaches the channel at vmid ({vmid:.3f} V)")
         upper = int(np.searchsorted(periods, T_VCO))
         low, high = bands[upper - 1], bands[upper]
         if high - low == 1:

@@ -27,7 +27,7 @@ The ring runs (`model/fit_ring_run.py`, used by `model/fit_ring.py`) now start e
 
 ## Runs
 
-Schematic. The model bench's fits after the fix are in `build/r_ss_cold`, `build/r_tt` and `build/r_ff_hot`. The fits before the fix and the loop bench's runs are those of the transistor bench in `/work/wt/final/build/v_CORNER/spec/loop/CORNER` (`model_fit.log`, `progress.log`, `loop_run.json`).
+Schematic. The model bench's fits after the fix are in `build/r_ss_cold`, `build/r_tt` and `build/r_ff_hot`. The fits before the fix and the loop bench's runs are those of the transistor bench in `build/v_CORNER/spec/loop/CORNER` (the runs of the note on the loop's transistor run) (`model_fit.log`, `progress.log`, `loop_run.json`).
 
 | Corner, band at 0.8 V | Before | After | Loop bench oscillator run |
 | --- | --- | --- | --- |
