@@ -20,13 +20,14 @@ from presets import dtc_delay, presets, regulator_ic, regulator_state
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # Detector gain (C per second of lateness, detector_gain of model/loop.py), filter R and C1, the
 # capacitance on vctrl (C2 and the other blocks' load) and the pulse delay of each corner, from the
-# fitted parameter sets of the model bench on main at a1aea71. The detector gain is 0.0281, 0.0224
-# and 0.0305 fC/ps. The settling bench does not run the fit itself, because the fit alone takes 8
+# model fits that the transistor bench ran on main at 2d60ee3, with the fit's ring plates started in
+# place and the presets' band search at the bias block's vmid. The detector gain is 0.0289, 0.0245
+# and 0.0315 fC/ps. The settling bench does not run the fit itself, because the fit alone takes 8
 # to 10 minutes a corner on one process. These figures set the model that the run is compared with
 # and the split of the static offset; the lock rule reads the simulated errors alone.
-MODEL_LOOP = {"tt": (2.807e-5, 24.12e3, 40.03e-12, 1.114e-12, 2.290e-9),
-              "ss_cold": (2.240e-5, 26.27e3, 44.91e-12, 1.235e-12, 4.161e-9),
-              "ff_hot": (3.051e-5, 22.16e3, 35.40e-12, 0.997e-12, 1.330e-9)}
+MODEL_LOOP = {"tt": (2.889e-5, 24.12e3, 40.03e-12, 1.115e-12, 2.290e-9),
+              "ss_cold": (2.450e-5, 26.27e3, 44.91e-12, 1.235e-12, 4.153e-9),
+              "ff_hot": (3.148e-5, 22.16e3, 35.40e-12, 0.996e-12, 1.331e-9)}
 LOCK_CYCLES = 16
 MAX_CYCLES = 38
 JUDGE_AFTER = 9e-9                # after each reference edge, before its falling edge moves the code
