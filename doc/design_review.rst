@@ -110,17 +110,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - F3
      - In the tt lock the sampled error drifted from -2% to +3.5% of the period over the last microsecond, and the error was read from a fitted detector zero.
      - lock passes while still settling
-     - The settling run measures every cycle's charge into the filter and splits the offset from the detector's zero into the charge zero, the metered leakage of the helper and edge flags, and the unmetered rest. Its lock rule holds the mean of the last 16 cycles within 0.5% of the period of the 16 before. In the settling runs build/ps7s_tt, build/ps7s2_ss_cold and build/ps7s2_ff_hot (schematic) the drift between the two halves was -0.39, -0.11 and -0.49% of the period, and the worst error of the last 16 cycles +2.29, -2.21 and -2.45%.
+     - The settling run measures every cycle's charge into the filter and splits the offset from the detector's zero into the charge zero, the metered leakage of the helper and edge flags, and the unmetered rest. Its lock rule holds the mean of the last 16 cycles within 0.5% of the period of the 16 before. In the settling runs build/ws_CORNER (schematic) the drift between the two halves was -0.48, -0.49 and -0.49% of the period at tt, ss_cold and ff_hot, and the worst error of the last 16 cycles +2.70, -2.13 and -2.45%.
      - ``lock_settling`` in the ``settle`` bench at every corner, which prints the static offset and its parts, and ``tests/test_pllmeas.py`` (drift bound, both signs).
    * - F4
      - The loop bench took 93 minutes a corner, and a rerun on a shared machine hit its 116-minute bound before ``lock_typical`` was measured.
      - nothing more fits in CI
-     - Two benches that run side by side, each from its own presets, cut as W1 and X3 give. The transistor run took 14.0 to 17.5 minutes a corner and the settling run 7.6 to 13.7 (build/v_CORNER and build/ps7s*, schematic, one bench or two at a time on a shared machine).
+     - Two benches that run side by side, each from its own presets, cut as W1 and X3 give. With the six runs side by side on eight cores, the transistor run took 12.6 to 14.1 minutes a corner and the settling run 11.8 to 13.7 (build/w_CORNER and build/ws_CORNER, schematic).
      - ``run_minutes`` and ``processor_minutes`` of both benches, under their 30-minute bound in sign-off.
    * - F5
      - ff_hot missed at 6.1% of the period and ss_cold gave no figure.
      - ``lock_corners``
-     - F1 to F4, W1 to W4 and X1 to X5. The transistor run locks at tt, ss_cold and ff_hot with every part of the lock rule met, and the settling run locks at every corner in 23 to 28 cycles (build/v_CORNER and build/ps7s*, schematic).
+     - F1 to F4, W1 to W4 and X1 to X5. The transistor run locks at tt, ss_cold and ff_hot with every part of the lock rule met, and the settling run locks at every corner in 23 to 29 cycles (build/w_CORNER and build/ws_CORNER, schematic).
      - ``lock_typical`` and ``lock_corners`` in the ``loop`` bench and ``lock_settling`` in the ``settle`` bench at every corner.
    * - V1
      - A settling run that kept every block but the oscillator and divider as transistors still cost about 26 ms a step, so two starts and the transistor run in sequence would take 110 to 120 minutes a corner.
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
      - the model figure says nothing
      - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (6.2%) and ff_hot (12.7%) and missed at ss_cold (20.6%, build/v_CORNER, schematic), where it stays on ``signoff/pending``.
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (14.9%) and ss_cold (14.0%) and missed at ff_hot (23.9%, build/w_CORNER, schematic), where it stays on ``signoff/pending``.
    * - W4
      - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
      - ``lock_settling`` could never pass

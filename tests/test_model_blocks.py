@@ -98,17 +98,21 @@ def test_sampler_delivers_its_charge_a_pulse_delay_after_the_dtc_edge(bench, tmp
     assert float(figures["packet_charge"]) == pytest.approx(expected, rel=1e-6)
 
 
+def assert_refused(bench, tmp_path, part, edit, message):
+    params = tmp_path / "bad.txt"
+    params.write_text(edit(NOMINAL.read_text()))
+    done, _ = run(bench, part, params)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("pulse_delay 1.5000e-09\n", ""), "has no pulse_delay"),
     (lambda text: text.replace("pulse_delay 1.5000e-09", "pulse_delay 1.2e-08"), "outside half a reference period"),
     (lambda text: text.replace("pulse_delay 1.5000e-09", "pulse_delay -1e-09"), "outside half a reference period"),
 ])
 def test_sampler_fails_on_a_missing_or_bad_pulse_delay(bench, tmp_path, edit, message):
-    params = tmp_path / "bad.txt"
-    params.write_text(edit(NOMINAL.read_text()))
-    done, _ = run(bench, "sampler", params)
-    assert done.returncode != 0
-    assert message in done.stdout + done.stderr
+    assert_refused(bench, tmp_path, "sampler", edit, message)
 
 
 def test_filter_fails_without_the_load_on_vctrl(bench, tmp_path):
@@ -167,11 +171,7 @@ def test_reader_takes_comments_blank_lines_and_indices(bench, tmp_path):
     (lambda text: text.replace("win_open_eighths -3", "win_open_eighths -2.5"), "not a whole number"),
 ])
 def test_reader_fails_on_a_missing_or_garbled_name(bench, tmp_path, edit, message):
-    params = tmp_path / "bad.txt"
-    params.write_text(edit(NOMINAL.read_text()))
-    done, _ = run(bench, "params", params)
-    assert done.returncode != 0
-    assert message in done.stdout + done.stderr
+    assert_refused(bench, tmp_path, "params", edit, message)
 
 
 def test_reader_fails_without_a_file(bench, tmp_path):

@@ -142,19 +142,20 @@ The bench prints, at each of the three frequencies:
 
 ## Results
 
-Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/m_CORNER`, on main at a1aea71):
+Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/r_CORNER`, with the ring runs' plates started in place):
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bandwidth at 450, 575 and 700 MHz (MHz) | 2.49 to 2.55 | 1.036 to 2.02 | 2.34 to 2.49 |
-| peaking (dB) | 0.69 to 0.70 | 0.71 to 1.10 | 0.80 to 0.83 |
-| worst fractional spur (dBc) | -38.6 | -45.4 | -50.9 |
+| bandwidth at 450, 575 and 700 MHz (MHz) | 2.15 to 2.39 | 1.31 to 2.23 | 2.53 to 2.56 |
+| peaking (dB) | 0.72 to 0.76 | 0.66 to 0.93 | 0.79 |
+| worst fractional spur (dBc) | -38.9 | -44.2 | -45.6 |
 | cold starts locked | 6 of 6 | 6 of 6 | 6 of 6 |
-| pulse delay (ns) | 2.29 | 4.16 | 1.33 |
-| load on vctrl (fF) | 119.6 | 117.4 | 117.8 |
-| fit minutes, wall and processor | 4.0, 8.2 | 3.7, 7.5 | 5.5, 10.8 |
+| detector gain (fC/ps), zero (ps) | 0.0289, +23.2 | 0.0245, -4.4 | 0.0315, -1.2 |
+| pulse delay (ns) | 2.29 | 4.15 | 1.33 |
+| load on vctrl (fF) | 119.7 | 117.0 | 117.5 |
+| fit minutes, wall | 4.8 | 6.1 | 4.6 |
 
-The note on the kick's timing and the load on vctrl gives the other figures of these runs, and the README gives those of the sign-off run. The bandwidth at 450 MHz at ss_cold lies 3.6% above its lower limit.
+The notes on the fit's band plates and on the kick's timing and the load on vctrl give the other figures of these runs, and the README gives those of the sign-off run.
 
 ## Planted fault
 

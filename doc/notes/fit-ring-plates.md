@@ -52,9 +52,9 @@ The band fit now meets its own bands within 459, 334 and 211 ppm (ss_cold, tt, f
 
 The ring runs at ss_cold in one process, each fit on its own beside other runs on the machine, took 110 s before the fix (bands 62 s, tuning 48 s, `build/oldtime_ss_cold`, with the fit taken from the commit before the fix) and 205 s after (plate run 19 s, six band runs 133 s, tuning 53 s, `build/time_ss_cold`). The band runs simulate 234 against 169 ns, and each run also costs some 8 s of start that does not scale with its length. Whole fits in one process at ss_cold took 6.97 minutes before (`build/oldwhole_ss_cold`) and 8.15 minutes after (`build/whole_ss_cold`), 17% more, with the ring runs at 102 and 176 s and the sampler decks at 289 and 286 s. The transistor bench's own fit at ss_cold took 14.27 minutes before the fix, beside its transistor deck; it was not run after.
 
-## What is still open
+## Lock point
 
-The model's lock point still differs from the transistor run's at ss_cold and tt. The model's band rule counts at `filter_vmid` (0.754 V at ss_cold, 0.794 V at tt), as the logic does. There band 2 at ss_cold gives 694.36 MHz and band 7 at tt 696.80 MHz, both below the 696.875 MHz channel, so the model keeps them and locks at 0.779 and 0.794 V. The loop bench's presets count at a fixed 0.8 V, where both bands lie above the channel, and choose bands 3 and 8 at 0.936 and 0.889 V. At ff_hot both choose band 13, at 0.842 and 0.845 V. The fit holds its sampler and load decks at the model's lock vctrl, so the detector curve now comes from 0.779 V at ss_cold (0.860 V before) and 0.794 V at tt (0.840 V before).
+Before the presets' band search moved to vmid (below), the model's lock point differed from the transistor run's at ss_cold and tt. The model's band rule counts at `filter_vmid` (0.754 V at ss_cold, 0.794 V at tt), as the logic does. There band 2 at ss_cold gives 694.36 MHz and band 7 at tt 696.80 MHz, both below the 696.875 MHz channel, so the model keeps them and locks at 0.779 and 0.794 V. The loop bench's presets count at a fixed 0.8 V, where both bands lie above the channel, and choose bands 3 and 8 at 0.936 and 0.889 V. At ff_hot both choose band 13, at 0.842 and 0.845 V. The fit holds its sampler and load decks at the model's lock vctrl, so the detector curve now comes from 0.779 V at ss_cold (0.860 V before) and 0.794 V at tt (0.840 V before).
 
 `model/agreement.py` on the new parameters against the transistor runs above:
 
@@ -66,8 +66,12 @@ The model's lock point still differs from the transistor run's at ss_cold and tt
 
 The row `model_agreement` (at most 20%) therefore misses at every corner on these runs. To see how much of this is the lock point, we ran the whole fit at tt again with its sampler and load decks held at the transistor run's vctrl (0.8886 V) in place of the model's own, a diagnostic that is not part of the fit (`build/forced_tt`). Against the same transistor run it gives a gain factor of 0.995 and a kick time-constant factor of 1.029, so `step_error_pct` is 2.9%. The same run at ss_cold, held at 0.9361 V (`build/forced_ss_cold`), gives 0.951 and 0.997, so 4.9%. With the band table right, the agreement at these two corners thus hangs on the detector being measured where the transistors lock, and the two band rules decide that. We did not run the diagnostic at ff_hot, where the lock points already agree. At ff_hot the lock points agree within 3 mV, and the parameters that changed there are the detector's curve (zero -4.50 to -1.19 ps, gain +3%) and the window delays (0.3 to 0.4%). Both come from decks that replay the ring run's tap waveform and window timing, which the plates also moved. We did not trace how these move the kick time-constant factor from 1.04 to 1.25.
 
+## Presets' band at vmid
+
+The loop bench's presets now search the band with vctrl at the bias block's vmid, which they read from the regulator's operating point (0.794, 0.754 and 0.834 V at tt, ss_cold and ff_hot), in place of a fixed 0.8 V. The logic's search holds vctrl at vmid through its count, so the presets now choose the band that the logic would. The transistor runs then lock on band 7 at 0.800 V at tt and band 2 at 0.785 V at ss_cold, where the model does, and keep band 13 at ff_hot. With the model fit beside each deck, `model_agreement` read 14.9% at tt (gain factor 1.149, tau factor 1.032), 14.0% at ss_cold (1.037, 0.860) and 23.9% at ff_hot (0.966, 1.239), schematic, run folders `build/w_CORNER/spec/loop/CORNER`. The miss at ff_hot is the one of the table above, and it is not traced.
+
 ## Not done
 
-- The transistor bench was not run with the new fit, so its row `model_agreement` was not measured there. The figures above come from `model/agreement.py` on the model bench's parameters against the transistor runs made before the fix.
+- The rise of the kick's time-constant factor at ff_hot, from 1.04 to 1.24 with the plates in place, is not traced.
 - The loads, supply, regulator, step and measurement window of the two ring decks were not compared one at a time, because the plates alone accounted for the difference.
 - The held-out bands 21 and 50 now miss the band fit by up to 1549 ppm (ss_cold), against 1250 ppm before. They lie at 390 and 232 MHz, below the 450 MHz channel.

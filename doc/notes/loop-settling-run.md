@@ -27,7 +27,7 @@ The time reversals that `d_cosim` prints are counted (`cosim_reversals`), and th
 
 ## Model comparison
 
-`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are taken from the parameter sets that the model bench fitted on main at a1aea71, whose sampler deck drives the detector with the DTC's own edge (note on the model's detector curve). The detector gain is 0.0281, 0.0224 and 0.0305 fC/ps at tt, ss_cold and ff_hot. The capacitance on vctrl is C2 with the other blocks' load (1.114, 1.235 and 0.997 pF), and each pulse lands at its own delay (2.29, 4.16 and 1.33 ns), as in the model (note on the kick's timing and the load on vctrl). The same capacitance splits the stored charge in the static offset. The runs in build/ps7s* used C2 alone (0.995, 1.118 and 0.879 pF) and a delay of 1.5 ns. The runs in build/st5_* used the values entered with commit e256905 (0.0231, 0.0215 and 0.0313 fC/ps). The settling bench does not run the fit itself.
+`model_distance_pct` is the largest difference between the run's sampled errors and those of `model/loop.py` (`Loop` and `simulate`) started from the run's first sampled error, and `model_distance_rms_pct` its rms, over every cycle of the run. The model takes this run's oscillator gain at the preset vctrl and the detector gain and filter values in `MODEL_LOOP` of `benches/settle.py`. Those values are taken from the model fits that the transistor bench ran beside its decks in build/w_CORNER, with the fit's ring plates in place and the band searched at vmid (note on the fit's band plates). The detector gain is 0.0289, 0.0245 and 0.0315 fC/ps at tt, ss_cold and ff_hot. The capacitance on vctrl is C2 with the other blocks' load (1.115, 1.235 and 0.996 pF), and each pulse lands at its own delay (2.29, 4.15 and 1.33 ns), as in the model (note on the kick's timing and the load on vctrl). The same capacitance splits the stored charge in the static offset. The runs in build/ps7s* and build/ws_* used C2 alone (0.995, 1.118 and 0.879 pF), a delay of 1.5 ns and the detector gain of the model bench before the plates were fixed (0.0281, 0.0224 and 0.0305 fC/ps). The runs in build/st5_* used the values entered with commit e256905 (0.0231, 0.0215 and 0.0313 fC/ps). The settling bench does not run the fit itself.
 
 The DTC's first-order shaped quantization moves each sampled error by up to one DTC step (about 2% of the period) from cycle to cycle, and the model has none. The bench therefore also prints the distance net of it (`model_distance_net_pct` and `_rms_pct`). The quantization of each sample is the delay of its code, from the fit run's three codes, less the delay that its residue stands for, with the residue 0 at the first sampled edge.
 
@@ -145,6 +145,27 @@ The first runs at ss_cold and ff_hot (build/ps7s_ss_cold and build/ps7s_ff_hot) 
 | deck_seconds_per_ns | 1.11 | 1.03 |
 | run_minutes, processor_minutes | 17.5, 19.4 | 14.5, 15.6 |
 
+## Runs with the band at vmid
+
+The presets now search the band at the bias block's vmid, as the logic does, so the settling run starts on band 7 at tt and band 2 at ss_cold (note on the fit's band plates). The model comparison takes the values of `MODEL_LOOP` as they stood before this change (C2 alone, 1.5 ns), because the bench ran before they were updated. Every figure is from the schematic, with the three settling runs and the three transistor runs side by side on the machine (load about 8).
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| run folder | build/ws_tt | build/ws_ss_cold | build/ws_ff_hot |
+| band, preset vctrl (V) | 7, 0.800 | 2, 0.785 | 13, 0.845 |
+| locked, cycles run | 1, 23 | 1, 29 | 1, 23 |
+| settle_ns | 459.2 | 579.7 | 459.2 |
+| worst error of the 16 cycles (%) | +2.70 | -2.13 | -2.45 |
+| drift between the two halves (%) | -0.48 | -0.49 | -0.49 |
+| window, count and helper misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| cosim_reversals, replay_differences (instants) | 0, 0 (72) | 0, 0 (90) | 0, 0 (72) |
+| model_distance_pct (rms), net of quantization (rms) | -4.01 (1.61), -1.39 (1.11) | +3.12 (1.20), +0.71 (0.54) | -2.04 (1.14), +0.99 (0.62) |
+| presets_minutes | 4.58 | 5.59 | 5.00 |
+| deck_seconds_per_ns | 0.78 | 0.72 | 0.78 |
+| run_minutes, processor_minutes | 11.8, 10.9 | 13.7, 12.9 | 12.2, 11.3 |
+
+Every row is met. The presets took 5.59 minutes at ss_cold and 5.00 at ff_hot with six loop benches on eight cores, over or at the 5 minutes allowed, as in the busy runs above. The band search at vmid adds no run.
+
 ## Divider start at ss_cold
 
 The first run at ss_cold (build/st3_ss_cold) never locked. Its first window opened one ring period early, the DTC edge fell after it, and the helper pulled vctrl down by 8.5 mV over the first 60 ns. The ring then ran about 1800 ppm fast, and the sampled error walked through a whole period. At tt (build/st3_tt) the windows were placed right.
@@ -176,4 +197,4 @@ With XSPICE devices in the deck, ngspice lowers trtol from 7 to 1. Setting it ba
 - A behavioural ring that stays quiet between windows, with a longer step there, was not tried.
 - `set xtrtol=7` was tried and not kept (table above).
 - The bench takes the model's detector and filter values from a fit made outside it, and does not rerun the fit at each run.
-- The bench was not run in CI beside the other benches. The short decks in the note on the two loop runs took up to 1.8 times the processor time a point measured here, which would put the runs above at 18 to 22 minutes and a run that goes to 38 cycles at about 29.
+- The presets keep within 5 minutes only on a machine that is not fully loaded (build/ps7s2 against build/ps7s and build/ws at ss_cold).

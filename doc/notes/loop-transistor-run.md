@@ -21,13 +21,13 @@ The remainder and the dropped bits at that place become the reset values of the 
 | `charge` | step of vctrl across the sample's pulse |
 | `frequency` | the ring's mean frequency from sampled edge k to k + 1 |
 | `frequency_before` | over the reference cycle that ends at the first sampled edge |
-| frequency after the first pulse | over one reference cycle from 4.5 ns after the first DTC edge |
+| frequency after the first pulse | over one reference cycle from 6.0 ns after the first DTC edge |
 | `vctrl` | at the first DTC edge, from the line fitted before its pulse |
 | `largest_step_pct` | largest departure of a DTC interval from the modulus issued for it |
 | `step_beyond_quantization_pct` | the same, with each code's quantization error from the RTL taken out |
 | `power_mw` | mean supply power from the first to the last sampled DTC edge |
 
-vctrl carries a ripple of about 0.4 mV peak to peak at harmonics of the ring, larger than a small pulse's step, and the sampler's pulse comes 2.0 to 2.8 ns after the DTC edge at tt. The step is therefore read from two lines fitted to vctrl averaged over one ring period, one from 3.5 to 0.5 ns before the edge and one from 4.5 to 7.5 ns after it, both taken at the middle of the pulse. The lines follow the drain of C2 through R, which moves vctrl by about a quarter of a step over those 8 ns. Read at single points 0.2 ns before and 1.5 ns after the edge, the steps were lost in the ripple and seemed to cross zero near +4% of the period. Read from the lines, every charge has the sign that reduces the error and the detector's zero lies at +0.7%.
+vctrl carries a ripple of about 0.4 mV peak to peak at harmonics of the ring, larger than a small pulse's step, and the sampler's pulse comes 2.0 to 2.8 ns after the DTC edge at tt. The step is therefore read from two lines fitted to vctrl averaged over one ring period, one from 3.5 to 0.5 ns before the edge and one from 6.0 to 8.2 ns after it, both taken at the middle of the pulse. The later line started at 4.5 ns in the runs before build/v_CORNER, which put it inside the pulse at ss_cold, where the pulse runs on to about 4.7 ns. The lines follow the drain of C2 through R, which moves vctrl by about a quarter of a step over those 9 ns. Read at single points 0.2 ns before and 1.5 ns after the edge, the steps were lost in the ripple and seemed to cross zero near +4% of the period. Read from the lines, every charge has the sign that reduces the error and the detector's zero lies at +0.7%.
 
 The DTC edges do not depend on the ring, so a DTC interval less the modulus issued for it is the step that the sampled error would take with the ring held at the channel frequency. That is the step net of the loop's correction. Its largest value is the DTC's first-order shaped quantization (up to 1.12 codes, 2.25% of the period at tt), and with the RTL's quantization errors taken out it is 0.28% at tt, on the code wrap (50 to 3).
 
@@ -177,7 +177,7 @@ The model now delivers each pulse at its own measured delay and adds the other b
 | run minutes, processor minutes | 15.0, 29.7 | 17.5, 33.4 | 14.0, 28.9 |
 | deck processor seconds a ns | 2.89 | 2.89 | 2.52 |
 
-`model_agreement` is met at tt and ff_hot and missed at ss_cold by 0.6%. There the fit of the model's equations is close (0.11 ps), and both factors lie below 1. The gain factor of 0.79 says that the model's proportional gain is about a fifth above the transistors'. The model's band table, from the fit's ring run, reads 2.0% slower than the top's ring at the same band and vctrl at ss_cold, so the model locks on band 2 where the transistors run on band 3, 75 mV lower in vctrl. The model reads its one detector curve and the ring's gain there, and the curve's slope at that vctrl is 12% above the loop's (note on the model's detector curve). The cause of the slow band table is not traced, and the row stays on `signoff/pending` with this figure.
+In these runs `model_agreement` was met at tt and ff_hot and missed at ss_cold by 0.6%. There the fit of the model's equations is close (0.11 ps), and both factors lie below 1. The gain factor of 0.79 says that the model's proportional gain is about a fifth above the transistors'. The model's band table, from the fit's ring run, reads 2.0% slower than the top's ring at the same band and vctrl at ss_cold, so the model locks on band 2 where the transistors run on band 3, 75 mV lower in vctrl. The model reads its one detector curve and the ring's gain there, and the curve's slope at that vctrl is 12% above the loop's (note on the model's detector curve). The slow band table was traced to the fit's ring runs, which opened band plates at ground (next section).
 
 The attempts on `model_agreement`, every one on the schematic:
 
@@ -188,8 +188,33 @@ The attempts on `model_agreement`, every one on the schematic:
 | the detector curve driven by the DTC at the loop's vctrl and step | the sign-off run of `.ci/run` on 6e4e3a1 | 22.4 to 39.3 (39.3 at ss_cold) |
 | presets at the final vctrl, with that curve | build/ps7_CORNER | 23.0, 19.9, 17.3 |
 | the pulse delay and the load on vctrl in the model, the new pulse lines | build/v_CORNER | 6.2, 20.6, 12.7 |
+| the fit's band plates in place, the presets' band at vmid | build/w_CORNER | 14.9, 14.0, 23.9 |
 
 The same model changes on the earlier presets gave 14.3% at ss_cold (build/a_ss_cold in the note on the kick's timing). The figure at ss_cold has moved by several percent with each change of the start, while the gain factor stayed between 0.79 and 0.80 on every run with the presets at the final vctrl, which points at the model's gain rather than the start.
+
+## Runs with the band at vmid
+
+The presets now search the band at the bias block's vmid, as the logic does, and the model fit beside the deck starts its ring runs' band plates in place (note on the fit's band plates). Every figure below is from the schematic, with the three transistor runs and the three settling runs side by side on the machine (load about 8). Run folders are `build/w_CORNER/spec/loop/CORNER`.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| band, preset vctrl (V), gain word | 7, 0.7997, 696.2 | 2, 0.7851, 564.3 | 13, 0.8446, 864.1 |
+| locked | 1 | 1 | 1 |
+| window, count, helper misses, wrong-sign charges | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| detector zero (% of the period), charge slope (mV per %) | +1.16, -0.344 | -0.34, -0.333 | -0.15, -0.421 |
+| first error, mean of the last three from the zero (%) | +4.13, +2.25 | +5.40, +2.23 | +5.25, +0.64 |
+| first response (ppm) | -252 | -255 | -437 |
+| ring before the first pulse (ppm from the channel) | +213 | -3 | +114 |
+| largest step, beyond quantization (%) | -2.27, +0.23 | +2.66, +0.30 | +1.79, +0.31 |
+| power (mW) | 7.63 | 6.07 | 9.97 |
+| step_error_pct | 14.9 | 14.0 | 23.9 |
+| gain factor, tau factor | 1.149, 1.032 | 1.037, 0.860 | 0.966, 1.239 |
+| fit residual (ps, ppm) | 0.29, 10.7 | 0.32, 12.1 | 0.32, 15.3 |
+| cosim reversals, replay differences | 0, 0 | 0, 0 | 0, 0 |
+| run minutes, processor minutes | 13.4, 21.8 | 14.1, 23.3 | 12.6, 20.7 |
+| deck processor seconds a ns | 2.04 | 2.06 | 1.74 |
+
+`model_agreement` is met at tt and ss_cold and missed at ff_hot, where the tau factor of 1.24 sets the figure. At ff_hot both the model and the transistors lock on band 13 within 3 mV. The factor there rose from 1.04 in build/v_ff_hot when the fit's ring runs started their plates in place, which also moved the detector's zero by 3.3 ps and the window delays by 0.3 to 0.4%, and we did not trace how. The row stays on `signoff/pending` with this figure.
 
 ## Time
 
@@ -211,6 +236,6 @@ With the sampler and helper held off in the transistor decks of the tr2 runs (bu
 
 ## Not done
 
-- `model_agreement` misses its 20% at ss_cold (20.6%). The slow band table of the fit's ring run is not traced.
-- The open-loop check after the fix was made at ss_cold only.
+- `model_agreement` misses its 20% at ff_hot (23.9%). The rise of the tau factor there is not traced.
+- The open-loop check after the fix of the ring's start was made at ss_cold only.
 - The model takes one detector curve, one pulse delay and one load for every channel.

@@ -12,20 +12,21 @@ Presets (`benches/presets.py`, `benches/ringstart.py`), the deck parts and the n
 
 ## Results
 
-Both benches lock at tt, ss_cold and ff_hot on the schematic, with no window, count or helper miss, no co-simulation reversal and no replay difference. The transistor runs are `build/v_CORNER/spec/loop/CORNER` and the settling runs `build/ps7s_tt`, `build/ps7s2_ss_cold` and `build/ps7s2_ff_hot`, each run alone with `signoff sim` on a shared machine.
+Both benches lock at tt, ss_cold and ff_hot on the schematic, with no window, count or helper miss, no co-simulation reversal and no replay difference. The transistor runs are `build/w_CORNER/spec/loop/CORNER` and the settling runs `build/ws_CORNER`, the six run side by side with `signoff sim` on eight cores.
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| transistor run: locked, power (mW) | 1, 7.72 | 1, 6.17 | 1, 9.97 |
-| transistor run: step_error_pct (gain, tau factor) | 6.2 (1.010, 1.062) | 20.6 (0.794, 0.825) | 12.7 (0.873, 1.042) |
-| transistor run: run and processor minutes | 15.0, 29.7 | 17.5, 33.4 | 14.0, 28.9 |
-| transistor run: deck processor seconds a ns | 2.89 | 2.89 | 2.52 |
-| settling run: locked, cycles | 1, 23 | 1, 28 | 1, 23 |
-| settling run: worst error of the last 16 cycles (% of the period) | +2.29 | -2.21 | -2.45 |
-| settling run: run minutes, presets minutes | 13.7, 4.05 | 10.8, 4.54 | 7.6, 2.92 |
-| settling run: deck processor seconds a ns | 1.18 | 0.63 | 0.56 |
+| band, preset vctrl (V) | 7, 0.800 | 2, 0.785 | 13, 0.845 |
+| transistor run: locked, power (mW) | 1, 7.63 | 1, 6.07 | 1, 9.97 |
+| transistor run: step_error_pct (gain, tau factor) | 14.9 (1.149, 1.032) | 14.0 (1.037, 0.860) | 23.9 (0.966, 1.239) |
+| transistor run: run and processor minutes | 13.4, 21.8 | 14.1, 23.3 | 12.6, 20.7 |
+| transistor run: deck processor seconds a ns | 2.04 | 2.06 | 1.74 |
+| settling run: locked, cycles | 1, 23 | 1, 29 | 1, 23 |
+| settling run: worst error of the last 16 cycles (% of the period) | +2.70 | -2.13 | -2.45 |
+| settling run: run minutes, presets minutes | 11.8, 4.58 | 13.7, 5.59 | 12.2, 5.00 |
+| settling run: deck processor seconds a ns | 0.78 | 0.72 | 0.78 |
 
-`model_agreement` misses at ss_cold by 0.6%, and the note on the loop's transistor run gives why. Every other row of the two benches is met. The figures of the sign-off run are in the README.
+`model_agreement` misses at ff_hot, and the note on the loop's transistor run gives what is known of it. The settling run's presets went over their 5 minutes at ss_cold on the fully loaded machine. Every other row and bound of the two benches is met. The figures of the sign-off run are in the README.
 
 ## Attempts
 
@@ -37,6 +38,7 @@ Both benches lock at tt, ss_cold and ff_hot on the schematic, with no window, co
 | sign-off run of `.ci/run` on 6e4e3a1 (47 minutes in all) | locked at every corner within the 30-minute bound, `model_agreement` 22.4 to 39.3% | locked at every corner within the bound |
 | presets at the final vctrl | 10.3 to 14.1 minutes (build/ps7_CORNER) | 7.6 to 13.7 minutes (build/ps7s*) |
 | the model's pulse delay and load on vctrl | 14.0 to 17.5 minutes (build/v_CORNER) | |
+| the fit's band plates in place, the band searched at vmid, six benches side by side | 12.6 to 14.1 minutes (build/w_CORNER) | 11.8 to 13.7 minutes (build/ws_CORNER) |
 
 The transistor and settling notes list every run in between. The profile below explains the first row and set the cuts of the rows after it.
 

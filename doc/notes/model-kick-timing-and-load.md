@@ -82,6 +82,8 @@ The model's band rule and the loop bench's presets chose band 7 against 8 at tt 
 
 The choice differs mainly because the two band tables differ. At the same band and vctrl the fit's ring reads slower than the presets' oscillator runs: band 7 at 0.8 V at tt 688.9 against 697.7 MHz (1.3%), band 2 at 0.8 V at ss_cold 686.7 against 700.7 MHz (2.0%), band 12 at ff_hot 696.4 against 700.8 MHz (0.6%), and at the presets' settled points 1.0%, 1.7% and 0.6%. The transistor runs side with the presets, because their ring ran within 400 ppm of the channel at the presets' band and vctrl. With the presets' frequencies at the bias block's vmid, band 7 at tt lies about 0.04% below the channel and band 2 at ss_cold about 0.15% above it, both well inside the search's count resolution of about 0.4%. So the model does not depart from the logic in its rule, and no change was made to it. It departs in its band table, which the fit's ring run gives, and we did not trace why that run reads slower than the presets' runs. The presets' fixed 0.8 V in place of the bias block's vmid is a departure of their own.
 
+Both departures were later removed. The fit's ring runs now start their open band plates in place, which brought the band table within 0.1% of the presets' runs, and the presets search the band at the bias block's vmid (note on the fit's band plates).
+
 ## Not done
 
 - The transistor bench with the new pulse lines was run once, at ss_cold only. The tt and ff_hot benches and a sign-off run were not made.
