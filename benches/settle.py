@@ -125,6 +125,7 @@ def settle_run(start_error):
     lines += static_sources(core, {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}, skip=DYNAMIC_OUTPUTS)
     middle = (fit.vlow + fit.vhigh) / 2
     logic_outputs = " ".join(f"g_{name}" for name in LOGIC_OUTPUTS)
+    # ngspice lowercases the model line, so the logic is named relative to the run folder.
     lines += BRIDGES + [
         f".model ring_in adc_bridge(in_low={middle:.4f} in_high={middle:.4f} rise_delay=1p fall_delay=1p)",
         f".model gate_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={GATE_EDGE:.0e} t_fall={GATE_EDGE:.0e})",
@@ -134,7 +135,7 @@ def settle_run(start_error):
         f"reset_state={FIRST_RUN + count})",
         ".model arming d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model low d_pulldown",
-        f'.model logic d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
+        f'.model logic d_cosim simulation="ivlng" delay=1p sim_args=["{vvp.name}"]',
         "alow g_low low",
         # The divider is held in reset until ckn is first low, because the operating point can
         # pass it an edge when ckn starts high.

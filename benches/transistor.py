@@ -131,8 +131,9 @@ def deck_and_measurements():
     lines += [f"cload{k} out{k} 0 100f" for k in range(8)]
     lines += reference_pulses(rising)
     lines += static_sources(core, {**band_levels(oscillator.band), "bias_en": 1, "ldo_en": 1}, skip=DYNAMIC_OUTPUTS)
+    # ngspice lowercases the model line, so the logic is named relative to the run folder.
     lines += BRIDGES + [
-        f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
+        f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp.name}"]',
         "abin [ref_logic sign " + " ".join(logic_inputs(core)) + "] [g_ref g_sign g_in2 g_in3 g_in4 g_in5] bridge_in",
         "alogic [g_ref g_sign g_in2 g_in3 g_in4 g_in5] [" + " ".join(f"g_{name}" for name in LOGIC_OUTPUTS) + "] logic",
         "about [" + " ".join(f"g_{name}" for name in DYNAMIC_OUTPUTS) + "] [" + " ".join(f"d_{name}" for name in DYNAMIC_OUTPUTS) + "] bridge_out"]

@@ -31,3 +31,7 @@ The second row shows that the comparison sees the logic's codes. It reports its 
 
 - The settling and transistor benches do not call the replay yet, and no loop run has been made with it. Until they print `cosim_reversals` and `replay_differences`, lock_settling and the transistor rows still have no guarded figure.
 - The 84 to 95 reversals of the earlier settling runs came with the behavioural divider inside the co-simulation, whose window answers hundreds of picoseconds after its inputs. A deck whose logic answers only at its input events may print none with 1 ps bridges, but the replay is run either way.
+
+## Logic lost in a checkout with capitals in its path
+
+A sign-off run from a clone under `/tmp/ci.PszM` locked neither loop bench at any corner. ngspice printed `/tmp/ci.pszm/.../loop_progress.vvp: Unable to open input file` and ran on with no logic, so the DTC took code 0 on every cycle and the moduli stayed at their reset. ngspice lowercases the `.model` line, and the `d_cosim` model named the logic by its absolute path. The replay guard caught it in both benches (1 difference, the first at 7.0 ns in the transistor run), and both benches failed as they should. The decks now name the logic relative to the run folder, where ngspice runs, as the replay test's deck already did.
