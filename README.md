@@ -19,35 +19,39 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c357a57, which took 76 minutes on this 8-core machine. `signoff run signoff/skystrobe.toml` spent 51 minutes on the spec checks and 22 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The note on CI's run time gives where the minutes go. The loop configuration's verdict was `SIGNOFF FAIL`, on the edge flags' high trip at ff_hot (see below the table), and the DTC configuration's was `SIGNOFF OPEN`, with its planted fault caught. The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the last table). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows.
+The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on this 8-core machine. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
 
-| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
-| --- | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, band 63 at 0.45 V (MHz) | vco | schematic | 263.2 | 194.0 | 330.7 | 450 or less |
-| Highest frequency, band 0 at 1.15 V (MHz) | vco | schematic | 932.5 | 816.0 | 985.0 | 700 or more |
-| Worst adjacent band overlap (%) | vco | schematic | 9.36 | 6.40 | 11.53 | 5 or more |
-| Jitter with 10 mV, 10 MHz on vdd, peak-to-peak (ps) | ripple | schematic | 13.05 | 24.60 | 8.49 | 25 or less |
-| Quarter-period spacing at 700 MHz, 30 mismatch samples (ps) | quadrature | schematic | 349.6 to 362.5 | | | 345.1 to 369.1 |
-| Reference spur at 700 MHz (dBc) | ref_spur | schematic | -76.3 | -82.9 | -71.4 | -35 or less |
-| DTC range over 128 codes (ns) | dtc | schematic | 3.652 | 4.503 | 2.942 | 2.22 or more |
-| Detector linear range, window centred (% of period) | detector | schematic | 11.6 | 10.4 | 10.6 | 6 or more |
-| Detector linear range, window an eighth early or late (%) | detector | schematic | 8.47 | 7.32 | 7.58 | 6 or more |
-| Detector linear range at 450 MHz (%) | detector | schematic | 8.96 | 9.52 | 8.69 | 6 or more |
-| Detector charge gain (fC/ps) | detector | schematic | 0.0283 | 0.0267 | 0.0257 | 0.022 to 0.034 |
-| Detector charge zero (% of period) | detector | schematic | +0.41 | -1.64 | +1.44 | within 2.5 |
-| Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 4.38 | 1.83 | 6.03 | 12.5 or less |
-| Count errors, on the ring and at 1.1 GHz | divider, divider_speed | schematic | 0 | 0 | 0 | 0 |
-| Edge flag trips, low and high (V) | vflags | schematic | 0.450, 1.163 | 0.448, 1.160 | 0.442, 1.141 | 0.43 to 0.47, 1.13 to 1.17 |
-| Bias reference, 30 mismatch samples (V) | bias | schematic | 0.743 to 0.761 | | | 0.7275 to 0.7725 |
-| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 3.14 to 3.22 | 1.21 to 2.37 | 2.33 to 2.49 | 1 to 4 |
-| Closed-loop peaking (dB) | model | model | 0.58 | 0.94 | 0.81 | 2 or less |
-| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -38.2 | -48.4 | -43.3 | -35 or less |
-| Cold starts by the C driver that lock (of 6) | model | model | 6 | 6 | 6 | every one |
-| Loop settles from a 5% early and a 5% late start | model | model | both | both | both | both |
-| Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | | 6 or more, 0 |
-| Unknown outputs after reset | logic | RTL (Icarus) | 0 | | | 0 |
+| Figure | Bench | Source | Worst (corner) | Over tt, ss_cold, ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- |
+| Lowest frequency, band 63 at 0.45 V (MHz) | vco | schematic | 330.7 (ff_hot) | 194.0 to 330.7 | 450 or less |
+| Highest frequency, band 0 at 1.15 V (MHz) | vco | schematic | 816.0 (ss_cold) | 816.0 to 985.0 | 700 or more |
+| Worst adjacent band overlap (%) | vco | schematic | 6.40 (ss_cold) | 6.40 to 11.53 | 5 or more |
+| Jitter with 10 mV, 10 MHz on vdd, peak-to-peak (ps) | ripple | schematic | 24.6 (ss_cold) | 8.49 to 24.6 | 25 or less |
+| Quarter-period spacing at 700 MHz, 30 mismatch samples (ps) | quadrature | schematic | 349.6 (tt) | 349.6 to 362.5 | 345.1 to 369.1 |
+| Reference spur at 700 MHz (dBc) | ref_spur | schematic | -71.4 (ff_hot) | -82.8 to -71.4 | -35 or less |
+| DTC range over 128 codes (ns) | dtc | schematic | 2.942 (ff_hot) | 2.942 to 4.503 | 2.22 or more |
+| Loop locks after a 5% phase step, ten cycles of the whole top | loop | schematic | locked at every corner | | locked |
+| Settling run locks (16-cycle rule), cycles run | settle | schematic | locked at every corner | 23, 29, 23 | locked, 38 at most |
+| Power in lock, 696.9 MHz (mW) | loop | schematic | 7.63 (tt) | 7.63, 6.07, 9.97 | 22 or less at tt |
+| Model against transistors, step_error_pct (%) | loop | model and schematic | 23.9 (ff_hot), missed | 14.9, 14.0, 23.9 | 20 or less |
+| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.31 (ss_cold) | 2.15 to 2.39, 1.31 to 2.23, 2.53 to 2.56 | 1 to 4 |
+| Closed-loop peaking (dB) | model | model | 0.93 (ss_cold) | 0.76, 0.93, 0.79 | 2 or less |
+| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -38.9 (tt) | -38.9, -44.1, -45.6 | -35 or less |
+| Cold starts by the C driver that lock (of 6) | model | model | 6 | 6, 6, 6 | every one |
+| Loop settles from a 5% early and a 5% late start | model | model | both | both at every corner | both |
+| Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | 6 or more, 0 |
+| Unknown outputs after reset | logic | RTL (Icarus) | 0 | | 0 |
+| Detector linear range, window centred, an eighth early or late, at 450 MHz (% of period) | detector | schematic | 10.37, 7.33, 7.32, 8.69 | | 6 or more |
+| Detector charge gain (fC/ps) | detector | schematic | 0.0257 (ff_hot) | 0.0257 to 0.0283 | 0.022 to 0.034 |
+| Detector charge zero (% of period) | detector | schematic | -1.64 (ss_cold) | -1.64 to +1.44 | within 2.5 |
+| Window centre from the sampled edge, worst of 450 and 700 MHz (% of period) | divider | schematic | 6.03 (ff_hot) | 1.83 to 6.03 | 12.5 or less |
+| Count errors, on the ring and at 1.1 GHz | divider, divider_speed | schematic | 0 | | 0 |
+| Edge flag trips, low and high (V) | vflags | schematic | 0.454 (tt), 1.139 (ff_hot) | 0.446 to 0.454, 1.139 to 1.161 | 0.43 to 0.47, 1.13 to 1.17 |
+| Bias reference, 30 mismatch samples (V) | bias | schematic | 0.761 (tt) | 0.743 to 0.761 | 0.7275 to 0.7725 |
 
-In that CI run the edge flags' high trip read 1.1286 V at ff_hot, under its 1.13 V bound, because the new bias reference left vreg 1.8% low there. The high tap was then raised a quarter unit, and the edge-flag figures above come from one `signoff sim` run of the vflags bench at each corner after that change (schematic). The note on the edge flags' high trip gives both sets.
+The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at tt and ss_cold and missed at ff_hot, where the kick's time constant is 1.24 times the model's, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. The transistor runs took 16.4 to 18.4 minutes a corner in this run and the settling runs 15.1 to 18.0, against their 30-minute bound. The settling run's presets took 5.1 to 6.6 minutes with every core busy, over the 5 minutes they were meant to take, and that is on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt is drawn below.
+
+![Transistor run at tt](doc/plots/lock_tt.png)
 
 The quadrature row and the bias rows hold every one of their 30 fixed-seed samples at tt. The ripple row is met at ss_cold by 0.4 ps, after the regulator's decoupling grew to 330 pF. The reference spur is read from a 50 MHz tone of a few tens of microvolts on vctrl, which the bench resolves only to within about 25 dB, so its margin is the figure that matters.
 
@@ -65,23 +69,7 @@ The quadrature row and the bias rows hold every one of their 30 fixed-seed sampl
 
 ![DTC layout](doc/plots/dtc_layout.png)
 
-With real wiring the comparator and the reference-edge gates are slower, so the first code fires 3.7 ns after the reference at tt against 1.3 ns in the schematic. At ss_cold the last codes then fire after the reference's high time, and the bench prints no range there. The layout's INL is 0.85% of range at tt and 0.47% at ff_hot, against the plan's 0.3%, and with the extracted netlist the model's fit stopped on a delay that does not rise with every code. The benches of the loop configuration therefore still simulate the DTC's schematic, which no longer carries estimated wire loads because LVS refuses ideal capacitors. Both items are on `signoff/pending`, and the two DTC layout notes give the runs.
-
-The loop benches (`settle` and `loop`) need about an hour of ngspice a corner on one core, twice the 30 minutes that sign-off allows them, so in the sign-off run they stopped at that bound and their rows are open. We ran them once with the bound raised to 90 minutes in a copy of the configuration (run folders `build/main/settle-CORNER` and `build/main/loop-CORNER`, schematic), and the transistor run at ff_hot once more after a fix to its start (`build/main/loop2-ff_hot`). The note on the loop runs at the three corners gives the details.
-
-| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
-| --- | --- | --- | --- | --- | --- | --- |
-| Settling run, worst sampled error of the last 32 cycles (% of period) | settle | schematic, read outside the bench | 1.77 | 3.03 | 2.75 | 5 or less |
-| Transistor run, worst sampled error before the step (% of period) | loop | schematic | 5.75 | 5.05 | 3.66 | 5 or less |
-| Transistor run, corrections of the wrong sign before the step | loop | schematic | 1 | 6 | 1 | 0 |
-| Transistor run, window, count or helper misses | loop | schematic | 0 | 0 | 0 | 0 |
-| Power in lock, 696.9 MHz (mW) | loop | schematic | 7.62 | 6.03 | 9.98 | 22 or less at tt |
-| Model against transistors, step_error_pct (%) | loop | model and schematic | 441.6 | 20.6 | 36.1 | 20 or less |
-| Whole bench (min) | settle, loop | | 78, 85 | 82, 85 | 70, 81 | 30 or less |
-
-Every settling run was voided by the co-simulation's time-reversal errors, and the table gives what the bench's own lock rule read from the same data. The transistor run kept the window, the count and the helper clean on all 36 samples at every corner. At tt and ss_cold it crossed the 5% bound once before the step. At ff_hot it stayed within 3.66%, and its one correction of the wrong sign was +0.01% of the period. The first ff_hot run had its start placed half a period off, because the divider's flops settled in another state than in the fit run, and the divider now starts in the fit run's state. The transistor run at tt is drawn below.
-
-![Transistor run at tt](doc/plots/lock_tt.png)
+The DRC, LVS and extraction verdicts and the missing range at ss_cold are from the CI run above. The range, INL and delay figures are from the runs in the notes on the DTC layout, which that run did not change. With real wiring the comparator and the reference-edge gates are slower, so the first code fires 3.7 ns after the reference at tt against 1.3 ns in the schematic. At ss_cold the last codes then fire after the reference's high time, and the bench prints no range there. The layout's INL is 0.85% of range at tt and 0.47% at ff_hot, against the plan's 0.3%, and with the extracted netlist the model's fit stopped on a delay that does not rise with every code. The benches of the loop configuration therefore still simulate the DTC's schematic, which no longer carries estimated wire loads because LVS refuses ideal capacitors. Both items are on `signoff/pending`, and the two DTC layout notes give the runs.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 

@@ -24,3 +24,7 @@ The divider, detector and vco benches were made faster without changing what the
 ## The run of c357a57
 
 The ripple, quadrature, reference-spur and bias benches, the band-switch fault and the DTC's own configuration were added, and `.ci/run` on a clean clone of c357a57 took 76 minutes. The spec checks of the loop configuration took 51 minutes (3071 s) and its three faults 22 (1326 s), with the build and the last of the tests making up the rest. The spec checks ran faster than before although they held more benches. The vco, detector and divider runs took 11.5 to 14.8, 10.8 to 12.1 and 7.6 to 8.0 minutes a corner, against 13.7 to 17.3, 19.4 to 21.3 and 11.2 to 12.1 in the run of cfce1e4. Their decks did not change, and we have not traced why. The new benches took 3.4 to 3.8 minutes a corner (ripple) and 6.4 to 9.8 (ref_spur). The faults phase grew from 17 to 22 minutes, because the band-switch fault reruns the vco bench at every corner beside the model bench. The DTC's configuration ran on two cores beside those faults and finished in about 10 minutes (546 s of spec checks, DRC 12 s, LVS 7 s, its fault 34 s), so it added nothing to the end of the run. The minute over the 75 allowed is in the faults phase.
+
+## The run of 8371f97
+
+With the ten-cycle transistor run and the settling run that stops at lock, `.ci/run` on a clean clone of 8371f97 took 35 minutes. The spec checks of the loop configuration took 26 minutes (1551 s) and its three faults 9 (563 s). The transistor runs took 16.4 to 18.4 minutes a corner and the settling runs 15.1 to 18.0, with presets of 5.3 to 6.3 and 5.1 to 6.6 minutes, and the model bench 6.7 to 11.0. The machine ran at a load of 10 to 14 on its 8 cores while the six loop runs, the model bench and the block benches overlapped. The DTC's configuration spent 240 s on its spec checks beside the faults. An earlier clone of the same design under `/tmp/ci.PszM` lost the logic in both loop benches, because ngspice lowercased the path of the `d_cosim` model (note on the co-simulation replay), and that run was stopped.
