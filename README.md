@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Edge flag trips, low and high (V) | vflags | schematic | 0.454 (tt), 1.139 (ff_hot) | 0.446 to 0.454, 1.139 to 1.161 | 0.43 to 0.47, 1.13 to 1.17 |
 | Bias reference, 30 mismatch samples (V) | bias | schematic | 0.761 (tt) | 0.743 to 0.761 | 0.7275 to 0.7725 |
 
-The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at tt and ss_cold and missed at ff_hot, where the kick's time constant is 1.24 times the model's, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. The transistor runs took 16.4 to 18.4 minutes a corner in this run and the settling runs 15.1 to 18.0, against their 30-minute bound. The settling run's presets took 5.1 to 6.6 minutes with every core busy, over the 5 minutes they were meant to take, and that is on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt is drawn below.
+The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at tt and ss_cold and missed at ff_hot, where the kick's time constant is 1.24 times the model's, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. The transistor runs took 16.4 to 18.4 minutes a corner in this run and the settling runs 15.1 to 18.0, against their 30-minute bound. The settling run's presets took 5.1 to 6.6 minutes with every core busy, over the 5 minutes they were meant to take, and that is on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt of that CI run is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
 
 ![Transistor run at tt](doc/plots/lock_tt.png)
 
