@@ -227,16 +227,6 @@ def measure_tuning(setup, bands_result):
             "ring_load_v": load_volts, "ring_load": load, **held_stretch(places, taps, segments, setup.vdd)}
 
 
-def measure_window(setup, bands_result):
-    """The tuning run's deck stopped 1 ns after its held stretch, so that the sampler need not wait
-    for the ramps. It gives the window and the tap waveform as held_stretch reads them, and the
-    fit checks them against the whole tuning run."""
-    _, segments, currents = tuning_segments(bands_result)
-    _, places, taps, _ = ring_run(setup, segments, "window", currents=currents,
-                                  until=segment_starts(segments)[1] + 1e-9, ratio=bands_result["ring_plate_ratio"])
-    return held_stretch(places, taps, segments, setup.vdd)
-
-
 def window_timing(data, taps, begin, end, vdd):
     """The divider's window in the loaded ring: the ring edges that open and close it in eighths of
     a period from the sampled edge, its delays from them, and its edges against the sampled edge."""

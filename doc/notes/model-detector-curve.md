@@ -108,4 +108,4 @@ These need changes in files that the fit does not own. The pulse lines, the puls
 - **Capacitance on vctrl.** The filter part measures C2 on the filter alone, while the loop's vctrl carries 11 to 18% more. The model's kick then drains faster than the loop's. With C2 at the loop's capacitance and the pulse at its own delay, the tau factor of tr2_tt goes from 1.196 to 1.009 with the new set.
 - **One curve for every channel.** The detector's gain depends on vctrl (the slope changed by 3 to 11% between 0.8 V and the loop's vctrl), and the model takes one curve for every channel.
 - **Band choice.** The model's band rule and the presets of the loop bench chose different bands at tt and ss_cold, so the curve is taken 49 and 75 mV below the run's vctrl there.
-- `measure_window` in `model/fit_ring.py` has no caller now.
+- `measure_window` in `model/fit_ring.py` had no caller, and it was removed later.
