@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The landing that built the logic, the models and the two loop benches was then read as a whole, with fresh runs (W1 to W11), and the amended loop runs were read once more against a cycle-by-cycle phase model (X1 to X5). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The landing that built the logic, the models and the two loop benches was then read as a whole, with fresh runs (W1 to W11), and the amended loop runs were read once more against a cycle-by-cycle phase model (X1 to X5). The block netlists were then read against the kit (Y1). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
      - the model figure says nothing
      - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (14.9%) and ss_cold (14.0%) and missed at ff_hot (23.9%, build/w_CORNER, schematic), where it stays on ``signoff/pending``.
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (15.6%) and ss_cold (14.5%) and missed at ff_hot (23.9%, build/i19/loop_CORNER, schematic), where it stays on ``signoff/pending``.
    * - W4
      - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
      - ``lock_settling`` could never pass
@@ -222,3 +222,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``lock_settling`` could never pass
      - Reversals are printed, and the logic is replayed alone in Icarus on the run's inputs at its accepted time points. The run counts only if the replay gives the same codes, moduli and enables (``benches/replay.py``).
      - ``cosim_reversals`` and ``replay_differences`` of both loop benches, and ``tests/test_replay.py``.
+   * - Y1
+     - Three ideal 100 kOhm resistors filtered the sampler's ramp gate lines.
+     - kit devices only
+     - Kit xhigh-poly resistors of 100 kOhm, body on vss.
+     - ``tests/test_netlist_kit.py``, which fails on any block element that is not the kit's.

@@ -191,9 +191,9 @@ xmpn nr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xmnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ ramp reference, same L as the ramp sources
 * Separate filtered gate lines for the tap ramps, the smp ramps and the replicas, so that one
 * group's switching kick does not reach another
-rgt nr ngt 100k
-rgs nr ngs 100k
-rgr nr ngr 100k
+xrgt nr ngt vss sky130_fd_pr__res_xhigh_po_0p35 l=13.6   $ 100 kOhm at tt, with 0.86 pF a 86 ns gate-line filter
+xrgs nr ngs vss sky130_fd_pr__res_xhigh_po_0p35 l=13.6   $ 100 kOhm, no DC current, so its spread moves only the corner
+xrgr nr ngr vss sky130_fd_pr__res_xhigh_po_0p35 l=13.6   $ 100 kOhm, body on vss, the substrate under the poly
 xdgt vss ngt vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.86 pF gate-line decoupling
 xdgs vss ngs vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.86 pF gate-line decoupling
 xdgr vss ngr vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 0.86 pF gate-line decoupling

@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on this 8-core machine. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
+The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on this 8-core machine. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The sampler's gate-line resistors then became the kit's, and the rows of the benches that hold the sampler (detector, ref_spur, loop, settle and model) give the reruns of those benches at every corner, in the note on those resistors (build/i19). The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
 
 | Figure | Bench | Source | Worst (corner) | Over tt, ss_cold, ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
@@ -28,15 +28,15 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Worst adjacent band overlap (%) | vco | schematic | 6.40 (ss_cold) | 6.40 to 11.53 | 5 or more |
 | Jitter with 10 mV, 10 MHz on vdd, peak-to-peak (ps) | ripple | schematic | 24.6 (ss_cold) | 8.49 to 24.6 | 25 or less |
 | Quarter-period spacing at 700 MHz, 30 mismatch samples (ps) | quadrature | schematic | 349.6 (tt) | 349.6 to 362.5 | 345.1 to 369.1 |
-| Reference spur at 700 MHz (dBc) | ref_spur | schematic | -71.4 (ff_hot) | -82.8 to -71.4 | -35 or less |
+| Reference spur at 700 MHz (dBc) | ref_spur | schematic | -71.4 (ff_hot) | -81.1 to -71.4 | -35 or less |
 | DTC range over 128 codes (ns) | dtc | schematic | 2.942 (ff_hot) | 2.942 to 4.503 | 2.22 or more |
 | Loop locks after a 5% phase step, ten cycles of the whole top | loop | schematic | locked at every corner | | locked |
 | Settling run locks (16-cycle rule), cycles run | settle | schematic | locked at every corner | 23, 29, 23 | locked, 38 at most |
 | Power in lock, 696.9 MHz (mW) | loop | schematic | 7.63 (tt) | 7.63, 6.07, 9.97 | 22 or less at tt |
-| Model against transistors, step_error_pct (%) | loop | model and schematic | 23.9 (ff_hot), missed | 14.9, 14.0, 23.9 | 20 or less |
-| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.31 (ss_cold) | 2.15 to 2.39, 1.31 to 2.23, 2.53 to 2.56 | 1 to 4 |
+| Model against transistors, step_error_pct (%) | loop | model and schematic | 23.9 (ff_hot), missed | 15.6, 14.5, 23.9 | 20 or less |
+| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.30 (ss_cold) | 2.15 to 2.39, 1.30 to 2.23, 2.53 to 2.55 | 1 to 4 |
 | Closed-loop peaking (dB) | model | model | 0.93 (ss_cold) | 0.76, 0.93, 0.79 | 2 or less |
-| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -38.9 (tt) | -38.9, -44.1, -45.6 | -35 or less |
+| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -39.0 (tt) | -39.0, -44.1, -45.7 | -35 or less |
 | Cold starts by the C driver that lock (of 6) | model | model | 6 | 6, 6, 6 | every one |
 | Loop settles from a 5% early and a 5% late start | model | model | both | both at every corner | both |
 | Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | 6 or more, 0 |
@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Edge flag trips, low and high (V) | vflags | schematic | 0.454 (tt), 1.139 (ff_hot) | 0.446 to 0.454, 1.139 to 1.161 | 0.43 to 0.47, 1.13 to 1.17 |
 | Bias reference, 30 mismatch samples (V) | bias | schematic | 0.761 (tt) | 0.743 to 0.761 | 0.7275 to 0.7725 |
 
-The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at tt and ss_cold and missed at ff_hot, where the kick's time constant is 1.24 times the model's, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. The transistor runs took 16.4 to 18.4 minutes a corner in this run and the settling runs 15.1 to 18.0, against their 30-minute bound. The settling run's presets took 5.1 to 6.6 minutes with every core busy, over the 5 minutes they were meant to take, and that is on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt of that CI run is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
+The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at tt and ss_cold and missed at ff_hot, where the kick's time constant is 1.24 times the model's, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. The transistor runs took 16.4 to 18.4 minutes a corner in this run and the settling runs 15.1 to 18.0, against their 30-minute bound. The settling run's presets took 5.1 to 6.6 minutes with every core busy, over the 5 minutes they were meant to take, and that is on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt after the gate-line resistors became the kit's (build/i19/loop_tt) is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
 
 ![Transistor run at tt](doc/plots/lock_tt.png)
 
@@ -77,7 +77,7 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 
 The project needs the sign-off command `signoff`, ngspice 45 with KLU and `d_cosim`, Icarus Verilog, Verilator, Magic and the SKY130 kit under `$PDK_ROOT`. `make tools` names any that is missing. `signoff`'s last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. The Python packages go into a local `.venv` on first use.
 
-The project's own tests (the measurement code, the models and their driver, and the logic's self-checking testbenches) run with:
+The project's own tests (the measurement code, the models and their driver, the logic's self-checking testbenches, and a check that every block netlist holds only kit devices, kit cells, the project's subcircuits and `cw*` wire loads) run with:
 
     make test
 

@@ -142,20 +142,20 @@ The bench prints, at each of the three frequencies:
 
 ## Results
 
-Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/r_CORNER`, with the ring runs' plates started in place):
+Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/i19/model_CORNER`, with the ring runs' plates started in place and the machine shared with other benches):
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bandwidth at 450, 575 and 700 MHz (MHz) | 2.15 to 2.39 | 1.31 to 2.23 | 2.53 to 2.56 |
+| bandwidth at 450, 575 and 700 MHz (MHz) | 2.15 to 2.39 | 1.30 to 2.23 | 2.53 to 2.55 |
 | peaking (dB) | 0.72 to 0.76 | 0.66 to 0.93 | 0.79 |
-| worst fractional spur (dBc) | -38.9 | -44.2 | -45.6 |
+| worst fractional spur (dBc) | -39.0 | -44.1 | -45.7 |
 | cold starts locked | 6 of 6 | 6 of 6 | 6 of 6 |
 | detector gain (fC/ps), zero (ps) | 0.0289, +23.2 | 0.0245, -4.4 | 0.0315, -1.2 |
 | pulse delay (ns) | 2.29 | 4.15 | 1.33 |
 | load on vctrl (fF) | 119.7 | 117.0 | 117.5 |
-| fit minutes, wall | 4.8 | 6.1 | 4.6 |
+| fit minutes, wall | 13.4 | 13.2 | 11.3 |
 
-The notes on the fit's band plates and on the kick's timing and the load on vctrl give the other figures of these runs, and the README gives those of the sign-off run.
+The notes on the fit's band plates and on the kick's timing and the load on vctrl give the other figures of the earlier runs (`build/r_CORNER`), the note on the sampler's gate-line resistors compares these runs with the design before them, and the README gives the figures of the sign-off run.
 
 ## Planted fault
 
