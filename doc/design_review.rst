@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The landing that built the logic, the models and the two loop benches was then read as a whole, with fresh runs (W1 to W11), and the amended loop runs were read once more against a cycle-by-cycle phase model (X1 to X5). The block netlists were then read against the kit (Y1). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each finding below keeps its number from that review (R1 to R12). A second reading of the plan later raised five cases against the logic's step table and the helper's count (L1 to L5). The first closed loop was then read against its netlists, its loop bench and its lock transient (F1 to F5), and the two-run loop scheme that followed was read once more (V1 to V4). The landing that built the logic, the models and the two loop benches was then read as a whole, with fresh runs (W1 to W11), and the amended loop runs were read once more against a cycle-by-cycle phase model (X1 to X5). The block netlists were then read against the kit (Y1), and the documents against the delivered design (Y2). The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering run is not built yet, or its row is not met, the finding stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - kit devices only
      - Kit xhigh-poly resistors of 100 kOhm, body on vss.
      - ``tests/test_netlist_kit.py``, which fails on any block element that is not the kit's.
+   * - Y2
+     - The interfaces and bring-up gave the plan's DTC figures (t0 0.5 ns, 28 ps, K 714) and 60 us to ACQUIRE.
+     - a reader's figures are wrong
+     - The drawn DTC's extracted figures, the schematic's beside them, and the time from the RTL's timers.
+     - Block interfaces, The loop at the typical corner, and Loop logic, Bring-up.

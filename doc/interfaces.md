@@ -62,10 +62,12 @@ Every register of the logic changes on the falling reference edge. At the fallin
 
 | Quantity | Value at typical |
 | --- | --- |
-| DTC delay | t0 + (1 - r) x T_vco, t0 near 0.5 ns |
-| DTC range and step | 3.2 to 4.0 ns over 128 codes, about 28 ps |
-| Gain word K | the reference period in DTC steps, about 714 |
+| DTC delay | t0 + (1 - r) x T_vco, t0 3.7 ns on the drawn DTC (extracted), 1.30 ns on its schematic |
+| DTC range and step | 4.12 ns over 128 codes, about 32 ps (extracted); 3.65 ns, about 28.7 ps on the schematic |
+| Gain word K | the reference period in DTC steps, about 620 (extracted), about 696 on the schematic |
 | Window | a half VCO period, 717 ps at 696.9 MHz |
 | Sampler | Gm 50 to 100 uA/V, pulse 200 to 500 ps, linear over at least 0.06 of a period |
 | Filter | R 24 kOhm, C1 40 pF, C2 1 pF |
 | Helper pump | 10 uA |
+
+The DTC is delivered as its drawn layout. Its figures are from the `dtc` bench at tt, on the extracted layout in build/layout2/shield4_tt (note on the DTC's linearity on its extracted layout) and on the schematic without wire loads in build/layout/sch-tt (note on the DTC layout). The loop's benches still simulate the schematic (`signoff/pending`).
