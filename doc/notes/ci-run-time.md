@@ -28,3 +28,17 @@ The ripple, quadrature, reference-spur and bias benches, the band-switch fault a
 ## The run of 8371f97
 
 With the ten-cycle transistor run and the settling run that stops at lock, `.ci/run` on a clean clone of 8371f97 took 35 minutes. The spec checks of the loop configuration took 26 minutes (1551 s) and its three faults 9 (563 s). The transistor runs took 16.4 to 18.4 minutes a corner and the settling runs 15.1 to 18.0, with presets of 5.3 to 6.3 and 5.1 to 6.6 minutes, and the model bench 6.7 to 11.0. The machine ran at a load of 10 to 14 on its 8 cores while the six loop runs, the model bench and the block benches overlapped. The DTC's configuration spent 240 s on its spec checks beside the faults. An earlier clone of the same design under `/tmp/ci.PszM` lost the logic in both loop benches, because ngspice lowercased the path of the `d_cosim` model (note on the co-simulation replay), and that run was stopped.
+
+## The run of 4249195 on a slower host
+
+`.ci/run` on a clean clone of 4249195 (`/tmp/ci.main`) took 86 minutes and failed. The DTC's configuration gave `SIGNOFF OPEN`, as before. The loop configuration gave `SIGNOFF FAIL`, and its only failures beyond the rows on `signoff/pending` were the six loop runs. Each stopped at its 30-minute bound, so `lock_typical`, `lock_corners`, `lock_settling`, `power` and `model_agreement` had no value. The spec checks took 59 minutes (3544 s) and the three faults 26 (1575 s), and all three faults were caught. `make test` passed (460 tests).
+
+This host ran the same decks about 2.2 times slower than the host of the 8371f97 run:
+
+- The transistor deck cost 4.3 processor seconds a ns at tt (build/i19/loop_tt, and also before the sampler change), against 2.04 in the runs of the note on the loop's transistor run. The settling deck cost 1.7 to 1.8, against 0.72 to 0.78.
+- A fixed Python loop of 20 million additions took 2.2 to 2.9 processor seconds with the host idle, and 2.3 to 4.5 with eight copies at once.
+- The block benches took longer than in the c357a57 run above. The detector took 18.2 to 20.2 minutes a corner against 10.8 to 12.1, and the vco took 10.6 to 17.5.
+- In the CI run the presets took 15.6 to 19.8 minutes, with the machine at a load of 11 to 13. The transistor runs had reached their fifth cycle at 27 to 28 minutes and the settling runs their tenth at 25 to 28.
+- Without the other benches of sign-off beside them, at a load of about 6, the loop runs took 25.7 to 27.7 minutes a corner and the settling runs 23.7 to 28.9 (build/i19, in the note on the sampler's gate-line resistors).
+
+On this host the loop runs cannot keep their 30-minute bound under CI's load. The whole run also cannot keep within 75 minutes. The bound was not raised and `patience` was not set. The item is on `signoff/pending` as `loop_bench_minutes`. It needs either a host as fast as that of the 8371f97 run, or loop decks about half as costly.
