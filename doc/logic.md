@@ -84,9 +84,9 @@ The driver brings the PLL up as follows.
 
 1. Release reset. The logic is in IDLE with everything off.
 2. Write CHANNEL with INT_N and FRAC, and RECIP with round(2^19 / N.F).
-3. Write GAIN_INIT with the expected K, the reference period in DTC steps: about 620 for the drawn DTC at the typical corner (extracted) and about 696 for its schematic. K follows it while the logic is in IDLE. The reset value, 714, lies within the trim's pull-in of both (Gain LMS).
+3. Write GAIN_INIT with the expected K, the reference period in DTC steps: about 620 for the drawn DTC at the typical corner (extracted) and about 696 for its schematic, from the `dtc` bench runs that Block interfaces, The loop at the typical corner, names. K follows it while the logic is in IDLE. The reset value, 714, lies within the trim's pull-in of both (Gain LMS).
 4. Write CTRL with ENABLE set.
-5. Poll STATUS until LOCKED is set. The sequence takes a little over 70 us to reach ACQUIRE: 32 us in BIAS (`BIAS_CYCLES`, 1600 reference cycles) and seven band counts, each of 16 settling cycles and a 256-cycle gate (5.44 us) plus the count's drain and hand-back. Each LMS gear then takes 4096 cycles or 64 periods of min(F, 1 - F), whichever is longer.
+5. Poll STATUS until LOCKED is set. By the sequencer's parameters, the sequence takes a little over 70 us to reach ACQUIRE: 32 us in BIAS (`BIAS_CYCLES`, 1600 reference cycles) and seven band counts, each of 16 settling cycles and a 256-cycle gate (5.44 us) plus the count's drain and hand-back. Each LMS gear then takes 4096 cycles or 64 periods of min(F, 1 - F), whichever is longer.
 6. Read BAND and GAIN to log the band and K.
 
 To change channel, the driver writes CHANNEL and RECIP and then CTRL with ENABLE and RELOCK set. A relock for a vctrl edge flag is the same write without a channel change, and it should be placed in a refresh window because the clock is not usable until LOCKED returns. After LOL the logic relocks by itself, and the driver can clear the sticky bits by writing them back as 1.
