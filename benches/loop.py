@@ -30,8 +30,10 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "progress.log").write_text("")
     # ngspice reads this before each deck. The kit's models are written for HSPICE compatibility,
-    # and without it the ring at band 10 runs 2.2% fast at tt.
-    (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # and without it the ring at band 10 runs 2.2% fast at tt. ngspice lowers trtol from 7 to 1 in a
+    # deck with XSPICE devices (the logic and its bridges); xtrtol keeps the 7 of the oscillator decks
+    # that set the presets, so the loop decks step the ring as those decks did.
+    (WORK / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset xtrtol=7\n")
     if rest:
         parser.error(f"unknown arguments {rest}")
     loopdeck.MAX_STEP = arguments.max_step or loopdeck.MAX_STEP

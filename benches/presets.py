@@ -8,6 +8,7 @@ import numpy as np
 
 import loopdeck
 import pllmeas
+import store
 from loopdeck import (F_VCO, INT_N, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, control,
                       core_ports, deck_head, kit_extra, log, ngspice, read, static_sources, transient)
 from ringstart import RING_NODES, Plates, Snapshot, plates, ring_start_ic
@@ -451,3 +452,10 @@ def presets(processes):
     log(f"DTC step {lsb * 1e12:.2f} ps, gain word {gain / 65536:.2f}")
     log(f"presets: {(time.monotonic() - started) / 60:.2f} min")
     return oscillator, fit, gain, lsb
+
+
+def shared_presets(processes):
+    """The presets, from the store when the other bench of this corner that takes them has made
+    them (benches/store.py). The decks of this run still include its own kit_extra.sp."""
+    kit_extra()
+    return store.shared("presets", lambda: presets(processes), log)

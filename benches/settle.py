@@ -14,7 +14,7 @@ from loopdeck import (BRIDGES, CORNER, DYNAMIC_OUTPUTS, F_VCO, FIRST_EDGE, FRAC,
                       core_ports, deck_head, launched_codes, log, logic_parameters, model_module, phase_offset,
                       probe, read, reference_source, static_sources, transient)
 from ngspipe import PipedRun
-from presets import dtc_delay, presets, regulator_ic, regulator_state
+from presets import dtc_delay, regulator_ic, regulator_state, shared_presets
 
 # RUN CHOICES
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
@@ -52,7 +52,7 @@ def model_loop(oscillator):
 
 
 def settle_run(start_error):
-    oscillator, fit, gain, lsb = presets(processes=3)
+    oscillator, fit, gain, lsb = shared_presets(processes=3)
     presets_minutes = (time.monotonic() - STARTED) / 60
     log(f"presets took {presets_minutes:.2f} min")
     core = Core()

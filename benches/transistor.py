@@ -11,7 +11,7 @@ from loopdeck import (BRIDGES, COSTS, CORNER, DYNAMIC_OUTPUTS, F_REF, F_VCO, FIR
                       LOGIC_OUTPUTS, ROOT, T_REF, T_VCO, VDD, WORK, Core, SimulationFailed, band_levels, build_logic,
                       control, core_ports, deck_head, log, logic_inputs, logic_parameters, model_module,
                       modulator_start, ngspice, read, static_sources, transient)
-from presets import dtc_delay, presets
+from presets import dtc_delay, shared_presets
 
 # RUN CHOICES
 START_ERROR = 0.05                # first DTC edge late by this share of a VCO period, the phase step
@@ -28,7 +28,10 @@ APPLIED = {**{f"m{bit}": f"d_m{bit}" for bit in range(3)}, **{f"c{bit}": f"d_c{b
            "sampler_en": "d_smp_en", "helper_en": "d_help_en"}
 
 # MODEL FIT
-# The fit does not depend on the transistor deck, so it runs in a process of its own from the start.
+# The fit does not depend on the transistor deck, so it runs in a process of its own from the start,
+# on two ngspice runs at a time, so that it ends within the presets and the deck. The model bench of
+# the same corner takes the stored fit (benches/store.py).
+FIT_JOBS = 2
 
 
 def start_model_fit():
@@ -37,8 +40,8 @@ def start_model_fit():
         return None
     log("model/fit.py started beside the transistor run")
     output = open(WORK / "model_fit.log", "w")
-    return subprocess.Popen([sys.executable, str(script), "--out", str(WORK / "model.params")], cwd=ROOT,
-                            stdout=output, stderr=subprocess.STDOUT)
+    return subprocess.Popen([sys.executable, str(script), "--out", str(WORK / "model.params"),
+                             "--jobs", str(FIT_JOBS)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
 
 
 def finish_model_fit(process):
@@ -87,8 +90,8 @@ def transistor_run():
 
 
 def deck_and_measurements():
-    # The model fit takes a third process beside the presets' two.
-    oscillator, fit, gain, lsb = presets(processes=2)
+    # The presets take three processes, as the settling run's do, and the model fit two beside them.
+    oscillator, fit, gain, lsb = shared_presets(processes=3)
     core = Core()
     sampler = core.nets("sampler")
     divider = core.nets("divider")

@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
      - the model figure says nothing
      - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at tt (15.6%) and ss_cold (14.5%) and missed at ff_hot (23.9%, build/i19/loop_CORNER, schematic), where it stays on ``signoff/pending``.
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at ss_cold (12.4%) and missed at tt (51.5%) and ff_hot (35.4%, build/x7/loop_tt and build/s1/loop_CORNER, schematic), where it stays on ``signoff/pending``.
    * - W4
      - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
      - ``lock_settling`` could never pass
@@ -232,3 +232,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - a reader's figures are wrong
      - The drawn DTC's extracted figures, the schematic's beside them, and the time from the RTL's timers.
      - Block interfaces, The loop at the typical corner, and Loop logic, Bring-up.
+   * - Y3
+     - XSPICE lowered trtol to 1 in the loop decks alone, so their ring ran 200 ppm off the presets' at tt, and on a host 2.2 times slower the loop benches broke 30 minutes.
+     - lock rows without a figure in CI
+     - trtol 7 in the loop decks; presets and fit made once a corner and shared.
+     - ``tests/test_store.py``, and the minutes that each loop bench prints.

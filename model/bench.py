@@ -86,7 +86,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         setup = fit.Setup.from_environment()
-        values = fit.measure(setup, jobs=arguments.jobs)
+        values = fit.shared_measure(setup, jobs=arguments.jobs)
         parameters = setup.work.parent / "params.txt"
         fit.write_parameters(parameters, values)
         model = loop.read_parameters(parameters)

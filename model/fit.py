@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
 import pllmeas  # noqa: E402, F401
+import store  # noqa: E402
 from fit_blocks import (filter_admittance, fit_filter, flag_inputs, measure_bias, measure_filter,  # noqa: E402, F401
                         measure_flags, measure_helper, measure_vctrl_load, settle_time, trip_point,
                         vctrl_neighbours)
@@ -169,6 +170,12 @@ def measure(setup, parts=PARTS, jobs=1):
     return values
 
 
+def shared_measure(setup, jobs=1):
+    """measure() of every part, from the store when the other bench of this corner that takes the
+    fit has made it (benches/store.py)."""
+    return store.shared("fit", lambda: measure(setup, PARTS, jobs), log)
+
+
 def write_parameters(path, values):
     """The parameter file, after reading it back as the models will."""
     text = f"# model parameters at {values['corner']}, measured by model/fit.py\n" + loop.format_parameters(values)
@@ -188,8 +195,9 @@ def main(argv=None):
     try:
         setup = Setup.from_environment()
         parts = [part for part in arguments.parts.split(",") if part]
-        values = measure(setup, parts, arguments.jobs)
-        if parts_to_run(parts) == PARTS:
+        whole = parts_to_run(parts) == PARTS
+        values = shared_measure(setup, arguments.jobs) if whole else measure(setup, parts, arguments.jobs)
+        if whole:
             write_parameters(arguments.out or setup.work.parent / "params.txt", values)
         else:
             log("a partial fit writes no parameter file")

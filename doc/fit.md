@@ -173,6 +173,7 @@ The peaking row fails at every channel, while the bandwidth row still passes. Th
 
 ## Caveats
 
+- The transistor bench and the model bench of a corner take one fit between them: the first to need it makes it and stores it, and the other takes it (`benches/store.py`, note on the CI run time). On the slower host of the CI run of 4249195 the fit took 24.6 processor minutes at tt (build/i19/model_tt).
 - The fit takes 11 to 12 CPU minutes a corner on this machine with the other benches running (13 minutes of wall time), over the 8 minutes it was meant to take. The band run takes about 4.5 of them, the tuning run 3.5 and the sampler 3. The note on the fit's run time shows where this time goes and which simulator options were tried. The whole model bench, with the model cases, took 16 minutes at tt, 17 at ff_hot and 25 at ss_cold, where the cases that do not lock run to their time-out. On three jobs the fit took 4.0 minutes of wall time at tt and the whole bench 4.5, against 5.6 and 7.8 on one job on the same machine, and 4.8 and 5.5 against 6.1 and 7.6 at ss_cold (run folders `build/par2_tt`, `build/orig/build/base_tt`, `build/par_ss_cold` and `build/orig/build/base_ss_cold`, schematic). With the sampler driven by the DTC in three decks at 14 ps, the fit on three jobs took 5.1, 7.3 and 5.4 minutes of wall time at tt, ss_cold and ff_hot (the whole bench 5.7, 8.0 and 6.1), where main's code took 4.1, 3.2 and 2.6 (5.0, 3.8 and 3.1) on the same machine. The run folders are named in the note on the model's detector curve (schematic).
 - The DTC's and sampler's loads from the other blocks are their input gates, not the whole blocks. The sampler and the DTC are whole in the sampler's run.
 - At the held nodes' common mode (1.54 V at tt, 1.67 V at ff_hot) the StrongARM decides both ways over 13 mV at tt and 21 mV at ff_hot on an ascending staircase, while at ss_cold (1.33 V) it turns cleanly. The model takes the middle of the span as the offset.

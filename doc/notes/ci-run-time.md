@@ -42,3 +42,15 @@ This host ran the same decks about 2.2 times slower than the host of the 8371f97
 - Without the other benches of sign-off beside them, at a load of about 6, the loop runs took 25.7 to 27.7 minutes a corner and the settling runs 23.7 to 28.9 (build/i19, in the note on the sampler's gate-line resistors).
 
 On this host the loop runs cannot keep their 30-minute bound under CI's load. The whole run also cannot keep within 75 minutes. The bound was not raised and `patience` was not set. The item is on `signoff/pending` as `loop_bench_minutes`. It needs either a host as fast as that of the 8371f97 run, or loop decks about half as costly.
+
+## Shared presets and fit, and the loop decks' tolerance
+
+Three changes cut the work of the loop configuration at each corner, for the slower host:
+
+- **Presets.** The transistor and settling runs make the same presets from the same decks. The first bench of a corner to need them makes them under a lock in `build/shared/` and stores them, and the other waits for the lock and takes them (`benches/store.py`). The store's key is a digest of the corner's settings, the header, the cells without their comment lines and every file under `benches/`, `model/`, `rtl/` and `spice/`, so a planted fault or any change to a block or a script makes its own. A run that fails stores nothing. The presets at tt, ss_cold and ff_hot came out the same whichever bench made them, and the transistor bench now runs them on three processes, as the settling bench did.
+- **Fit.** The model bench and the transistor bench's fit beside its deck ran the same `model/fit.py` to the same parameter file (build/i19, identical at tt and ss_cold). Both now take it through the same store. The transistor bench runs it on two jobs, so that it ends within the presets and the deck, and the model bench, which starts later in sign-off, takes it.
+- **Tolerance.** The loop decks keep ngspice's trtol of 7, which XSPICE lowered to 1 (note on the loop decks' truncation tolerance). The transistor deck needs 26 to 32% less processor time.
+
+A planted fault runs on a copy of the tree with the fault in a block, so its benches make their own presets and fit.
+
+With the transistor, settling and model benches of ss_cold and ff_hot side by side (build/s1, schematic, load about 12), the model bench took the stored fit after waiting 20 minutes, because it started with the transistor run and not after it as in sign-off. The transistor runs took 22.9 and 24.6 minutes and the settling runs 25.1 and 28.7, of which 11.8 and 12.7 were the wait for the presets.

@@ -236,6 +236,6 @@ With the sampler and helper held off in the transistor decks of the tr2 runs (bu
 
 ## Not done
 
-- `model_agreement` misses its 20% at ff_hot (23.9%). The rise of the tau factor there is not traced.
+- `model_agreement` misses its 20% at tt (51.5%) and ff_hot (35.4%) and meets it at ss_cold (12.4%), since the loop decks keep trtol at 7. Most of the ring's offset of a few hundred ppm before the first pulse at tt, which the runs above took for the presets' open-loop offset, came from the loop decks' lower trtol (note on the loop decks' truncation tolerance). The steady gap of 18 to 41 ppm between the run's cycles and the model's that remains is not traced.
 - The open-loop check after the fix of the ring's start was made at ss_cold only.
 - The model takes one detector curve, one pulse delay and one load for every channel.
