@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Edge flag trips, low and high (V) | vflags | schematic | 0.454 (tt), 1.139 (ff_hot) | 0.446 to 0.454, 1.139 to 1.161 | 0.43 to 0.47, 1.13 to 1.17 |
 | Bias reference, 30 mismatch samples (V) | bias | schematic | 0.761 (tt) | 0.743 to 0.761 | 0.7275 to 0.7725 |
 
-The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at ss_cold and missed at tt and ff_hot, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. These figures are from the loop decks at ngspice's default trtol of 7, the tolerance of the decks that set the presets, which XSPICE had lowered to 1. That change cut the transistor deck's processor time by 26 to 32% and took the ring before the first pulse from +214 to +11 ppm of the channel at tt, and it moved `model_agreement` from 15.6, 14.5 and 23.9% (note on the loop decks' truncation tolerance, runs build/x7/loop_tt and build/s1/BENCH_CORNER). The lock, power and settling figures moved by less than their printed digits. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. In the CI run of eaddd21 on the slower host the transistor runs took 25.4 to 28.3 minutes a corner and the settling runs 23.8 to 29.0, against their 30-minute bound, so the ss_cold runs kept it by about a minute. The settling runs waited 6.3 to 8.9 minutes for the presets that the transistor runs made, over the 5 minutes the presets were meant to take, and both are on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt with the loop decks at trtol 7 (build/x7/loop_tt) is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
+The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at ss_cold and missed at tt and ff_hot, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. These figures are from the loop decks at ngspice's default trtol of 7, the tolerance of the decks that set the presets, which XSPICE had lowered to 1. That change cut the transistor deck's processor time by 26 to 32% and took the ring before the first pulse from +214 to +11 ppm of the channel at tt, and it moved `model_agreement` from 15.6, 14.5 and 23.9% (schematic; note on the loop decks' truncation tolerance, runs build/i19/loop_CORNER before and build/x7/loop_tt and build/s1/BENCH_CORNER after). The lock, power and settling figures moved by less than their printed digits. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. In the CI run of eaddd21 on the slower host the transistor runs took 25.4 to 28.3 minutes a corner and the settling runs 23.8 to 29.0, against their 30-minute bound, so the ss_cold runs kept it by about a minute. The settling runs waited 6.3 to 8.9 minutes for the presets that the transistor runs made, over the 5 minutes the presets were meant to take, and both are on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt with the loop decks at trtol 7 (build/x7/loop_tt) is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
 
 ![Transistor run at tt](doc/plots/lock_tt.png)
 

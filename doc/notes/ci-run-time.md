@@ -57,7 +57,7 @@ With the transistor, settling and model benches of ss_cold and ff_hot side by si
 
 ## The run of eaddd21
 
-`.ci/run` on a clean clone of eaddd21 (`/tmp/ci2`), on the slower host, took 80 minutes and passed, over the 75 allowed. The loop configuration gave `SIGNOFF OPEN`: the spec checks took 52 minutes (3122 s) and failed only on rows of `signoff/pending`, and the three faults took 28 (1676 s) and were all caught. The DTC's configuration gave `SIGNOFF OPEN` as before, and `make test` passed (464 tests).
+`.ci/run` on a clean clone of eaddd21 (`/tmp/ci2`), on the slower host, took 80 minutes and passed, over the 75 allowed. Every bench simulated the schematic, and the minutes below are wall time unless named otherwise. The loop configuration gave `SIGNOFF OPEN`: the spec checks took 52 minutes (3122 s) and failed only on rows of `signoff/pending`, and the three faults took 28 (1676 s) and were all caught. The DTC's configuration gave `SIGNOFF OPEN` as before, and `make test` passed (464 tests).
 
 | Bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -68,6 +68,6 @@ With the transistor, settling and model benches of ss_cold and ff_hot side by si
 | its wait for the presets (minutes) | 8.9 | 7.6 | 6.3 |
 | model bench (minutes) | 20.8 | 22.0 | 1.6 |
 
-The fit ran on two jobs beside each transistor deck and took about 24 minutes, and it ended before the deck at every corner. The model benches of tt and ss_cold started while the fit was running and waited for it. Every loop figure matched the bench runs of the note on the loop decks' truncation tolerance to the digits printed (locked at every corner, 7.634 mW, 23, 29 and 23 settling cycles, step_error_pct 51.48, 12.40 and 35.39%).
+The fit ran on two jobs beside each transistor deck and took about 24 minutes, and it ended before the deck at every corner. The model benches of tt and ss_cold started while the fit was running and waited for it. Every loop figure (schematic) matched the bench runs of the note on the loop decks' truncation tolerance to the digits printed (locked at every corner, 7.634 mW, 23, 29 and 23 settling cycles, step_error_pct 51.48, 12.40 and 35.39%).
 
 At ss_cold the transistor run kept its bound by 1.7 minutes and the settling run by 1.0. Both lie on the critical path of presets and deck, which the sharing does not shorten. On this host the bound therefore holds only with the load of this run, and the item stays on `signoff/pending` as `loop_bench_minutes`.
