@@ -224,8 +224,12 @@ def find_oscillator(processes):
         if high - low == 1:
             break
         estimate = low + (T_VCO - periods[upper - 1]) / (periods[upper] - periods[upper - 1]) * (high - low)
-        batch = sorted({min(high - 1, max(low + 1, int(math.floor(estimate)))),
-                        min(high - 1, max(low + 1, int(math.ceil(estimate))))})
+        # The period interpolated between bands 0 and 31 put the channel 1.2 to 1.8 bands above the
+        # slower band of its bracket at tt, ss_cold and ff_hot, so a round runs as many bands as it
+        # has processes, reaching down from the estimate. One round then brackets the channel where
+        # one or two bands at a time took three.
+        top = min(high - 1, max(low + 1, int(math.floor(estimate))))
+        batch = sorted({max(low + 1, top - step) for step in range(processes)})
         state = regulator_state([float(np.interp(estimate, bands, [measured[b][1] for b in bands]))])[0]
     else:
         raise SimulationFailed("the band search did not bracket the channel")
@@ -456,6 +460,7 @@ def presets(processes):
 
 def shared_presets(processes):
     """The presets, from the store when the other bench of this corner that takes them has made
-    them (benches/store.py). The decks of this run still include its own kit_extra.sp."""
+    them (benches/store.py). The decks of this run still include its own kit_extra.sp. The loop
+    bench's --max-step changes the presets' decks, so the step is part of the key."""
     kit_extra()
-    return store.shared("presets", lambda: presets(processes), log)
+    return store.shared("presets", lambda: presets(processes), log, f"maximum step {loopdeck.MAX_STEP!r}")

@@ -19,8 +19,10 @@ SOURCES = ("benches", "model", "rtl", "spice")
 RUN_PATHS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")   # differ from run to run, read by content
 
 
-def key(kind):
-    digest = hashlib.sha256(kind.encode())
+def key(kind, setting=""):
+    """SETTING holds what the result depends on beyond the files and the corner, such as a
+    simulator step given on the command line."""
+    digest = hashlib.sha256(f"{kind}\0{setting}".encode())
     for name in sorted(os.environ):
         if name.startswith("SIGNOFF_") and name not in RUN_PATHS:
             digest.update(f"{name}={os.environ[name]}\n".encode())
@@ -34,11 +36,11 @@ def key(kind):
     return f"{kind}-{os.environ.get('SIGNOFF_CORNER', 'none')}-{digest.hexdigest()[:16]}"
 
 
-def shared(kind, make, log):
-    """The result of MAKE() under KIND at this corner, from the store or made now and stored. LOG
-    takes one line saying which, and how long the wait was."""
+def shared(kind, make, log, setting=""):
+    """The result of MAKE() under KIND and SETTING at this corner, from the store or made now and
+    stored. LOG takes one line saying which, and how long the wait was."""
     STORE.mkdir(parents=True, exist_ok=True)
-    name = key(kind)
+    name = key(kind, setting)
     path = STORE / f"{name}.pickle"
     started = time.monotonic()
     with open(STORE / f"{name}.lock", "w") as lock:

@@ -97,7 +97,7 @@ def measure_dtc(setup):
 SAMPLER_WARMUP = 2
 SAMPLER_PARTS = 3                  # decks that share the offsets, each with its own warm-up
 SAMPLER_CODE = 32                  # DTC code of every cycle
-SAMPLER_STEP = 14e-12              # maximum step of the transistor loop
+SAMPLER_STEP = 28e-12              # maximum step; twice the transistor loop's, see measure_sampler
 SAMPLER_BURST = (2, 1)             # ring periods of tap edges before and after each sampled edge
 SAMPLER_FINE = (-48e-12, 48e-12, 6e-12)
 SAMPLER_COARSE = 50e-12
@@ -253,7 +253,9 @@ def measure_sampler(setup, ring, dtc, vctrl, part):
     lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
 
     # At a 50 ps maximum step the DTC edge came 14 ps late and the charge jumped by up to 0.5 fC
-    # between neighbouring offsets, so the deck takes the loop's own step. At the default reltol a
+    # between neighbouring offsets. At 28 ps against the loop's own 14 ps, the offsets moved by at
+    # most 0.9 ps, the charges by 0.04 fC and no sign changed, for 30% less processor time (middle
+    # deck at tt and ff_hot, outer decks at ss_cold; note on the loop phase's throughput). At the default reltol a
     # deck at ff_hot stopped with a time step too small just after a falling reference edge. Ten
     # times tighter it ran through, within 0.031 fC of the same deck with those edges 3 ps later.
     lines += [".options reltol=1e-4"]

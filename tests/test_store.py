@@ -72,3 +72,11 @@ def test_a_later_bench_waits_for_the_one_making_it(corner):
     assert time.monotonic() - started > 0.4
     first.join()
     assert queue.get() == "slow"
+
+
+def test_setting_is_part_of_the_key(corner):
+    made = []
+    store.shared("presets", lambda: made.append("14 ps"), print, "maximum step 1.4e-11")
+    store.shared("presets", lambda: made.append("again"), print, "maximum step 1.4e-11")
+    store.shared("presets", lambda: made.append("20 ps"), print, "maximum step 2e-11")
+    assert made == ["14 ps", "20 ps"]
