@@ -224,12 +224,11 @@ def find_oscillator(processes):
         if high - low == 1:
             break
         estimate = low + (T_VCO - periods[upper - 1]) / (periods[upper] - periods[upper - 1]) * (high - low)
-        # The period interpolated between bands 0 and 31 put the channel 1.2 to 1.8 bands above the
-        # slower band of its bracket at tt, ss_cold and ff_hot, so a round runs as many bands as it
-        # has processes, reaching down from the estimate. One round then brackets the channel where
-        # one or two bands at a time took three.
-        top = min(high - 1, max(low + 1, int(math.floor(estimate))))
-        batch = sorted({max(low + 1, top - step) for step in range(processes)})
+        # Each probe starts its regulator at the current interpolated at this estimate, and a 30 ns
+        # probe still drifts by some 3000 ppm, so the bands near the channel are probed one or two
+        # a round, each round from the currents of the last (note on the loop phase's throughput).
+        batch = sorted({min(high - 1, max(low + 1, int(math.floor(estimate)))),
+                        min(high - 1, max(low + 1, int(math.ceil(estimate))))})
         state = regulator_state([float(np.interp(estimate, bands, [measured[b][1] for b in bands]))])[0]
     else:
         raise SimulationFailed("the band search did not bracket the channel")

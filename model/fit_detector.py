@@ -253,11 +253,12 @@ def measure_sampler(setup, ring, dtc, vctrl, part):
     lines += [f"vswin swin 0 {pwl(points)}", "rswin swin win 200"]
 
     # At a 50 ps maximum step the DTC edge came 14 ps late and the charge jumped by up to 0.5 fC
-    # between neighbouring offsets. At 28 ps against the loop's own 14 ps, the offsets moved by at
-    # most 0.9 ps, the charges by 0.04 fC and no sign changed, for 30% less processor time (middle
-    # deck at tt and ff_hot, outer decks at ss_cold; note on the loop phase's throughput). At the default reltol a
-    # deck at ff_hot stopped with a time step too small just after a falling reference edge. Ten
-    # times tighter it ran through, within 0.031 fC of the same deck with those edges 3 ps later.
+    # between neighbouring offsets. At 28 ps, twice the loop's own step, the charge lies within
+    # 0.026 fC rms of the 14 ps curve at the same offset, the zero within 0.6 ps and every sign
+    # the same, for 30% less processor time (note on the loop phase's throughput). At the default
+    # reltol a deck at ff_hot stopped with a time step too small just after a falling reference
+    # edge. Ten times tighter it ran through, within 0.031 fC of the same deck with those edges
+    # 3 ps later.
     lines += [".options reltol=1e-4"]
     saves = ["v(tap_p)", "v(tap_n)", "v(refd)", "v(win)", "v(held_p)", "v(held_n)", "v(sign)", "v(xcmp.cke)",
              "i(vout)"]

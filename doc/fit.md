@@ -12,7 +12,7 @@ Each part is one ngspice deck in the folder `fit/` under the run folder, named a
 | dtc | bias, the top's reference buffer, DTC, and the input gates of sampler, comparator and helper on its output | 17 reference cycles at 50 MHz, trtol 0.2 | `dtc_delay_*` |
 | filter | filter and bias | AC from 1 kHz to 100 MHz at 0.8 V, and the operating point | `filter_r`, `filter_c1`, `filter_c2`, `filter_vmid` |
 | load | bias and the helper, enabled and idle, with the top's wiring capacitors on vctrl | AC at 20 MHz at the model's lock vctrl, added to the ring run's load there | `vctrl_load_capacitance` |
-| sampler | bias, the top's reference buffer and DTC at code 32, sampler and comparator as themselves, the helper's input gates, taps replaying the ring, window as the divider places it | three decks of 14 or 15 reference cycles at a 14 ps maximum step and reltol 1e-4 | `smp_*`, `pulse_delay` |
+| sampler | bias, the top's reference buffer and DTC at code 32, sampler and comparator as themselves, the helper's input gates, taps replaying the ring, window as the divider places it | three decks of 14 or 15 reference cycles at a 28 ps maximum step and reltol 1e-4 | `smp_*`, `pulse_delay` |
 | comparator | StrongARM with 2 kOhm and 50 fF on each input | a staircase of 61 decisions, then 41 finer ones | `cmp_offset_v` |
 | helper | helper and bias | four edges at 50 MHz: inside the window to clear the flops, 6 ns early, 6 ns late and inside again | `cp_up_a`, `cp_dn_a` |
 | bias | bias, regulator with the ring's current as a resistor, and the preset filter | 40 us from the enables | `bias_settle` |
@@ -84,7 +84,7 @@ Sixteen codes are measured: 0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42 and 8
 
 The DTC edge is placed at offsets from the sampled tap crossing: 6 ps steps within 48 ps of zero for the gain, and 50 ps steps from 8% of a period before the window opens to 8% after it closes. The edge comes from the DTC itself at code 32, launched through the top's reference buffer by a 50 MHz reference, so each cycle lasts a reference period and smp carries the DTC's own edge as in the loop. Each reference edge is placed from the DTC run's delay at that code, and the offset is read from the edges that the deck gives. The taps replay the ring's waveform for two periods before and one after each sampled edge and hold at tap_p's low plateau in between, because the sampler's tap path keeps no state beyond the last two edges. The window edges sit where the ring run found them, with the rise time measured there, except for a DTC edge that lies within 150 ps of a window edge or beyond it. Its window opens or closes 150 ps beyond the DTC edge, because the model applies its own window, which is wider in time at the lower channels, and the curve there must hold the detector's charge rather than the cut of the loop channel's window.
 
-The output is held at the vctrl where the model locks on 696.875 MHz by its own band rule (`loop.ring_setting` on the band table, the tuning curves and `filter_vmid`), and the decks run at the transistor loop's maximum step of 14 ps, with reltol at 1e-4, because one deck at ff_hot stopped with a time step too small at the default. The offsets are shared in ascending runs between three decks, each with two warm-up cycles at zero offset. The charge is read from the sampler's own output source over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
+The output is held at the vctrl where the model locks on 696.875 MHz by its own band rule (`loop.ring_setting` on the band table, the tuning curves and `filter_vmid`), and the decks run at a 28 ps maximum step, twice the transistor loop's, with reltol at 1e-4, because one deck at ff_hot stopped with a time step too small at the default. At 28 ps the charge lies within 0.016 to 0.026 fC rms (0.069 fC at most) of the curve at 14 ps at the same offset, and the zero within 0.6 ps, for 30% less processor time; a change of reltol to 1e-3 moves the curve by as much (note on the loop phase's throughput). The offsets are shared in ascending runs between three decks, each with two warm-up cycles at zero offset. The charge is read from the sampler's own output source over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
 
 The sampler was measured before with a kit buf_4 for the DTC edge, cycles of six ring periods, the output at 0.8 V and a 50 ps maximum step. That curve put the detector's zero 1.7% of a period from the loop's at ss_cold and gave 0.25 to 0.76 fC rms of error against the loop's charges. The note on the model's detector curve gives the runs.
 
