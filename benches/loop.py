@@ -8,7 +8,7 @@ import time
 
 import loopdeck
 from loopdeck import COSTS, CORNER, ROOT, STARTED, WORK, SimulationFailed, log
-from settle import SETTLE_START, settle_run
+from settle import SETTLE_START, SETTLE_STEP, settle_run
 from transistor import transistor_run
 
 # MAIN
@@ -19,7 +19,8 @@ def main():
     parser.add_argument("mode", choices=["settle", "loop", "model"])
     parser.add_argument("--start-error", type=float, default=SETTLE_START,
                         help="settling run: DTC edge late by this share of a VCO period at the start")
-    parser.add_argument("--max-step", type=float, default=None, help="transient maximum step, seconds")
+    parser.add_argument("--max-step", type=float, default=None,
+                        help="maximum step of the presets and the transistor deck, seconds")
     arguments, rest = parser.parse_known_args()
     if arguments.mode == "model":
         bench = ROOT / "model" / "bench.py"
@@ -37,7 +38,8 @@ def main():
     if rest:
         parser.error(f"unknown arguments {rest}")
     loopdeck.MAX_STEP = arguments.max_step or loopdeck.MAX_STEP
-    log(f"{arguments.mode} at {CORNER}, maximum step {loopdeck.MAX_STEP * 1e12:.0f} ps")
+    log(f"{arguments.mode} at {CORNER}, maximum step {loopdeck.MAX_STEP * 1e12:.0f} ps"
+        + (f" in the presets and {SETTLE_STEP * 1e12:.0f} ps in the settling deck" if arguments.mode == "settle" else ""))
     problems = []
     if arguments.mode == "settle":
         figures = settle_run(arguments.start_error)

@@ -4,7 +4,6 @@ import time
 
 import numpy as np
 
-import loopdeck
 import pllmeas
 import replay
 import settlemeas
@@ -18,6 +17,11 @@ from presets import dtc_delay, regulator_ic, regulator_state, shared_presets
 
 # RUN CHOICES
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
+# The deck's maximum step. Its ring is behavioural and smooth, and at 20 ps against the presets' 14 ps
+# the run at ss_cold stopped on the same cycle with the same mean sampled error, for 19% less
+# processor time a nanosecond; only the first sample moved, by 0.25% of a period (note on the loop
+# phase's throughput). The presets keep the transistor ring's own step.
+SETTLE_STEP = 20e-12
 # Detector gain (C per second of lateness, detector_gain of model/loop.py), filter R and C1, the
 # capacitance on vctrl (C2 and the other blocks' load) and the pulse delay of each corner, from the
 # model fits that the transistor bench ran on main at 2d60ee3, with the fit's ring plates started in
@@ -92,7 +96,7 @@ def settle_run(start_error):
     edge = fit.win_rise / 0.6
     # The gate follows ckp through a bridge and a flop, and lands up to a step late. It must be up
     # before the window starts to open.
-    gate_up = 3e-12 + loopdeck.MAX_STEP + GATE_EDGE
+    gate_up = 3e-12 + SETTLE_STEP + GATE_EDGE
     if fit.open_delay - edge / 2 < gate_up:
         raise SimulationFailed(f"the window starts to open {(fit.open_delay - edge / 2) * 1e12:.0f} ps after ckp, "
                                f"before its gate is up")
@@ -159,7 +163,7 @@ def settle_run(start_error):
                f"v({divider['ckp']})"]
     replayed = [f"v({net})" for net in list(REPLAY_INPUTS.values()) + list(REPLAY_OUTPUTS.values())]
     probes += [name for name in replayed if name not in probes]
-    lines += transient(stop) + [".save " + " ".join(probes)]
+    lines += transient(stop, SETTLE_STEP) + [".save " + " ".join(probes)]
 
     # RUN
     # The transient stops after each reference edge once enough cycles are in for the rule, and

@@ -1,5 +1,4 @@
 import json
-import os
 import subprocess
 import sys
 
@@ -31,12 +30,8 @@ APPLIED = {**{f"m{bit}": f"d_m{bit}" for bit in range(3)}, **{f"c{bit}": f"d_c{b
 # MODEL FIT
 # The fit does not depend on the transistor deck, so it runs in a process of its own from the start,
 # on two ngspice runs at a time, so that it ends within the presets and the deck. The model bench of
-# the same corner takes the stored fit (benches/store.py). In sign-off the machine is full while the
-# loop benches run, and the presets and decks, which the transistor and settling runs wait on, come
-# first: the fit runs at a nice value of FIT_NICE, which leaves it about two thirds of the share of
-# a run at the default when they compete (note on the loop phase's throughput).
+# the same corner takes the stored fit (benches/store.py).
 FIT_JOBS = 2
-FIT_NICE = 2
 
 
 def start_model_fit():
@@ -46,8 +41,7 @@ def start_model_fit():
     log("model/fit.py started beside the transistor run")
     output = open(WORK / "model_fit.log", "w")
     return subprocess.Popen([sys.executable, str(script), "--out", str(WORK / "model.params"),
-                             "--jobs", str(FIT_JOBS)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
-                            preexec_fn=lambda: os.nice(FIT_NICE))
+                             "--jobs", str(FIT_JOBS)], cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
 
 
 def finish_model_fit(process):
