@@ -237,3 +237,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - lock rows without a figure in CI
      - trtol 7 in the loop decks; presets and fit made once a corner and shared.
      - ``tests/test_store.py``, and the minutes that each loop bench prints.
+   * - Y4
+     - Eight runs at once on the slower host do the work of 3.7 alone, so the loop phase's ss_cold runs came within a minute of 30 and the CI run of b04948e failed.
+     - lock rows can fail in CI
+     - The fit's sampler decks at 28 ps and the settling deck at 20 ps.
+     - The minutes that each loop bench prints.
