@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - ``step_error_pct`` divided by the transistors' first correction after the step, which the DTC's quantization cut to 0.68 ps at tt, so it read 441.6%.
      - the model figure says nothing
      - The ten transistor cycles are fitted with the model's own equations, proportional gain and the kick's time constant free, and the figure is the larger departure of the two (``model/agreement.py``).
-     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at ss_cold (12.4%) and missed at tt (51.5%) and ff_hot (35.4%, build/x7/loop_tt and build/s1/loop_CORNER, schematic), where it stays on ``signoff/pending``.
+     - ``model_agreement`` in the ``loop`` bench, and ``tests/test_agreement.py`` (0.75 and 1.33 times the detector gain, the ring gain, R alone and C2 alone read over 20%, a factor of 1.15 is recovered within 2%). Met at ss_cold (13.4%) and missed at tt (49.3%) and ff_hot (34.4%, CI run of 51d565e, schematic), where it stays on ``signoff/pending``.
    * - W4
      - The behavioural divider ran inside the co-simulation and took every ring edge, and every settling run printed 84 to 95 time reversals and was void.
      - ``lock_settling`` could never pass
@@ -240,5 +240,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - Y4
      - Eight runs at once on the slower host do the work of 3.7 alone, so the loop phase's ss_cold runs came within a minute of 30 and the CI run of b04948e failed.
      - lock rows can fail in CI
-     - The fit's sampler decks at 28 ps and the settling deck at 20 ps.
-     - The minutes that each loop bench prints.
+     - The fit's sampler decks at 28 ps and the settling deck at 20 ps; a 45-minute time-out over the 30-minute budget.
+     - The minutes that ``.ci/run`` prints for each loop run, and ``loop_bench_minutes``.

@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on an 8-core host about 2.2 times faster than that of the later run below. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The sampler's gate-line resistors then became the kit's, and the rows of the benches that hold the sampler (detector, ref_spur, loop, settle and model) give the reruns of those benches at every corner, in the note on those resistors (build/i19). A later `.ci/run` on a clean clone of 4249195 ran on a host about 2.2 times slower. It took 86 minutes and failed, because all six loop runs stopped at their 30-minute bound. The loop decks then kept ngspice's trtol of 7, and the loop benches of a corner came to share one set of presets and one model fit. `.ci/run` on a clean clone of eaddd21, on the slower host, took 80 minutes, over the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught and `make test` passed. The loop and model rows give that run's figures, which match the bench runs named below (note on the CI run time, `loop_bench_minutes` on `signoff/pending`). The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
+The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on an 8-core host about 2.2 times faster than that of the later run below. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The sampler's gate-line resistors then became the kit's, and the rows of the benches that hold the sampler (detector, ref_spur, loop, settle and model) give the reruns of those benches at every corner, in the note on those resistors (build/i19). A later `.ci/run` on a clean clone of 4249195 ran on a host about 2.2 times slower. It took 86 minutes and failed, because all six loop runs stopped at their 30-minute bound. The loop decks then kept ngspice's trtol of 7, and the loop benches of a corner came to share one set of presets and one model fit. `.ci/run` on a clean clone of eaddd21, on the slower host, took 80 minutes, over the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught and `make test` passed. The CI run of b04948e, the same code with documents changed, failed after 81 minutes, most likely on a loop run past its bound. The model fit's sampler decks then took a 28 ps step and the settling deck a 20 ps step, and the loop and settling benches' time-out became 45 minutes, with their 30-minute budget printed by `.ci/run` and kept on `signoff/pending` (note on the loop phase's throughput). `.ci/run` on a clean clone of 51d565e, on the slower host, took 75 minutes, the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught (22 minutes) and `make test` passed (465 tests). The loop, settling and model rows give that run's figures (note on the CI run time). The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
 
 | Figure | Bench | Source | Worst (corner) | Over tt, ss_cold, ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
@@ -33,10 +33,10 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Loop locks after a 5% phase step, ten cycles of the whole top | loop | schematic | locked at every corner | | locked |
 | Settling run locks (16-cycle rule), cycles run | settle | schematic | locked at every corner | 23, 29, 23 | locked, 38 at most |
 | Power in lock, 696.9 MHz (mW) | loop | schematic | 7.63 (tt) | 7.63, 6.07, 9.97 | 22 or less at tt |
-| Model against transistors, step_error_pct (%) | loop | model and schematic | 51.5 (tt), missed | 51.5, 12.4, 35.4 | 20 or less |
-| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.30 (ss_cold) | 2.15 to 2.39, 1.30 to 2.23, 2.53 to 2.55 | 1 to 4 |
-| Closed-loop peaking (dB) | model | model | 0.93 (ss_cold) | 0.76, 0.93, 0.79 | 2 or less |
-| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -39.0 (tt) | -39.0, -44.1, -45.7 | -35 or less |
+| Model against transistors, step_error_pct (%) | loop | model and schematic | 49.3 (tt), missed | 49.3, 13.4, 34.4 | 20 or less |
+| Closed-loop bandwidth over 450, 575, 700 MHz (MHz) | model | model | 1.25 (ss_cold) | 2.14 to 2.37, 1.25 to 2.13, 2.49 to 2.52 | 1 to 4 |
+| Closed-loop peaking (dB) | model | model | 0.96 (ss_cold) | 0.77, 0.96, 0.80 | 2 or less |
+| Worst fractional spur after calibration from K's reset value (dBc) | model | model | -39.0 (tt) | -39.0, -44.3, -46.0 | -35 or less |
 | Cold starts by the C driver that lock (of 6) | model | model | 6 | 6, 6, 6 | every one |
 | Loop settles from a 5% early and a 5% late start | model | model | both | both at every corner | both |
 | Logic bench cases and failures | logic | RTL and models | 10 cases, 0 failures | | 6 or more, 0 |
@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit 8371f97, which 
 | Edge flag trips, low and high (V) | vflags | schematic | 0.454 (tt), 1.139 (ff_hot) | 0.446 to 0.454, 1.139 to 1.161 | 0.43 to 0.47, 1.13 to 1.17 |
 | Bias reference, 30 mismatch samples (V) | bias | schematic | 0.761 (tt) | 0.743 to 0.761 | 0.7275 to 0.7725 |
 
-The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at ss_cold and missed at tt and ff_hot, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. These figures are from the loop decks at ngspice's default trtol of 7, the tolerance of the decks that set the presets, which XSPICE had lowered to 1. That change cut the transistor deck's processor time by 26 to 32% and took the ring before the first pulse from +214 to +11 ppm of the channel at tt, and it moved `model_agreement` from 15.6, 14.5 and 23.9% (schematic; note on the loop decks' truncation tolerance, runs build/i19/loop_CORNER before and build/x7/loop_tt and build/s1/BENCH_CORNER after). The lock, power and settling figures moved by less than their printed digits. The settling run (`settle`) keeps every block but the ring and divider as transistors and stopped at lock at every corner. In the CI run of eaddd21 on the slower host the transistor runs took 25.4 to 28.3 minutes a corner and the settling runs 23.8 to 29.0, against their 30-minute bound, so the ss_cold runs kept it by about a minute. The settling runs waited 6.3 to 8.9 minutes for the presets that the transistor runs made, over the 5 minutes the presets were meant to take, and both are on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt with the loop decks at trtol 7 (build/x7/loop_tt) is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
+The transistor run (`loop`) is ten reference cycles of the whole top after a phase step of 5% of a period, started in lock from the bench's own presets. The window held the DTC edge, the count equalled the modulus and the helper stayed silent on every cycle at every corner, every pulse charged the filter the way that reduces its error, and there was no co-simulation reversal and no replay difference. The loop locks on band 7 at 0.800 V at tt, band 2 at 0.785 V at ss_cold and band 13 at 0.845 V at ff_hot. `model_agreement` fits the model's own cycle equations to the ten cycles with the proportional gain and the kick's time constant free. It is met at ss_cold and missed at tt and ff_hot, and it stays on `signoff/pending` with the attempts in the note on the loop's transistor run. These figures are from the loop decks at ngspice's default trtol of 7, the tolerance of the decks that set the presets, which XSPICE had lowered to 1 (note on the loop decks' truncation tolerance). With the model fit's sampler decks at 28 ps, `model_agreement` moved from 51.5, 12.4 and 35.4% to 49.3, 13.4 and 34.4% (schematic, CI run of 51d565e), and the lock, power and settling figures moved by less than their printed digits. The settling run (`settle`) keeps every block but the ring and divider as transistors, at a 20 ps maximum step, and stopped at lock at every corner. In the CI run of 51d565e, on a spell when the host ran about a quarter slower than in the run of eaddd21, the transistor runs took 26.9, 29.7 and 26.1 minutes at tt, ss_cold and ff_hot and the settling runs 22.7, 26.8 and 20.5, of which 8.9, 10.6 and 7.7 were the wait for the presets, so every run kept its 30-minute budget, the transistor run at ss_cold by 0.3 minutes. Both budgets stay on `signoff/pending`. The note on the two loop runs gives the attempts and minutes of both benches. The transistor run at tt with the loop decks at trtol 7 (build/x7/loop_tt) is drawn below (schematic): vctrl, and the sampled error of each cycle, which the DTC's shaped quantization moves by up to 2.3% of the period from cycle to cycle.
 
 ![Transistor run at tt](doc/plots/lock_tt.png)
 

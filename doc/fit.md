@@ -84,7 +84,7 @@ Sixteen codes are measured: 0, 1, 2, 4, 8, 16, 32, 64, 127, 95, 63, 31, 42 and 8
 
 The DTC edge is placed at offsets from the sampled tap crossing: 6 ps steps within 48 ps of zero for the gain, and 50 ps steps from 8% of a period before the window opens to 8% after it closes. The edge comes from the DTC itself at code 32, launched through the top's reference buffer by a 50 MHz reference, so each cycle lasts a reference period and smp carries the DTC's own edge as in the loop. Each reference edge is placed from the DTC run's delay at that code, and the offset is read from the edges that the deck gives. The taps replay the ring's waveform for two periods before and one after each sampled edge and hold at tap_p's low plateau in between, because the sampler's tap path keeps no state beyond the last two edges. The window edges sit where the ring run found them, with the rise time measured there, except for a DTC edge that lies within 150 ps of a window edge or beyond it. Its window opens or closes 150 ps beyond the DTC edge, because the model applies its own window, which is wider in time at the lower channels, and the curve there must hold the detector's charge rather than the cut of the loop channel's window.
 
-The output is held at the vctrl where the model locks on 696.875 MHz by its own band rule (`loop.ring_setting` on the band table, the tuning curves and `filter_vmid`), and the decks run at a 28 ps maximum step, twice the transistor loop's, with reltol at 1e-4, because one deck at ff_hot stopped with a time step too small at the default. At 28 ps the charge lies within 0.016 to 0.026 fC rms (0.069 fC at most) of the curve at 14 ps at the same offset, and the zero within 0.6 ps, for 30% less processor time; a change of reltol to 1e-3 moves the curve by as much (note on the loop phase's throughput). The offsets are shared in ascending runs between three decks, each with two warm-up cycles at zero offset. The charge is read from the sampler's own output source over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
+The output is held at the vctrl where the model locks on 696.875 MHz by its own band rule (`loop.ring_setting` on the band table, the tuning curves and `filter_vmid`), and the decks run at a 28 ps maximum step, twice the transistor loop's, with reltol at 1e-4, because one deck at ff_hot stopped with a time step too small at the default. At 28 ps the charge lies within 0.016 to 0.026 fC rms (0.069 fC at most) of the curve at 14 ps at the same offset, and the zero within 0.6 ps, for 30% less processor time; a change of reltol to 1e-3 moves the curve by as much. In the whole fit the gain reads 0.7 to 4.1% lower than at 14 ps (Results; note on the loop phase's throughput). The offsets are shared in ascending runs between three decks, each with two warm-up cycles at zero offset. The charge is read from the sampler's own output source over each cycle, the held difference at the comparator's internal evaluation clock (`xcmp.cke`), and the sign just before the next cycle. Inside the window every early offset must source charge and give sign 0, and every late one must sink charge and give sign 1, away from the zero by a tenth of the window.
 
 The sampler was measured before with a kit buf_4 for the DTC edge, cycles of six ring periods, the output at 0.8 V and a 50 ps maximum step. That curve put the detector's zero 1.7% of a period from the loop's at ss_cold and gave 0.25 to 0.76 fC rms of error against the loop's charges. The note on the model's detector curve gives the runs.
 
@@ -142,18 +142,20 @@ The bench prints, at each of the three frequencies:
 
 ## Results
 
-Model bench on the schematic fit, one run a corner (`signoff sim signoff/skystrobe.toml model --corner CORNER`, run folders `build/i19/model_CORNER`, with the ring runs' plates started in place and the machine shared with other benches):
+Model bench on the schematic fit with the sampler decks at 28 ps, from the CI run of 51d565e (the fit made beside each transistor run on two jobs, with the machine full):
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bandwidth at 450, 575 and 700 MHz (MHz) | 2.15 to 2.39 | 1.30 to 2.23 | 2.53 to 2.55 |
-| peaking (dB) | 0.72 to 0.76 | 0.66 to 0.93 | 0.79 |
-| worst fractional spur (dBc) | -39.0 | -44.1 | -45.7 |
+| bandwidth at 450, 575 and 700 MHz (MHz) | 2.14 to 2.37 | 1.25 to 2.13 | 2.49 to 2.52 |
+| peaking (dB) | 0.72 to 0.77 | 0.68 to 0.96 | 0.79 to 0.80 |
+| worst fractional spur (dBc) | -39.0 | -44.3 | -46.0 |
 | cold starts locked | 6 of 6 | 6 of 6 | 6 of 6 |
-| detector gain (fC/ps), zero (ps) | 0.0289, +23.2 | 0.0245, -4.4 | 0.0315, -1.2 |
-| pulse delay (ns) | 2.29 | 4.15 | 1.33 |
+| detector gain (fC/ps), zero (ps) | 0.0287, +22.9 | 0.0235, -4.2 | 0.0310, -1.8 |
+| pulse delay (ns) | 2.29 | 4.16 | 1.32 |
 | load on vctrl (fF) | 119.7 | 117.0 | 117.5 |
-| fit minutes, wall | 13.4 | 13.2 | 11.3 |
+| fit minutes, wall | 22.6 | 24.1 | 21.5 |
+
+With the sampler decks at 14 ps (CI run of eaddd21) the detector gain was 0.0289, 0.0245 and 0.0315 fC/ps and the zero +23.2, -4.4 and -1.2 ps, so the larger step reads the gain 0.7, 4.1 and 1.6% lower; the model bench's figures before it were 2.15 to 2.39, 1.30 to 2.23 and 2.53 to 2.55 MHz, 0.76, 0.93 and 0.79 dB and -39.0, -44.1 and -45.7 dBc (`build/i19/model_CORNER`).
 
 The notes on the fit's band plates and on the kick's timing and the load on vctrl give the other figures of the earlier runs (`build/r_CORNER`), the note on the sampler's gate-line resistors compares these runs with the design before them, and the README gives the figures of the sign-off run.
 

@@ -71,3 +71,28 @@ With the transistor, settling and model benches of ss_cold and ff_hot side by si
 The fit ran on two jobs beside each transistor deck and took about 24 minutes, and it ended before the deck at every corner. The model benches of tt and ss_cold started while the fit was running and waited for it. Every loop figure (schematic) matched the bench runs of the note on the loop decks' truncation tolerance to the digits printed (locked at every corner, 7.634 mW, 23, 29 and 23 settling cycles, step_error_pct 51.48, 12.40 and 35.39%).
 
 At ss_cold the transistor run kept its bound by 1.7 minutes and the settling run by 1.0. Both lie on the critical path of presets and deck, which the sharing does not shorten. On this host the bound therefore holds only with the load of this run, and the item stays on `signoff/pending` as `loop_bench_minutes`.
+
+## The run of b04948e, and two rehearsals
+
+The CI run of b04948e, the code of eaddd21 with documents changed, exited 1 after 81 minutes (4844 s). The part of its log that is kept does not show the loop configuration's verdict (note on the loop phase's throughput). Two rehearsals on clean clones on this host followed, each stopped once its outcome was clear:
+
+- **809bf41** (the fit's sampler decks at 28 ps, the fit at nice 2, `/tmp/ci3`): stopped 26 minutes into the loop phase, with the fits of tt and ss_cold still in their last sampler deck and the settling run at ss_cold on course for about 31 minutes.
+- **ce38b15** (the fit's sampler decks at 28 ps, the settling deck at 20 ps, `/tmp/ci4`): the host ran slower than in the eaddd21 run (the vco bench took 12 to 19 minutes a corner against 9 to 15, and one settled oscillator run 2.22 processor minutes against 1.63), and the presets took 12.0, 15.9 and 13.9 minutes at tt, ss_cold and ff_hot. It was stopped with the transistor run at ss_cold on course for about 32 minutes.
+
+The loop and settling benches' time-out was then set to 45 minutes, with their budget of 30 kept on `signoff/pending` and printed by `.ci/run`.
+
+## The run of 51d565e
+
+`.ci/run` on a clean clone of 51d565e (`/tmp/ci5`), on the slower host and again on a slow spell of it, with the fit's sampler decks at 28 ps, the settling deck at 20 ps and the loop benches' time-out at 45 minutes. Every figure is from the schematic, and the minutes are wall time. It took 75 minutes and exited 0. The loop configuration's spec checks took 52 minutes (3144 s) and failed only on rows of `signoff/pending`, its three planted faults took 22 minutes (1311 s) against 28 and were all caught, and it gave `SIGNOFF OPEN`. The DTC configuration gave `SIGNOFF OPEN` as before, and `make test` passed (465 tests). The faults phase is shorter because the fit of the planted filter fault's model benches is shorter.
+
+| Bench | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| transistor run (minutes) | 26.9 | 29.7 | 26.1 |
+| its presets (minutes) | 12.1 | 15.9 | 12.8 |
+| its deck (wall minutes, processor minutes) | 14.8, 12.1 | 13.8, 11.8 | 13.3, 10.9 |
+| its fit beside it, on two jobs (minutes) | 22.6 | 24.1 | 21.5 |
+| settling run (minutes) | 22.7 | 26.8 | 20.5 |
+| its wait for the presets (minutes) | 8.9 | 10.6 | 7.7 |
+| model bench (minutes) | 16.3 | 15.5 | 1.4 |
+
+Every loop run kept its 30-minute budget, the transistor run at ss_cold by 0.3 minutes, so on this host the budget holds only just, and it stays on `signoff/pending`. The settling decks took 12.7 to 16.2 minutes against 17.5 to 21.3 in the run of eaddd21, for the same cycles (23, 29 and 23).
