@@ -19,8 +19,9 @@ from presets import dtc_delay, regulator_ic, regulator_state, shared_presets
 SETTLE_START = 0.05               # of a VCO period, DTC edge late
 # The deck's maximum step. Its ring is behavioural and smooth, and at 20 ps against the presets' 14 ps
 # the run at ss_cold stopped on the same cycle with the same mean sampled error, for 19% less
-# processor time a nanosecond; only the first sample moved, by 0.25% of a period (note on the loop
-# phase's throughput). The presets keep the transistor ring's own step.
+# processor time a nanosecond; the first sample moved by 0.25% of a period, the worst by 0.04% and
+# the held voltage at the end by 0.84 mV (note on the loop phase's throughput). The presets keep the
+# transistor ring's own step.
 SETTLE_STEP = 20e-12
 # Detector gain (C per second of lateness, detector_gain of model/loop.py), filter R and C1, the
 # capacitance on vctrl (C2 and the other blocks' load) and the pulse delay of each corner, from the

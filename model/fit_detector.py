@@ -255,7 +255,8 @@ def measure_sampler(setup, ring, dtc, vctrl, part):
     # At a 50 ps maximum step the DTC edge came 14 ps late and the charge jumped by up to 0.5 fC
     # between neighbouring offsets. At 28 ps, twice the loop's own step, the charge lies within
     # 0.026 fC rms of the 14 ps curve at the same offset, the zero within 0.6 ps and every sign
-    # the same, for 30% less processor time (note on the loop phase's throughput). At the default
+    # the same, for 30% less processor time; in the whole fit the gain reads 0.7 to 4.1% lower
+    # (note on the loop phase's throughput). At the default
     # reltol a deck at ff_hot stopped with a time step too small just after a falling reference
     # edge. Ten times tighter it ran through, within 0.031 fC of the same deck with those edges
     # 3 ps later.

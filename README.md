@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on an 8-core host about 2.2 times faster than that of the later run below. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The sampler's gate-line resistors then became the kit's, and the rows of the benches that hold the sampler (detector, ref_spur, loop, settle and model) give the reruns of those benches at every corner, in the note on those resistors (build/i19). A later `.ci/run` on a clean clone of 4249195 ran on a host about 2.2 times slower. It took 86 minutes and failed, because all six loop runs stopped at their 30-minute bound. The loop decks then kept ngspice's trtol of 7, and the loop benches of a corner came to share one set of presets and one model fit. `.ci/run` on a clean clone of eaddd21, on the slower host, took 80 minutes, over the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught and `make test` passed. The CI run of b04948e, the same code with documents changed, failed after 81 minutes, most likely on a loop run past its bound. The model fit's sampler decks then took a 28 ps step and the settling deck a 20 ps step, and the loop and settling benches' time-out became 45 minutes, with their 30-minute budget printed by `.ci/run` and kept on `signoff/pending` (note on the loop phase's throughput). `.ci/run` on a clean clone of 51d565e, on the slower host, took 75 minutes, the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught (22 minutes) and `make test` passed (465 tests). The loop, settling and model rows give that run's figures (note on the CI run time). The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
+The figures below come from `.ci/run` on a clean clone of commit 8371f97, which took 35 minutes on an 8-core host about 2.2 times faster than that of the later run below. `signoff run signoff/skystrobe.toml` spent 26 minutes on the spec checks and 9 on the three planted faults, which were all caught, and `signoff run signoff/dtc.toml` ran on two cores beside those faults. The loop configuration's verdict was `SIGNOFF OPEN`, with every failed row on `signoff/pending`, and so was the DTC configuration's. The sampler's gate-line resistors then became the kit's, and the rows of the benches that hold the sampler (detector, ref_spur, loop, settle and model) give the reruns of those benches at every corner, in the note on those resistors (build/i19). A later `.ci/run` on a clean clone of 4249195 ran on a host about 2.2 times slower. It took 86 minutes and failed, because all six loop runs stopped at their 30-minute bound. The loop decks then kept ngspice's trtol of 7, and the loop benches of a corner came to share one set of presets and one model fit. `.ci/run` on a clean clone of eaddd21, on the slower host, took 80 minutes, over the 75 allowed, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught and `make test` passed. The CI run of b04948e, the same code with documents changed, failed after 81 minutes, most likely on a loop run past its bound. The model fit's sampler decks then took a 28 ps step and the settling deck a 20 ps step, and the loop and settling benches' time-out became 45 minutes, with their 30-minute budget printed by `.ci/run` and kept on `signoff/pending` (note on the loop phase's throughput). `.ci/run` on a clean clone of 51d565e, on the slower host, took 75.3 minutes by the clock around it (`ci_minutes` printed 75, rounded down), over the 75 allowed by 0.3, and passed: both configurations gave `SIGNOFF OPEN` with every failed row on `signoff/pending`, the three planted faults were caught (22 minutes) and `make test` passed (465 tests). The loop, settling and model rows give that run's figures (note on the CI run time). The figures of the loop configuration are from the schematic (transistors, junction areas and estimated wire loads), and the model figures are from the real-number model fitted to those schematics at the corner. The DTC is drawn, and only its own configuration simulates its extracted layout (the table after this one). The limits are the specification's, or the plan's for the detector, divider, edge-flag and bias rows. The worst column gives the figure at the corner that comes closest to its limit.
 
 | Figure | Bench | Source | Worst (corner) | Over tt, ss_cold, ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- |

@@ -76,14 +76,14 @@ At ss_cold the transistor run kept its bound by 1.7 minutes and the settling run
 
 The CI run of b04948e, the code of eaddd21 with documents changed, exited 1 after 81 minutes (4844 s). The part of its log that is kept does not show the loop configuration's verdict (note on the loop phase's throughput). Two rehearsals on clean clones on this host followed, each stopped once its outcome was clear:
 
-- **809bf41** (the fit's sampler decks at 28 ps, the fit at nice 2, `/tmp/ci3`): stopped 26 minutes into the loop phase, with the fits of tt and ss_cold still in their last sampler deck and the settling run at ss_cold on course for about 31 minutes.
-- **ce38b15** (the fit's sampler decks at 28 ps, the settling deck at 20 ps, `/tmp/ci4`): the host ran slower than in the eaddd21 run (the vco bench took 12 to 19 minutes a corner against 9 to 15, and one settled oscillator run 2.22 processor minutes against 1.63), and the presets took 12.0, 15.9 and 13.9 minutes at tt, ss_cold and ff_hot. It was stopped with the transistor run at ss_cold on course for about 32 minutes.
+- **809bf41** (the fit's sampler decks at 28 ps, the fit at nice 2, `/tmp/ci3`, schematic): stopped 26 minutes into the loop phase, with the fits of tt and ss_cold still in their last sampler deck and the settling run at ss_cold on course for about 31 minutes.
+- **ce38b15** (the fit's sampler decks at 28 ps, the settling deck at 20 ps, `/tmp/ci4`, schematic): the host ran slower than in the eaddd21 run (the vco bench took 12 to 19 minutes a corner against 9 to 15, and one settled oscillator run 2.22 processor minutes against 1.63), and the presets took 12.0, 15.9 and 13.9 minutes at tt, ss_cold and ff_hot. It was stopped with the transistor run at ss_cold on course for about 32 minutes.
 
 The loop and settling benches' time-out was then set to 45 minutes, with their budget of 30 kept on `signoff/pending` and printed by `.ci/run`.
 
 ## The run of 51d565e
 
-`.ci/run` on a clean clone of 51d565e (`/tmp/ci5`), on the slower host and again on a slow spell of it, with the fit's sampler decks at 28 ps, the settling deck at 20 ps and the loop benches' time-out at 45 minutes. Every figure is from the schematic, and the minutes are wall time. It took 75 minutes and exited 0. The loop configuration's spec checks took 52 minutes (3144 s) and failed only on rows of `signoff/pending`, its three planted faults took 22 minutes (1311 s) against 28 and were all caught, and it gave `SIGNOFF OPEN`. The DTC configuration gave `SIGNOFF OPEN` as before, and `make test` passed (465 tests). The faults phase is shorter because the fit of the planted filter fault's model benches is shorter.
+`.ci/run` on a clean clone of 51d565e (`/tmp/ci5`), on the slower host and again on a slow spell of it, with the fit's sampler decks at 28 ps, the settling deck at 20 ps and the loop benches' time-out at 45 minutes. Every figure is from the schematic, and the minutes are wall time. It took 75.3 minutes by the clock around it (`ci_minutes` printed 75, rounded down), over the 75 allowed by 0.3, and exited 0. The loop configuration's spec checks took 52 minutes (3144 s) and failed only on rows of `signoff/pending`, its three planted faults took 22 minutes (1311 s) against 28 and were all caught, and it gave `SIGNOFF OPEN`. The DTC configuration gave `SIGNOFF OPEN` as before, and `make test` passed (465 tests). The faults phase is shorter because the fit of the planted filter fault's model benches is shorter.
 
 | Bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |

@@ -17,7 +17,7 @@ The presets' band-0 deck (`band0.sp`, 30 ns, schematic, from the eaddd21 CI run'
 | 8 | 25.9 | 26.3 |
 | 16 | 25.8 | 51.7 |
 
-Each run slows as more run beside it, so eight at once deliver the work of about 3.7 lone runs, and sixteen no more. The loop phase holds more than eight runs throughout. Its work a corner in the eaddd21 CI run, in processor minutes at that load, was about 20 to 28 for the model fit, 13 for the presets, 11.4 to 12.5 for the transistor deck and 18 for the settling deck (ss_cold), so three corners need about the whole phase at full throughput. Giving the decks priority over the fit would only move the wait to the end of the transistor run, which needs the fit for its model comparison. Only less work, or a shorter chain of runs before a deck, helps.
+Each run slows as more run beside it, so eight at once deliver the work of about 3.7 lone runs, and sixteen no more. The loop phase holds more than eight runs throughout. Its work a corner in the eaddd21 CI run (schematic), in processor minutes at that load, was about 20 to 28 for the model fit, 13 for the presets, 11.4 to 12.5 for the transistor deck and 18 for the settling deck (ss_cold), so three corners need about the whole phase at full throughput. Giving the decks priority over the fit would only move the wait to the end of the transistor run, which needs the fit for its model comparison. Only less work, or a shorter chain of runs before a deck, helps.
 
 The three sampler decks are 62% of the fit's simulated time (`sampler_0` to `sampler_2` took 1445 of 2306 deck seconds at ss_cold), and every one of their points was set by the 14 ps maximum step, through the quiet half of each reference cycle as well.
 
